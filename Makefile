@@ -1,0 +1,70 @@
+CONFIG := signoff/snowlark.toml
+SIM := signoff sim $(CONFIG)
+
+.PHONY: sim test pytest signoff bursts review r1 r2 r5 r6 plots
+
+sim:
+	$(SIM) sp --corner tt
+	$(SIM) noise --corner tt
+	$(SIM) power --corner tt
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+# every configuration, then the open items
+signoff:
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+bursts:
+	python3 scripts/tone_bursts.py benches/function_tone.inc
+
+# review records, outside ci; each writes doc/records
+RECORD := python3 scripts/record.py
+CORNERS := tt ss_hot ff_cold ss_cold ff_hot
+
+review: r1 r2 r5 r6
+
+r1:
+	mkdir -p build/review doc/records
+	( $(SIM) sp --corner tt --samples 0 --at lgrid=0 && $(SIM) sp --corner tt --samples 0 ) > build/review/r1_grid.txt
+	$(SIM) supplystep --corner ff_cold > build/review/r1_step.txt
+	( $(RECORD) sp --title "Grid inductance" --run "$(SIM) sp --corner tt --at lgrid=0, and again without --at" \
+	    --figures s21_10g_db s21_min_db k_min < build/review/r1_grid.txt && echo && \
+	  $(RECORD) supplystep --title "Collector rail step" --run "$(SIM) supplystep --corner ff_cold" \
+	    --figures ring_mv ring_late_mv decay_ratio < build/review/r1_step.txt ) > doc/records/r1_supply.rst
+
+r2:
+	mkdir -p build/review/r2 doc/records
+	bash scripts/bias_sweep.sh build/review/r2 doc/records/r2_bias_sweep.txt
+
+r5:
+	mkdir -p build/review doc/records
+	for corner in $(CORNERS); do $(SIM) oppoint --corner $$corner || exit 1; done > build/review/r5.txt
+	$(RECORD) oppoint --title "Operating points" --run "$(SIM) oppoint --corner CORNER, at each corner" \
+	  --figures stage1_vce stage1_vbc stage2_vce stage2_vbc replica1_vce replica1_vbc replica2_vce replica2_vbc \
+	  stage1_ma stage2_ma < build/review/r5.txt > doc/records/r5_operating_points.rst
+
+r6:
+	mkdir -p build/review doc/records
+	$(SIM) function --corner tt > build/review/r6.txt
+	grep -h "Total analysis time\|Total elapsed time" build/signoff/snowlark.sim.function/spec/function/tt/run.log \
+	  >> build/review/r6.txt
+	( $(RECORD) function --title "Function testbench cost" --run "$(SIM) function --corner tt" \
+	    --figures points gain_db < build/review/r6.txt && echo && \
+	  echo "ngspice's own account of the run, from its log:" && echo && \
+	  grep "time" build/review/r6.txt | sed 's/^/    /' ) > doc/records/r6_function_cost.rst
+
+# datasheet curves from the schematic, outside ci (needs matplotlib)
+plots:
+	mkdir -p doc/plots
+	for corner in $(CORNERS); do $(SIM) sp --corner $$corner --samples 0 > /dev/null || exit 1; \
+	  mkdir -p build/review/sp_$$corner; cp build/signoff/snowlark.sim.sp/spec/sp/$$corner/sp.s2p build/review/sp_$$corner/; done
+	python3 scripts/plot_sp.py doc/plots/sparameters.png $(foreach corner,$(CORNERS),$(corner)=build/review/sp_$(corner)/sp.s2p)

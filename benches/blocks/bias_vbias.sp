@@ -1,0 +1,144 @@
+* bias block against the bias rail
+
+.include corner.inc
+.include ../../cells/bias.sp
+
+vbias vbias 0 3.3
+xbias vbias bias1 bias2 0 bias
+
+* the block also has a dc solution with the core off and the start-up latch released, so start from the set latch
+.nodeset v(xbias.hold)=0
+
+.include bias_load.inc
+
+.option warn=1 maxwarns=50
+
+.control
+* a fresh operating point for each step, because a dc sweep at -40 C drops into the off solution between steps
+set stage1 = ( )
+set failed_steps = 0
+set stage2 = ( )
+set npn_vce_max = 0
+set hv_vgs_max = 0
+set hv_vgd_max = 0
+set hv_vds_max = 0
+set hv_vgb_max = 0
+set hv_vdb_max = 0
+set hv_vsb_max = 0
+
+* every hv device of the block, by drain, gate, source and bulk
+* warn=1 checks no limit of the osdi mos models, so the limits are measured here
+set drains = ( xbias.ngate xbias.pgate xbias.left_mid1 xbias.ngate xbias.left_mid2 xbias.ngate xbias.right_mid1 xbias.pgate xbias.right_mid2 xbias.pgate xbias.pcasc xbias.pcasc xbias.pgate xbias.pull xbias.kick xbias.kick xbias.hold xbias.hold xbias.hold_low xbias.out1_mid1 bias1 xbias.out1_mid2 bias1 xbias.out1_mid3 bias1 xbias.out1_mid4 bias1 xbias.out1_mid5 bias1 xbias.out1_mid6 bias1 xbias.out1_mid7 bias1 xbias.out1_mid8 bias1 xbias.out1_mid9 bias1 xbias.out1_mid10 bias1 xbias.out1_mid11 bias1 xbias.out1_mid12 bias1 xbias.out2_mid1 bias2 xbias.out2_mid2 bias2 xbias.out2_mid3 bias2 xbias.out2_mid4 bias2 xbias.out2_mid5 bias2 xbias.out2_mid6 bias2 xbias.out2_mid7 bias2 xbias.out2_mid8 bias2 xbias.out2_mid9 bias2 xbias.out2_mid10 bias2 xbias.out2_mid11 bias2 xbias.out2_mid12 bias2 xbias.out2_mid13 bias2 xbias.out2_mid14 bias2 xbias.out2_mid15 bias2 )
+set gates = ( xbias.ngate xbias.ngate xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.pcasc xbias.kick xbias.hold xbias.ngate xbias.ngate xbias.pgate xbias.pgate xbias.kick xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc )
+set sources = ( xbias.base xbias.col2 vbias xbias.left_mid1 vbias xbias.left_mid2 vbias xbias.right_mid1 vbias xbias.right_mid2 xbias.casc_col vbias xbias.base vbias xbias.pull xbias.base vbias xbias.hold_low xbias.base vbias xbias.out1_mid1 vbias xbias.out1_mid2 vbias xbias.out1_mid3 vbias xbias.out1_mid4 vbias xbias.out1_mid5 vbias xbias.out1_mid6 vbias xbias.out1_mid7 vbias xbias.out1_mid8 vbias xbias.out1_mid9 vbias xbias.out1_mid10 vbias xbias.out1_mid11 vbias xbias.out1_mid12 vbias xbias.out2_mid1 vbias xbias.out2_mid2 vbias xbias.out2_mid3 vbias xbias.out2_mid4 vbias xbias.out2_mid5 vbias xbias.out2_mid6 vbias xbias.out2_mid7 vbias xbias.out2_mid8 vbias xbias.out2_mid9 vbias xbias.out2_mid10 vbias xbias.out2_mid11 vbias xbias.out2_mid12 vbias xbias.out2_mid13 vbias xbias.out2_mid14 vbias xbias.out2_mid15 )
+set bulks = ( ground ground vbias vbias vbias vbias vbias vbias vbias vbias ground vbias ground vbias vbias ground vbias ground ground vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias )
+set devices = 73
+
+set step = 0
+repeat 13
+  let vset = 3.0 + 0.05 * $step
+  alter vbias $&vset
+  op
+
+* a step whose operating point fails leaves an empty plot, and is tried once more 2 mV higher
+  let converged = 0
+  let converged = length(i(vcol1))
+  if converged eq 0
+    let vset = 3.002 + 0.05 * $step
+    alter vbias $&vset
+    op
+    let converged = 0
+    let converged = length(i(vcol1))
+    if converged eq 0
+      let failures = $failed_steps + 1
+      set failed_steps = $&failures
+    end
+  end
+
+  let value = -1000 * i(vcol1)
+  set stage1 = ( $stage1 $&value )
+  let value = -1000 * i(vcol2)
+  set stage2 = ( $stage2 $&value )
+  if $step eq 6
+    let value = -1000 * i(vbias)
+    set vbias_ma = $&value
+  end
+
+* core, cascode bias and reference units
+  let value = v(xbias.base)
+  if value > $npn_vce_max
+    set npn_vce_max = $&value
+  end
+  let value = v(xbias.col2) - v(xbias.emit2)
+  if value > $npn_vce_max
+    set npn_vce_max = $&value
+  end
+  let value = v(xbias.casc_col)
+  if value > $npn_vce_max
+    set npn_vce_max = $&value
+  end
+  let value = v(bias1) - v(xbias.ref1_emit0)
+  if value > $npn_vce_max
+    set npn_vce_max = $&value
+  end
+  let value = v(bias2) - v(xbias.ref2_emit0)
+  if value > $npn_vce_max
+    set npn_vce_max = $&value
+  end
+
+  let index = 1
+  repeat $devices
+    set i = $&index
+    let value = abs(v($gates[$i]) - v($sources[$i]))
+    if value > $hv_vgs_max
+      set hv_vgs_max = $&value
+    end
+    let value = abs(v($gates[$i]) - v($drains[$i]))
+    if value > $hv_vgd_max
+      set hv_vgd_max = $&value
+    end
+    let value = abs(v($drains[$i]) - v($sources[$i]))
+    if value > $hv_vds_max
+      set hv_vds_max = $&value
+    end
+    let value = abs(v($gates[$i]) - v($bulks[$i]))
+    if value > $hv_vgb_max
+      set hv_vgb_max = $&value
+    end
+    let value = abs(v($drains[$i]) - v($bulks[$i]))
+    if value > $hv_vdb_max
+      set hv_vdb_max = $&value
+    end
+    let value = abs(v($sources[$i]) - v($bulks[$i]))
+    if value > $hv_vsb_max
+      set hv_vsb_max = $&value
+    end
+    let index = index + 1
+  end
+
+  let next = $step + 1
+  set step = $&next
+end
+
+compose stage1 values $stage1
+compose stage2 values $stage2
+let stage1_ma = stage1[6]
+let stage2_ma = stage2[6]
+let stage1_spread_pct = 200 * (vecmax(stage1) - vecmin(stage1)) / (vecmax(stage1) + vecmin(stage1))
+let stage2_spread_pct = 200 * (vecmax(stage2) - vecmin(stage2)) / (vecmax(stage2) + vecmin(stage2))
+let vbias_ma = $vbias_ma
+let npn_vce_max = $npn_vce_max
+let hv_vgs_max = $hv_vgs_max
+let hv_vgd_max = $hv_vgd_max
+let hv_vds_max = $hv_vds_max
+let hv_vgb_max = $hv_vgb_max
+let hv_vdb_max = $hv_vdb_max
+let hv_vsb_max = $hv_vsb_max
+let failed_steps = $failed_steps
+print stage1 stage2
+print stage1_ma stage2_ma stage1_spread_pct stage2_spread_pct vbias_ma
+print npn_vce_max hv_vgs_max hv_vgd_max hv_vds_max
+print hv_vgb_max hv_vdb_max hv_vsb_max failed_steps
+.endc
+
+.end

@@ -1,0 +1,26 @@
+.param ramp=1u lgrid=0.3n mux=0 ramped=0 step=0 tstep=1
+.param start={1-ramped}
+.param sel0={mux == 1 ? 1 : 0} sel1={mux == 2 ? 1 : 0}
+
+* rails through the chip grid
+* a ramped bench starts from dead rails, since ngspice takes a source's dc value for the first operating point
+vvcc vcc_src 0 dc {vdd*start} pwl(0 {vdd*start} {ramp} {vdd})
+vstep vcc_pad vcc_src dc 0 pwl(0 0 {tstep} 0 {tstep+20p} {step})
+rgrid_vcc vcc_pad vcc_grid 0.5
+lgrid_vcc vcc_grid vcc {lgrid}
+vvbias vbias_pad 0 dc {vbias*start} pwl(0 {vbias*start} {ramp} {vbias})
+rgrid_vbias vbias_pad vbias_grid 0.5
+lgrid_vbias vbias_grid vbias {lgrid}
+vvdig vdig_pad 0 dc {vdig*start} pwl(0 {vdig*start} {ramp} {vdig})
+rgrid_vdig vdig_pad vdig_grid 0.5
+lgrid_vdig vdig_grid vdig {lgrid}
+
+* tester holds test_out at the collector rail
+vforce force_pad 0 dc {vdd*start} pwl(0 {vdd*start} {ramp} {vdd})
+rforce force_pad test_out 1
+
+xdut rf_in rf_out vcc vbias vdig test_sel0 test_sel1 test_out 0 snowlark
+
+* the self-biased core also has a solution with no current, so the operating point starts from the
+* start-up latch set, as a ramp from 0 V leaves it
+.nodeset v(xdut.xcore.xbias.hold)=0

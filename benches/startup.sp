@@ -1,0 +1,35 @@
+snowlark start-up after a 10 us ramp of the rails
+.include cells/snowlark_core.sp
+.include cells/snowlark.sp
+.include benches/dut.inc
+
+.param ramped=1 ramp=10u
+vsel0 sel0_drv 0 dc 0 pwl(0 0)
+rsel0 sel0_drv test_sel0 100
+vsel1 sel1_drv 0 dc 0 pwl(0 0)
+rsel1 sel1_drv test_sel1 100
+rsource rf_in 0 50
+rload rf_out 0 50
+
+.option method=gear reltol=1e-4
+.save l.xdut.xlc1.l1#branch l.xdut.xlc2.l1#branch
+.control
+set wr_singlescale
+set wr_vecnames
+
+* intended currents, from the conducting operating point at the final rails
+alterparam ramped=0
+reset
+op
+let i1op = l.xdut.xlc1.l1#branch
+let i2op = l.xdut.xlc2.l1#branch
+wrdata startup_op.txt i1op i2op
+
+alterparam ramped=1
+reset
+tran 20n 14u
+let i1 = l.xdut.xlc1.l1#branch
+let i2 = l.xdut.xlc2.l1#branch
+wrdata startup.txt i1 i2
+.endc
+.end

@@ -1,0 +1,123 @@
+.subckt lna_stage2 in col out sup vcc bias rep_c rep_en gnd
+
+* interstage match, series and shunt arms
+xcc in base_rf cap_cmim w=20u l=20u
+xci base_rf gnd cap_cmim w=8u l=8u
+
+* base stopper
+* in series with the base it outweighs the negative input resistance that the bypassed emitter
+* and the collector-base capacitance give below the band
+xrs base_rf base gnd rppd w=10u l=0.3u
+
+* base feed
+xrb base bias gnd rppd w=0.5u l=3.8u
+
+* amplifier, 20 units of 150 uA
+xq1 col base emit_dc gnd npn13G2 Nx=1
+xq2 col base emit_dc gnd npn13G2 Nx=1
+xq3 col base emit_dc gnd npn13G2 Nx=1
+xq4 col base emit_dc gnd npn13G2 Nx=1
+xq5 col base emit_dc gnd npn13G2 Nx=1
+xq6 col base emit_dc gnd npn13G2 Nx=1
+xq7 col base emit_dc gnd npn13G2 Nx=1
+xq8 col base emit_dc gnd npn13G2 Nx=1
+xq9 col base emit_dc gnd npn13G2 Nx=1
+xq10 col base emit_dc gnd npn13G2 Nx=1
+xq11 col base emit_dc gnd npn13G2 Nx=1
+xq12 col base emit_dc gnd npn13G2 Nx=1
+xq13 col base emit_dc gnd npn13G2 Nx=1
+xq14 col base emit_dc gnd npn13G2 Nx=1
+xq15 col base emit_dc gnd npn13G2 Nx=1
+xq16 col base emit_dc gnd npn13G2 Nx=1
+xq17 col base emit_dc gnd npn13G2 Nx=1
+xq18 col base emit_dc gnd npn13G2 Nx=1
+xq19 col base emit_dc gnd npn13G2 Nx=1
+xq20 col base emit_dc gnd npn13G2 Nx=1
+
+* emitter ballast, one string per unit
+xre1 emit_dc gnd gnd lna_stage2_ballast
+xre2 emit_dc gnd gnd lna_stage2_ballast
+xre3 emit_dc gnd gnd lna_stage2_ballast
+xre4 emit_dc gnd gnd lna_stage2_ballast
+xre5 emit_dc gnd gnd lna_stage2_ballast
+xre6 emit_dc gnd gnd lna_stage2_ballast
+xre7 emit_dc gnd gnd lna_stage2_ballast
+xre8 emit_dc gnd gnd lna_stage2_ballast
+xre9 emit_dc gnd gnd lna_stage2_ballast
+xre10 emit_dc gnd gnd lna_stage2_ballast
+xre11 emit_dc gnd gnd lna_stage2_ballast
+xre12 emit_dc gnd gnd lna_stage2_ballast
+xre13 emit_dc gnd gnd lna_stage2_ballast
+xre14 emit_dc gnd gnd lna_stage2_ballast
+xre15 emit_dc gnd gnd lna_stage2_ballast
+xre16 emit_dc gnd gnd lna_stage2_ballast
+xre17 emit_dc gnd gnd lna_stage2_ballast
+xre18 emit_dc gnd gnd lna_stage2_ballast
+xre19 emit_dc gnd gnd lna_stage2_ballast
+xre20 emit_dc gnd gnd lna_stage2_ballast
+
+* emitter bypass
+xce1 emit_dc gnd cap_cmim w=58u l=58u
+xce2 emit_dc gnd cap_cmim w=58u l=58u
+xce3 emit_dc gnd cap_cmim w=58u l=58u
+xce4 emit_dc gnd cap_cmim w=58u l=58u
+
+* output tank damping
+xrp col damp gnd rppd w=4u l=3.0u
+* dc block, so the whole collector current flows in the inductor
+xcp damp gnd cap_cmim w=58u l=58u
+
+* output match, series arm
+xco col out cap_cmim w=23u l=23u
+
+* supply node, own decoupling
+xcs1 sup gnd cap_cmim w=58u l=58u
+xcs2 sup gnd cap_cmim w=58u l=58u
+xcs3 sup gnd cap_cmim w=58u l=58u
+xcs4 sup gnd cap_cmim w=58u l=58u
+xrd1 vcc sup gnd rppd w=20u l=0.5u
+xrd2 vcc sup gnd rppd w=20u l=0.5u
+
+* replica, one unit at 1/20 of the stage
+* 169 ohm is 20 times the supply damping resistor and the inductor's dc resistance, so the replica sees its stage's vce
+xrcr rep_c rep_col gnd rppd w=2u l=1.04u
+xqr rep_col rep_base rep_emit gnd npn13G2 Nx=1
+xrbr1 bias rep_b1 gnd rppd w=0.5u l=3.8u
+xrbr2 rep_b1 rep_b2 gnd rppd w=0.5u l=3.8u
+xrbr3 rep_b2 rep_b3 gnd rppd w=0.5u l=3.8u
+xrbr4 rep_b3 rep_b4 gnd rppd w=0.5u l=3.8u
+xrbr5 rep_b4 rep_b5 gnd rppd w=0.5u l=3.8u
+xrbr6 rep_b5 rep_b6 gnd rppd w=0.5u l=3.8u
+xrbr7 rep_b6 rep_b7 gnd rppd w=0.5u l=3.8u
+xrbr8 rep_b7 rep_b8 gnd rppd w=0.5u l=3.8u
+xrbr9 rep_b8 rep_b9 gnd rppd w=0.5u l=3.8u
+xrbr10 rep_b9 rep_b10 gnd rppd w=0.5u l=3.8u
+xrbr11 rep_b10 rep_b11 gnd rppd w=0.5u l=3.8u
+xrbr12 rep_b11 rep_b12 gnd rppd w=0.5u l=3.8u
+xrbr13 rep_b12 rep_b13 gnd rppd w=0.5u l=3.8u
+xrbr14 rep_b13 rep_b14 gnd rppd w=0.5u l=3.8u
+xrbr15 rep_b14 rep_b15 gnd rppd w=0.5u l=3.8u
+xrbr16 rep_b15 rep_b16 gnd rppd w=0.5u l=3.8u
+xrbr17 rep_b16 rep_b17 gnd rppd w=0.5u l=3.8u
+xrbr18 rep_b17 rep_b18 gnd rppd w=0.5u l=3.8u
+xrbr19 rep_b18 rep_b19 gnd rppd w=0.5u l=3.8u
+xrbr20 rep_b19 rep_base gnd rppd w=0.5u l=3.8u
+xrer rep_emit rep_sw gnd lna_stage2_ballast
+
+* replica switch
+xsw rep_sw rep_en gnd gnd sg13_lv_nmos w=100u l=0.13u ng=10
+
+* wire estimates
+cw_base base gnd 15f
+cw_col col gnd 20f
+cw_emit emit_dc gnd 15f
+
+.ends
+
+.subckt lna_stage2_ballast top bottom sub
+* four 4 um wide rppd segments, about 626 ohm, so 94 mV at 150 uA
+xr1 top n1 sub rppd w=4u l=2.14u
+xr2 n1 n2 sub rppd w=4u l=2.14u
+xr3 n2 n3 sub rppd w=4u l=2.14u
+xr4 n3 bottom sub rppd w=4u l=2.14u
+.ends

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the specification and the plan.
+Every finding below was worked by hand from the kit's model cards and then confirmed or cleared by the
+run named in its row. A second reading of the plan (cases C1 to C4) was taken into the first circuit.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Lc1 and Lc2 return to one undecoupled vcc node behind 0.5 ohm and 0.3 nH of grid, so stage 2's
+       swing reaches the interstage tank and the loop gain near the band exceeds 1.
+     - blocking
+     - Each stage has its own supply node (sup1, sup2) with 20 pF of cap_cmim and a 5 ohm rppd
+       damping resistor from vcc.
+     - sp at every corner and mux state through the grid model (``signoff run``); ``make r1``: S21 at
+       10 GHz with grid inductance 0 and 0.3 nH, and a 1 mV vcc step at ff_cold with rf_in terminated,
+       results in the R1 record.
+   * - R2
+     - PTAT-core npn13G2 at 2.0 to 2.8 V VCE on the hv PMOS mirror, above BVCEO, so avalanche makes
+       the stage current follow vbias; hv devices beyond 3.0 V at vbias 3.6 V.
+     - serious
+     - sg13_hv_nmos cascodes hold every core npn13G2 below 1.2 V VCE, the PMOS mirror is cascoded and
+       every hv device stays within 3.0 V. The PMOS VDB and VSB of 1.6 V is not met (well on vbias)
+       and is held against the 12 V junction breakdown instead.
+     - ``make r2``: vbias 3.0 to 3.6 V at -40, 27 and 125 C on ss, tt and ff with safe-operating-area
+       warnings, results in the R2 record.
+   * - R3
+     - The test-pin budget of 2% systematic and 3% sigma fails the worst of 60 draws at a corner in
+       about 21% of seed sets, and it left out the replica ballast's rppd mismatch.
+     - serious
+     - Ballast of 94 mV (3.6 VT) in four 2 um wide rppd segments per unit in stage, replica and
+       reference alike; replica switch of 100 um so its on resistance is near 1% of the ballast. With
+       le in the bypass branch only, no inductor resistance sits in the stage's dc path.
+     - test_pin row at all five corners with 30 samples (``signoff run``). The 300-sample run at tt
+       and ss_hot comes with corner closure.
+   * - R4
+     - The gain falls 3.8 to 5.2 dB from typical to ss_hot (gm, fT, detuning).
+     - serious
+     - Tanks damped to a q near 2 (rp in stage 1 and stage 2), peak frequency printed by sp, typical
+       target 17 dB.
+     - sp at ss_hot and ff_cold (``signoff run``). The corner targets of 12 dB come with corner
+       closure.
+   * - R5
+     - VCE was checked cold, while VRE, the lc drop and the grid all grow hot, and the model is fitted
+       only from 0.4 V.
+     - serious
+     - VCE budget of at least 0.28 V at ss_hot and ff_hot; the fitted-range limitation is recorded in
+       the design notes.
+     - ``make r5``: VCE and VBC of every stage and replica unit at each corner, in the R5 record.
+   * - R6
+     - A 10 us ramp with 10 GHz tones at 5 ps steps needs 2.5 million points, 83 minutes on one core.
+     - serious
+     - The function testbench ramps in 1 us, its tone is four PWL bursts of 3 ns with 2.5 ps points,
+       and the step elsewhere is 1 ns.
+     - ``make r6``: time points and CPU time of the function testbench, in the R6 record.
+   * - R7
+     - No corner combined ff, 125 C and the top of the bias rail.
+     - serious
+     - Corner ff_hot (ff, 125 C, vcc 0.45 V, vbias 3.6 V, vdig 1.08 V, bcs) is in the limits.
+     - Every row at ff_hot (``signoff run``).
+   * - R8
+     - The noise figure counted the noise of the 50 ohm load, so a matched 3 dB pad read 6 dB.
+     - minor
+     - The load is noiseless and the source resistor is silent in the deck, its 290 K noise being
+       added by the measurement code, so the source sits at 290 K at every bench temperature.
+     - pytest: a matched 3 dB pad reads 3.0 dB at 290 K and 3.75 dB at 398 K from ngspice runs, with
+       the source noisy and with it silent.
+   * - C1
+     - Mismatch in the PTAT core can take S21 below 10 dB, since both stages copy one current and no
+       row runs S21 with mismatch.
+     - serious
+     - The core's small side is several unit instances against N times as many. Project rows hold
+       S21, K and the noise figure with 10 mismatch samples at every corner.
+     - rows s21_band_mismatch, k_mismatch and nf_mismatch (``signoff run``).
+   * - C2
+     - The start-up row passes a core that never starts, because the final value was taken from the
+       end of the transient.
+     - serious
+     - The intended currents come from the conducting operating point at the same conditions. The
+       measurement fails the run when a current ends more than 5% from it or the core draws under
+       1 uA.
+     - startup row at its 24 combinations (``signoff run``); pytest cases of a core that never starts
+       and one that ends 10% off.
+   * - C3
+     - K and delta of the whole amplifier can pass while the interstage oscillates.
+     - serious
+     - The sp testbench also cuts the interstage and counts encirclements of 1 by S33 S44 from 0.1 to
+       40 GHz.
+     - row interstage_loop at every corner and mux state (``signoff run``); pytest loops that do and do
+       not encircle 1.
+   * - C4
+     - The test_sel pull-downs vanish once the flow's netlist replaces testsel.
+     - serious
+     - The pull-downs are a hand-written cell, selpull, beside the decoder in snowlark.
+     - row open_select: both pins open, en1 and en2 below 10% of vdig at every corner.
+
+Checked with no fault found
+---------------------------
+
+vbias arriving before vcc, test_sel floating or at 11, vdig absent, the unselected replica while the
+tester forces test_out, the S21 shift from replica base current, power at typical, and gm over
+temperature were worked through by hand and gave no failing case. The power, the mux shift and the
+open-select case are now also held by rows.

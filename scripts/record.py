@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Collect the figures that `signoff sim` prints into an RST table for doc/records."""
+import argparse
+import re
+import sys
+
+LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>.*)$")
+
+
+def parse(text, bench):
+    rows = []
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if not match or match["bench"] != bench or "mismatch" in match["where"]:
+            continue
+        figures = {}
+        for item in match["figures"].split(", "):
+            name, _, value = item.partition("=")
+            figures[name] = value
+        rows.append((match["where"], figures))
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench")
+    parser.add_argument("--title", required=True)
+    parser.add_argument("--run", required=True, help="the command that made the figures")
+    parser.add_argument("--figures", nargs="+", required=True)
+    arguments = parser.parse_args()
+
+    rows = parse(sys.stdin.read(), arguments.bench)
+    if not rows:
+        sys.exit(f"record.py: no figures of bench {arguments.bench} in the input")
+    missing = [(where, name) for where, figures in rows for name in arguments.figures if name not in figures]
+    if missing:
+        sys.exit(f"record.py: {missing[0][1]} missing at {missing[0][0]}")
+
+    print(arguments.title)
+    print("=" * len(arguments.title))
+    print()
+    print(f"Made by ``{arguments.run}`` on the schematic.")
+    print()
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    print("   * - where")
+    for name in arguments.figures:
+        print(f"     - {name}")
+    for where, figures in rows:
+        print(f"   * - {where}")
+        for name in arguments.figures:
+            print(f"     - {figures[name]}")
+
+
+if __name__ == "__main__":
+    main()
