@@ -18,7 +18,6 @@ rload rf_out 0 50
 .save v(emf) v(rf_out)
 .control
 tran 1n 2.51u 0 1n
-rusage totaltime
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(emf) v(rf_out)

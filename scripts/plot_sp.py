@@ -19,12 +19,13 @@ def main():
     arguments = parser.parse_args()
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharex=True)
-    for item in arguments.sweeps:
+    for number, item in enumerate(arguments.sweeps):
         corner, _, path = item.partition("=")
         frequency, s = read_touchstone(Path(path))
-        axes[0].plot(frequency / 1e9, db(s[:, 1, 0]), label=corner)
-        axes[1].plot(frequency / 1e9, db(s[:, 0, 0]), label=f"S11 {corner}")
-        axes[1].plot(frequency / 1e9, db(s[:, 1, 1]), linestyle="--", label=f"S22 {corner}")
+        color = f"C{number}"
+        axes[0].plot(frequency / 1e9, db(s[:, 1, 0]), color=color, label=corner)
+        axes[1].plot(frequency / 1e9, db(s[:, 0, 0]), color=color)
+        axes[1].plot(frequency / 1e9, db(s[:, 1, 1]), color=color, linestyle="--")
 
     for axis, title in zip(axes, ("S21 (dB)", "S11 solid, S22 dashed (dB)")):
         axis.axvspan(9.5, 10.5, color="0.9")
