@@ -23,14 +23,80 @@ Unit currents are 120 uA in stage 1 and 150 uA in stage 2 at 27 C. At 80 and 100
 fT at VCE 0.4 V is near 75 GHz and the gain at ss_hot fell to 8 dB, so the currents were raised. fT is
 then about 110 GHz and vcc carries 5.4 mA.
 
+Stage-current spread
+--------------------
+
+Both stages copy one PTAT current, so core mismatch moves both gains together. The core is built from
+4 small units against 32 large ones, because one small unit alone would give the PTAT current a sigma
+near 5%. With 30 mismatch samples at tt the stage currents have a sigma of 3.1% (stage 1, 2.32 to
+2.57 mA) and 3.0% (stage 2, 2.88 to 3.21 mA), from ``signoff sim signoff/snowlark.toml oppoint
+--corner tt --samples 30`` on the schematic. The rows that hold S21, K and the noise figure with 10
+mismatch samples at every corner give a worst S21 of 11.24 dB at ss_hot, 0.38 dB below the same corner
+without mismatch.
+
+The test-pin error without mismatch is -0.5% (stage 1) and -0.7% (stage 2) at tt. With 30 samples its
+sigma is 2.5 to 3.0%, close to the 2.2% that 10% of npn13G2 area and a 94 mV ballast predict, and the
+worst sample reads 9.8% at ff_cold against the 10% limit. Widening the ballast segments from 2 to 4 um
+left the spread unchanged, so the npn13G2 area dominates. More margin needs a larger ballast drop or a
+replica of two units, both of which cost headroom or area, and comes with corner closure.
+
 Model limits
 ------------
 
 The npn13G2 model is fitted for VCE from 0.4 to 2.0 V and VBE from 0.65 to 0.96 V. Every figure at
-vcc 0.45 V (ss_hot, ss_cold, ff_hot) uses the model below its fitted VCE, since the stages sit near
-0.32 V there. Cold corners take the replica and reference VBE above 0.96 V. These figures are the
-model's extrapolation and must be confirmed by measurement, as the dissertation found for its own
-saturated LNA (section 4.4).
+vcc 0.45 V (ss_hot, ss_cold, ff_hot) uses the model below its fitted VCE, since the stages sit at 0.28
+to 0.36 V there, and so does tt, where they sit at 0.38 V. Only ff_cold (vcc 0.65 V) keeps the stages
+inside the fitted VCE range. A cold VBE above 0.96 V was expected, but at ss_cold (-40 C) the stage
+units sit at 0.86 V and the core units at 0.79 V (``signoff sim signoff/snowlark.toml oppoint --corner
+ss_cold``, schematic), inside the fitted range. The low-VCE figures are the model's extrapolation and
+must be confirmed by measurement, as the dissertation found for its own saturated LNA (section 4.4).
+
+Operating points
+----------------
+
+Made by ``make r5`` (``signoff sim signoff/snowlark.toml oppoint`` at each corner, schematic). VBC is
+positive when the base-collector junction is forward. Replica figures are taken with that replica
+selected and test_out held at vcc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stage 1 VCE / VBC (V)
+     - stage 2 VCE / VBC (V)
+     - replica 1 VCE / VBC (V)
+     - replica 2 VCE / VBC (V)
+     - stage 1 / stage 2 current (mA)
+   * - tt
+     - 0.383 / 0.413
+     - 0.378 / 0.426
+     - 0.386 / 0.410
+     - 0.380 / 0.423
+     - 2.41 / 3.01
+   * - ss_hot
+     - 0.305 / 0.410
+     - 0.298 / 0.426
+     - 0.307 / 0.408
+     - 0.300 / 0.424
+     - 2.76 / 3.44
+   * - ff_cold
+     - 0.556 / 0.293
+     - 0.551 / 0.304
+     - 0.559 / 0.290
+     - 0.554 / 0.301
+     - 2.11 / 2.64
+   * - ss_cold
+     - 0.361 / 0.496
+     - 0.357 / 0.506
+     - 0.363 / 0.494
+     - 0.358 / 0.504
+     - 1.71 / 2.13
+   * - ff_hot
+     - 0.292 / 0.412
+     - 0.283 / 0.430
+     - 0.296 / 0.407
+     - 0.288 / 0.424
+     - 3.55 / 4.43
 
 Design failures
 ---------------
@@ -95,3 +161,16 @@ The model limits of the hv devices were measured by the block bench (largest VGS
 VDS 2.37 V over the corners), because ngspice's safe-operating-area check (``.option warn=1``) reports
 nothing for the OSDI MOS models. VDB reaches 3.6 V and VSB 2.1 V against a model limit of 1.6 V. This
 is not met, and it is held against the process's junction breakdown of 12 V instead.
+
+Bases driven before the collector rail
+   With an ideal PTAT current in place of the bias block (a stand-in used before the block existed),
+   the amplifier showed a 10 GHz limit cycle of about 0.7 mV at the collectors while vcc ramped through
+   its first 0.15 V with the bases already biased. Small-signal K at vcc 0.05 V is above 300, so this is
+   a large-signal effect of deep saturation. With the real bias block the core starts only once vbias
+   passes about 2.1 V, and no such ringing was seen when both rails ramp together. A vbias that arrives
+   long before vcc has not been simulated with the real block yet, and this remains open.
+
+Function testbench over its point budget
+   With 2.5 ps points in its PWL bursts the function testbench took 24,811 time points, because ngspice
+   takes about four steps for each PWL segment at 10 GHz. The bursts now have 5 ps points, and the run
+   takes 14,619 points and 97 s of CPU (``make r6``). The gain it reads moved by 0.05 dB.

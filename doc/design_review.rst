@@ -61,8 +61,8 @@ Findings
    * - R6
      - A 10 us ramp with 10 GHz tones at 5 ps steps needs 2.5 million points, 83 minutes on one core.
      - serious
-     - The function testbench ramps in 1 us, its tone is four PWL bursts of 3 ns with 2.5 ps points,
-       and the step elsewhere is 1 ns.
+     - The function testbench ramps in 1 us, its tone is four PWL bursts of 3 ns with 5 ps points,
+       and the step elsewhere is 1 ns. The tone testbench keeps a 2.5 ps step at every corner.
      - ``make r6``: time points and CPU time of the function testbench, in the R6 record.
    * - R7
      - No corner combined ff, 125 C and the top of the bias rail.
@@ -112,3 +112,30 @@ vbias arriving before vcc, test_sel floating or at 11, vdig absent, the unselect
 tester forces test_out, the S21 shift from replica base current, power at typical, and gm over
 temperature were worked through by hand and gave no failing case. The power, the mux shift and the
 open-select case are now also held by rows.
+
+Results of the review runs
+--------------------------
+
+Each record in doc/records names the run that made it. All figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - result
+   * - R1
+     - S21 at 10 GHz at tt is 17.089 dB with no grid inductance and 17.090 dB with 0.3 nH, so the
+       grid moves it by far less than 0.2 dB. After a 1 mV step on vcc at ff_cold the ringing at rf_out
+       falls below 1e-7 of its first 10 ns within 45 ns. K is above 3.9 at every corner and mux state.
+   * - R2
+     - Stage current moves by at most 0.03% from vbias 3.0 to 3.6 V at every process and temperature
+       (block testbench with both stages as the load). The largest npn13G2 VCE in the bias block is
+       0.87 V. ngspice's safe-operating-area check reports nothing for the OSDI MOS models, so the
+       hv device voltages are measured by the testbench itself (largest VDS 2.35 V).
+   * - R5
+     - VCE is lowest at ff_hot (0.283 V in stage 2) and highest at ff_cold (0.56 V). The replica
+       units sit within 3 mV of their stage's VCE. Row headroom holds 0.28 V at every corner.
+   * - R6
+     - The function testbench takes 14,619 time points and 97 s of CPU at tt, against 20,000 points
+       and 3 minutes. With 2.5 ps burst points it took 24,811 points, because ngspice takes about four
+       steps for each PWL segment inside a burst, so the bursts now have 5 ps points.

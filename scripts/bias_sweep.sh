@@ -11,7 +11,6 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 run=$1
 table=$2
 models=/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models
-samples=30
 failed=0
 
 mkdir -p "$run" || exit 1
@@ -88,6 +87,9 @@ vbias_figures="stage1_ma stage2_ma stage1_spread_pct stage2_spread_pct vbias_ma 
 startup_figures="op_stage1_ma op_stage2_ma in_band_us settle_us final_error_pct final_ok hv_vgs_max hv_vgd_max hv_vds_max"
 
 {
+    echo "Made by make r2 (scripts/bias_sweep.sh) from the block testbenches in benches/blocks, on the"
+    echo "schematic, with both stages as the load."
+    echo
     echo "bias block sweep, vbias 3.0 to 3.6 V (bias_vbias)"
     echo
     printf '%-4s %5s' corner temp
@@ -118,34 +120,9 @@ startup_figures="op_stage1_ma op_stage2_ma in_band_us settle_us final_error_pct 
         echo "     warnings: $(warnings "$run/$log")"
     done
 
-    echo
-    echo "mismatch at tt, 27 C, $samples seeds (bias_vbias)"
-    echo
-    printf '%-4s' seed
-    for name in stage1_ma stage2_ma failed_steps; do printf ' %12s' "$name"; done
-    echo
-    seed=1
-    while [ $seed -le $samples ]; do
-        write_corner tt_mismatch typ_mismatch 27 $seed -
-        printf '%-4s' $seed
-        run_deck bias_vbias mismatch_$seed.log stage1_ma stage2_ma failed_steps
-        seed=$((seed + 1))
-    done
 } > "$table.tmp"
 
-# mean and sigma of the mismatch rows
-awk '/^mismatch/ { on = 1; next }
-     on && $1 ~ /^[0-9]+$/ && $2 != "missing" && $3 != "missing" {
-         n++; a += $2; aa += $2 * $2; b += $3; bb += $3 * $3 }
-     END {
-         if (n < 2) exit 1
-         ma = a / n; mb = b / n
-         sa = sqrt((aa - n * ma * ma) / (n - 1)); sb = sqrt((bb - n * mb * mb) / (n - 1))
-         printf "\n%d samples: stage 1 mean %.4f mA sigma %.2f%%, stage 2 mean %.4f mA sigma %.2f%%\n",
-             n, ma, 100 * sa / ma, mb, 100 * sb / mb }' "$table.tmp" > "$table.stats" || failed=1
-
-cat "$table.tmp" "$table.stats" > "$table"
-rm -f "$table.tmp" "$table.stats"
+mv "$table.tmp" "$table"
 
 grep -q "missing\|run failed\|final current\|operating point failed" "$table" && failed=1
 exit $failed

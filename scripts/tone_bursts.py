@@ -4,7 +4,7 @@ import argparse
 import math
 
 FREQUENCY = 10e9
-STEP = 2.5e-12
+STEP = 5e-12
 LENGTH = 3e-9
 EDGE = 0.5e-9
 STARTS = (1.9e-6, 2.1e-6, 2.3e-6, 2.5e-6)

@@ -10,7 +10,7 @@ Made by ``signoff sim signoff/snowlark.toml function --corner tt`` on the schema
      - points
      - gain_db
    * - tt
-     - 24811
-     - 16.948
+     - 14619
+     - 16.901
 
-The same deck run again alone by ngspice took 115.74 s of user CPU, 115.98 s wall.
+The same deck run again alone by ngspice took 96.90 s of user CPU, 97.16 s wall.
