@@ -1,7 +1,7 @@
 CONFIG := signoff/snowlark.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: sim test pytest signoff bursts review r1 r2 r5 r6 plots
+.PHONY: sim test pytest signoff bursts review r1 r2 r5 r6 plots touchstone
 
 sim:
 	$(SIM) sp --corner tt
@@ -69,3 +69,11 @@ plots:
 	for corner in $(CORNERS); do $(SIM) sp --corner $$corner --samples 0 > /dev/null; \
 	  mkdir -p build/review/sp_$$corner; cp build/signoff/snowlark.sim.sp/spec/sp/$$corner/sp.s2p build/review/sp_$$corner/ || exit 1; done
 	PYTHONPATH=. python3 scripts/plot_sp.py doc/plots/sparameters.png $(foreach corner,$(CORNERS),$(corner)=build/review/sp_$(corner)/sp.s2p)
+
+# touchstone files of the schematic at each corner, from the sp testbench (mux off)
+touchstone:
+	mkdir -p doc/touchstone
+	for corner in $(CORNERS); do $(SIM) sp --corner $$corner --samples 0 > /dev/null; \
+	  test -s build/signoff/snowlark.sim.sp/spec/sp/$$corner/sp.s2p || exit 1; \
+	  ( echo "! snowlark S-parameters at corner $$corner, schematic, test mux off, made by make touchstone"; \
+	    cat build/signoff/snowlark.sim.sp/spec/sp/$$corner/sp.s2p ) > doc/touchstone/snowlark_$$corner.s2p; done

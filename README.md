@@ -69,7 +69,8 @@ signoff/pending, which CI prints after the verdict.
 
 ![S21, S11 and S22 at the five corners, schematic](doc/plots/sparameters.png)
 
-The plot is made by `make plots` from the sp testbench at each corner (schematic).
+The plot is made by `make plots` from the sp testbench at each corner (schematic). Touchstone files of
+the schematic at the five corners, mux off, are in doc/touchstone, made by `make touchstone`.
 
 ## Use
 
@@ -94,4 +95,4 @@ that every failing item is listed in signoff/pending.
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | pytest tests, their inputs (tests/cases) and the planted faults (tests/faults) |
 | scripts/ | generators and review-record helpers |
-| doc/ | design notes, design review and review records |
+| doc/ | design notes, design review, review records, plots and Touchstone files |
