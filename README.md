@@ -56,7 +56,7 @@ corner named; mismatch rows take the worst of their samples.
 | test-pin error, 30 samples, worst stage | within 10% | 9.57% | 9.77% (ff_cold, sample 11) | met |
 | S21 shift at 10 GHz with the mux on | at most 0.2 dB | 0.008 dB | 0.020 dB (ss_hot) | met |
 | total power, mux off | at most 5 mW | 3.79 mW | (typical only) | met |
-| whole-circuit tone gain, every mux state | at least 10 dB | 16.95 dB | (typical only) | met |
+| whole-circuit tone gain, every mux state | at least 10 dB | 16.90 dB | (typical only) | met |
 | 10 GHz tone gain from the operating point | at least 10 dB | 17.01 dB | 12.39 dB (ss_hot) | met |
 | noise figure, stretch row (extracted core) | at most 3.5 dB | 2.67 dB (schematic) | | schematic only |
 | model agreement, IIP3, logic and flow rows | | | | not built yet |
