@@ -174,3 +174,14 @@ Function testbench over its point budget
    With 2.5 ps points in its PWL bursts the function testbench took 24,811 time points, because ngspice
    takes about four steps for each PWL segment at 10 GHz. The bursts now have 5 ps points, and the run
    takes 14,619 points and 97 s of CPU (``make r6``). The gain it reads moved by 0.05 dB.
+
+S11 over the corners
+--------------------
+
+S11 meets -7 dB at tt (-8.94 dB), ss_cold and ff_hot but reaches -5.69 dB at ff_cold and -5.88 dB at
+ss_hot (``signoff run``, schematic). The input match of stage 1 is a series resonance of Lg, Cin and the
+base, whose real part depends on the Miller feedback and so on the stage gain, and the caps move by
+10% at bcs and wcs. Two attempts are recorded so far. Re-tuning Lg from 1.8 to 2.0 nH and Le from 0.24
+to 0.35 nH (with the stage 1 damping at 63 to 82 ohm) traded S11 at tt between -6.2 and -9.3 dB against
+S21, and did not bring ff_cold and ss_hot below -7 dB. A base-emitter capacitor for a lower input q made
+K negative (see above). The row stays open for corner closure.
