@@ -17,9 +17,9 @@ mkdir -p "$run" || exit 1
 run=$(cd "$run" && pwd)
 cp "$root/spice/spiceinit" "$run/.spiceinit" || exit 1
 
-# per-corner include of model sections, temperature, seed and rail
+# per-corner include of model sections, temperature and rail
 write_corner() {
-    mos=$1 passive=$2 temp=$3 seed=$4 vbias=$5
+    mos=$1 passive=$2 temp=$3 vbias=$4
     {
         echo ".lib $models/cornerHBT.lib hbt_$passive"
         echo ".lib $models/cornerMOShv.lib mos_$mos"
@@ -27,7 +27,6 @@ write_corner() {
         echo ".lib $models/cornerRES.lib res_$passive"
         echo ".lib $models/cornerCAP.lib cap_$passive"
         echo ".temp $temp"
-        [ "$seed" = - ] || echo ".option seed=$seed"
         [ "$vbias" = - ] || echo ".param vbias_set=$vbias"
     } > "$run/corner.inc"
 }
@@ -97,7 +96,7 @@ startup_figures="op_stage1_ma op_stage2_ma in_band_us settle_us final_error_pct 
     echo
     for process in ss tt ff; do
         for temp in -40 27 125; do
-            write_corner $process "$(passive_of $process)" $temp - -
+            write_corner $process "$(passive_of $process)" $temp -
             log=vbias_${process}_$temp.log
             printf '%-4s %5s' $process $temp
             run_deck bias_vbias $log $vbias_figures
@@ -113,7 +112,7 @@ startup_figures="op_stage1_ma op_stage2_ma in_band_us settle_us final_error_pct 
     echo
     for case in "ss -40 3.0" "ss -40 3.6" "ff 125 3.0" "ff 125 3.6" "tt 27 3.3"; do
         set -- $case
-        write_corner $1 "$(passive_of $1)" $2 - $3
+        write_corner $1 "$(passive_of $1)" $2 $3
         log=startup_$1_$2_$3.log
         printf '%-4s %5s %5s' $1 $2 $3
         run_deck bias_startup $log $startup_figures
