@@ -62,13 +62,10 @@ r6:
 	    --figures points gain_db < build/review/r6.txt && echo && \
 	  echo "The same deck run again alone by ngspice took $$(cat build/review/r6_cpu.txt)." ) > doc/records/r6_function_cost.rst
 
-# datasheet curves from the schematic, outside ci (needs matplotlib)
-plots:
+# datasheet curves from the touchstone files, outside ci (needs matplotlib)
+plots: touchstone
 	mkdir -p doc/plots
-	# a missed row makes signoff sim exit 1, so the copy is what proves the run
-	for corner in $(CORNERS); do $(SIM) sp --corner $$corner --samples 0 > /dev/null; \
-	  mkdir -p build/review/sp_$$corner; cp build/signoff/snowlark.sim.sp/spec/sp/$$corner/sp.s2p build/review/sp_$$corner/ || exit 1; done
-	PYTHONPATH=. python3 scripts/plot_sp.py doc/plots/sparameters.png $(foreach corner,$(CORNERS),$(corner)=build/review/sp_$(corner)/sp.s2p)
+	PYTHONPATH=. python3 scripts/plot_sp.py doc/plots/sparameters.png $(foreach corner,$(CORNERS),$(corner)=doc/touchstone/snowlark_$(corner).s2p)
 
 # touchstone files of the schematic at each corner, from the sp testbench (mux off)
 touchstone:

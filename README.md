@@ -69,8 +69,8 @@ signoff/pending, which CI prints after the verdict.
 
 ![S21, S11 and S22 at the five corners, schematic](doc/plots/sparameters.png)
 
-The plot is made by `make plots` from the sp testbench at each corner (schematic). Touchstone files of
-the schematic at the five corners, mux off, are in doc/touchstone, made by `make touchstone`.
+Touchstone files of the schematic at the five corners, mux off, are in doc/touchstone, made by
+`make touchstone` from the sp testbench. `make plots` draws the plot from them.
 
 ## Use
 
