@@ -1,7 +1,7 @@
 CONFIG := signoff/snowlark.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: sim test pytest signoff bursts review r1 r2 r5 r6 plots touchstone
+.PHONY: sim test pytest signoff bursts review r1 r2 r5 r6 plots touchstone layout layout-plot
 
 sim:
 	$(SIM) sp --corner tt
@@ -14,7 +14,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # every configuration, then the open items
-signoff:
+signoff: layout
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -22,6 +22,18 @@ signoff:
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# drawn core, from the klayout.db script
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/core.py
+	test -s build/gds/lna_stage1.gds && test -s build/gds/lna_stage2.gds
+
+layout-plot: layout
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -r scripts/plot_layout.py
+	test -s doc/plots/layout.png
 
 bursts:
 	python3 scripts/tone_bursts.py benches/function_tone.inc

@@ -103,11 +103,6 @@ xrer rep_emit rep_sw gnd lna_stage1_ballast
 * 100 um keeps its on resistance near 1% of the replica ballast at vdig 1.08 V
 xsw rep_sw rep_en gnd gnd sg13_lv_nmos w=100u l=0.13u ng=10
 
-* wire estimates
-cw_base base gnd 15f
-cw_col col gnd 20f
-cw_emit emit_dc gnd 15f
-
 .ends
 
 .subckt lna_stage1_ballast top bottom sub

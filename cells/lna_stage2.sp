@@ -107,11 +107,6 @@ xrer rep_emit rep_sw gnd lna_stage2_ballast
 * replica switch
 xsw rep_sw rep_en gnd gnd sg13_lv_nmos w=100u l=0.13u ng=10
 
-* wire estimates
-cw_base base gnd 15f
-cw_col col gnd 20f
-cw_emit emit_dc gnd 15f
-
 .ends
 
 .subckt lna_stage2_ballast top bottom sub

@@ -1,0 +1,30 @@
+* both stages between their neighbours: input match, real bias block, inductors, output match
+* into rf_out, rails through the chip grid
+.param lgrid=0.3n
+vvcc vcc_pad 0 dc {vdd}
+rgrid_vcc vcc_pad vcc_grid 0.5
+lgrid_vcc vcc_grid vcc {lgrid}
+vvbias vbias_pad 0 dc {vbias}
+rgrid_vbias vbias_pad vbias_grid 0.5
+lgrid_vbias vbias_grid vbias {lgrid}
+
+* replicas deselected from a vdig-level driver, tester holding test_out at the collector rail
+vselect select 0 dc 0
+rselect1 select en1 100
+rselect2 select en2 100
+vforce force_pad 0 dc {vdd}
+rforce force_pad test_out 1
+
+xbias vbias bias1 bias2 0 bias
+xstage1 rf_in gate base col1 emit1 sup1 vcc bias1 test_out en1 0 lna_stage1
+xlg gate base ind_q10 l=1.9n
+xle emit1 0 ind_q10 l=0.243n
+xlc1 col1 sup1 ind_q10 l=0.45n
+xstage2 col1 col2 out2 sup2 vcc bias2 test_out en2 0 lna_stage2
+xlc2 col2 sup2 ind_q10 l=0.55n
+xlo out2 rf_out ind_q10 l=0.55n
+xcsh rf_out 0 cap_cmim w=8.2u l=8.2u
+
+* the self-biased core also has a solution with no current, so the operating point starts from the
+* start-up latch set
+.nodeset v(xbias.hold)=0

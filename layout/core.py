@@ -1,0 +1,370 @@
+import os
+
+import pya
+
+# device sizes as w and l (caps: side), the same values as the cells' netlists
+sizes = {
+    "lna_stage1": {
+        "ballast": ("4u", "2.76u"),
+        "base_feed": ("0.5u", "9.6u"),
+        "damping": ("4u", "0.74u"),
+        "supply_feed": ("20u", "0.5u"),
+        "replica_collector": ("2u", "0.94u"),
+        "switch": ("100u", "0.13u", 10),
+        "input_cap": "20.2u",
+        "bypass_cap": "58u",
+        "damping_cap": "58u",
+        "supply_cap": "58u",
+    },
+    "lna_stage2": {
+        "ballast": ("4u", "2.14u"),
+        "base_feed": ("0.5u", "3.8u"),
+        "damping": ("4u", "3.0u"),
+        "supply_feed": ("20u", "0.5u"),
+        "replica_collector": ("2u", "1.04u"),
+        "switch": ("100u", "0.13u", 10),
+        # the netlist's 10u by 0.3u is shorter than the kit's 0.5 um minimum (Rppd.e); 13.5u by 0.5u gives
+        # the same 14.8 ohm in the kit's model
+        "stopper": ("13.5u", "0.5u"),
+        "input_cap": "20u",
+        "shunt_cap": "8u",
+        "output_cap": "23u",
+        "bypass_cap": "58u",
+        "damping_cap": "58u",
+        "supply_cap": "58u",
+    },
+}
+
+layers = {"GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
+          "TopMetal1": 126}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+
+
+def um(value):
+    return float(value.rstrip("u"))
+
+
+def place(cell, name, x, y, rotation=0, **params):
+    pcell = layout.create_cell(name, "SG13_dev", params)
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    cell.shapes(layout.layer(layers[layer], 0)).insert(shape)
+
+
+def via_stack(cell, bottom, top, x, y, columns=2, rows=2):
+    place(cell, "via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows,
+          vt1_columns=columns, vt1_rows=rows)
+
+
+def port(cell, layer, name, x, y):
+    cell.shapes(layout.layer(layers[layer], 25)).insert(pya.DText(name, x, y))
+
+
+# floorplan of a stage
+pitch = 7.5                       # unit columns
+columns = 23                      # dummy, 10 units, replica, 10 units, dummy
+replica = 11
+first_column = 30.0
+cap_pitch = 60.6                  # 58 um plates, TopMetal1 apart by more than 1.64 um
+cap_slots = [26.0, 86.6, 147.2]
+spine = (-6.0, -2.0)              # ground spine, Metal1 and Metal5
+channel = 210.0                   # base feeds, replica collector resistor, switch
+
+
+def column_x(i):
+    return first_column + pitch * i
+
+
+def draw_ballast(cell, x, y_top, length):
+    """Four rppd segments in series under x; y_top is the top of the first head. Returns the
+    y of every head, top of the string first."""
+    segment_pitch = length + 1.6
+    heads = []
+    for k in range(4):
+        y = y_top - 0.43 - length - k * segment_pitch
+        place(cell, "rppd", x - 2.0, y, w="4u", l=f"{length:g}u")
+        heads.append((y + length + 0.13, y + length + 0.43))
+        heads.append((y - 0.43, y - 0.13))
+        if k > 0:
+            box(cell, "Metal1", x - 1.98, y + length + 0.13, x + 1.98, y + segment_pitch - 0.13)
+    return heads
+
+
+def draw_cap(cell, x, y, side):
+    place(cell, "cmim", x, y, w=side, l=side)
+
+
+def ground_straps(cell, y1, y2):
+    y = y1 + 2.0
+    while y + 8.0 < y2:
+        box(cell, "Metal5", spine[0], y, cap_slots[0], y + 8.0)
+        y += 20.0
+
+
+def draw_units(cell, size):
+    """The unit row: npn13G2, its base strap and its ballast string a column, with buses."""
+    length = um(size["ballast"][1])
+    base_y = -4.0
+    emitter_y = -7.1
+    levels = {}
+
+    for i in range(columns):
+        x = column_x(i)
+        place(cell, "npn13G2", x, 0, Nx=1)
+        heads = draw_ballast(cell, x, -7.5, length)
+        bottom = heads[-1]
+        top = heads[0]
+
+        if i in (0, columns - 1):
+            # dummy: every terminal and every ballast head on gnd
+            side = x - 3.5 if i == 0 else x + 3.0
+            rail_top = bottom[0] - 1.8
+            box(cell, "Metal1", x - 0.5, -1.26, x + 0.5, 1.25)
+            box(cell, "Metal1", side, -1.3, x + (0.975 if i == 0 else -0.975), -1.0)
+            box(cell, "Metal1", side, rail_top, side + 0.5, -1.0)
+            for y1, y2 in heads:
+                box(cell, "Metal1", side, y1, x + (1.98 if i == 0 else -1.98), y2)
+            continue
+
+        box(cell, "Metal1", x - 1.9, -4.3, x - 0.9, -1.02)
+        via_stack(cell, "Metal2", "Metal3", x, 0)
+        box(cell, "Metal3", x - 0.4, emitter_y, x + 0.4, 0.3)
+        box(cell, "Metal1", x - 1.98, top[0], x + 1.98, -6.7)
+        if i == replica:
+            box(cell, "Metal1", x - 0.5, 1.01, x + 0.5, 3.4)
+            via_stack(cell, "Metal1", "Metal5", x, 3.0)
+            via_stack(cell, "Metal1", "Metal5", x - 1.35, -2.5)
+            via_stack(cell, "Metal1", "Metal3", x, emitter_y)
+            box(cell, "Metal1", x - 0.6, bottom[0] - 0.875, x + 0.6, bottom[1])
+            via_stack(cell, "Metal1", "Metal5", x, bottom[0] - 0.77, 3, 1)
+        else:
+            box(cell, "Metal1", x - 0.5, 1.01, x + 0.5, 5.6)
+            via_stack(cell, "Metal1", "Metal4", x, 5.3)
+            via_stack(cell, "Metal1", "Metal4", x - 1.4, base_y)
+            via_stack(cell, "Metal1", "Metal4", x, emitter_y)
+            box(cell, "Metal1", x - 1.98, bottom[0] - 1.9, x + 1.98, bottom[1])
+
+    bottom = heads[-1][0]
+    levels["rail"] = (bottom - 3.3, bottom - 1.8)
+    levels["replica_sw"] = bottom - 0.77
+    return levels
+
+
+def draw_stage(name):
+    size = sizes[name]
+    cell = layout.create_cell(name)
+    levels = draw_units(cell, size)
+    rail_bottom, rail_top = levels["rail"]
+    right = column_x(columns - 1) + 3.75
+
+    # buses over the unit row
+    box(cell, "Metal4", column_x(1) - 3.75, 4.3, column_x(columns - 2) + 3.75, 6.3)
+    box(cell, "Metal4", 22.9, -4.4, right - 3.0, -3.6)
+    box(cell, "Metal4", right - 3.0, -4.2, channel + 1.9, -3.8)
+    box(cell, "Metal4", column_x(1) - 3.0, -7.7, column_x(columns - 2) + 3.0, -6.5)
+    port(cell, "Metal4", "col", column_x(1), 5.3)
+
+    # ground rail and spine, tapped to the substrate
+    box(cell, "Metal1", spine[0], rail_bottom, channel + 34, rail_top)
+    for x in [column_x(i) for i in range(columns)] + [channel + 2.8 + 8.4 * k for k in range(4)]:
+        place(cell, "ptap1", x - 0.5, rail_bottom + 0.25, w="1u", l="1u")
+    spine_bottom, spine_top = -150.0, 136.0
+    box(cell, "Metal1", spine[0], spine_bottom, spine[1], spine_top)
+    box(cell, "Metal5", spine[0], spine_bottom, spine[1], spine_top)
+    y = spine_bottom + 5
+    while y < spine_top - 5:
+        place(cell, "ptap1", spine[0] + 1.5, y - 2.0, w="1u", l="1u")
+        via_stack(cell, "Metal1", "Metal5", spine[0] + 2.0, y + 1.0)
+        y += 10
+    port(cell, "Metal1", "gnd", spine[0] + 2.0, 0)
+
+    # emitter bypass row below the units
+    # the emitter bus comes down between the columns to a Metal4 bar, whose TopMetal1 stacks reach
+    # the top plates
+    tap_y = rail_bottom - 1.5
+    for i in range(1, columns - 2):
+        x = column_x(i) + pitch / 2
+        box(cell, "Metal4", x - 0.6, tap_y, x + 0.6, -6.5)
+        if i % 2:
+            via_stack(cell, "Metal4", "TopMetal1", x, tap_y, 3, 3)
+    box(cell, "Metal4", column_x(1) + pitch / 2 - 1.2, tap_y - 1.1, column_x(columns - 3) + pitch / 2 + 1.2,
+        tap_y + 1.1)
+    bypass_top = tap_y - 2.5
+    side = um(size["bypass_cap"])
+    for x in cap_slots:
+        draw_cap(cell, x, bypass_top - side, size["bypass_cap"])
+    lower = bypass_top - cap_pitch
+    draw_cap(cell, cap_slots[0], lower - side, size["bypass_cap"])
+    box(cell, "TopMetal1", cap_slots[0], bypass_top - 3.0, cap_slots[-1] + side, tap_y + 1.47)
+    box(cell, "TopMetal1", cap_slots[0] + 14, lower - 3.0, cap_slots[0] + 44, bypass_top - side + 3.0)
+    box(cell, "Metal5", cap_slots[0] - 0.6, bypass_top - side - 0.6, cap_slots[-1] + side + 0.6,
+        bypass_top + 0.6)
+    box(cell, "Metal5", cap_slots[0] - 0.6, lower - side - 0.6, cap_slots[0] + side + 0.6, bypass_top)
+    if name == "lna_stage1":
+        port(cell, "Metal5", "emit", cap_slots[0] - 0.3, bypass_top - side / 2)
+    else:
+        ground_straps(cell, lower - side, bypass_top)
+
+    # collector side: damping resistor into its dc-block, supply bank above
+    plate_bottom = 16.0
+    damping = um(size["damping"][1])
+    x = column_x(9) + pitch / 2 - 2.0
+    place(cell, "rppd", x, 8.0, w=size["damping"][0], l=size["damping"][1])
+    box(cell, "Metal1", x + 1.5, 4.99, x + 2.5, 7.87)
+    via_stack(cell, "Metal1", "Metal4", x + 2.0, 5.3)
+    head = 8.0 + damping + 0.43
+    via_stack(cell, "Metal1", "TopMetal1", x + 2.0, head + 1.2)
+    box(cell, "Metal1", x + 1.5, head - 0.3, x + 2.5, head + 1.51)
+    box(cell, "TopMetal1", x - 0.25, head + 0.15, x + 4.25, plate_bottom + 1.0)
+    draw_cap(cell, cap_slots[1], plate_bottom, size["damping_cap"])
+
+    side = um(size["supply_cap"])
+    upper = plate_bottom + cap_pitch
+    for x in cap_slots:
+        draw_cap(cell, x, upper, size["supply_cap"])
+    draw_cap(cell, cap_slots[0], plate_bottom, size["supply_cap"])
+    supply_top = upper + side
+    box(cell, "TopMetal1", cap_slots[0], supply_top - 4.0, cap_slots[-1] + side, supply_top - 0.02)
+    box(cell, "TopMetal1", cap_slots[0] + 14, plate_bottom + side - 3.0, cap_slots[0] + 44, upper + 3.0)
+    box(cell, "Metal5", cap_slots[0] - 0.6, plate_bottom - 0.6, cap_slots[1] + side + 0.6, supply_top + 0.6)
+    box(cell, "Metal5", cap_slots[0] - 0.6, upper - 0.6, cap_slots[2] + side + 0.6, supply_top + 0.6)
+    ground_straps(cell, plate_bottom, supply_top)
+    port(cell, "TopMetal1", "sup", cap_slots[1] + side / 2, supply_top - 2.0)
+
+    feed_width, feed_length = size["supply_feed"]
+    for x in (cap_slots[0] + 4, cap_slots[0] + 30):
+        place(cell, "rppd", x, supply_top + 3.4, w=feed_width, l=feed_length)
+        via_stack(cell, "Metal1", "TopMetal1", x + 10, supply_top + 2.0)
+        box(cell, "Metal1", x + 9.5, supply_top + 1.69, x + 10.5, supply_top + 3.27)
+        box(cell, "TopMetal1", x + 8.5, supply_top - 1.0, x + 11.5, supply_top + 3.05)
+    feed_top = supply_top + 3.4 + um(feed_length)
+    box(cell, "Metal1", cap_slots[0] + 4.02, feed_top + 0.13, cap_slots[0] + 30 + um(feed_width) - 0.02,
+        feed_top + 1.0)
+    port(cell, "Metal1", "vcc", cap_slots[0] + 20, feed_top + 0.6)
+
+    draw_channel(cell, size, levels)
+    if name == "lna_stage1":
+        draw_input_stage1(cell, size)
+    else:
+        draw_input_stage2(cell, size)
+        draw_output_stage2(cell, size, plate_bottom)
+    return cell
+
+
+def draw_channel(cell, size, levels):
+    """Base feeds of the stage and its replica, the replica collector resistor and the replica
+    switch, right of the unit row."""
+    rail_bottom = levels["rail"][0]
+    x_replica = column_x(replica)
+
+    # replica collector resistor
+    length = um(size["replica_collector"][1])
+    x = channel + 2.0
+    place(cell, "rppd", x, 8.0, w=size["replica_collector"][0], l=size["replica_collector"][1])
+    via_stack(cell, "Metal1", "Metal5", x + 1.0, 3.0)
+    box(cell, "Metal1", x + 0.65, 2.69, x + 1.35, 7.87)
+    box(cell, "Metal5", x_replica - 0.4, 2.6, x + 1.7, 3.4)
+    port(cell, "Metal1", "rep_c", x + 1.0, 8.0 + length + 0.28)
+
+    # base feeds: a dummy, the stage's own, 20 in series for the replica, a dummy
+    width, length = size["base_feed"]
+    length = um(length)
+    y = -6.43 - length
+    top = (y + length + 0.13, y + length + 0.43)
+    bottom = (y - 0.43, y - 0.13)
+    feed_x = [channel + 1.4 * k for k in range(23)]
+    for x in feed_x:
+        place(cell, "rppd", x, y, w=width, l=f"{length:g}u")
+    for x in (feed_x[0], feed_x[-1]):
+        box(cell, "Metal1", x + 0.02, rail_bottom + 0.5, x + 0.48, top[1])
+    for k in range(1, 21):
+        y1, y2 = bottom if k % 2 else top
+        box(cell, "Metal1", feed_x[k] + 0.02, y1, feed_x[k + 1] + 0.48, y2)
+    box(cell, "Metal1", feed_x[1] + 0.02, top[0], feed_x[1] + 0.48, top[1] + 0.9)
+    via_stack(cell, "Metal1", "Metal4", feed_x[1] + 0.25, top[1] + 0.55)
+    box(cell, "Metal4", feed_x[1], top[1] + 0.2, feed_x[1] + 0.5, -3.8)
+    port(cell, "Metal1", "bias", feed_x[1] + 0.95, sum(bottom) / 2)
+    x = feed_x[21]
+    box(cell, "Metal1", x + 0.02, bottom[0] - 1.0, x + 0.48, bottom[1])
+    via_stack(cell, "Metal1", "Metal5", x + 0.25, bottom[0] - 0.55)
+    box(cell, "Metal5", x_replica - 1.75, -2.9, x + 0.6, -2.1)
+    box(cell, "Metal5", x - 0.1, bottom[0] - 0.85, x + 0.6, -2.1)
+
+    # replica switch, fingers strapped in Metal1: sources up to the rail, drains down
+    width, length, fingers = size["switch"]
+    x, y = channel + 4.0, rail_bottom - 11.2
+    place(cell, "nmos", x, y, w=width, l=length, ng=fingers)
+    for j in range(fingers + 1):
+        strip = x + 0.07 + 0.51 * j
+        if j % 2:
+            box(cell, "Metal1", strip, y - 0.9, strip + 0.16, y)
+        else:
+            box(cell, "Metal1", strip, y + 10.0, strip + 0.16, y + 11.4)
+    span = x + 0.51 * fingers + 0.23
+    box(cell, "Metal1", x + 0.07, y + 10.9, span, y + 11.4)
+    box(cell, "Metal1", x + 0.07, y - 0.9, span, y - 0.4)
+    box(cell, "GatPoly", x - 0.9, y + 10.18, x + 0.51 * (fingers - 1) + 0.47, y + 10.48)
+    box(cell, "GatPoly", x - 0.9, y + 10.18, x - 0.4, y + 10.68)
+    cell.shapes(layout.layer(layers["Cont"], 0)).insert(pya.DBox(x - 0.73, y + 10.35, x - 0.57, y + 10.51))
+    box(cell, "Metal1", x - 2.5, y + 9.5, x - 0.5, y + 10.58)
+    port(cell, "Metal1", "rep_en", x - 1.5, y + 10.0)
+    via_stack(cell, "Metal1", "Metal5", span - 1.0, y - 0.65, 3, 1)
+    box(cell, "Metal5", x_replica - 0.6, levels["replica_sw"] - 0.4, span + 2.0, levels["replica_sw"] + 0.4)
+    box(cell, "Metal5", span + 1.0, y - 0.75, span + 2.0, levels["replica_sw"] + 0.4)
+    box(cell, "Metal5", span - 1.6, y - 0.75, span + 2.0, y - 0.55)
+
+
+def draw_input_stage1(cell, size):
+    side = um(size["input_cap"])
+    draw_cap(cell, 2.0, -10.0, size["input_cap"])
+    port(cell, "TopMetal1", "rf_in", 2.0 + side / 2, 0)
+    port(cell, "Metal5", "gate", 1.7, 0)
+    port(cell, "Metal4", "base", 23.4, -4.0)
+
+
+def draw_input_stage2(cell, size):
+    # series arm
+    side = um(size["input_cap"])
+    draw_cap(cell, 2.0, -10.0, size["input_cap"])
+    port(cell, "TopMetal1", "in", 2.0 + side / 2, 0)
+
+    # shunt arm, its top plate reached through a TopVia1 stack off the series arm's bottom plate
+    draw_cap(cell, 8.0, -22.0, size["shunt_cap"])
+    via_stack(cell, "Metal5", "TopMetal1", 19.0, -13.0)
+    box(cell, "Metal5", 18.27, -13.73, 19.73, -10.0)
+    box(cell, "TopMetal1", 14.0, -15.0, 20.05, -11.95)
+    box(cell, "Metal5", spine[0], -20.0, 8.0, -16.0)
+
+    # base stopper into the base bus
+    width, length = size["stopper"]
+    place(cell, "rppd", 4.0, 12.5, w=width, l=length)
+    top = 12.5 + um(length) + 0.13
+    via_stack(cell, "Metal1", "Metal5", 9.0, 11.4, 3, 1)
+    box(cell, "Metal1", 8.4, 11.295, 9.6, 12.37)
+    box(cell, "Metal5", 8.4, 10.0, 9.6, 11.5)
+    box(cell, "Metal1", 13.0, top, 24.0, top + 0.67)
+    via_stack(cell, "Metal1", "Metal4", 23.4, top + 0.32)
+    box(cell, "Metal4", 22.9, -4.4, 23.9, top + 0.63)
+
+
+def draw_output_stage2(cell, size, plate_bottom):
+    side = um(size["output_cap"])
+    x = 160.0
+    draw_cap(cell, x, plate_bottom, size["output_cap"])
+    via_stack(cell, "Metal4", "TopMetal1", x + side / 2, 5.3, 3, 3)
+    box(cell, "TopMetal1", x + side / 2 - 4.5, 3.83, x + side / 2 + 4.5, plate_bottom + 1.0)
+    port(cell, "Metal5", "out", x - 0.3, plate_bottom + side / 2)
+
+
+os.makedirs("build/gds", exist_ok=True)
+for name in sizes:
+    cell = draw_stage(name)
+    options = pya.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(f"build/gds/{name}.gds", options)
