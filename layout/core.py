@@ -70,11 +70,11 @@ def port(cell, layer, name, x, y):
 pitch = 7.5                       # unit columns
 columns = 23                      # dummy, 10 units, replica, 10 units, dummy
 replica = 11
-first_column = 30.0
+first_column = 67.5
 cap_pitch = 60.6                  # 58 um plates, TopMetal1 apart by more than 1.64 um
-cap_slots = [26.0, 86.6, 147.2]
-spine = (-6.0, -2.0)              # ground spine, Metal1 and Metal5
-channel = 210.0                   # base feeds, replica collector resistor, switch
+cap_slots = [cap_pitch * k for k in range(5)]
+spine = (-8.0, -4.0)              # ground spine, Metal1 and Metal5
+feeds = 26.0                      # base feeds, left of the unit row
 
 
 def column_x(i):
@@ -100,10 +100,10 @@ def draw_cap(cell, x, y, side):
     place(cell, "cmim", x, y, w=side, l=side)
 
 
-def ground_straps(cell, y1, y2):
+def ground_straps(cell, y1, y2, x2):
     y = y1 + 2.0
     while y + 8.0 < y2:
-        box(cell, "Metal5", spine[0], y, cap_slots[0], y + 8.0)
+        box(cell, "Metal5", spine[0], y, x2, y + 8.0)
         y += 20.0
 
 
@@ -164,25 +164,11 @@ def draw_stage(name):
     right = column_x(columns - 1) + 3.75
 
     # buses over the unit row
-    box(cell, "Metal4", column_x(1) - 3.75, 4.3, column_x(columns - 2) + 3.75, 6.3)
+    col_end = right if name == "lna_stage2" else column_x(columns - 2) + 3.75
+    box(cell, "Metal4", column_x(0) - 3.5, 4.3, col_end, 6.3)
     box(cell, "Metal4", 22.9, -4.4, right - 3.0, -3.6)
-    box(cell, "Metal4", right - 3.0, -4.2, channel + 1.9, -3.8)
     box(cell, "Metal4", column_x(1) - 3.0, -7.7, column_x(columns - 2) + 3.0, -6.5)
     port(cell, "Metal4", "col", column_x(1), 5.3)
-
-    # ground rail and spine, tapped to the substrate
-    box(cell, "Metal1", spine[0], rail_bottom, channel + 34, rail_top)
-    for x in [column_x(i) for i in range(columns)] + [channel + 2.8 + 8.4 * k for k in range(4)]:
-        place(cell, "ptap1", x - 0.5, rail_bottom + 0.25, w="1u", l="1u")
-    spine_bottom, spine_top = -150.0, 136.0
-    box(cell, "Metal1", spine[0], spine_bottom, spine[1], spine_top)
-    box(cell, "Metal5", spine[0], spine_bottom, spine[1], spine_top)
-    y = spine_bottom + 5
-    while y < spine_top - 5:
-        place(cell, "ptap1", spine[0] + 1.5, y - 2.0, w="1u", l="1u")
-        via_stack(cell, "Metal1", "Metal5", spine[0] + 2.0, y + 1.0)
-        y += 10
-    port(cell, "Metal1", "gnd", spine[0] + 2.0, 0)
 
     # emitter bypass row below the units
     # the emitter bus comes down between the columns to a Metal4 bar, whose TopMetal1 stacks reach
@@ -197,79 +183,86 @@ def draw_stage(name):
         tap_y + 1.1)
     bypass_top = tap_y - 2.5
     side = um(size["bypass_cap"])
-    for x in cap_slots:
+    for x in cap_slots[1:]:
         draw_cap(cell, x, bypass_top - side, size["bypass_cap"])
-    lower = bypass_top - cap_pitch
-    draw_cap(cell, cap_slots[0], lower - side, size["bypass_cap"])
-    box(cell, "TopMetal1", cap_slots[0], bypass_top - 3.0, cap_slots[-1] + side, tap_y + 1.47)
-    box(cell, "TopMetal1", cap_slots[0] + 14, lower - 3.0, cap_slots[0] + 44, bypass_top - side + 3.0)
-    box(cell, "Metal5", cap_slots[0] - 0.6, bypass_top - side - 0.6, cap_slots[-1] + side + 0.6,
+    box(cell, "TopMetal1", cap_slots[1], bypass_top - 3.0, cap_slots[-1] + side, tap_y + 1.47)
+    box(cell, "Metal5", cap_slots[1] - 0.6, bypass_top - side - 0.6, cap_slots[-1] + side + 0.6,
         bypass_top + 0.6)
-    box(cell, "Metal5", cap_slots[0] - 0.6, lower - side - 0.6, cap_slots[0] + side + 0.6, bypass_top)
     if name == "lna_stage1":
-        port(cell, "Metal5", "emit", cap_slots[0] - 0.3, bypass_top - side / 2)
+        port(cell, "Metal5", "emit", cap_slots[1] - 0.3, bypass_top - side / 2)
     else:
-        ground_straps(cell, lower - side, bypass_top)
+        ground_straps(cell, bypass_top - side, bypass_top - 10.0, cap_slots[1])
+    bottom = bypass_top - side - 1.0
 
-    # collector side: damping resistor into its dc-block, supply bank above
+    # collector side: damping resistor into its dc-block, supply bank
     plate_bottom = 16.0
     damping = um(size["damping"][1])
-    x = column_x(9) + pitch / 2 - 2.0
+    x = column_x(0) - 2.0
     place(cell, "rppd", x, 8.0, w=size["damping"][0], l=size["damping"][1])
     box(cell, "Metal1", x + 1.5, 4.99, x + 2.5, 7.87)
     via_stack(cell, "Metal1", "Metal4", x + 2.0, 5.3)
     head = 8.0 + damping + 0.43
     via_stack(cell, "Metal1", "TopMetal1", x + 2.0, head + 1.2)
     box(cell, "Metal1", x + 1.5, head - 0.3, x + 2.5, head + 1.51)
-    box(cell, "TopMetal1", x - 0.25, head + 0.15, x + 4.25, plate_bottom + 1.0)
-    draw_cap(cell, cap_slots[1], plate_bottom, size["damping_cap"])
+    box(cell, "TopMetal1", 50.0, head + 0.15, x + 4.25, head + 2.25)
+    box(cell, "TopMetal1", 50.0, head + 0.15, 56.0, plate_bottom + 1.0)
+    draw_cap(cell, cap_slots[0], plate_bottom, size["damping_cap"])
 
     side = um(size["supply_cap"])
-    upper = plate_bottom + cap_pitch
-    for x in cap_slots:
-        draw_cap(cell, x, upper, size["supply_cap"])
-    draw_cap(cell, cap_slots[0], plate_bottom, size["supply_cap"])
-    supply_top = upper + side
-    box(cell, "TopMetal1", cap_slots[0], supply_top - 4.0, cap_slots[-1] + side, supply_top - 0.02)
-    box(cell, "TopMetal1", cap_slots[0] + 14, plate_bottom + side - 3.0, cap_slots[0] + 44, upper + 3.0)
-    box(cell, "Metal5", cap_slots[0] - 0.6, plate_bottom - 0.6, cap_slots[1] + side + 0.6, supply_top + 0.6)
-    box(cell, "Metal5", cap_slots[0] - 0.6, upper - 0.6, cap_slots[2] + side + 0.6, supply_top + 0.6)
-    ground_straps(cell, plate_bottom, supply_top)
-    port(cell, "TopMetal1", "sup", cap_slots[1] + side / 2, supply_top - 2.0)
+    for x in cap_slots[1:]:
+        draw_cap(cell, x, plate_bottom, size["supply_cap"])
+    supply_top = plate_bottom + side
+    box(cell, "TopMetal1", cap_slots[1], supply_top - 4.0, cap_slots[-1] + side, supply_top - 0.02)
+    box(cell, "Metal5", cap_slots[0] - 0.6, plate_bottom - 0.6, cap_slots[-1] + side + 0.6, supply_top + 0.6)
+    ground_straps(cell, plate_bottom, supply_top, cap_slots[0])
+    port(cell, "TopMetal1", "sup", cap_slots[2] + side / 2, supply_top - 2.0)
 
     feed_width, feed_length = size["supply_feed"]
-    for x in (cap_slots[0] + 4, cap_slots[0] + 30):
+    for x in (cap_slots[1] + 4, cap_slots[1] + 30):
         place(cell, "rppd", x, supply_top + 3.4, w=feed_width, l=feed_length)
         via_stack(cell, "Metal1", "TopMetal1", x + 10, supply_top + 2.0)
         box(cell, "Metal1", x + 9.5, supply_top + 1.69, x + 10.5, supply_top + 3.27)
         box(cell, "TopMetal1", x + 8.5, supply_top - 1.0, x + 11.5, supply_top + 3.05)
     feed_top = supply_top + 3.4 + um(feed_length)
-    box(cell, "Metal1", cap_slots[0] + 4.02, feed_top + 0.13, cap_slots[0] + 30 + um(feed_width) - 0.02,
+    box(cell, "Metal1", cap_slots[1] + 4.02, feed_top + 0.13, cap_slots[1] + 30 + um(feed_width) - 0.02,
         feed_top + 1.0)
-    port(cell, "Metal1", "vcc", cap_slots[0] + 20, feed_top + 0.6)
+    port(cell, "Metal1", "vcc", cap_slots[1] + 20, feed_top + 0.6)
 
-    draw_channel(cell, size, levels)
+    # ground rail and spine, tapped to the substrate
+    box(cell, "Metal1", spine[0], rail_bottom, right + 0.5, rail_top)
+    for x in [column_x(i) for i in range(columns)] + [30.0 + 8.0 * k for k in range(4)]:
+        place(cell, "ptap1", x - 0.5, rail_bottom + 0.25, w="1u", l="1u")
+    box(cell, "Metal1", spine[0], bottom, spine[1], supply_top)
+    box(cell, "Metal5", spine[0], bottom, spine[1], supply_top)
+    y = bottom + 5.0
+    while y < supply_top - 5.0:
+        place(cell, "ptap1", spine[0] + 1.5, y - 2.0, w="1u", l="1u")
+        via_stack(cell, "Metal1", "Metal5", spine[0] + 2.0, y + 1.0)
+        y += 10.0
+    port(cell, "Metal1", "gnd", spine[0] + 2.0, 0)
+
+    draw_replica_feeds(cell, size, levels)
     if name == "lna_stage1":
         draw_input_stage1(cell, size)
     else:
         draw_input_stage2(cell, size)
-        draw_output_stage2(cell, size, plate_bottom)
+        draw_output_stage2(cell, size)
     return cell
 
 
-def draw_channel(cell, size, levels):
+def draw_replica_feeds(cell, size, levels):
     """Base feeds of the stage and its replica, the replica collector resistor and the replica
-    switch, right of the unit row."""
+    switch, left of the unit row."""
     rail_bottom = levels["rail"][0]
     x_replica = column_x(replica)
 
     # replica collector resistor
     length = um(size["replica_collector"][1])
-    x = channel + 2.0
+    x = feeds + 2.0
     place(cell, "rppd", x, 8.0, w=size["replica_collector"][0], l=size["replica_collector"][1])
     via_stack(cell, "Metal1", "Metal5", x + 1.0, 3.0)
     box(cell, "Metal1", x + 0.65, 2.69, x + 1.35, 7.87)
-    box(cell, "Metal5", x_replica - 0.4, 2.6, x + 1.7, 3.4)
+    box(cell, "Metal5", x + 0.3, 2.6, x_replica + 0.4, 3.4)
     port(cell, "Metal1", "rep_c", x + 1.0, 8.0 + length + 0.28)
 
     # base feeds: a dummy, the stage's own, 20 in series for the replica, a dummy
@@ -278,7 +271,7 @@ def draw_channel(cell, size, levels):
     y = -6.43 - length
     top = (y + length + 0.13, y + length + 0.43)
     bottom = (y - 0.43, y - 0.13)
-    feed_x = [channel + 1.4 * k for k in range(23)]
+    feed_x = [feeds + 1.4 * k for k in range(23)]
     for x in feed_x:
         place(cell, "rppd", x, y, w=width, l=f"{length:g}u")
     for x in (feed_x[0], feed_x[-1]):
@@ -288,17 +281,17 @@ def draw_channel(cell, size, levels):
         box(cell, "Metal1", feed_x[k] + 0.02, y1, feed_x[k + 1] + 0.48, y2)
     box(cell, "Metal1", feed_x[1] + 0.02, top[0], feed_x[1] + 0.48, top[1] + 0.9)
     via_stack(cell, "Metal1", "Metal4", feed_x[1] + 0.25, top[1] + 0.55)
-    box(cell, "Metal4", feed_x[1], top[1] + 0.2, feed_x[1] + 0.5, -3.8)
+    box(cell, "Metal4", feed_x[1], top[1] + 0.2, feed_x[1] + 0.5, -4.0)
     port(cell, "Metal1", "bias", feed_x[1] + 0.95, sum(bottom) / 2)
     x = feed_x[21]
     box(cell, "Metal1", x + 0.02, bottom[0] - 1.0, x + 0.48, bottom[1])
     via_stack(cell, "Metal1", "Metal5", x + 0.25, bottom[0] - 0.55)
-    box(cell, "Metal5", x_replica - 1.75, -2.9, x + 0.6, -2.1)
+    box(cell, "Metal5", x - 0.1, -2.9, x_replica - 1.0, -2.1)
     box(cell, "Metal5", x - 0.1, bottom[0] - 0.85, x + 0.6, -2.1)
 
     # replica switch, fingers strapped in Metal1: sources up to the rail, drains down
     width, length, fingers = size["switch"]
-    x, y = channel + 4.0, rail_bottom - 11.2
+    x, y = 40.0, rail_bottom - 11.2
     place(cell, "nmos", x, y, w=width, l=length, ng=fingers)
     for j in range(fingers + 1):
         strip = x + 0.07 + 0.51 * j
@@ -315,7 +308,7 @@ def draw_channel(cell, size, levels):
     box(cell, "Metal1", x - 2.5, y + 9.5, x - 0.5, y + 10.58)
     port(cell, "Metal1", "rep_en", x - 1.5, y + 10.0)
     via_stack(cell, "Metal1", "Metal5", span - 1.0, y - 0.65, 3, 1)
-    box(cell, "Metal5", x_replica - 0.6, levels["replica_sw"] - 0.4, span + 2.0, levels["replica_sw"] + 0.4)
+    box(cell, "Metal5", span + 1.0, levels["replica_sw"] - 0.4, x_replica + 0.6, levels["replica_sw"] + 0.4)
     box(cell, "Metal5", span + 1.0, y - 0.75, span + 2.0, levels["replica_sw"] + 0.4)
     box(cell, "Metal5", span - 1.6, y - 0.75, span + 2.0, y - 0.55)
 
@@ -353,13 +346,13 @@ def draw_input_stage2(cell, size):
     box(cell, "Metal4", 22.9, -4.4, 23.9, top + 0.63)
 
 
-def draw_output_stage2(cell, size, plate_bottom):
+def draw_output_stage2(cell, size):
     side = um(size["output_cap"])
-    x = 160.0
-    draw_cap(cell, x, plate_bottom, size["output_cap"])
-    via_stack(cell, "Metal4", "TopMetal1", x + side / 2, 5.3, 3, 3)
-    box(cell, "TopMetal1", x + side / 2 - 4.5, 3.83, x + side / 2 + 4.5, plate_bottom + 1.0)
-    port(cell, "Metal5", "out", x - 0.3, plate_bottom + side / 2)
+    x, y = 244.0, -10.0
+    draw_cap(cell, x, y, size["output_cap"])
+    via_stack(cell, "Metal4", "TopMetal1", column_x(columns - 1), 5.3, 3, 3)
+    box(cell, "TopMetal1", column_x(columns - 1) - 1.5, 3.83, x + 1.0, 6.77)
+    port(cell, "Metal5", "out", x - 0.3, y + side / 2)
 
 
 os.makedirs("build/gds", exist_ok=True)
