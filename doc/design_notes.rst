@@ -185,3 +185,172 @@ base, whose real part depends on the Miller feedback and so on the stage gain, a
 to 0.35 nH (with the stage 1 damping at 63 to 82 ohm) traded S11 at tt between -6.2 and -9.3 dB against
 S21, and did not bring ff_cold and ss_hot below -7 dB. A base-emitter capacitor for a lower input q made
 K negative (see above). The row stays open for corner closure.
+
+Layout of the stages
+--------------------
+
+Both stages are drawn by one klayout.db script (``make layout``) from the PDK's own PCells, with every
+wire placed explicitly. The device sizes sit in one table at the top of the script and follow the
+stage netlists. Each stage is one cell with the same floorplan.
+
+.. image:: plots/layout.png
+
+Stage 1 (left) and stage 2 (right), from ``make layout-plot``.
+
+The 20 units and the replica form one row of 23 columns at a 7.5 um pitch: a dummy npn13G2, ten units,
+the replica, ten units and a second dummy. Every column holds its npn13G2 with the collector strapped
+up, the base strapped down and its four ballast segments below, so the replica has the orientation and
+neighbours of a stage unit. The dummies have every terminal and every ballast segment on gnd, and LVS
+drops them. The collector bus runs above the row and the base bus below it, both on Metal4, and the
+emitter bus lies on Metal4 over the tops of the ballast strings. The emitter bus comes down between the
+columns to a row of TopMetal1 stacks over the emitter bypass capacitors. The ballast strings end on a
+Metal1 ground rail that has a substrate tap under every column. The replica's collector, base and
+ballast end leave the row on Metal5.
+
+The base feeds are one row of 23 identical rppd segments left of the unit row: a dummy, the stage's
+base resistor, the replica's 20 in series and a second dummy. The stage's and replica's base resistors
+therefore match by construction, and the ballast segments are the same in every column. The replica
+switch sits below the ground rail next to the base feeds, with its ten fingers strapped in Metal1, and
+the input network (Cin, or Cc, Ci and the base stopper in stage 2) sits at the left edge.
+
+The capacitors are 58 um plates in two rows. Above the unit row are the damping dc block and the four
+supply capacitors, with the supply feed resistors along their top edge. Below it are the four emitter
+bypass capacitors. Stage 2's output capacitor lies right of the unit row at the end of the collector
+bus. A ground spine on Metal1 and Metal5 at the left edge carries substrate taps and the ground plates.
+The inductors stay lumped outside the core and meet it at the labelled ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - stage
+   * - rf_in, in
+     - TopMetal1 (input capacitor top plate)
+     - 1, 2
+   * - gate, emit
+     - Metal5 (capacitor bottom plates)
+     - 1
+   * - out
+     - Metal5 (output capacitor bottom plate)
+     - 2
+   * - base, col
+     - Metal4
+     - 1 (base), 1 and 2 (col)
+   * - sup
+     - TopMetal1 (supply capacitor top plates)
+     - 1, 2
+   * - vcc, bias, rep_c, rep_en, gnd
+     - Metal1
+     - 1, 2
+
+Both cells pass the PDK's DRC deck with no error and stage 1 matches its netlist in LVS
+(``signoff run signoff/snowlark_core.toml``). Stage 2 matches except for the base stopper (see below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - area (um2)
+   * - lna_stage1
+     - 309.0 by 169.4
+     - 52,345
+   * - lna_stage2
+     - 309.0 by 166.9
+     - 51,578
+
+Extracted capacitance
+^^^^^^^^^^^^^^^^^^^^^
+
+The schematic estimated the wire loads as 15 fF on the base, 20 fF on the collector and 15 fF on the
+emitter. These estimates are removed from the netlists now that the extracted netlist carries the real
+capacitance. The table gives the sum of the extracted wiring capacitors on each net, from the netlists of
+the pex check of ``signoff run signoff/snowlark_core.toml`` (extracted layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - estimate (fF)
+     - stage 1 (fF)
+     - stage 2 (fF)
+   * - base
+     - 15
+     - 37.4 (19.7 to gnd, 12.8 to the emitter)
+     - 43.1 (23.5 to gnd, 12.8 to the emitter)
+   * - col
+     - 20
+     - 33.0 (24.5 to gnd)
+     - 40.3 (28.9 to gnd)
+   * - emitter (emit_dc)
+     - 15
+     - 158.8 (77.9 to gnd, 42.8 to emit)
+     - 156.9 (120.0 to gnd)
+
+The emitter is bypassed by 20 pF, so its extracted capacitance does not matter. In stage 1 the bottom
+plates of the bypass capacitors face the emit port, which adds 116 fF from emit to gnd in parallel with
+le. The base capacitance is more than twice the estimate. About 12 fF of it couples to the emitter and so
+adds to the units' base-emitter capacitance, and most of the rest is the 210 um base bus and the base
+straps.
+
+Block rows
+^^^^^^^^^^
+
+Each stage has one row in the configuration of kind analog, from a testbench that places it between its
+real neighbours: the input match, the bias block, the other stage, the lumped inductors and the output
+match into 50 ohm. The limits come from the budgets of the snowlark architecture (section Budgets). The
+whole amplifier may have a noise figure of 4.2 dB at its worst corner, of which 0.5 dB is for the base
+feed, the ballast and stage 2, so stage 1 with its input network has 3.7 dB. S21 is planned 3 dB above
+the specification's 10 dB at the worst corner, and 1 dB of that is allotted to each stage's layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - schematic tt / ss_hot / ff_cold
+     - extracted tt / ss_hot / ff_cold
+   * - stage 1 noise figure at its collector, 10 GHz
+     - at most 3.7 dB
+     - 2.24 / 2.97 / 1.77 dB
+     - 2.28 / 3.12 / 1.79 dB
+   * - stage 2 lowest voltage gain from col1 to rf_out, 9.5 to 10.5 GHz
+     - at least 1.5 dB
+     - 4.09 / 2.52 / 5.29 dB
+     - 3.85 / 2.32 / 4.98 dB
+   * - S21 of the same testbench, lowest from 9.5 to 10.5 GHz (no row)
+     -
+     - 17.38 / 12.32 / 19.15 dB
+     - 15.11 / 10.39 / 17.82 dB
+
+The schematic figures come from ``signoff sim signoff/snowlark_core.toml BENCH --corner CORNER
+--schematic`` (stage1 and stage2 testbenches, netlists without wire estimates), the extracted ones from
+``signoff run signoff/snowlark_core.toml``. The extracted stage 2 carries the 13.5 um by 0.5 um base
+stopper that its layout draws.
+
+Layout failures
+^^^^^^^^^^^^^^^
+
+Base stopper below the minimum length
+   Stage 2's base stopper is an rppd of 10 um by 0.3 um, while the PDK's shortest rppd is 0.5 um
+   (Rppd.e), and the PCell draws 0.5 um for any shorter length. LVS therefore fails on it. The layout
+   draws 13.5 um by 0.5 um, which gives the same 14.8 ohm in the PDK's model (14.79 against 14.81 ohm
+   at 27 C from an ngspice operating point), and the netlist must take that size. This remains open.
+
+S21 lost to the extracted capacitance
+   With both stages extracted, the lowest in-band S21 of the block testbench falls by 2.3 dB at tt and
+   1.9 dB at ss_hot, to 10.39 dB there, because the extra capacitance on the base and collector tunes
+   the input match and the interstage tank down. An earlier revision of the script ran the base bus on
+   Metal2, 1.2 um wide, and stage 1 had 24.8 fF from base to gnd (``signoff extract
+   signoff/snowlark_core.toml lna_stage1``). On Metal4 and 0.8 um wide it has 19.7 fF. The remaining
+   loss must be recovered by retuning the input match and the interstage tank against the extracted
+   netlist, which remains open.
+
+Base feed row too dense
+   At a 1.0 um pitch the base feed segments broke the pSD, EXTBlock and SalBlock spacing rules. They
+   are drawn at a 1.4 um pitch.
+
+Metal5 wider than 30 um
+   A single Metal5 sheet from the ground spine to the capacitor plates needed slots (Slt.c.M5), so the
+   plates are tied to the spine by 8 um straps.
