@@ -200,8 +200,9 @@ Stage 1 (left) and stage 2 (right), from ``make layout-plot``.
 The 20 units and the replica form one row of 23 columns at a 7.5 um pitch: a dummy npn13G2, ten units,
 the replica, ten units and a second dummy. Every column holds its npn13G2 with the collector strapped
 up, the base strapped down and its four ballast segments below, so the replica has the orientation and
-neighbours of a stage unit. The dummies have every terminal and every ballast segment on gnd, and LVS
-drops them. The collector bus runs above the row and the base bus below it, both on Metal4, and the
+neighbours of a stage unit. The replica sits at the centroid of the stage's units, where a linear
+gradient along the row moves it as much as their mean. The dummies have every terminal and every
+ballast segment on gnd, and LVS drops them. The collector bus runs above the row and the base bus below it, both on Metal4, and the
 emitter bus lies on Metal4 over the tops of the ballast strings. The emitter bus comes down between the
 columns to a row of TopMetal1 stacks over the emitter bypass capacitors. The ballast strings end on a
 Metal1 ground rail that has a substrate tap under every column. The replica's collector, base and
