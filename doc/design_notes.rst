@@ -202,11 +202,14 @@ the replica, ten units and a second dummy. Every column holds its npn13G2 with t
 up, the base strapped down and its four ballast segments below, so the replica has the orientation and
 neighbours of a stage unit. The replica sits at the centroid of the stage's units, where a linear
 gradient along the row moves it as much as their mean. The dummies have every terminal and every
-ballast segment on gnd, and LVS drops them. The collector bus runs above the row and the base bus below it, both on Metal4, and the
-emitter bus lies on Metal4 over the tops of the ballast strings. The emitter bus comes down between the
-columns to a row of TopMetal1 stacks over the emitter bypass capacitors. The ballast strings end on a
-Metal1 ground rail that has a substrate tap under every column. The replica's collector, base and
-ballast end leave the row on Metal5.
+ballast segment on gnd, and LVS drops them.
+
+The collector bus runs above the row on Metal4, with the col port at its middle. The base bus runs below
+the row on TopMetal1, whose sheet resistance is a fifth of Metal4's (see Base bus resistance below). The
+emitter bus lies on Metal4 over the tops of the ballast strings and comes down between the columns to a
+row of TopMetal1 stacks over the emitter bypass capacitors. The ballast strings end on a Metal1 ground
+rail that has a substrate tap under every column. The replica's collector, base and ballast end leave
+the row on Metal5.
 
 The base feeds are one row of 23 identical rppd segments left of the unit row: a dummy, the stage's
 base resistor, the replica's 20 in series and a second dummy. The stage's and replica's base resistors
@@ -235,9 +238,12 @@ The inductors stay lumped outside the core and meet it at the labelled ports.
    * - out
      - Metal5 (output capacitor bottom plate)
      - 2
-   * - base, col
+   * - base
+     - TopMetal1
+     - 1
+   * - col
      - Metal4
-     - 1 (base), 1 and 2 (col)
+     - 1, 2
    * - sup
      - TopMetal1 (supply capacitor top plates)
      - 1, 2
@@ -278,22 +284,22 @@ the pex check of ``signoff run signoff/snowlark_core.toml`` (extracted layout).
      - stage 2 (fF)
    * - base
      - 15
-     - 37.4 (19.7 to gnd, 12.8 to the emitter)
-     - 43.1 (23.5 to gnd, 12.8 to the emitter)
+     - 44.8 (28.8 to gnd, 12.0 to the emitter)
+     - 51.8 (34.3 to gnd, 12.0 to the emitter)
    * - col
      - 20
-     - 33.0 (24.5 to gnd)
-     - 40.3 (28.9 to gnd)
+     - 34.0 (26.4 to gnd)
+     - 41.3 (30.8 to gnd)
    * - emitter (emit_dc)
      - 15
-     - 158.8 (77.9 to gnd, 42.8 to emit)
-     - 156.9 (120.0 to gnd)
+     - 163.6 (80.9 to gnd, 42.8 to emit)
+     - 161.7 (122.9 to gnd)
 
 The emitter is bypassed by 20 pF, so its extracted capacitance does not matter. In stage 1 the bottom
 plates of the bypass capacitors face the emit port, which adds 116 fF from emit to gnd in parallel with
-le. The base capacitance is more than twice the estimate. About 12 fF of it couples to the emitter and so
-adds to the units' base-emitter capacitance, and most of the rest is the 210 um base bus and the base
-straps.
+le. The base capacitance is three times the estimate. About 12 fF of it couples to the emitter and so
+adds to the units' base-emitter capacitance, and the via stacks that take each base up to the TopMetal1
+bus add about 10 fF of the rest.
 
 Block rows
 ^^^^^^^^^^
@@ -315,20 +321,21 @@ the specification's 10 dB at the worst corner, and 1 dB of that is allotted to e
    * - stage 1 noise figure at its collector, 10 GHz
      - at most 3.7 dB
      - 2.24 / 2.97 / 1.77 dB
-     - 2.28 / 3.12 / 1.79 dB
+     - 2.26 / 3.13 / 1.75 dB
    * - stage 2 lowest voltage gain from col1 to rf_out, 9.5 to 10.5 GHz
      - at least 1.5 dB
      - 4.09 / 2.52 / 5.29 dB
-     - 3.85 / 2.32 / 4.98 dB
+     - 3.77 / 2.25 / 4.90 dB
    * - S21 of the same testbench, lowest from 9.5 to 10.5 GHz (no row)
      -
      - 17.38 / 12.32 / 19.15 dB
-     - 15.11 / 10.39 / 17.82 dB
+     - 14.78 / 10.11 / 17.63 dB
 
 The schematic figures come from ``signoff sim signoff/snowlark_core.toml BENCH --corner CORNER
 --schematic`` (stage1 and stage2 testbenches, netlists without wire estimates), the extracted ones from
 ``signoff run signoff/snowlark_core.toml``. The extracted stage 2 carries the 13.5 um by 0.5 um base
-stopper that its layout draws.
+stopper that its layout draws. The extraction holds capacitance only, so these figures leave out the
+wire resistance.
 
 Layout failures
 ^^^^^^^^^^^^^^^
@@ -339,14 +346,23 @@ Base stopper below the minimum length
    draws 13.5 um by 0.5 um, which gives the same 14.8 ohm in the PDK's model (14.79 against 14.81 ohm
    at 27 C from an ngspice operating point), and the netlist must take that size. This remains open.
 
+Base bus resistance
+   An earlier base bus was Metal4, 0.8 um wide and 210 um long, about 23 ohm end to end at the 88 mohm
+   per square of the PDK's extraction rules. Fed from one end into 20 units, it puts about 11 ohm in
+   series with the base, which the capacitance-only extraction does not see. With 11 ohm added between
+   lg and the base port, the extracted stage 1 noise figure rose from 2.28 to 2.99 dB at tt and S21 fell
+   from 15.11 to 14.05 dB (9.49 dB at ss_hot). The bus is now TopMetal1, 2.1 um wide, at 18 mohm per
+   square and about 0.9 ohm in series, which gives 2.32 dB and 14.71 dB (10.05 dB at ss_hot) in the same
+   testbenches, although it adds 10 fF to the base. The figures come from ``signoff sim`` of the stage1
+   and stage2 testbenches with the resistor added, on the extracted layouts. Magic's own resistance
+   extraction (``parasitics = "rc"``) could not stand in, because it split the ground net into pieces
+   joined by resistors of 1e8 to 6e10 ohm and stage 2's gain fell to -4.5 dB.
+
 S21 lost to the extracted capacitance
-   With both stages extracted, the lowest in-band S21 of the block testbench falls by 2.3 dB at tt and
-   1.9 dB at ss_hot, to 10.39 dB there, because the extra capacitance on the base and collector tunes
-   the input match and the interstage tank down. An earlier revision of the script ran the base bus on
-   Metal2, 1.2 um wide, and stage 1 had 24.8 fF from base to gnd (``signoff extract
-   signoff/snowlark_core.toml lna_stage1``). On Metal4 and 0.8 um wide it has 19.7 fF. The remaining
-   loss must be recovered by retuning the input match and the interstage tank against the extracted
-   netlist, which remains open.
+   With both stages extracted, the lowest in-band S21 of the block testbench falls by 2.6 dB at tt and
+   2.2 dB at ss_hot, to 10.11 dB there, because the extra capacitance on the base and collector tunes
+   the input match and the interstage tank down. The loss must be recovered by retuning the input match
+   and the interstage tank against the extracted netlist, which remains open.
 
 Base feed row too dense
    At a 1.0 um pitch the base feed segments broke the pSD, EXTBlock and SalBlock spacing rules. They

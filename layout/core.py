@@ -110,7 +110,7 @@ def ground_straps(cell, y1, y2, x2):
 def draw_units(cell, size):
     """The unit row: npn13G2, its base strap and its ballast string a column, with buses."""
     length = um(size["ballast"][1])
-    base_y = -4.0
+    base_y = -4.2
     emitter_y = -7.1
     levels = {}
 
@@ -132,7 +132,7 @@ def draw_units(cell, size):
                 box(cell, "Metal1", side, y1, x + (1.98 if i == 0 else -1.98), y2)
             continue
 
-        box(cell, "Metal1", x - 1.9, -4.3, x - 0.9, -1.02)
+        box(cell, "Metal1", x - 1.3, -4.6, x - 0.8, -1.02)
         via_stack(cell, "Metal2", "Metal3", x, 0)
         box(cell, "Metal3", x - 0.4, emitter_y, x + 0.4, 0.3)
         box(cell, "Metal1", x - 1.98, top[0], x + 1.98, -6.7)
@@ -140,13 +140,14 @@ def draw_units(cell, size):
             box(cell, "Metal1", x - 0.5, 1.01, x + 0.5, 3.4)
             via_stack(cell, "Metal1", "Metal5", x, 3.0)
             via_stack(cell, "Metal1", "Metal5", x - 1.35, -2.5)
+            box(cell, "Metal5", x - 1.7, -9.7, x - 1.0, -2.15)
             via_stack(cell, "Metal1", "Metal3", x, emitter_y)
             box(cell, "Metal1", x - 0.6, bottom[0] - 0.875, x + 0.6, bottom[1])
             via_stack(cell, "Metal1", "Metal5", x, bottom[0] - 0.77, 3, 1)
         else:
             box(cell, "Metal1", x - 0.5, 1.01, x + 0.5, 5.6)
             via_stack(cell, "Metal1", "Metal4", x, 5.3)
-            via_stack(cell, "Metal1", "Metal4", x - 1.4, base_y)
+            via_stack(cell, "Metal1", "TopMetal1", x - 1.4, base_y)
             via_stack(cell, "Metal1", "Metal4", x, emitter_y)
             box(cell, "Metal1", x - 1.98, bottom[0] - 1.9, x + 1.98, bottom[1])
 
@@ -166,9 +167,11 @@ def draw_stage(name):
     # buses over the unit row
     col_end = right if name == "lna_stage2" else column_x(columns - 2) + 3.75
     box(cell, "Metal4", column_x(0) - 3.5, 4.3, col_end, 6.3)
-    box(cell, "Metal4", 22.9, -4.4, right - 3.0, -3.6)
+    # the base bus is on TopMetal1 for its low sheet resistance, since every ohm in series with the
+    # base adds to the noise figure and the extraction carries no wire resistance
+    box(cell, "TopMetal1", 24.45, -5.25, right - 3.0, -3.15)
     box(cell, "Metal4", column_x(1) - 3.0, -7.7, column_x(columns - 2) + 3.0, -6.5)
-    port(cell, "Metal4", "col", column_x(1), 5.3)
+    port(cell, "Metal4", "col", column_x(replica), 5.3)
 
     # emitter bypass row below the units
     # the emitter bus comes down between the columns to a Metal4 bar, whose TopMetal1 stacks reach
@@ -281,13 +284,14 @@ def draw_replica_feeds(cell, size, levels):
         box(cell, "Metal1", feed_x[k] + 0.02, y1, feed_x[k + 1] + 0.48, y2)
     box(cell, "Metal1", feed_x[1] + 0.02, top[0], feed_x[1] + 0.48, top[1] + 0.9)
     via_stack(cell, "Metal1", "Metal4", feed_x[1] + 0.25, top[1] + 0.55)
-    box(cell, "Metal4", feed_x[1], top[1] + 0.2, feed_x[1] + 0.5, -4.0)
+    box(cell, "Metal4", feed_x[1], top[1] + 0.2, feed_x[1] + 0.5, -4.2)
+    via_stack(cell, "Metal4", "TopMetal1", feed_x[1] + 0.25, -4.2)
     port(cell, "Metal1", "bias", feed_x[1] + 0.95, sum(bottom) / 2)
     x = feed_x[21]
     box(cell, "Metal1", x + 0.02, bottom[0] - 1.0, x + 0.48, bottom[1])
     via_stack(cell, "Metal1", "Metal5", x + 0.25, bottom[0] - 0.55)
-    box(cell, "Metal5", x - 0.1, -2.9, x_replica - 1.0, -2.1)
-    box(cell, "Metal5", x - 0.1, bottom[0] - 0.85, x + 0.6, -2.1)
+    box(cell, "Metal5", x - 0.1, -9.7, x_replica - 1.0, -8.9)
+    box(cell, "Metal5", x - 0.1, bottom[0] - 0.85, x + 0.6, -8.9)
 
     # replica switch, fingers strapped in Metal1: sources up to the rail, drains down
     width, length, fingers = size["switch"]
@@ -318,7 +322,7 @@ def draw_input_stage1(cell, size):
     draw_cap(cell, 2.0, -10.0, size["input_cap"])
     port(cell, "TopMetal1", "rf_in", 2.0 + side / 2, 0)
     port(cell, "Metal5", "gate", 1.7, 0)
-    port(cell, "Metal4", "base", 23.4, -4.0)
+    port(cell, "TopMetal1", "base", 25.5, -4.2)
 
 
 def draw_input_stage2(cell, size):
@@ -341,9 +345,10 @@ def draw_input_stage2(cell, size):
     via_stack(cell, "Metal1", "Metal5", 9.0, 11.4, 3, 1)
     box(cell, "Metal1", 8.4, 11.295, 9.6, 12.37)
     box(cell, "Metal5", 8.4, 10.0, 9.6, 11.5)
-    box(cell, "Metal1", 13.0, top, 24.0, top + 0.67)
-    via_stack(cell, "Metal1", "Metal4", 23.4, top + 0.32)
-    box(cell, "Metal4", 22.9, -4.4, 23.9, top + 0.63)
+    box(cell, "Metal1", 13.0, top, 26.5, top + 2.0)
+    via_stack(cell, "Metal1", "Metal4", 25.5, top + 1.0, 2, 4)
+    box(cell, "Metal4", 24.5, -4.5, 26.5, top + 2.0)
+    via_stack(cell, "Metal4", "TopMetal1", 25.5, -4.2)
 
 
 def draw_output_stage2(cell, size):
