@@ -81,18 +81,20 @@ def column_x(i):
     return first_column + pitch * i
 
 
-def draw_ballast(cell, x, y_top, length):
-    """Four rppd segments in series under x; y_top is the top of the first head. Returns the
+def draw_ballast(cell, x, y_top, width, length):
+    """Four rppd segments in series, centred on x, the top of the first head at y_top. Returns the
     y of every head, top of the string first."""
+    half = um(width) / 2 - 0.02
+    length = um(length)
     segment_pitch = length + 1.6
     heads = []
     for k in range(4):
         y = y_top - 0.43 - length - k * segment_pitch
-        place(cell, "rppd", x - 2.0, y, w="4u", l=f"{length:g}u")
+        place(cell, "rppd", x - um(width) / 2, y, w=width, l=f"{length:g}u")
         heads.append((y + length + 0.13, y + length + 0.43))
         heads.append((y - 0.43, y - 0.13))
         if k > 0:
-            box(cell, "Metal1", x - 1.98, y + length + 0.13, x + 1.98, y + segment_pitch - 0.13)
+            box(cell, "Metal1", x - half, y + length + 0.13, x + half, y + segment_pitch - 0.13)
     return heads
 
 
@@ -109,7 +111,8 @@ def ground_straps(cell, y1, y2, x2):
 
 def draw_units(cell, size):
     """The unit row: npn13G2, its base strap and its ballast string a column, with buses."""
-    length = um(size["ballast"][1])
+    width, length = size["ballast"]
+    half = um(width) / 2 - 0.02
     base_y = -4.2
     emitter_y = -7.1
     levels = {}
@@ -117,7 +120,7 @@ def draw_units(cell, size):
     for i in range(columns):
         x = column_x(i)
         place(cell, "npn13G2", x, 0, Nx=1)
-        heads = draw_ballast(cell, x, -7.5, length)
+        heads = draw_ballast(cell, x, -7.5, width, length)
         bottom = heads[-1]
         top = heads[0]
 
@@ -129,13 +132,13 @@ def draw_units(cell, size):
             box(cell, "Metal1", side, -1.3, x + (0.975 if i == 0 else -0.975), -1.0)
             box(cell, "Metal1", side, rail_top, side + 0.5, -1.0)
             for y1, y2 in heads:
-                box(cell, "Metal1", side, y1, x + (1.98 if i == 0 else -1.98), y2)
+                box(cell, "Metal1", side, y1, x + (half if i == 0 else -half), y2)
             continue
 
         box(cell, "Metal1", x - 1.3, -4.6, x - 0.8, -1.02)
         via_stack(cell, "Metal2", "Metal3", x, 0)
         box(cell, "Metal3", x - 0.4, emitter_y, x + 0.4, 0.3)
-        box(cell, "Metal1", x - 1.98, top[0], x + 1.98, -6.7)
+        box(cell, "Metal1", x - half, top[0], x + half, -6.7)
         if i == replica:
             box(cell, "Metal1", x - 0.5, 1.01, x + 0.5, 3.4)
             via_stack(cell, "Metal1", "Metal5", x, 3.0)
@@ -149,7 +152,7 @@ def draw_units(cell, size):
             via_stack(cell, "Metal1", "Metal4", x, 5.3)
             via_stack(cell, "Metal1", "TopMetal1", x - 1.4, base_y)
             via_stack(cell, "Metal1", "Metal4", x, emitter_y)
-            box(cell, "Metal1", x - 1.98, bottom[0] - 1.9, x + 1.98, bottom[1])
+            box(cell, "Metal1", x - half, bottom[0] - 1.9, x + half, bottom[1])
 
     bottom = heads[-1][0]
     levels["rail"] = (bottom - 3.3, bottom - 1.8)
