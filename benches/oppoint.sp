@@ -23,15 +23,15 @@ let ic_stage2_ma = -1e3*l.xdut.xlc2.l1#branch
 alterparam pick0=1
 reset
 op
-let vce_replica1 = v(xdut.xcore.xstage1.rep_col) - v(xdut.xcore.xstage1.rep_emit)
-let vbc_replica1 = v(xdut.xcore.xstage1.rep_base) - v(xdut.xcore.xstage1.rep_col)
+let vce_replica1 = v(test_out) - v(xdut.xcore.xstage1.rep_emita)
+let vbc_replica1 = v(xdut.xcore.xstage1.rep_base) - v(test_out)
 
 alterparam pick0=0
 alterparam pick1=1
 reset
 op
-let vce_replica2 = v(xdut.xcore.xstage2.rep_col) - v(xdut.xcore.xstage2.rep_emit)
-let vbc_replica2 = v(xdut.xcore.xstage2.rep_base) - v(xdut.xcore.xstage2.rep_col)
+let vce_replica2 = v(test_out) - v(xdut.xcore.xstage2.rep_emita)
+let vbc_replica2 = v(xdut.xcore.xstage2.rep_base) - v(test_out)
 
 * each op opened a plot of its own, so the figures are gathered here
 let stage1_vce = op1.vce_stage1

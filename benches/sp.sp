@@ -13,16 +13,33 @@ vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
 * interstage cut: a second copy with stage 1 output and stage 2 input on ports 3 and 4
-xcut_stage1 cut_in cut_gate cut_base cut_col1 cut_emit1 cut_sup1 vcc cut_bias1 test_out cut_en1 0 lna_stage1
-xcut_stage2 cut_col2_in cut_col2 cut_out2 cut_sup2 vcc cut_bias2 test_out cut_en2 0 lna_stage2
-xcut_csh cut_out 0 cap_cmim w=8.2u l=8.2u
-xcut_bias vbias cut_bias1 cut_bias2 0 bias
-xcut_lg cut_gate cut_base ind_q10 l=1.9n
-xcut_le cut_emit1 0 ind_q10 l=0.243n
-xcut_lc1 cut_col1 cut_sup1 ind_q10 l=0.45n
-xcut_lc2 cut_col2 cut_sup2 ind_q10 l=0.55n
+* the copy has rails of its own, because its decoupling on the shared rails hid a loop through the
+* supply nodes of the amplifier under test
+vcut_vcc cut_vcc_pad 0 dc {vdd}
+rcut_vcc cut_vcc_pad cut_vcc_grid 0.5
+lcut_vcc cut_vcc_grid cut_vcc {lgrid}
+vcut_vbias cut_vbias_pad 0 dc {vbias}
+rcut_vbias cut_vbias_pad cut_vbias_grid 0.5
+lcut_vbias cut_vbias_grid cut_vbias {lgrid}
+vcut_vdig cut_vdig_pad 0 dc {vdig}
+rcut_vdig cut_vdig_pad cut_vdig_grid 0.5
+lcut_vdig cut_vdig_grid cut_vdig {lgrid}
+vcut_force cut_force_pad 0 dc {vdd}
+rcut_force cut_force_pad cut_test_out 1
+vcut_sel0 cut_sel0_drv 0 dc {vdig*sel0}
+rcut_sel0 cut_sel0_drv cut_sel0 100
+vcut_sel1 cut_sel1_drv 0 dc {vdig*sel1}
+rcut_sel1 cut_sel1_drv cut_sel1 100
+xcut_stage1 cut_in cut_gate cut_base cut_col1 cut_emit1 cut_sup1 cut_vcc cut_bias1 cut_test_out cut_en1 0 lna_stage1
+xcut_stage2 cut_col2_in cut_col2 cut_out2 cut_sup2 cut_vcc cut_bias2 cut_test_out cut_en2 0 lna_stage2
+xcut_csh cut_out 0 cap_cmim w=8.3u l=8.3u
+xcut_bias cut_vbias cut_bias1 cut_bias2 0 bias
+xcut_lg cut_gate cut_base ind_q10 l=1.45n
+xcut_le cut_emit1 0 ind_q10 l=0.205n
+xcut_lc1 cut_col1 cut_sup1 ind_q10 l=0.494n
+xcut_lc2 cut_col2 cut_sup2 ind_q10 l=0.638n
 xcut_lo cut_out2 cut_out ind_q10 l=0.55n
-xcut_select test_sel0 test_sel1 cut_en1 cut_en2 vdig 0 testsel
+xcut_select cut_sel0 cut_sel1 cut_en1 cut_en2 cut_vdig 0 testsel
 rcut_in cut_in 0 50
 rcut_out cut_out 0 50
 * the bench's own dc block keeps port 3 off the collector bias

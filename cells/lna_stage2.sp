@@ -1,13 +1,13 @@
 .subckt lna_stage2 in col out sup vcc bias rep_c rep_en gnd
 
 * interstage match, series and shunt arms
-xcc in base_rf cap_cmim w=20u l=20u
-xci base_rf gnd cap_cmim w=8u l=8u
+xcc in base_rf cap_cmim w=27.4u l=27.4u
+xci base_rf gnd cap_cmim w=8.6u l=8.6u
 
 * base stopper
 * in series with the base it outweighs the negative input resistance that the bypassed emitter
 * and the collector-base capacitance give below the band
-xrs base_rf base gnd rppd w=10u l=0.3u
+xrs base_rf base gnd rppd w=13.5u l=0.5u
 
 * base feed
 xrb base bias gnd rppd w=0.5u l=3.8u
@@ -63,25 +63,28 @@ xce3 emit_dc gnd cap_cmim w=58u l=58u
 xce4 emit_dc gnd cap_cmim w=58u l=58u
 
 * output tank damping
-xrp col damp gnd rppd w=4u l=3.0u
+* rsil for the same temperature and corner tracking as in stage 1
+xrp col damp gnd rsil w=1u l=30.3u
 * dc block, so the whole collector current flows in the inductor
 xcp damp gnd cap_cmim w=58u l=58u
 
 * output match, series arm
-xco col out cap_cmim w=23u l=23u
+xco col out cap_cmim w=14.5u l=14.5u
 
 * supply node, own decoupling
+* 3.3 ohm damps the node against the grid inductance and leaves 0.28 V of vce at ff_hot
 xcs1 sup gnd cap_cmim w=58u l=58u
 xcs2 sup gnd cap_cmim w=58u l=58u
 xcs3 sup gnd cap_cmim w=58u l=58u
 xcs4 sup gnd cap_cmim w=58u l=58u
 xrd1 vcc sup gnd rppd w=20u l=0.5u
 xrd2 vcc sup gnd rppd w=20u l=0.5u
+xrd3 vcc sup gnd rppd w=20u l=0.5u
 
-* replica, one unit at 1/20 of the stage
-* 169 ohm is 20 times the supply damping resistor and the inductor's dc resistance, so the replica sees its stage's vce
-xrcr rep_c rep_col gnd rppd w=2u l=1.04u
-xqr rep_col rep_base rep_emit gnd npn13G2 Nx=1
+* replica, two units at half a stage unit's current
+* each emitter gets two ballasts and rx = 2 vt ln 2 / 150 uA (239 ohm)
+xqra rep_c rep_base rep_emita gnd npn13G2 Nx=1
+xqrb rep_c rep_base rep_emitb gnd npn13G2 Nx=1
 xrbr1 bias rep_b1 gnd rppd w=0.5u l=3.8u
 xrbr2 rep_b1 rep_b2 gnd rppd w=0.5u l=3.8u
 xrbr3 rep_b2 rep_b3 gnd rppd w=0.5u l=3.8u
@@ -102,7 +105,12 @@ xrbr17 rep_b16 rep_b17 gnd rppd w=0.5u l=3.8u
 xrbr18 rep_b17 rep_b18 gnd rppd w=0.5u l=3.8u
 xrbr19 rep_b18 rep_b19 gnd rppd w=0.5u l=3.8u
 xrbr20 rep_b19 rep_base gnd rppd w=0.5u l=3.8u
-xrer rep_emit rep_sw gnd lna_stage2_ballast
+xrera1 rep_emita rep_mida gnd lna_stage2_ballast
+xrera2 rep_mida rep_enda gnd lna_stage2_ballast
+xrxa rep_enda rep_sw gnd rppd w=4u l=3.86u
+xrerb1 rep_emitb rep_midb gnd lna_stage2_ballast
+xrerb2 rep_midb rep_endb gnd lna_stage2_ballast
+xrxb rep_endb rep_sw gnd rppd w=4u l=3.86u
 
 * replica switch
 xsw rep_sw rep_en gnd gnd sg13_lv_nmos w=100u l=0.13u ng=10
