@@ -1,7 +1,7 @@
 CONFIG := signoff/snowlark.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: sim test pytest signoff bursts review r1 r2 r5 r6 plots touchstone layout layout-plot
+.PHONY: sim test pytest signoff bursts review r1 r2 r3 r5 r6 plots touchstone layout layout-plot crossings testpin-budget
 
 sim:
 	$(SIM) sp --corner tt
@@ -42,7 +42,7 @@ bursts:
 RECORD := python3 scripts/record.py
 CORNERS := tt ss_hot ff_cold ss_cold ff_hot
 
-review: r1 r2 r5 r6
+review: r1 r2 r3 r5 r6
 
 r1:
 	mkdir -p build/review doc/records
@@ -56,6 +56,34 @@ r1:
 r2:
 	mkdir -p build/review/r2 doc/records
 	bash scripts/bias_sweep.sh build/review/r2 doc/records/r2_bias_sweep.txt
+
+r3:
+	mkdir -p build/review doc/records
+	$(SIM) testpin --corner tt,ss_hot --samples 300 --out build/review/r3 > build/review/r3.txt
+	python3 scripts/testpin_record.py build/review/r3/spec/testpin tt ss_hot \
+	  --run "$(SIM) testpin --corner tt,ss_hot --samples 300" > doc/records/r3_testpin.rst
+
+testpin-budget:
+	mkdir -p build/budget doc/records
+	python3 scripts/testpin_budget.py build/budget > doc/records/testpin_budget.rst
+
+# each block's shortest bench at the range crossings, outside ci
+CROSSINGS := ss_cold ff_hot xpass_wcs_hot xpass_wcs_cold xpass_bcs_hot xpass_bcs_cold
+crossings:
+	mkdir -p build/review doc/records
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml sp noise oppoint testpin opensel --schematic --corner $$corner --samples 0 --out build/review/crossings_$$corner || exit 1; \
+	done > build/review/crossings.txt
+	( $(RECORD) sp --title "Range crossings, S-parameters" --run "signoff sim benches/crossings.toml sp --corner CORNER" \
+	    --figures s21_min_db s11_max_db s22_max_db k_min delta_max encirclements < build/review/crossings.txt && echo && \
+	  $(RECORD) noise --title "Range crossings, noise figure" --run "signoff sim benches/crossings.toml noise --corner CORNER" \
+	    --figures nf_db < build/review/crossings.txt && echo && \
+	  $(RECORD) oppoint --title "Range crossings, operating points" --run "signoff sim benches/crossings.toml oppoint --corner CORNER" \
+	    --figures vce_min stage1_ma stage2_ma < build/review/crossings.txt && echo && \
+	  $(RECORD) testpin --title "Range crossings, test pin" --run "signoff sim benches/crossings.toml testpin --corner CORNER" \
+	    --figures err1_pct err2_pct < build/review/crossings.txt && echo && \
+	  $(RECORD) opensel --title "Range crossings, open select pins" --run "signoff sim benches/crossings.toml opensel --corner CORNER" \
+	    --figures en_max_v < build/review/crossings.txt ) > doc/records/crossings.rst
 
 r5:
 	mkdir -p build/review doc/records

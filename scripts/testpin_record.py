@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Mean, sigma and worst of each stage's test-pin error over the samples of one signoff sim run."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FIGURE = re.compile(r"^\s*(err1_pct|err2_pct)\s*=\s*(\S+)\s*$", re.M)
+
+
+def read_samples(folder, corner):
+    runs = sorted(folder.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not runs:
+        sys.exit(f"testpin_record.py: no samples of {corner} in {folder}")
+    values = []
+    for run in runs:
+        log = run / "run.log"
+        found = dict(FIGURE.findall(log.read_text())) if log.exists() else {}
+        if set(found) != {"err1_pct", "err2_pct"}:
+            sys.exit(f"testpin_record.py: {log} lacks err1_pct or err2_pct")
+        values.append((float(found["err1_pct"]), float(found["err2_pct"])))
+    return np.array(values)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=Path, help="the testpin folder of a signoff sim run")
+    parser.add_argument("corners", nargs="+")
+    parser.add_argument("--run", required=True, help="the command that made the samples")
+    arguments = parser.parse_args()
+
+    title = "Test-pin error over 300 samples"
+    print(title)
+    print("=" * len(title))
+    print()
+    print(f"Made by ``{arguments.run}`` on the schematic. The error is 20 times the test_out current over the")
+    print("selected stage's current, less one. The limit of the specification is 10% at every sample.")
+    print()
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    for heading in ["corner", "samples", "stage 1 mean / sigma (%)", "stage 2 mean / sigma (%)", "worst (%)", "beyond 8%", "beyond 10%"]:
+        print(f"   {'*' if heading == 'corner' else ' '} - {heading}")
+    for corner in arguments.corners:
+        values = read_samples(arguments.folder, corner)
+        worst = np.abs(values).max()
+        print(f"   * - {corner}")
+        print(f"     - {len(values)}")
+        for column in range(2):
+            print(f"     - {values[:, column].mean():+.2f} / {values[:, column].std(ddof=1):.2f}")
+        print(f"     - {worst:.2f}")
+        print(f"     - {int((np.abs(values) > 8).any(axis=1).sum())}")
+        print(f"     - {int((np.abs(values) > 10).any(axis=1).sum())}")
+
+
+if __name__ == "__main__":
+    main()
