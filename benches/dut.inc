@@ -20,7 +20,3 @@ vforce force_pad 0 dc {vdd*start} pwl(0 {vdd*start} {ramp} {vdd})
 rforce force_pad test_out 1
 
 xdut rf_in rf_out vcc vbias vdig test_sel0 test_sel1 test_out 0 snowlark
-
-* the self-biased core also has a solution with no current, so the operating point starts from the
-* start-up latch set, as a ramp from 0 V leaves it
-.nodeset v(xdut.xcore.xbias.hold)=0

@@ -65,136 +65,133 @@ xm_casc_n pcasc ngate casc_col gnd sg13_hv_nmos w=1u l=1u
 xm_casc_p pcasc pcasc vbias vbias sg13_hv_pmos w=2u l=4u
 
 * start-up
-* kick pulls pgate down and feeds base while the core is off. sense turns kick off once the core mirror
-* conducts, and detect then latches hold at vbias, so no start-up device carries current in operation
-xm_kick pgate kick base gnd sg13_hv_nmos w=2u l=1u
-xm_pull pull hold vbias vbias sg13_hv_pmos w=1u l=20u
-xm_pull_casc kick ngate pull vbias sg13_hv_pmos w=1u l=1u
+* kick feeds base from the core mirror while ngate is low. The pull path reaches kick through a pmos
+* diode and a long pmos gated by ngate, so it conducts with the core off and is cut off once ngate sits
+* a vbe and a vgs above ground (under 0.3 uA left at ff 125 C, 3.6 V). sense then holds kick at base.
+* sense is referred to base, not ground, because ngate floats up to 0.7 V during a fast ramp with the
+* core still off. The diode and the pull sit in their own wells, so body effect does not starve the path
+* at ss -40 C and 3.0 V. The long kick limits the first rush of core current, without which the
+* transient at -40 C stops with "timestep too small"
+xm_start_dio start_top start_top vbias vbias sg13_hv_pmos w=1u l=2u
+xm_pull kick ngate start_top start_top sg13_hv_pmos w=1u l=20u
 xm_sense kick ngate base gnd sg13_hv_nmos w=4u l=1u
-xm_detect hold pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_hold_casc hold pgate hold_low gnd sg13_hv_nmos w=1u l=1u
-xm_hold hold_low kick base gnd sg13_hv_nmos w=1u l=10u
-* the capacitor sets the latch at power-up. without it hold rises with vbias through the pull and detect
-* capacitances and the core stays off, because the latch has a second dc state with the core off
-xc_hold hold gnd cap_cmim w=20u l=20u
+xm_kick pcasc kick base gnd sg13_hv_nmos w=1u l=5u
 
 * stage 1 reference
 * a stage copies its reference unit as in Chapter IV of "Using Complementary Silicon-Germanium Transistors
-* for Design of High-Performance RF Front-Ends". each mirror unit gives 10 uA at 27 C, 12 units for the
-* 120 uA stage 1 unit and 15 for the 150 uA stage 2 unit
+* for Design of High-Performance RF Front-Ends". A reference unit runs at 1/k of a stage unit (30 uA from
+* three mirror units, k = 4 here and 5 in stage 2) and keeps the stage unit's base voltage: its ballast is
+* k stage ballasts plus k VT ln(k) / I_unit, which is 0.444 of the ptat resistor, and its base feed is k
+* times 20 base resistors
 xm_out1_1 out1_mid1 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out1_casc1 bias1 pcasc out1_mid1 vbias sg13_hv_pmos w=8u l=1u
+xm_out1_casc1 ref1_top pcasc out1_mid1 vbias sg13_hv_pmos w=8u l=1u
 xm_out1_2 out1_mid2 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out1_casc2 bias1 pcasc out1_mid2 vbias sg13_hv_pmos w=8u l=1u
+xm_out1_casc2 ref1_top pcasc out1_mid2 vbias sg13_hv_pmos w=8u l=1u
 xm_out1_3 out1_mid3 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out1_casc3 bias1 pcasc out1_mid3 vbias sg13_hv_pmos w=8u l=1u
-xm_out1_4 out1_mid4 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out1_casc4 bias1 pcasc out1_mid4 vbias sg13_hv_pmos w=8u l=1u
-xm_out1_5 out1_mid5 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out1_casc5 bias1 pcasc out1_mid5 vbias sg13_hv_pmos w=8u l=1u
-xm_out1_6 out1_mid6 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out1_casc6 bias1 pcasc out1_mid6 vbias sg13_hv_pmos w=8u l=1u
-xm_out1_7 out1_mid7 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out1_casc7 bias1 pcasc out1_mid7 vbias sg13_hv_pmos w=8u l=1u
-xm_out1_8 out1_mid8 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out1_casc8 bias1 pcasc out1_mid8 vbias sg13_hv_pmos w=8u l=1u
-xm_out1_9 out1_mid9 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out1_casc9 bias1 pcasc out1_mid9 vbias sg13_hv_pmos w=8u l=1u
-xm_out1_10 out1_mid10 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out1_casc10 bias1 pcasc out1_mid10 vbias sg13_hv_pmos w=8u l=1u
-xm_out1_11 out1_mid11 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out1_casc11 bias1 pcasc out1_mid11 vbias sg13_hv_pmos w=8u l=1u
-xm_out1_12 out1_mid12 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out1_casc12 bias1 pcasc out1_mid12 vbias sg13_hv_pmos w=8u l=1u
-xq_ref1 bias1 ref1_base ref1_emit0 gnd npn13G2 Nx=1
-* ballast of one stage 1 unit
+xm_out1_casc3 ref1_top pcasc out1_mid3 vbias sg13_hv_pmos w=8u l=1u
+xm_ref1_casc ref1_top ngate ref1_col gnd sg13_hv_nmos w=4u l=1u
+xq_ref1 ref1_col ref1_base ref1_emit0 gnd npn13G2 Nx=1
+xm_ref1_follow vbias ref1_top bias1 gnd sg13_hv_nmos w=4u l=1u
+xq_ref1_sink bias1 base gnd gnd npn13G2 Nx=1
+* 22 stage 1 ballast segments, 16 for four unit ballasts and 6 for 1180 ohm (4322 ohm against 4321)
 xr_ref1_emit1 ref1_emit0 ref1_emit1 gnd rppd w=4u l=2.76u
 xr_ref1_emit2 ref1_emit1 ref1_emit2 gnd rppd w=4u l=2.76u
 xr_ref1_emit3 ref1_emit2 ref1_emit3 gnd rppd w=4u l=2.76u
-xr_ref1_emit4 ref1_emit3 gnd gnd rppd w=4u l=2.76u
-* 20 times rb1 (5 kohm) carry one base current, as rb1 carries 20, so the reference vbe matches a stage unit
-xr_ref1_base1 bias1 ref1_base1 gnd rppd w=0.5u l=9.6u
-xr_ref1_base2 ref1_base1 ref1_base2 gnd rppd w=0.5u l=9.6u
-xr_ref1_base3 ref1_base2 ref1_base3 gnd rppd w=0.5u l=9.6u
-xr_ref1_base4 ref1_base3 ref1_base4 gnd rppd w=0.5u l=9.6u
-xr_ref1_base5 ref1_base4 ref1_base5 gnd rppd w=0.5u l=9.6u
-xr_ref1_base6 ref1_base5 ref1_base6 gnd rppd w=0.5u l=9.6u
-xr_ref1_base7 ref1_base6 ref1_base7 gnd rppd w=0.5u l=9.6u
-xr_ref1_base8 ref1_base7 ref1_base8 gnd rppd w=0.5u l=9.6u
-xr_ref1_base9 ref1_base8 ref1_base9 gnd rppd w=0.5u l=9.6u
-xr_ref1_base10 ref1_base9 ref1_base10 gnd rppd w=0.5u l=9.6u
-xr_ref1_base11 ref1_base10 ref1_base11 gnd rppd w=0.5u l=9.6u
-xr_ref1_base12 ref1_base11 ref1_base12 gnd rppd w=0.5u l=9.6u
-xr_ref1_base13 ref1_base12 ref1_base13 gnd rppd w=0.5u l=9.6u
-xr_ref1_base14 ref1_base13 ref1_base14 gnd rppd w=0.5u l=9.6u
-xr_ref1_base15 ref1_base14 ref1_base15 gnd rppd w=0.5u l=9.6u
-xr_ref1_base16 ref1_base15 ref1_base16 gnd rppd w=0.5u l=9.6u
-xr_ref1_base17 ref1_base16 ref1_base17 gnd rppd w=0.5u l=9.6u
-xr_ref1_base18 ref1_base17 ref1_base18 gnd rppd w=0.5u l=9.6u
-xr_ref1_base19 ref1_base18 ref1_base19 gnd rppd w=0.5u l=9.6u
-xr_ref1_base20 ref1_base19 ref1_base gnd rppd w=0.5u l=9.6u
+xr_ref1_emit4 ref1_emit3 ref1_emit4 gnd rppd w=4u l=2.76u
+xr_ref1_emit5 ref1_emit4 ref1_emit5 gnd rppd w=4u l=2.76u
+xr_ref1_emit6 ref1_emit5 ref1_emit6 gnd rppd w=4u l=2.76u
+xr_ref1_emit7 ref1_emit6 ref1_emit7 gnd rppd w=4u l=2.76u
+xr_ref1_emit8 ref1_emit7 ref1_emit8 gnd rppd w=4u l=2.76u
+xr_ref1_emit9 ref1_emit8 ref1_emit9 gnd rppd w=4u l=2.76u
+xr_ref1_emit10 ref1_emit9 ref1_emit10 gnd rppd w=4u l=2.76u
+xr_ref1_emit11 ref1_emit10 ref1_emit11 gnd rppd w=4u l=2.76u
+xr_ref1_emit12 ref1_emit11 ref1_emit12 gnd rppd w=4u l=2.76u
+xr_ref1_emit13 ref1_emit12 ref1_emit13 gnd rppd w=4u l=2.76u
+xr_ref1_emit14 ref1_emit13 ref1_emit14 gnd rppd w=4u l=2.76u
+xr_ref1_emit15 ref1_emit14 ref1_emit15 gnd rppd w=4u l=2.76u
+xr_ref1_emit16 ref1_emit15 ref1_emit16 gnd rppd w=4u l=2.76u
+xr_ref1_emit17 ref1_emit16 ref1_emit17 gnd rppd w=4u l=2.76u
+xr_ref1_emit18 ref1_emit17 ref1_emit18 gnd rppd w=4u l=2.76u
+xr_ref1_emit19 ref1_emit18 ref1_emit19 gnd rppd w=4u l=2.76u
+xr_ref1_emit20 ref1_emit19 ref1_emit20 gnd rppd w=4u l=2.76u
+xr_ref1_emit21 ref1_emit20 ref1_emit21 gnd rppd w=4u l=2.76u
+xr_ref1_emit22 ref1_emit21 gnd gnd rppd w=4u l=2.76u
+* 80 times rb1 (401 kohm) in 16 segments of 25.1 kohm
+xr_ref1_base1 bias1 ref1_base1 gnd rppd w=0.5u l=49.1u
+xr_ref1_base2 ref1_base1 ref1_base2 gnd rppd w=0.5u l=49.1u
+xr_ref1_base3 ref1_base2 ref1_base3 gnd rppd w=0.5u l=49.1u
+xr_ref1_base4 ref1_base3 ref1_base4 gnd rppd w=0.5u l=49.1u
+xr_ref1_base5 ref1_base4 ref1_base5 gnd rppd w=0.5u l=49.1u
+xr_ref1_base6 ref1_base5 ref1_base6 gnd rppd w=0.5u l=49.1u
+xr_ref1_base7 ref1_base6 ref1_base7 gnd rppd w=0.5u l=49.1u
+xr_ref1_base8 ref1_base7 ref1_base8 gnd rppd w=0.5u l=49.1u
+xr_ref1_base9 ref1_base8 ref1_base9 gnd rppd w=0.5u l=49.1u
+xr_ref1_base10 ref1_base9 ref1_base10 gnd rppd w=0.5u l=49.1u
+xr_ref1_base11 ref1_base10 ref1_base11 gnd rppd w=0.5u l=49.1u
+xr_ref1_base12 ref1_base11 ref1_base12 gnd rppd w=0.5u l=49.1u
+xr_ref1_base13 ref1_base12 ref1_base13 gnd rppd w=0.5u l=49.1u
+xr_ref1_base14 ref1_base13 ref1_base14 gnd rppd w=0.5u l=49.1u
+xr_ref1_base15 ref1_base14 ref1_base15 gnd rppd w=0.5u l=49.1u
+xr_ref1_base16 ref1_base15 ref1_base gnd rppd w=0.5u l=49.1u
 
 * stage 2 reference
 xm_out2_1 out2_mid1 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc1 bias2 pcasc out2_mid1 vbias sg13_hv_pmos w=8u l=1u
+xm_out2_casc1 ref2_top pcasc out2_mid1 vbias sg13_hv_pmos w=8u l=1u
 xm_out2_2 out2_mid2 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc2 bias2 pcasc out2_mid2 vbias sg13_hv_pmos w=8u l=1u
+xm_out2_casc2 ref2_top pcasc out2_mid2 vbias sg13_hv_pmos w=8u l=1u
 xm_out2_3 out2_mid3 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc3 bias2 pcasc out2_mid3 vbias sg13_hv_pmos w=8u l=1u
-xm_out2_4 out2_mid4 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc4 bias2 pcasc out2_mid4 vbias sg13_hv_pmos w=8u l=1u
-xm_out2_5 out2_mid5 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc5 bias2 pcasc out2_mid5 vbias sg13_hv_pmos w=8u l=1u
-xm_out2_6 out2_mid6 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc6 bias2 pcasc out2_mid6 vbias sg13_hv_pmos w=8u l=1u
-xm_out2_7 out2_mid7 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc7 bias2 pcasc out2_mid7 vbias sg13_hv_pmos w=8u l=1u
-xm_out2_8 out2_mid8 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc8 bias2 pcasc out2_mid8 vbias sg13_hv_pmos w=8u l=1u
-xm_out2_9 out2_mid9 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc9 bias2 pcasc out2_mid9 vbias sg13_hv_pmos w=8u l=1u
-xm_out2_10 out2_mid10 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc10 bias2 pcasc out2_mid10 vbias sg13_hv_pmos w=8u l=1u
-xm_out2_11 out2_mid11 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc11 bias2 pcasc out2_mid11 vbias sg13_hv_pmos w=8u l=1u
-xm_out2_12 out2_mid12 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc12 bias2 pcasc out2_mid12 vbias sg13_hv_pmos w=8u l=1u
-xm_out2_13 out2_mid13 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc13 bias2 pcasc out2_mid13 vbias sg13_hv_pmos w=8u l=1u
-xm_out2_14 out2_mid14 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc14 bias2 pcasc out2_mid14 vbias sg13_hv_pmos w=8u l=1u
-xm_out2_15 out2_mid15 pgate vbias vbias sg13_hv_pmos w=8u l=4u
-xm_out2_casc15 bias2 pcasc out2_mid15 vbias sg13_hv_pmos w=8u l=1u
-xq_ref2 bias2 ref2_base ref2_emit0 gnd npn13G2 Nx=1
-* ballast of one stage 2 unit
+xm_out2_casc3 ref2_top pcasc out2_mid3 vbias sg13_hv_pmos w=8u l=1u
+xm_ref2_casc ref2_top ngate ref2_col gnd sg13_hv_nmos w=4u l=1u
+xq_ref2 ref2_col ref2_base ref2_emit0 gnd npn13G2 Nx=1
+xm_ref2_follow vbias ref2_top bias2 gnd sg13_hv_nmos w=4u l=1u
+xq_ref2_sink bias2 base gnd gnd npn13G2 Nx=1
+* 29 stage 2 ballast segments, 20 for five unit ballasts and 9 for 1370 ohm (4529 ohm against 4493)
 xr_ref2_emit1 ref2_emit0 ref2_emit1 gnd rppd w=4u l=2.14u
 xr_ref2_emit2 ref2_emit1 ref2_emit2 gnd rppd w=4u l=2.14u
 xr_ref2_emit3 ref2_emit2 ref2_emit3 gnd rppd w=4u l=2.14u
-xr_ref2_emit4 ref2_emit3 gnd gnd rppd w=4u l=2.14u
-* 20 times rb2 (2 kohm)
-xr_ref2_base1 bias2 ref2_base1 gnd rppd w=0.5u l=3.8u
-xr_ref2_base2 ref2_base1 ref2_base2 gnd rppd w=0.5u l=3.8u
-xr_ref2_base3 ref2_base2 ref2_base3 gnd rppd w=0.5u l=3.8u
-xr_ref2_base4 ref2_base3 ref2_base4 gnd rppd w=0.5u l=3.8u
-xr_ref2_base5 ref2_base4 ref2_base5 gnd rppd w=0.5u l=3.8u
-xr_ref2_base6 ref2_base5 ref2_base6 gnd rppd w=0.5u l=3.8u
-xr_ref2_base7 ref2_base6 ref2_base7 gnd rppd w=0.5u l=3.8u
-xr_ref2_base8 ref2_base7 ref2_base8 gnd rppd w=0.5u l=3.8u
-xr_ref2_base9 ref2_base8 ref2_base9 gnd rppd w=0.5u l=3.8u
-xr_ref2_base10 ref2_base9 ref2_base10 gnd rppd w=0.5u l=3.8u
-xr_ref2_base11 ref2_base10 ref2_base11 gnd rppd w=0.5u l=3.8u
-xr_ref2_base12 ref2_base11 ref2_base12 gnd rppd w=0.5u l=3.8u
-xr_ref2_base13 ref2_base12 ref2_base13 gnd rppd w=0.5u l=3.8u
-xr_ref2_base14 ref2_base13 ref2_base14 gnd rppd w=0.5u l=3.8u
-xr_ref2_base15 ref2_base14 ref2_base15 gnd rppd w=0.5u l=3.8u
-xr_ref2_base16 ref2_base15 ref2_base16 gnd rppd w=0.5u l=3.8u
-xr_ref2_base17 ref2_base16 ref2_base17 gnd rppd w=0.5u l=3.8u
-xr_ref2_base18 ref2_base17 ref2_base18 gnd rppd w=0.5u l=3.8u
-xr_ref2_base19 ref2_base18 ref2_base19 gnd rppd w=0.5u l=3.8u
-xr_ref2_base20 ref2_base19 ref2_base gnd rppd w=0.5u l=3.8u
+xr_ref2_emit4 ref2_emit3 ref2_emit4 gnd rppd w=4u l=2.14u
+xr_ref2_emit5 ref2_emit4 ref2_emit5 gnd rppd w=4u l=2.14u
+xr_ref2_emit6 ref2_emit5 ref2_emit6 gnd rppd w=4u l=2.14u
+xr_ref2_emit7 ref2_emit6 ref2_emit7 gnd rppd w=4u l=2.14u
+xr_ref2_emit8 ref2_emit7 ref2_emit8 gnd rppd w=4u l=2.14u
+xr_ref2_emit9 ref2_emit8 ref2_emit9 gnd rppd w=4u l=2.14u
+xr_ref2_emit10 ref2_emit9 ref2_emit10 gnd rppd w=4u l=2.14u
+xr_ref2_emit11 ref2_emit10 ref2_emit11 gnd rppd w=4u l=2.14u
+xr_ref2_emit12 ref2_emit11 ref2_emit12 gnd rppd w=4u l=2.14u
+xr_ref2_emit13 ref2_emit12 ref2_emit13 gnd rppd w=4u l=2.14u
+xr_ref2_emit14 ref2_emit13 ref2_emit14 gnd rppd w=4u l=2.14u
+xr_ref2_emit15 ref2_emit14 ref2_emit15 gnd rppd w=4u l=2.14u
+xr_ref2_emit16 ref2_emit15 ref2_emit16 gnd rppd w=4u l=2.14u
+xr_ref2_emit17 ref2_emit16 ref2_emit17 gnd rppd w=4u l=2.14u
+xr_ref2_emit18 ref2_emit17 ref2_emit18 gnd rppd w=4u l=2.14u
+xr_ref2_emit19 ref2_emit18 ref2_emit19 gnd rppd w=4u l=2.14u
+xr_ref2_emit20 ref2_emit19 ref2_emit20 gnd rppd w=4u l=2.14u
+xr_ref2_emit21 ref2_emit20 ref2_emit21 gnd rppd w=4u l=2.14u
+xr_ref2_emit22 ref2_emit21 ref2_emit22 gnd rppd w=4u l=2.14u
+xr_ref2_emit23 ref2_emit22 ref2_emit23 gnd rppd w=4u l=2.14u
+xr_ref2_emit24 ref2_emit23 ref2_emit24 gnd rppd w=4u l=2.14u
+xr_ref2_emit25 ref2_emit24 ref2_emit25 gnd rppd w=4u l=2.14u
+xr_ref2_emit26 ref2_emit25 ref2_emit26 gnd rppd w=4u l=2.14u
+xr_ref2_emit27 ref2_emit26 ref2_emit27 gnd rppd w=4u l=2.14u
+xr_ref2_emit28 ref2_emit27 ref2_emit28 gnd rppd w=4u l=2.14u
+xr_ref2_emit29 ref2_emit28 gnd gnd rppd w=4u l=2.14u
+* 100 times rb2 (207 kohm) in 10 segments of 20.7 kohm
+xr_ref2_base1 bias2 ref2_base1 gnd rppd w=0.5u l=40.5u
+xr_ref2_base2 ref2_base1 ref2_base2 gnd rppd w=0.5u l=40.5u
+xr_ref2_base3 ref2_base2 ref2_base3 gnd rppd w=0.5u l=40.5u
+xr_ref2_base4 ref2_base3 ref2_base4 gnd rppd w=0.5u l=40.5u
+xr_ref2_base5 ref2_base4 ref2_base5 gnd rppd w=0.5u l=40.5u
+xr_ref2_base6 ref2_base5 ref2_base6 gnd rppd w=0.5u l=40.5u
+xr_ref2_base7 ref2_base6 ref2_base7 gnd rppd w=0.5u l=40.5u
+xr_ref2_base8 ref2_base7 ref2_base8 gnd rppd w=0.5u l=40.5u
+xr_ref2_base9 ref2_base8 ref2_base9 gnd rppd w=0.5u l=40.5u
+xr_ref2_base10 ref2_base9 ref2_base gnd rppd w=0.5u l=40.5u
 
 * decoupling, 3 pF each
 xc_bias1 bias1 gnd cap_cmim w=45u l=45u
 xc_bias2 bias2 gnd cap_cmim w=45u l=45u
+* ref_top sets the dominant pole of the reference loop, 10 pF against 0.19 mS of degenerated reference gm
+xc_ref1_top ref1_top gnd cap_cmim w=82u l=82u
+xc_ref2_top ref2_top gnd cap_cmim w=82u l=82u
 
 .ends bias

@@ -7,9 +7,6 @@
 vbias vbias 0 dc {vbias_set} pwl(0 0 10u {vbias_set})
 xbias vbias bias1 bias2 0 bias
 
-* the block also has a dc solution with the core off and the start-up latch released, so start from the set latch
-.nodeset v(xbias.hold)=0
-
 .include bias_load.inc
 
 .option method=gear reltol=1e-4
@@ -41,10 +38,10 @@ let op_stage1_ma = 1000 * $op1
 let op_stage2_ma = 1000 * $op2
 
 * largest hv device voltages during the ramp, by drain, gate and source
-set drains = ( xbias.ngate xbias.pgate xbias.left_mid1 xbias.ngate xbias.left_mid2 xbias.ngate xbias.right_mid1 xbias.pgate xbias.right_mid2 xbias.pgate xbias.pcasc xbias.pcasc xbias.pgate xbias.pull xbias.kick xbias.kick xbias.hold xbias.hold xbias.hold_low xbias.out1_mid1 bias1 xbias.out1_mid2 bias1 xbias.out1_mid3 bias1 xbias.out1_mid4 bias1 xbias.out1_mid5 bias1 xbias.out1_mid6 bias1 xbias.out1_mid7 bias1 xbias.out1_mid8 bias1 xbias.out1_mid9 bias1 xbias.out1_mid10 bias1 xbias.out1_mid11 bias1 xbias.out1_mid12 bias1 xbias.out2_mid1 bias2 xbias.out2_mid2 bias2 xbias.out2_mid3 bias2 xbias.out2_mid4 bias2 xbias.out2_mid5 bias2 xbias.out2_mid6 bias2 xbias.out2_mid7 bias2 xbias.out2_mid8 bias2 xbias.out2_mid9 bias2 xbias.out2_mid10 bias2 xbias.out2_mid11 bias2 xbias.out2_mid12 bias2 xbias.out2_mid13 bias2 xbias.out2_mid14 bias2 xbias.out2_mid15 bias2 )
-set gates = ( xbias.ngate xbias.ngate xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.pcasc xbias.kick xbias.hold xbias.ngate xbias.ngate xbias.pgate xbias.pgate xbias.kick xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc )
-set sources = ( xbias.base xbias.col2 vbias xbias.left_mid1 vbias xbias.left_mid2 vbias xbias.right_mid1 vbias xbias.right_mid2 xbias.casc_col vbias xbias.base vbias xbias.pull xbias.base vbias xbias.hold_low xbias.base vbias xbias.out1_mid1 vbias xbias.out1_mid2 vbias xbias.out1_mid3 vbias xbias.out1_mid4 vbias xbias.out1_mid5 vbias xbias.out1_mid6 vbias xbias.out1_mid7 vbias xbias.out1_mid8 vbias xbias.out1_mid9 vbias xbias.out1_mid10 vbias xbias.out1_mid11 vbias xbias.out1_mid12 vbias xbias.out2_mid1 vbias xbias.out2_mid2 vbias xbias.out2_mid3 vbias xbias.out2_mid4 vbias xbias.out2_mid5 vbias xbias.out2_mid6 vbias xbias.out2_mid7 vbias xbias.out2_mid8 vbias xbias.out2_mid9 vbias xbias.out2_mid10 vbias xbias.out2_mid11 vbias xbias.out2_mid12 vbias xbias.out2_mid13 vbias xbias.out2_mid14 vbias xbias.out2_mid15 )
-set devices = 73
+set drains = ( xbias.ngate xbias.pgate xbias.left_mid1 xbias.ngate xbias.left_mid2 xbias.ngate xbias.right_mid1 xbias.pgate xbias.right_mid2 xbias.pgate xbias.pcasc xbias.pcasc xbias.start_top xbias.kick xbias.kick xbias.pcasc xbias.out1_mid1 xbias.ref1_top xbias.out1_mid2 xbias.ref1_top xbias.out1_mid3 xbias.ref1_top xbias.ref1_top vbias xbias.out2_mid1 xbias.ref2_top xbias.out2_mid2 xbias.ref2_top xbias.out2_mid3 xbias.ref2_top xbias.ref2_top vbias )
+set gates = ( xbias.ngate xbias.ngate xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.pcasc xbias.start_top xbias.ngate xbias.ngate xbias.kick xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.ref1_top xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.ref2_top )
+set sources = ( xbias.base xbias.col2 vbias xbias.left_mid1 vbias xbias.left_mid2 vbias xbias.right_mid1 vbias xbias.right_mid2 xbias.casc_col vbias vbias xbias.start_top xbias.base xbias.base vbias xbias.out1_mid1 vbias xbias.out1_mid2 vbias xbias.out1_mid3 xbias.ref1_col bias1 vbias xbias.out2_mid1 vbias xbias.out2_mid2 vbias xbias.out2_mid3 xbias.ref2_col bias2 )
+set devices = 32
 let hv_vgs_max = 0
 let hv_vgd_max = 0
 let hv_vds_max = 0

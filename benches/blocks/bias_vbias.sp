@@ -6,15 +6,12 @@
 vbias vbias 0 3.3
 xbias vbias bias1 bias2 0 bias
 
-* the block also has a dc solution with the core off and the start-up latch released, so start from the set latch
-.nodeset v(xbias.hold)=0
-
 .include bias_load.inc
 
 .option warn=1 maxwarns=50
 
 .control
-* a fresh operating point for each step, because a dc sweep at -40 C drops into the off solution between steps
+* a fresh operating point for each step, as a dc sweep at -40 C loses convergence on the way up from 0 V
 set stage1 = ( )
 set failed_steps = 0
 set stage2 = ( )
@@ -28,11 +25,11 @@ set hv_vsb_max = 0
 
 * every hv device of the block, by drain, gate, source and bulk
 * warn=1 checks no limit of the osdi mos models, so the limits are measured here
-set drains = ( xbias.ngate xbias.pgate xbias.left_mid1 xbias.ngate xbias.left_mid2 xbias.ngate xbias.right_mid1 xbias.pgate xbias.right_mid2 xbias.pgate xbias.pcasc xbias.pcasc xbias.pgate xbias.pull xbias.kick xbias.kick xbias.hold xbias.hold xbias.hold_low xbias.out1_mid1 bias1 xbias.out1_mid2 bias1 xbias.out1_mid3 bias1 xbias.out1_mid4 bias1 xbias.out1_mid5 bias1 xbias.out1_mid6 bias1 xbias.out1_mid7 bias1 xbias.out1_mid8 bias1 xbias.out1_mid9 bias1 xbias.out1_mid10 bias1 xbias.out1_mid11 bias1 xbias.out1_mid12 bias1 xbias.out2_mid1 bias2 xbias.out2_mid2 bias2 xbias.out2_mid3 bias2 xbias.out2_mid4 bias2 xbias.out2_mid5 bias2 xbias.out2_mid6 bias2 xbias.out2_mid7 bias2 xbias.out2_mid8 bias2 xbias.out2_mid9 bias2 xbias.out2_mid10 bias2 xbias.out2_mid11 bias2 xbias.out2_mid12 bias2 xbias.out2_mid13 bias2 xbias.out2_mid14 bias2 xbias.out2_mid15 bias2 )
-set gates = ( xbias.ngate xbias.ngate xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.pcasc xbias.kick xbias.hold xbias.ngate xbias.ngate xbias.pgate xbias.pgate xbias.kick xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc )
-set sources = ( xbias.base xbias.col2 vbias xbias.left_mid1 vbias xbias.left_mid2 vbias xbias.right_mid1 vbias xbias.right_mid2 xbias.casc_col vbias xbias.base vbias xbias.pull xbias.base vbias xbias.hold_low xbias.base vbias xbias.out1_mid1 vbias xbias.out1_mid2 vbias xbias.out1_mid3 vbias xbias.out1_mid4 vbias xbias.out1_mid5 vbias xbias.out1_mid6 vbias xbias.out1_mid7 vbias xbias.out1_mid8 vbias xbias.out1_mid9 vbias xbias.out1_mid10 vbias xbias.out1_mid11 vbias xbias.out1_mid12 vbias xbias.out2_mid1 vbias xbias.out2_mid2 vbias xbias.out2_mid3 vbias xbias.out2_mid4 vbias xbias.out2_mid5 vbias xbias.out2_mid6 vbias xbias.out2_mid7 vbias xbias.out2_mid8 vbias xbias.out2_mid9 vbias xbias.out2_mid10 vbias xbias.out2_mid11 vbias xbias.out2_mid12 vbias xbias.out2_mid13 vbias xbias.out2_mid14 vbias xbias.out2_mid15 )
-set bulks = ( ground ground vbias vbias vbias vbias vbias vbias vbias vbias ground vbias ground vbias vbias ground vbias ground ground vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias vbias )
-set devices = 73
+set drains = ( xbias.ngate xbias.pgate xbias.left_mid1 xbias.ngate xbias.left_mid2 xbias.ngate xbias.right_mid1 xbias.pgate xbias.right_mid2 xbias.pgate xbias.pcasc xbias.pcasc xbias.start_top xbias.kick xbias.kick xbias.pcasc xbias.out1_mid1 xbias.ref1_top xbias.out1_mid2 xbias.ref1_top xbias.out1_mid3 xbias.ref1_top xbias.ref1_top vbias xbias.out2_mid1 xbias.ref2_top xbias.out2_mid2 xbias.ref2_top xbias.out2_mid3 xbias.ref2_top xbias.ref2_top vbias )
+set gates = ( xbias.ngate xbias.ngate xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.pcasc xbias.start_top xbias.ngate xbias.ngate xbias.kick xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.ref1_top xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.ref2_top )
+set sources = ( xbias.base xbias.col2 vbias xbias.left_mid1 vbias xbias.left_mid2 vbias xbias.right_mid1 vbias xbias.right_mid2 xbias.casc_col vbias vbias xbias.start_top xbias.base xbias.base vbias xbias.out1_mid1 vbias xbias.out1_mid2 vbias xbias.out1_mid3 xbias.ref1_col bias1 vbias xbias.out2_mid1 vbias xbias.out2_mid2 vbias xbias.out2_mid3 xbias.ref2_col bias2 )
+set bulks = ( ground ground vbias vbias vbias vbias vbias vbias vbias vbias ground vbias vbias xbias.start_top ground ground vbias vbias vbias vbias vbias vbias ground ground vbias vbias vbias vbias vbias vbias ground ground )
+set devices = 32
 
 set step = 0
 repeat 13
@@ -64,7 +61,15 @@ repeat 13
     set vbias_ma = $&value
   end
 
-* core, cascode bias and reference units
+* core, cascode bias, reference units and follower sinks
+  let value = v(bias1)
+  if value > $npn_vce_max
+    set npn_vce_max = $&value
+  end
+  let value = v(bias2)
+  if value > $npn_vce_max
+    set npn_vce_max = $&value
+  end
   let value = v(xbias.base)
   if value > $npn_vce_max
     set npn_vce_max = $&value
@@ -77,11 +82,11 @@ repeat 13
   if value > $npn_vce_max
     set npn_vce_max = $&value
   end
-  let value = v(bias1) - v(xbias.ref1_emit0)
+  let value = v(xbias.ref1_col) - v(xbias.ref1_emit0)
   if value > $npn_vce_max
     set npn_vce_max = $&value
   end
-  let value = v(bias2) - v(xbias.ref2_emit0)
+  let value = v(xbias.ref2_col) - v(xbias.ref2_emit0)
   if value > $npn_vce_max
     set npn_vce_max = $&value
   end

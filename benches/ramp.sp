@@ -1,0 +1,43 @@
+snowlark start-up after a 1 ms ramp of the rails
+.include cells/snowlark_core.sp
+.include cells/snowlark.sp
+.include benches/dut.inc
+
+.param ramped=1 ramp=1m
+vsel0 sel0_drv 0 dc 0 pwl(0 0)
+rsel0 sel0_drv test_sel0 100
+vsel1 sel1_drv 0 dc 0 pwl(0 0)
+rsel1 sel1_drv test_sel1 100
+rsource rf_in 0 50
+rload rf_out 0 50
+
+* steps of 0.2 us during the ramp, as longer ones stop the core start at -40 C with "timestep too small",
+* then time points every 25 ns from the pulse edges after it
+vtick tick 0 dc 0 pulse(0 1 1m 10n 10n 40n 100n)
+rtick tick 0 1k
+
+* gear stops with "timestep too small" as the core restarts from a dead rail, trap runs through
+.option method=trap reltol=1e-4
+.save l.xdut.xlc1.l1#branch l.xdut.xlc2.l1#branch
+.control
+set wr_singlescale
+set wr_vecnames
+
+* intended currents, from the operating point at the final rails
+alterparam ramped=0
+reset
+op
+let i1op = l.xdut.xlc1.l1#branch
+let i2op = l.xdut.xlc2.l1#branch
+wrdata startup_op.txt i1op i2op
+
+alterparam ramped=1
+reset
+tran 1u 1.004m 0 0.2u
+let i1 = l.xdut.xlc1.l1#branch
+let i2 = l.xdut.xlc2.l1#branch
+let points = length(time)
+print points
+wrdata startup.txt i1 i2
+.endc
+.end
