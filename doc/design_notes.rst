@@ -12,10 +12,19 @@ Silicon-Germanium Transistors for Design of High-Performance RF Front-Ends", in 
 most of its fT while the collector rail is below a VBE.
 
 The bias block forces a PTAT current (VT ln 8 across rppd) and mirrors it through cascoded sg13_hv PMOS
-devices into one reference unit per stage. A reference unit is the stage's own unit, ballast included,
-and its base is fed through 20 times the stage's base resistor, so it sees the stage unit's VBE and the
-stage copies it 20 to 1. gm = IC / VT therefore follows a current that is proportional to absolute
-temperature and divided by an rppd value, and stays flat from -40 to 125 C. Each replica is one more unit
+devices into one reference unit per stage. A reference unit is one npn13G2 (Nx = 1) that runs at 1/k of
+a stage unit's current (k = 4 in stage 1 and 5 in stage 2, 30 uA from three 10 uA mirror units in
+both). Its ballast is k stage ballasts plus k VT ln(k) / I_unit, and its base feed is k times 20 of the
+stage's base resistors, so its base sits at the stage unit's base voltage and the stage copies it
+20 k to 1. Because I_unit is VT ln 8 over the PTAT resistor, the added ballast is a fixed fraction of
+that resistor (0.444 in stage 1, 0.516 in stage 2) and is drawn from the stage's own ballast segments
+(22 segments of w = 4 um, l = 2.76 um and 29 of w = 4 um, l = 2.14 um). An hv nMOS cascode gated by
+ngate holds the reference collector near 0.65 V, and an hv nMOS source follower from vbias drives the
+bias line, so the base currents of the 20 stage units come from vbias and not from the reference
+current. The follower is loaded by one small-side core unit (5 uA), and a 10 pF cap_cmim at the
+follower gate sets the dominant pole of the reference loop. gm = IC / VT therefore follows a current
+that is proportional to absolute temperature and divided by an rppd value, and stays flat from -40 to
+125 C. Each replica is one more unit
 of its stage, with its base fed through 20 base-resistor units in series and its emitter through one
 ballast and an sg13_lv switch.
 
@@ -28,11 +37,13 @@ Stage-current spread
 
 Both stages copy one PTAT current, so core mismatch moves both gains together. The core is built from
 4 small units against 32 large ones, because one small unit alone would give the PTAT current a sigma
-near 5%. With 30 mismatch samples at tt the stage currents have a sigma of 3.1% (stage 1, 2.32 to
-2.57 mA) and 3.0% (stage 2, 2.88 to 3.21 mA), from ``signoff sim signoff/snowlark.toml oppoint
---corner tt --samples 30`` on the schematic. The rows that hold S21, K and the noise figure with 10
-mismatch samples at every corner give a worst S21 of 11.24 dB at ss_hot, 0.38 dB below the same corner
-without mismatch.
+near 5%. With 30 mismatch samples at tt the stage currents have a sigma of 3.5% (stage 1, 2.27 to
+2.63 mA) and 4.5% (stage 2, 2.76 to 3.40 mA), from ``signoff sim signoff/snowlark.toml oppoint
+--corner tt --samples 30`` on the schematic. With the earlier 120 and 150 uA reference units the same
+run gave 3.1% and 3.0%. Mirror devices of four times the area in the 30 uA reference units left the
+spread unchanged, so its source is not yet known. The rows that hold S21, K and the noise figure with 10
+mismatch samples at every corner gave a worst S21 of 11.24 dB at ss_hot with the earlier reference
+units, 0.38 dB below the same corner without mismatch, and have not been run on the 30 uA units.
 
 The test-pin error without mismatch is -0.5% (stage 1) and -0.7% (stage 2) at tt. With 30 samples its
 sigma is 2.5 to 3.0%, close to the 2.2% that 10% of npn13G2 area and a 94 mV ballast predict, and the
@@ -68,35 +79,35 @@ selected and test_out held at vcc.
      - replica 2 VCE / VBC (V)
      - stage 1 / stage 2 current (mA)
    * - tt
-     - 0.383 / 0.413
-     - 0.378 / 0.426
-     - 0.386 / 0.410
-     - 0.380 / 0.423
-     - 2.41 / 3.01
+     - 0.382 / 0.414
+     - 0.376 / 0.427
+     - 0.385 / 0.412
+     - 0.379 / 0.424
+     - 2.44 / 3.04
    * - ss_hot
-     - 0.305 / 0.410
-     - 0.298 / 0.426
-     - 0.307 / 0.408
-     - 0.300 / 0.424
-     - 2.76 / 3.44
+     - 0.297 / 0.420
+     - 0.291 / 0.435
+     - 0.299 / 0.418
+     - 0.292 / 0.434
+     - 2.91 / 3.61
    * - ff_cold
      - 0.556 / 0.293
-     - 0.551 / 0.304
+     - 0.550 / 0.304
      - 0.559 / 0.290
      - 0.554 / 0.301
-     - 2.11 / 2.64
+     - 2.11 / 2.65
    * - ss_cold
-     - 0.361 / 0.496
+     - 0.361 / 0.497
      - 0.357 / 0.506
-     - 0.363 / 0.494
-     - 0.358 / 0.504
+     - 0.362 / 0.495
+     - 0.358 / 0.505
      - 1.71 / 2.13
    * - ff_hot
-     - 0.292 / 0.412
-     - 0.283 / 0.430
-     - 0.296 / 0.407
-     - 0.288 / 0.424
-     - 3.55 / 4.43
+     - 0.290 / 0.414
+     - 0.281 / 0.433
+     - 0.294 / 0.410
+     - 0.286 / 0.427
+     - 3.59 / 4.49
 
 Design failures
 ---------------
@@ -144,31 +155,132 @@ Start-up latch carried up by the rail
    pull and detect capacitances, so the start-up device never conducted. A 0.6 pF cap_cmim from hold to
    ground sets the latch at power-up.
 
+Start-up latch with a second dc state
+   The latch that followed kept a dc solution with the core off, so every testbench started from a
+   nodeset on the latch. It was replaced by the start-up path described under Start-up, which has no
+   such state.
+
+Start-up sense referred to ground
+   With the sense device returned to ground, a 1 us ramp at tt left the core off for the whole power
+   testbench, because ngate floated to 0.67 V on the ramp's coupling and held kick at 7 mV. The sense
+   device now returns to base, so it conducts only at the running ngate.
+
+Start-up path too weak at -40 C
+   With two pmos diodes in the pull path the core started late at ss, -40 C and 3.0 V, and the start-up
+   row read 3.57 us (``signoff sim signoff/snowlark.toml startup --corner ss_hot``, schematic). One
+   diode and a pull device of l = 20 um start it in time with a standing current under 0.3 uA.
+
+Start-up transient stopped at -40 C
+   With the kick device on pgate, the 1 ms ramp at ss_cold stopped with "timestep too small" as the
+   core came on, since kick held pgate at base and every mirror device then conducted hard as soon as
+   the cascodes turned on. The kick device now pulls the cascode gate pcasc, whose diode (w = 2 um,
+   l = 4 um) limits the start-up current. The 1 ms ramp also needs time steps of at most 0.2 us, and
+   the ramp and brown-out testbenches use trapezoidal integration, with which the restart runs through.
+
+Reference starved by the stage base currents
+   The first 30 uA reference units took the stage's base current (20 units at 1/beta) from their own
+   mirror current, and the stage currents fell by 10 to 22% (-22% at ss_hot, where beta is lowest).
+   The earlier 120 and 150 uA reference units lost the same current, but as 20/beta of the unit current,
+   about 2% at tt and 5% at ss_hot. The bias line is now driven by a source follower from vbias.
+
+Reference loop oscillation
+   The buffered reference oscillated near 0.7 MHz, with bias1 between 0.84 and 1.26 V
+   (block testbench at tt), because the loop through the follower, the 400 kohm base feed and the
+   reference collector had no dominant pole. A 10 pF cap_cmim at the follower gate gives one, against
+   0.19 mS of degenerated reference gm, and the bias lines settle without ringing.
+
 Start-up
 --------
 
-The core starts when vbias passes about 2.1 V, 6 to 8 us into a 10 us ramp, and both stage currents
-are within 5% of their operating point before the ramp ends at every start-up combination. As the core
-starts the stage currents overshoot to about twice their final value for 0.3 us.
+The start-up path has no dc state with the core off. With ngate at ground, a pmos diode
+(w = 1 um, l = 2 um) and a pull device gated by ngate (w = 1 um, l = 20 um), both in their own wells,
+raise kick, and the kick device (w = 1 um, l = 5 um) draws current from the cascode-gate diode into
+base. Any current into base grows, because at low current the 32 large core units carry eight times
+the current of the 4 small ones. Once the core runs, ngate sits a VBE and a VGS above ground (1.67 V
+at ff_hot to 1.93 V at ss_cold), the pull device is nearly off, and the sense device (w = 4 um,
+l = 1 um, from kick to base) holds kick at base. The current left in the pull path flows into base and
+is largest at ff, 125 C and 3.6 V. The weakest start is at ss, -40 C and 3.0 V, where the diode and the
+pull need most of the rail before kick reaches a threshold above base.
 
-The latch and the core also have a dc solution with the core off. A transient that ramps from 0 V
-always sets the latch through its capacitor, but a ramp far slower than the latch's time constant, or a
-brown-out that does not reach 0 V, could leave the core off. The block benches start from
-``.nodeset v(xbias.hold)=0`` for this reason. No dc-stable start-up without standing current was found
-yet, and this remains open.
+No testbench uses a nodeset. The start-up figures below are from the schematic.
 
-The model limits of the hv devices were measured by the block bench (largest VGS 1.74 V, VGD 1.65 V,
-VDS 2.37 V over the corners), because ngspice's safe-operating-area check (``.option warn=1``) reports
-nothing for the OSDI MOS models. VDB reaches 3.6 V and VSB 2.1 V against a model limit of 1.6 V. This
-is not met, and it is held against the process's junction breakdown of 12 V instead.
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+     - run
+   * - operating point, lower stage current against 20 units of the intended PTAT share
+     - 0.984 (ss_cold) to 1.022 (ff_hot)
+     - ``signoff sim signoff/snowlark.toml coreop --corner C``, each corner
+   * - 10 us ramp of both rails, settling after the ramp
+     - 0.62 us at ss, -40 C, 3.0 V, 0 us at every other combination
+     - ``signoff sim signoff/snowlark.toml startup --corner C`` for tt, ss_hot and ff_cold
+   * - 1 ms ramp of both rails, settling after the ramp
+     - 0 us at ss_cold and ff_hot
+     - ``signoff sim signoff/snowlark.toml ramp --corner C``
+   * - vbias brown-out to 1.5, 0.8 and 0 V for 30 us, settling after the 1 us rising edge
+     - 0, 1.71 and 1.38 us at ss_cold, 0, 0 and 0.43 us at ff_hot, 0, 0.94 and 0.79 us at tt
+     - ``signoff sim signoff/snowlark.toml brownout --corner C --at dip=1.5,0.8,0``
+   * - pull-path current with the core running, vbias 3.0 to 3.6 V
+     - 20 nA (ss, -40 C) to 291 nA (ff, 125 C), largest at 3.6 V
+     - ``make r2`` (block testbench, both stages as the load)
+
+The brown-out to 0.8 V at ss_cold is the closest to its 2 us limit. During a dip the bias lines hold
+their charge while the core stops, and the core restarts on the rising edge.
+
+The model limits of the hv devices are measured by the block testbenches of ``make r2``, because
+ngspice's safe-operating-area check (``.option warn=1``) reports nothing for the OSDI MOS models. Over
+vbias 3.0 to 3.6 V at every process and temperature the largest VGS is 1.74 V, VGD 1.79 V and VDS
+2.75 V, against the 3.0 V limits. VDS peaks in the follower, which spans vbias to the bias line.
+During a 10 us ramp of vbias the peaks are higher, VGS 1.84 V, VGD 2.80 V and VDS 2.95 V at ss,
+-40 C and 3.6 V, so the start-up transient leaves only 50 mV of VDS margin. VSB
+now stays below 0.94 V, because the start-up diode and pull device sit in their own wells, but VDB
+still reaches 3.6 V against the model's 1.6 V at every pmos whose drain is near ground. This is not
+met, and it is held against the process's junction breakdown of 12 V. The largest npn13G2 VCE in the
+block is 0.94 V (the follower loads at ss, -40 C).
 
 Bases driven before the collector rail
    With an ideal PTAT current in place of the bias block (a stand-in used before the block existed),
    the amplifier showed a 10 GHz limit cycle of about 0.7 mV at the collectors while vcc ramped through
    its first 0.15 V with the bases already biased. Small-signal K at vcc 0.05 V is above 300, so this is
-   a large-signal effect of deep saturation. With the real bias block the core starts only once vbias
-   passes about 2.1 V, and no such ringing was seen when both rails ramp together. A vbias that arrives
-   long before vcc has not been simulated with the real block yet, and this remains open.
+   a large-signal effect of deep saturation. With the real bias block and vbias up, vcc at 0.05, 0.1,
+   0.15, 0.2 and 0.3 V gives a lowest K of 3.78 (ff_cold, 0.3 V), a highest \|delta\| of 0.990 (ff_cold,
+   0.05 V) and no interstage encirclement at ss_hot and ff_cold (``signoff sim signoff/snowlark.toml sp
+   --corner C --at vdd=V``, schematic, test mux off). A large-signal transient with vbias up long
+   before vcc has not been run.
+
+Power
+-----
+
+Power with the test mux off is 3.15 mW at tt (``signoff sim signoff/snowlark.toml power --corner tt``,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - rail
+     - power (mW)
+     - use
+   * - vcc
+     - 2.738
+     - both stages, 2.44 and 3.04 mA
+   * - vbias
+     - 0.416
+     - PTAT core, cascode bias, two 30 uA reference units, followers and their 5 uA loads
+   * - vdig
+     - 0.000007
+     - select leakage
+   * - total
+     - 3.154
+     -
+
+The 120 and 150 uA reference units of the earlier block took 1.08 mW from vbias. Scaling them to
+30 uA moved the stage currents by less than 1.4% at tt, ss_cold, ff_cold and ff_hot. At ss_hot they rose
+by 5.4% (stage 1) and 5.0% (stage 2), because the follower removed the base-current loss that the
+earlier units had there (``signoff sim signoff/snowlark.toml oppoint --corner C``, schematic). At
+ss_hot S21 rose from 11.62 to 11.87 dB, S11 moved from -5.88 to -5.79 dB and the noise figure from 4.06
+to 4.04 dB. The lowest VCE is 0.281 V at ff_hot against the 0.28 V headroom row.
 
 Function testbench over its point budget
    With 2.5 ps points in its PWL bursts the function testbench took 24,811 time points, because ngspice

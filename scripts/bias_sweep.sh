@@ -82,7 +82,7 @@ warnings() {
              END { if (n == 0) printf "none"; for (k = 1; k <= n; k++) printf "%s%s (%d)", (k > 1 ? ", " : ""), order[k], count[order[k]] }'
 }
 
-vbias_figures="stage1_ma stage2_ma stage1_spread_pct stage2_spread_pct vbias_ma npn_vce_max hv_vgs_max hv_vgd_max hv_vds_max hv_vgb_max hv_vdb_max hv_vsb_max failed_steps"
+vbias_figures="stage1_ma stage2_ma stage1_spread_pct stage2_spread_pct vbias_ma npn_vce_max hv_vgs_max hv_vgd_max hv_vds_max hv_vgb_max hv_vdb_max hv_vsb_max failed_steps standing_na_max"
 startup_figures="op_stage1_ma op_stage2_ma in_band_us settle_us final_error_pct final_ok hv_vgs_max hv_vgd_max hv_vds_max"
 
 {

@@ -9,7 +9,9 @@ xbias vbias bias1 bias2 0 bias
 
 .include bias_load.inc
 
-.option method=gear reltol=1e-4
+* the 1 Tohm shunt of the project's sign-off options lets the dead-rail operating point converge, and
+* reltol=1e-4 is set only for the transient, since the operating point at the final rail fails with it
+.option method=gear rshunt=1e12
 .option warn=1 maxwarns=50
 
 .control
@@ -20,6 +22,7 @@ print stage1 stage2
 set op1 = "$&stage1"
 set op2 = "$&stage2"
 
+option reltol=1e-4
 tran 10n 20u
 let stage1 = -i(vcol1)
 let stage2 = -i(vcol2)

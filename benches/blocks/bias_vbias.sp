@@ -22,6 +22,7 @@ set hv_vds_max = 0
 set hv_vgb_max = 0
 set hv_vdb_max = 0
 set hv_vsb_max = 0
+set standing_na_max = 0
 
 * every hv device of the block, by drain, gate, source and bulk
 * warn=1 checks no limit of the osdi mos models, so the limits are measured here
@@ -59,6 +60,12 @@ repeat 13
   if $step eq 6
     let value = -1000 * i(vbias)
     set vbias_ma = $&value
+  end
+
+* start-up pull current left with the core running
+  let value = 1e9 * abs(@n.xbias.xm_pull.nsg13_hv_pmos[ids])
+  if value > $standing_na_max
+    set standing_na_max = $&value
   end
 
 * core, cascode bias, reference units and follower sinks
@@ -140,10 +147,11 @@ let hv_vgb_max = $hv_vgb_max
 let hv_vdb_max = $hv_vdb_max
 let hv_vsb_max = $hv_vsb_max
 let failed_steps = $failed_steps
+let standing_na_max = $standing_na_max
 print stage1 stage2
 print stage1_ma stage2_ma stage1_spread_pct stage2_spread_pct vbias_ma
 print npn_vce_max hv_vgs_max hv_vgd_max hv_vds_max
-print hv_vgb_max hv_vdb_max hv_vsb_max failed_steps
+print hv_vgb_max hv_vdb_max hv_vsb_max failed_steps standing_na_max
 .endc
 
 .end
