@@ -65,13 +65,14 @@ xm_casc_n pcasc ngate casc_col gnd sg13_hv_nmos w=1u l=1u
 xm_casc_p pcasc pcasc vbias vbias sg13_hv_pmos w=2u l=4u
 
 * start-up
-* kick feeds base from the core mirror while ngate is low. The pull path reaches kick through a pmos
+* kick feeds base from the cascode-gate diode while ngate is low. The pull path reaches kick through a pmos
 * diode and a long pmos gated by ngate, so it conducts with the core off and is cut off once ngate sits
 * a vbe and a vgs above ground (under 0.3 uA left at ff 125 C, 3.6 V). sense then holds kick at base.
 * sense is referred to base, not ground, because ngate floats up to 0.7 V during a fast ramp with the
 * core still off. The diode and the pull sit in their own wells, so body effect does not starve the path
 * at ss -40 C and 3.0 V. The long kick limits the first rush of core current, without which the
-* transient at -40 C stops with "timestep too small"
+* transient at -40 C stops with "timestep too small". Pulling pcasc rather than pgate turns the
+* cascodes on without driving every mirror device hard
 xm_start_dio start_top start_top vbias vbias sg13_hv_pmos w=1u l=2u
 xm_pull kick ngate start_top start_top sg13_hv_pmos w=1u l=20u
 xm_sense kick ngate base gnd sg13_hv_nmos w=4u l=1u
@@ -81,8 +82,11 @@ xm_kick pcasc kick base gnd sg13_hv_nmos w=1u l=5u
 * a stage copies its reference unit as in Chapter IV of "Using Complementary Silicon-Germanium Transistors
 * for Design of High-Performance RF Front-Ends". A reference unit runs at 1/k of a stage unit (30 uA from
 * three mirror units, k = 4 here and 5 in stage 2) and keeps the stage unit's base voltage: its ballast is
-* k stage ballasts plus k VT ln(k) / I_unit, which is 0.444 of the ptat resistor, and its base feed is k
-* times 20 base resistors
+* k stage ballasts plus k VT ln(k) / I_unit, a fixed share of the ptat resistor (0.444 here, 0.516 in
+* stage 2), and its base feed is k times 20 base resistors.
+* the follower drives the bias line from vbias, because the 20 stage base currents would otherwise come
+* out of the 30 uA reference (9% at tt, 22% at ss_hot). The ngate cascode keeps the reference vce near
+* 0.6 V under the follower's gate, and a small-side unit loads the follower with 5 uA
 xm_out1_1 out1_mid1 pgate vbias vbias sg13_hv_pmos w=8u l=4u
 xm_out1_casc1 ref1_top pcasc out1_mid1 vbias sg13_hv_pmos w=8u l=1u
 xm_out1_2 out1_mid2 pgate vbias vbias sg13_hv_pmos w=8u l=4u

@@ -214,7 +214,7 @@ No testbench uses a nodeset. The start-up figures below are from the schematic.
      - 0.984 (ss_cold) to 1.022 (ff_hot)
      - ``signoff sim signoff/snowlark.toml coreop --corner C``, each corner
    * - 10 us ramp of both rails, settling after the ramp
-     - 0.62 us at ss, -40 C, 3.0 V, 0 us at every other combination
+     - 0.51 us at ss, -40 C, 3.0 V, 0 us at every other combination
      - ``signoff sim signoff/snowlark.toml startup --corner C`` for tt, ss_hot and ff_cold
    * - 1 ms ramp of both rails, settling after the ramp
      - 0 us at ss_cold and ff_hot
