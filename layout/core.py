@@ -6,29 +6,31 @@ import pya
 sizes = {
     "lna_stage1": {
         "ballast": ("4u", "2.76u"),
+        "compensation": ("4u", "4.8u"),
+        "replica_le": ("10u", "0.73u"),
         "base_feed": ("0.5u", "9.6u"),
-        "damping": ("4u", "0.74u"),
+        "stopper": ("40u", "0.5u"),
+        "damping": ("1u", "11.9u"),
         "supply_feed": ("20u", "0.5u"),
-        "replica_collector": ("2u", "0.94u"),
+        "supply_feeds": 2,
         "switch": ("100u", "0.13u", 10),
-        "input_cap": "20.2u",
+        "input_cap": "19u",
         "bypass_cap": "58u",
         "damping_cap": "58u",
         "supply_cap": "58u",
     },
     "lna_stage2": {
         "ballast": ("4u", "2.14u"),
+        "compensation": ("4u", "3.86u"),
         "base_feed": ("0.5u", "3.8u"),
-        "damping": ("4u", "3.0u"),
-        "supply_feed": ("20u", "0.5u"),
-        "replica_collector": ("2u", "1.04u"),
-        "switch": ("100u", "0.13u", 10),
-        # the netlist's 10u by 0.3u is shorter than the kit's 0.5 um minimum (Rppd.e); 13.5u by 0.5u gives
-        # the same 14.8 ohm in the kit's model
         "stopper": ("13.5u", "0.5u"),
-        "input_cap": "20u",
-        "shunt_cap": "8u",
-        "output_cap": "23u",
+        "damping": ("1u", "30.3u"),
+        "supply_feed": ("20u", "0.5u"),
+        "supply_feeds": 3,
+        "switch": ("100u", "0.13u", 10),
+        "input_cap": "27.4u",
+        "shunt_cap": "8.6u",
+        "output_cap": "14.5u",
         "bypass_cap": "58u",
         "damping_cap": "58u",
         "supply_cap": "58u",
@@ -68,34 +70,50 @@ def port(cell, layer, name, x, y):
 
 # floorplan of a stage
 pitch = 7.5                       # unit columns
-columns = 23                      # dummy, 10 units, replica, 10 units, dummy
-replica = 11
+columns = 24                      # dummy, 10 units, two replica units, 10 units, dummy
+replicas = (11, 12)
 first_column = 67.5
 cap_pitch = 60.6                  # 58 um plates, TopMetal1 apart by more than 1.64 um
 cap_slots = [cap_pitch * k for k in range(5)]
 spine = (-8.0, -4.0)              # ground spine, Metal1 and Metal5
 feeds = 26.0                      # base feeds, left of the unit row
+bank = [4.0 + pitch * k for k in range(4)]   # replica resistor bank: dummy, replica b, replica a, dummy
+segment_gap = 1.6                 # between the bodies of a resistor string
 
 
 def column_x(i):
     return first_column + pitch * i
 
 
-def draw_ballast(cell, x, y_top, width, length):
-    """Four rppd segments in series, centred on x, the top of the first head at y_top. Returns the
-    y of every head, top of the string first."""
+def draw_string(cell, x, y_top, width, lengths):
+    """rppd segments in series, centred on x, the top of the first head at y_top. Returns the y of
+    every head, top of the string first."""
     half = um(width) / 2 - 0.02
-    length = um(length)
-    segment_pitch = length + 1.6
     heads = []
-    for k in range(4):
-        y = y_top - 0.43 - length - k * segment_pitch
+    y = y_top - 0.43
+    for k, length in enumerate(lengths):
+        length = um(length)
+        y -= length
         place(cell, "rppd", x - um(width) / 2, y, w=width, l=f"{length:g}u")
         heads.append((y + length + 0.13, y + length + 0.43))
         heads.append((y - 0.43, y - 0.13))
         if k > 0:
-            box(cell, "Metal1", x - half, y + length + 0.13, x + half, y + segment_pitch - 0.13)
+            box(cell, "Metal1", x - half, y + length + 0.13, x + half, heads[-3][1])
+        y -= segment_gap
     return heads
+
+
+def draw_ballast(cell, x, y_top, width, length):
+    return draw_string(cell, x, y_top, width, [length] * 4)
+
+
+def tie_dummy(cell, x, heads, half, left, rail_y):
+    """Every head of a dummy string onto a side line that runs to a ground rail at rail_y."""
+    side = x - 3.5 if left else x + 3.0
+    for y1, y2 in heads:
+        box(cell, "Metal1", side, y1, x + (half if left else -half), y2)
+    box(cell, "Metal1", side, min(heads[-1][0], rail_y), side + 0.5, max(heads[0][1], rail_y))
+    return side
 
 
 def draw_cap(cell, x, y, side):
@@ -110,7 +128,7 @@ def ground_straps(cell, y1, y2, x2):
 
 
 def draw_units(cell, size):
-    """The unit row: npn13G2, its base strap and its ballast string a column, with buses."""
+    """The unit row: npn13G2, its base strap and its ballast string a column."""
     width, length = size["ballast"]
     half = um(width) / 2 - 0.02
     base_y = -4.2
@@ -125,21 +143,19 @@ def draw_units(cell, size):
         top = heads[0]
 
         if i in (0, columns - 1):
-            # dummy: every terminal and every ballast head on gnd
-            side = x - 3.5 if i == 0 else x + 3.0
-            rail_top = bottom[0] - 1.8
+            # dummy: every terminal and every ballast head on gnd, through the lower rail
+            rail_top = bottom[0] - 3.8
             box(cell, "Metal1", x - 0.5, -1.26, x + 0.5, 1.25)
+            side = tie_dummy(cell, x, heads, half, i == 0, rail_top - 0.1)
             box(cell, "Metal1", side, -1.3, x + (0.975 if i == 0 else -0.975), -1.0)
             box(cell, "Metal1", side, rail_top, side + 0.5, -1.0)
-            for y1, y2 in heads:
-                box(cell, "Metal1", side, y1, x + (half if i == 0 else -half), y2)
             continue
 
         box(cell, "Metal1", x - 1.3, -4.6, x - 0.8, -1.02)
         via_stack(cell, "Metal2", "Metal3", x, 0)
         box(cell, "Metal3", x - 0.4, emitter_y, x + 0.4, 0.3)
         box(cell, "Metal1", x - half, top[0], x + half, -6.7)
-        if i == replica:
+        if i in replicas:
             box(cell, "Metal1", x - 0.5, 1.01, x + 0.5, 3.4)
             via_stack(cell, "Metal1", "Metal5", x, 3.0)
             via_stack(cell, "Metal1", "Metal5", x - 1.35, -2.5)
@@ -154,9 +170,12 @@ def draw_units(cell, size):
             via_stack(cell, "Metal1", "Metal4", x, emitter_y)
             box(cell, "Metal1", x - half, bottom[0] - 1.9, x + half, bottom[1])
 
+    # the ballast strings return to an upper rail (emit in stage 1, gnd in stage 2) above the
+    # ground rail that carries the substrate taps
     bottom = heads[-1][0]
-    levels["rail"] = (bottom - 3.3, bottom - 1.8)
-    levels["replica_sw"] = bottom - 0.77
+    levels["return"] = (bottom - 3.3, bottom - 1.8)
+    levels["rail"] = (bottom - 5.3, bottom - 3.8)
+    levels["replica_mid"] = bottom - 0.77
     return levels
 
 
@@ -165,16 +184,24 @@ def draw_stage(name):
     cell = layout.create_cell(name)
     levels = draw_units(cell, size)
     rail_bottom, rail_top = levels["rail"]
+    return_bottom, return_top = levels["return"]
     right = column_x(columns - 1) + 3.75
+    units = [i for i in range(1, columns - 1) if i not in replicas]
+    middle = (column_x(replicas[0]) + column_x(replicas[1])) / 2
 
     # buses over the unit row
-    col_end = right if name == "lna_stage2" else column_x(columns - 2) + 3.75
-    box(cell, "Metal4", column_x(0) - 3.5, 4.3, col_end, 6.3)
+    col_end = column_x(columns - 1) + 0.6 if name == "lna_stage2" else column_x(columns - 2) + 1.0
+    box(cell, "Metal4", column_x(1) - 1.0, 4.3, col_end, 6.3)
     # the base bus is on TopMetal1 for its low sheet resistance, since every ohm in series with the
     # base adds to the noise figure and the extraction carries no wire resistance
-    box(cell, "TopMetal1", 24.45, -5.25, right - 3.0, -3.15)
+    bus_left = 24.45 if name == "lna_stage1" else 26.4
+    box(cell, "TopMetal1", bus_left, -5.25, column_x(columns - 2) + 0.5, -3.15)
     box(cell, "Metal4", column_x(1) - 3.0, -7.7, column_x(columns - 2) + 3.0, -6.5)
-    port(cell, "Metal4", "col", column_x(replica), 5.3)
+    port(cell, "Metal4", "col", middle, 5.3)
+
+    # ballast return rail
+    box(cell, "Metal1", column_x(1) - 3.2, return_bottom, column_x(columns - 2) + 3.2, return_top)
+    return_mid = (return_bottom + return_top) / 2
 
     # emitter bypass row below the units
     # the emitter bus comes down between the columns to a Metal4 bar, whose TopMetal1 stacks reach
@@ -195,23 +222,22 @@ def draw_stage(name):
     box(cell, "Metal5", cap_slots[1] - 0.6, bypass_top - side - 0.6, cap_slots[-1] + side + 0.6,
         bypass_top + 0.6)
     if name == "lna_stage1":
+        # the bottom plates are the emit port, which the return rail reaches on Metal5 under every unit
+        for i in units:
+            x = column_x(i)
+            via_stack(cell, "Metal1", "Metal5", x, return_mid)
+            box(cell, "Metal5", x - 0.5, bypass_top, x + 0.5, return_mid + 0.3)
         port(cell, "Metal5", "emit", cap_slots[1] - 0.3, bypass_top - side / 2)
     else:
+        for i in units:
+            x = column_x(i)
+            box(cell, "Metal1", x - 0.5, rail_top, x + 0.5, return_bottom)
         ground_straps(cell, bypass_top - side, bypass_top - 10.0, cap_slots[1])
     bottom = bypass_top - side - 1.0
 
     # collector side: damping resistor into its dc-block, supply bank
     plate_bottom = 16.0
-    damping = um(size["damping"][1])
-    x = column_x(0) - 2.0
-    place(cell, "rppd", x, 8.0, w=size["damping"][0], l=size["damping"][1])
-    box(cell, "Metal1", x + 1.5, 4.99, x + 2.5, 7.87)
-    via_stack(cell, "Metal1", "Metal4", x + 2.0, 5.3)
-    head = 8.0 + damping + 0.43
-    via_stack(cell, "Metal1", "TopMetal1", x + 2.0, head + 1.2)
-    box(cell, "Metal1", x + 1.5, head - 0.3, x + 2.5, head + 1.51)
-    box(cell, "TopMetal1", 50.0, head + 0.15, x + 4.25, head + 2.25)
-    box(cell, "TopMetal1", 50.0, head + 0.15, 56.0, plate_bottom + 1.0)
+    draw_damping(cell, size, plate_bottom)
     draw_cap(cell, cap_slots[0], plate_bottom, size["damping_cap"])
 
     side = um(size["supply_cap"])
@@ -224,14 +250,14 @@ def draw_stage(name):
     port(cell, "TopMetal1", "sup", cap_slots[2] + side / 2, supply_top - 2.0)
 
     feed_width, feed_length = size["supply_feed"]
-    for x in (cap_slots[1] + 4, cap_slots[1] + 30):
+    feed_xs = [cap_slots[1] + 4 + 26 * k for k in range(size["supply_feeds"])]
+    for x in feed_xs:
         place(cell, "rppd", x, supply_top + 3.4, w=feed_width, l=feed_length)
         via_stack(cell, "Metal1", "TopMetal1", x + 10, supply_top + 2.0)
         box(cell, "Metal1", x + 9.5, supply_top + 1.69, x + 10.5, supply_top + 3.27)
         box(cell, "TopMetal1", x + 8.5, supply_top - 1.0, x + 11.5, supply_top + 3.05)
     feed_top = supply_top + 3.4 + um(feed_length)
-    box(cell, "Metal1", cap_slots[1] + 4.02, feed_top + 0.13, cap_slots[1] + 30 + um(feed_width) - 0.02,
-        feed_top + 1.0)
+    box(cell, "Metal1", feed_xs[0] + 0.02, feed_top + 0.13, feed_xs[-1] + um(feed_width) - 0.02, feed_top + 1.0)
     port(cell, "Metal1", "vcc", cap_slots[1] + 20, feed_top + 0.6)
 
     # ground rail and spine, tapped to the substrate
@@ -247,7 +273,7 @@ def draw_stage(name):
         y += 10.0
     port(cell, "Metal1", "gnd", spine[0] + 2.0, 0)
 
-    draw_replica_feeds(cell, size, levels)
+    draw_replica(cell, name, size, levels)
     if name == "lna_stage1":
         draw_input_stage1(cell, size)
     else:
@@ -256,20 +282,30 @@ def draw_stage(name):
     return cell
 
 
-def draw_replica_feeds(cell, size, levels):
-    """Base feeds of the stage and its replica, the replica collector resistor and the replica
-    switch, left of the unit row."""
-    rail_bottom = levels["rail"][0]
-    x_replica = column_x(replica)
+def draw_damping(cell, size, plate_bottom):
+    """The rsil lies along x between the collector bus and the supply bank, its right head on the
+    first unit's collector strap and its left head taken up to the dc-block's top plate."""
+    width, length = size["damping"]
+    length = um(length)
+    x, y = column_x(1) - 0.2, 9.0
+    place(cell, "rsil", x, y, rotation=90, w=width, l=f"{length:g}u")
+    box(cell, "Metal1", x + 0.07, 5.0, column_x(1) + 0.5, y + 0.98)
+    left = x - length
+    box(cell, "Metal1", left - 1.6, y - 0.2, left - 0.07, y + 1.2)
+    via_stack(cell, "Metal1", "TopMetal1", left - 0.85, y + 0.5)
+    box(cell, "TopMetal1", min(50.0, left - 1.9), y - 0.55, max(56.0, left + 0.2), y + 1.55)
+    box(cell, "TopMetal1", 50.0, y - 0.55, 56.0, plate_bottom + 1.0)
 
-    # replica collector resistor
-    length = um(size["replica_collector"][1])
-    x = feeds + 2.0
-    place(cell, "rppd", x, 8.0, w=size["replica_collector"][0], l=size["replica_collector"][1])
-    via_stack(cell, "Metal1", "Metal5", x + 1.0, 3.0)
-    box(cell, "Metal1", x + 0.65, 2.69, x + 1.35, 7.87)
-    box(cell, "Metal5", x + 0.3, 2.6, x_replica + 0.4, 3.4)
-    port(cell, "Metal1", "rep_c", x + 1.0, 8.0 + length + 0.28)
+
+def draw_replica(cell, name, size, levels):
+    """Base feeds, collector and emitter strings of the two replica units, and the replica switch,
+    left of the unit row."""
+    rail_bottom = levels["rail"][0]
+    x_a, x_b = column_x(replicas[0]), column_x(replicas[1])
+
+    # collectors straight to rep_c
+    box(cell, "Metal5", 46.0, 2.6, x_b + 0.4, 3.4)
+    port(cell, "Metal5", "rep_c", 46.5, 3.0)
 
     # base feeds: a dummy, the stage's own, 20 in series for the replica, a dummy
     width, length = size["base_feed"]
@@ -293,10 +329,52 @@ def draw_replica_feeds(cell, size, levels):
     x = feed_x[21]
     box(cell, "Metal1", x + 0.02, bottom[0] - 1.0, x + 0.48, bottom[1])
     via_stack(cell, "Metal1", "Metal5", x + 0.25, bottom[0] - 0.55)
-    box(cell, "Metal5", x - 0.1, -9.7, x_replica - 1.0, -8.9)
+    box(cell, "Metal5", x - 0.1, -9.7, x_b - 1.0, -8.9)
     box(cell, "Metal5", x - 0.1, bottom[0] - 0.85, x + 0.6, -8.9)
 
-    # replica switch, fingers strapped in Metal1: sources up to the rail, drains down
+    # resistor bank: each replica's second ballast string and its compensation resistor, in columns
+    # of the unit pitch with the ballast's segments and gap, between two dummy strings
+    width, length = size["ballast"]
+    half = um(width) / 2 - 0.02
+    lengths = [length] * 4 + [size["compensation"][1]]
+    top_y = rail_bottom - 1.9
+    strings = []
+    for k, x in enumerate(bank):
+        heads = draw_string(cell, x, top_y, width, lengths)
+        strings.append(heads)
+        if k in (0, len(bank) - 1):
+            tie_dummy(cell, x, heads, half, k == 0, rail_bottom + 0.1)
+        else:
+            head = heads[0]
+            box(cell, "Metal1", x - 0.6, head[0], x + 0.6, head[1] + 0.875)
+            via_stack(cell, "Metal1", "Metal5", x, head[1] + 0.77, 3, 1)
+    stack_y = top_y + 0.77
+    low = strings[1][-1][0] + 0.43        # bottom of the compensation resistors
+
+    # each replica's first string ends at the foot of its column, whence Metal5 runs to the bank;
+    # replica b's route lies above replica a's, so that they cross nowhere
+    mid = levels["replica_mid"]
+    upper = mid + 2.0
+    box(cell, "Metal5", bank[2] - 0.35, mid - 0.4, x_a, mid + 0.4)
+    box(cell, "Metal5", bank[2] - 0.35, stack_y - 0.1, bank[2] + 0.35, mid + 0.4)
+    box(cell, "Metal5", x_b - 0.35, mid - 0.1, x_b + 0.35, upper + 0.4)
+    box(cell, "Metal5", bank[1] - 0.35, upper - 0.4, x_b + 0.35, upper + 0.4)
+    box(cell, "Metal5", bank[1] - 0.35, stack_y - 0.1, bank[1] + 0.35, upper + 0.4)
+
+    # both compensation resistors join at rep_emit (stage 1, then the le copy) or rep_sw (stage 2)
+    if name == "lna_stage1":
+        box(cell, "Metal1", bank[1] - half, low - 1.47, bank[2] + half, low - 0.13)
+        le_width, le_length = size["replica_le"]
+        le_y = low - segment_gap - um(le_length)
+        place(cell, "rppd", bank[1] - 2.0, le_y, w=le_width, l=le_length)
+        bar = (le_y - 1.1, le_y - 0.13)
+        box(cell, "Metal1", bank[1] - 1.98, bar[0], 40.57, bar[1])
+    else:
+        box(cell, "Metal1", bank[1] - half, low - 1.4, bank[2] + half, low - 0.13)
+        bar = (low - 1.4, low - 0.8)
+        box(cell, "Metal1", bank[2], bar[0], 40.57, bar[1])
+
+    # replica switch, fingers strapped in Metal1: sources up to the rail, drains down to the bank
     width, length, fingers = size["switch"]
     x, y = 40.0, rail_bottom - 11.2
     place(cell, "nmos", x, y, w=width, l=length, ng=fingers)
@@ -309,15 +387,26 @@ def draw_replica_feeds(cell, size, levels):
     span = x + 0.51 * fingers + 0.23
     box(cell, "Metal1", x + 0.07, y + 10.9, span, y + 11.4)
     box(cell, "Metal1", x + 0.07, y - 0.9, span, y - 0.4)
+    box(cell, "Metal1", x + 0.07, bar[0], x + 0.57, y - 0.4)
     box(cell, "GatPoly", x - 0.9, y + 10.18, x + 0.51 * (fingers - 1) + 0.47, y + 10.48)
     box(cell, "GatPoly", x - 0.9, y + 10.18, x - 0.4, y + 10.68)
     cell.shapes(layout.layer(layers["Cont"], 0)).insert(pya.DBox(x - 0.73, y + 10.35, x - 0.57, y + 10.51))
     box(cell, "Metal1", x - 2.5, y + 9.5, x - 0.5, y + 10.58)
     port(cell, "Metal1", "rep_en", x - 1.5, y + 10.0)
-    via_stack(cell, "Metal1", "Metal5", span - 1.0, y - 0.65, 3, 1)
-    box(cell, "Metal5", span + 1.0, levels["replica_sw"] - 0.4, x_replica + 0.6, levels["replica_sw"] + 0.4)
-    box(cell, "Metal5", span + 1.0, y - 0.75, span + 2.0, levels["replica_sw"] + 0.4)
-    box(cell, "Metal5", span - 1.6, y - 0.75, span + 2.0, y - 0.55)
+
+
+def draw_stopper(cell, size, x):
+    """A short, wide rppd along the base bus, its lower head on the bus's centre line and strapped into
+    it by a row of stacks. Returns the x span of the heads and the bottom of the upper head."""
+    width, length = size["stopper"]
+    y = -3.77
+    place(cell, "rppd", x, y, w=width, l=length)
+    left, right = x + 0.02, x + um(width) - 0.02
+    stack = 31.0
+    while stack + 0.5 < right:
+        via_stack(cell, "Metal1", "TopMetal1", stack, -4.2)
+        stack += 4.0
+    return left, right, y + um(length) + 0.13
 
 
 def draw_input_stage1(cell, size):
@@ -325,47 +414,46 @@ def draw_input_stage1(cell, size):
     draw_cap(cell, 2.0, -10.0, size["input_cap"])
     port(cell, "TopMetal1", "rf_in", 2.0 + side / 2, 0)
     port(cell, "Metal5", "gate", 1.7, 0)
-    port(cell, "TopMetal1", "base", 25.5, -4.2)
+
+    # base stopper between the base port and the base bus (base_q)
+    left, right, head = draw_stopper(cell, size, 22.5)
+    box(cell, "Metal1", left, head, right, head + 1.27)
+    port(cell, "Metal1", "base", (left + right) / 2, head + 0.6)
 
 
 def draw_input_stage2(cell, size):
-    # series arm
+    # series arm, its bottom plate base_rf
     side = um(size["input_cap"])
-    draw_cap(cell, 2.0, -10.0, size["input_cap"])
-    port(cell, "TopMetal1", "in", 2.0 + side / 2, 0)
+    x, y = -2.4, -13.6
+    draw_cap(cell, x, y, size["input_cap"])
+    port(cell, "TopMetal1", "in", x + side / 2, y + side / 2)
 
-    # shunt arm, its top plate reached through a TopVia1 stack off the series arm's bottom plate
-    draw_cap(cell, 8.0, -22.0, size["shunt_cap"])
-    via_stack(cell, "Metal5", "TopMetal1", 19.0, -13.0)
-    box(cell, "Metal5", 18.27, -13.73, 19.73, -10.0)
-    box(cell, "TopMetal1", 14.0, -15.0, 20.05, -11.95)
-    box(cell, "Metal5", spine[0], -20.0, 8.0, -16.0)
+    # shunt arm, its bottom plate merged into the ground plate of the supply row
+    draw_cap(cell, 28.5, 15.5 - 0.6 - um(size["shunt_cap"]), size["shunt_cap"])
 
-    # base stopper into the base bus
-    width, length = size["stopper"]
-    place(cell, "rppd", 4.0, 12.5, w=width, l=length)
-    top = 12.5 + um(length) + 0.13
-    via_stack(cell, "Metal1", "Metal5", 9.0, 11.4, 3, 1)
-    box(cell, "Metal1", 8.4, 11.295, 9.6, 12.37)
-    box(cell, "Metal5", 8.4, 10.0, 9.6, 11.5)
-    box(cell, "Metal1", 13.0, top, 26.5, top + 2.0)
-    via_stack(cell, "Metal1", "Metal4", 25.5, top + 1.0, 2, 4)
-    box(cell, "Metal4", 24.5, -4.5, 26.5, top + 2.0)
-    via_stack(cell, "Metal4", "TopMetal1", 25.5, -4.2)
+    # base stopper, its upper head taken to both arms
+    left, right, head = draw_stopper(cell, size, 29.0)
+    box(cell, "Metal1", 29.5, head, 31.5, 0.9)
+    via_stack(cell, "Metal1", "TopMetal1", 30.5, 0.4)
+    box(cell, "Metal5", 25.0, -0.33, 31.23, 1.13)
+    box(cell, "TopMetal1", 29.45, -0.65, 31.55, 7.5)
 
 
 def draw_output_stage2(cell, size):
     side = um(size["output_cap"])
-    x, y = 244.0, -10.0
+    x, y = 247.0, 5.6 - side
     draw_cap(cell, x, y, size["output_cap"])
     via_stack(cell, "Metal4", "TopMetal1", column_x(columns - 1), 5.3, 3, 3)
-    box(cell, "TopMetal1", column_x(columns - 1) - 1.5, 3.83, x + 1.0, 6.77)
+    box(cell, "TopMetal1", column_x(columns - 1) - 1.5, 3.83, x + side / 2, 6.77)
     port(cell, "Metal5", "out", x - 0.3, y + side / 2)
 
 
+# each block drawn into its own GDS; the bias block will join this table
+blocks = {"lna_stage1": draw_stage, "lna_stage2": draw_stage}
+
 os.makedirs("build/gds", exist_ok=True)
-for name in sizes:
-    cell = draw_stage(name)
+for name, draw in blocks.items():
+    cell = draw(name)
     options = pya.SaveLayoutOptions()
     options.select_cell(cell.cell_index())
     layout.write(f"build/gds/{name}.gds", options)
