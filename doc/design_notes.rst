@@ -191,37 +191,69 @@ Layout of the stages
 
 Both stages are drawn by one klayout.db script (``make layout``) from the PDK's own PCells, with every
 wire placed explicitly. The device sizes sit in one table at the top of the script and follow the
-stage netlists. Each stage is one cell with the same floorplan.
+stage netlists, so a retuned capacitor or resistor changes one entry. Each stage is one cell with the
+same floorplan, and each block is written to its own GDS from one table of blocks, to which the bias
+block will be added.
 
 .. image:: plots/layout.png
 
 Stage 1 (left) and stage 2 (right), from ``make layout-plot``.
 
-The 20 units and the replica form one row of 23 columns at a 7.5 um pitch: a dummy npn13G2, ten units,
-the replica, ten units and a second dummy. Every column holds its npn13G2 with the collector strapped
-up, the base strapped down and its four ballast segments below, so the replica has the orientation and
-neighbours of a stage unit. The replica sits at the centroid of the stage's units, where a linear
-gradient along the row moves it as much as their mean. The dummies have every terminal and every
-ballast segment on gnd, and LVS drops them.
+Unit row and replica
+^^^^^^^^^^^^^^^^^^^^
 
-The collector bus runs above the row on Metal4, with the col port at its middle. The base bus runs below
-the row on TopMetal1, whose sheet resistance is a fifth of Metal4's (see Base bus resistance below). The
-emitter bus lies on Metal4 over the tops of the ballast strings and comes down between the columns to a
-row of TopMetal1 stacks over the emitter bypass capacitors. The ballast strings end on a Metal1 ground
-rail that has a substrate tap under every column. The replica's collector, base and ballast end leave
-the row on Metal5.
+The 20 units and the two replica units form one row of 24 columns at a 7.5 um pitch: a dummy npn13G2,
+ten units, replica units a and b, ten units and a second dummy. Every column holds its npn13G2 with the
+collector strapped up, the base strapped down and its four ballast segments below. The replica units
+take the two columns either side of the row's centre, so their centroid is the centroid of the 20
+units and a linear gradient along the row moves the replica current as much as the stage current.
+Each replica unit has the orientation, the ballast string and the surroundings of a stage unit, and
+the dummies at the row ends give the outer units the same neighbours as the inner ones. The dummies
+have every terminal and every ballast segment on gnd, and LVS drops them.
 
-The base feeds are one row of 23 identical rppd segments left of the unit row: a dummy, the stage's
-base resistor, the replica's 20 in series and a second dummy. The stage's and replica's base resistors
-therefore match by construction, and the ballast segments are the same in every column. The replica
-switch sits below the ground rail next to the base feeds, with its ten fingers strapped in Metal1, and
-the input network (Cin, or Cc, Ci and the base stopper in stage 2) sits at the left edge.
+The ballast string in a replica column is the first of the two strings of that replica unit. Its
+foot is taken on Metal5 to a bank of four resistor columns left of the replica switch, below the ground
+rail: a dummy, replica b, replica a and a second dummy. Each bank column repeats the ballast's four
+segments (4 um wide, at the same 1.6 um gap between bodies) and continues, at the same gap, with the
+compensation resistor (4 um by 4.8 um in stage 1, 3.86 um in stage 2), so the replica's eight
+segments are the stage ballast's own geometry. The dummy columns are tied to gnd. In stage 1 the two
+compensation resistors join at rep_emit, and the copy of le's dc resistance (10 um by 0.73 um) lies
+under them, from rep_emit to rep_sw. The bank is about 140 um from the row's centre, so a gradient of
+the rppd sheet across the core shifts the replica's second strings against the stage ballast, while
+the first strings sit at the centroid.
+
+The replica collectors join on a Metal5 bar at rep_c, which reaches the left of the row. The replica
+bases join on Metal5 and are fed from the base feed row. The replica's emitter stacks stop at Metal3,
+under the Metal4 emitter bus of the stage.
+
+Buses, rails and inputs
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The collector bus runs above the row on Metal4, with the col port between the replica columns. The base
+bus runs below the row on TopMetal1, whose sheet resistance is a fifth of Metal4's (see Base bus
+resistance below). The emitter bus lies on Metal4 over the tops of the ballast strings and comes down
+between the columns to a row of TopMetal1 stacks over the emitter bypass capacitors. The ballast
+strings end on a Metal1 return rail under the units. In stage 1 this rail is emit, and Metal5 straps
+under every unit take it to the bottom plates of the bypass capacitors, which carry the emit port. In
+stage 2 the return rail is tied to gnd at every unit. Below the return rail a Metal1 ground rail
+carries a substrate tap under every column and the dummies' ties.
+
+Stage 1's base stopper (40 um by 0.5 um) lies along the left end of the base bus with its lower head on
+the bus's centre line, strapped into it by eight stacks, so base_q is the bus itself. Its upper head,
+widened in Metal1, is the base port. Stage 2's stopper (13.5 um by 0.5 um) lies the same way, and its
+upper head goes on Metal5 to the bottom plate of cc and on TopMetal1 to the top plate of ci, whose
+bottom plate joins the ground plate of the supply row. The base feeds are one row of 23 identical rppd
+segments left of the unit row: a dummy, the stage's base resistor, the replica's 20 in series and a
+second dummy, so the stage's and the replica's base resistors match by construction.
 
 The capacitors are 58 um plates in two rows. Above the unit row are the damping dc block and the four
-supply capacitors, with the supply feed resistors along their top edge. Below it are the four emitter
-bypass capacitors. Stage 2's output capacitor lies right of the unit row at the end of the collector
-bus. A ground spine on Metal1 and Metal5 at the left edge carries substrate taps and the ground plates.
-The inductors stay lumped outside the core and meet it at the labelled ports.
+supply capacitors, with the supply feed resistors (two in stage 1, three in stage 2) along their top
+edge. Below it are the four emitter bypass capacitors. The tank damping rsil lies along the row
+between the collector bus and the supply row, its right head on the first unit's collector strap and
+its left head taken up on TopMetal1 to the dc block. Stage 2's output capacitor lies right of the unit
+row at the end of the collector bus. A ground spine on Metal1 and Metal5 at the left edge carries
+substrate taps and the ground plates. The inductors stay lumped outside the core and meet it at the
+labelled ports.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +271,7 @@ The inductors stay lumped outside the core and meet it at the labelled ports.
      - Metal5 (output capacitor bottom plate)
      - 2
    * - base
-     - TopMetal1
+     - Metal1 (upper head of the base stopper)
      - 1
    * - col
      - Metal4
@@ -247,12 +279,15 @@ The inductors stay lumped outside the core and meet it at the labelled ports.
    * - sup
      - TopMetal1 (supply capacitor top plates)
      - 1, 2
-   * - vcc, bias, rep_c, rep_en, gnd
+   * - rep_c
+     - Metal5
+     - 1, 2
+   * - vcc, bias, rep_en, gnd
      - Metal1
      - 1, 2
 
-Both cells pass the PDK's DRC deck with no error and stage 1 matches its netlist in LVS
-(``signoff run signoff/snowlark_core.toml``). Stage 2 matches except for the base stopper (see below).
+Both cells pass the PDK's DRC deck with no error and match their netlists in LVS, and the planted
+replica-emitter fault fails LVS in both (``signoff run signoff/snowlark_core.toml``, SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -261,55 +296,64 @@ Both cells pass the PDK's DRC deck with no error and stage 1 matches its netlist
      - size (um)
      - area (um2)
    * - lna_stage1
-     - 309.0 by 169.4
-     - 52,345
+     - 309.0 by 171.4
+     - 52,963
    * - lna_stage2
-     - 309.0 by 166.9
-     - 51,578
+     - 309.0 by 168.9
+     - 52,196
 
 Extracted capacitance
 ^^^^^^^^^^^^^^^^^^^^^
 
-The schematic estimated the wire loads as 15 fF on the base, 20 fF on the collector and 15 fF on the
-emitter. These estimates are removed from the netlists now that the extracted netlist carries the real
-capacitance. The table gives the sum of the extracted wiring capacitors on each net, from the netlists of
-the pex check of ``signoff run signoff/snowlark_core.toml`` (extracted layout).
+The netlists carry no wire estimates, and the extracted netlist carries the real capacitance. The
+table gives the sum of the extracted wiring capacitors on each net, from the netlists of the pex check
+of ``signoff run signoff/snowlark_core.toml`` (extracted layout).
 
 .. list-table::
    :header-rows: 1
 
    * - net
-     - estimate (fF)
      - stage 1 (fF)
      - stage 2 (fF)
-   * - base
-     - 15
-     - 44.8 (28.8 to gnd, 12.0 to the emitter)
-     - 51.8 (34.3 to gnd, 12.0 to the emitter)
+   * - unit bases (base_q in stage 1, base in stage 2)
+     - 54.4 (34.0 to gnd, 12.1 to emit_dc)
+     - 48.5 (30.3 to gnd, 12.1 to emit_dc)
+   * - ahead of the stopper (base in stage 1, base_rf in stage 2)
+     - 9.6 (6.4 to gnd, 2.4 to base_q)
+     - 19.1 (14.6 to gnd)
    * - col
-     - 20
-     - 34.0 (26.4 to gnd)
-     - 41.3 (30.8 to gnd)
-   * - emitter (emit_dc)
-     - 15
-     - 163.6 (80.9 to gnd, 42.8 to emit)
-     - 161.7 (122.9 to gnd)
+     - 32.8 (25.6 to gnd)
+     - 37.6 (29.1 to gnd)
+   * - emit_dc
+     - 185.6 (78.4 to gnd, 65.1 to emit)
+     - 168.9 (127.9 to gnd)
+   * - emit
+     - 230.7 (158.9 to gnd)
+     -
 
-The emitter is bypassed by 20 pF, so its extracted capacitance does not matter. In stage 1 the bottom
-plates of the bypass capacitors face the emit port, which adds 116 fF from emit to gnd in parallel with
-le. The base capacitance is three times the estimate. About 12 fF of it couples to the emitter and so
-adds to the units' base-emitter capacitance, and the via stacks that take each base up to the TopMetal1
-bus add about 10 fF of the rest.
+The previous drawing, without the stopper, had 44.8 fF on stage 1's base. The stopper's base_q head
+is 40 um long, and with its poly, its contacts and its stacks it adds most of the difference. About
+12 fF of each base's capacitance couples to the emitter and so adds to the units' base-emitter
+capacitance. Stage 2's base_rf capacitance lies in parallel with ci.
+
+The emitter is bypassed by 20 pF, so emit_dc and emit are one node at 10 GHz, and their 237 fF to gnd
+lies in parallel with le. At 10 GHz it raises le's effective inductance by about a quarter
+(omega squared times 0.205 nH times 237 fF is 0.19). Most of it is the bottom plates of the bypass
+capacitors, which face emit as the netlist orders their plates, and the ballast strings, which now
+return to emit.
 
 Block rows
 ^^^^^^^^^^
 
 Each stage has one row in the configuration of kind analog, from a testbench that places it between its
 real neighbours: the input match, the bias block, the other stage, the lumped inductors and the output
-match into 50 ohm. The limits come from the budgets of the snowlark architecture (section Budgets). The
-whole amplifier may have a noise figure of 4.2 dB at its worst corner, of which 0.5 dB is for the base
-feed, the ballast and stage 2, so stage 1 with its input network has 3.7 dB. S21 is planned 3 dB above
-the specification's 10 dB at the worst corner, and 1 dB of that is allotted to each stage's layout.
+match into 50 ohm, with the inductor values of the whole circuit. The limits come from the budgets of
+the snowlark architecture (section Budgets). The whole amplifier may have a noise figure of 4.2 dB at
+its worst corner, of which 0.5 dB is for the base feed, the ballast and stage 2, so stage 1 with its
+input network has 3.7 dB. The revised schematic reaches 2.97 dB at ss_hot, which leaves 0.73 dB for the
+layout. S21 is planned 3 dB above the specification's 10 dB at the worst corner, and 1 dB of that is
+allotted to each stage's layout, so stage 2 must keep its lowest schematic corner less 1 dB. That
+corner is 6.02 dB in the revised circuit (2.5 dB before), so the limit is 5.0 dB.
 
 .. list-table::
    :header-rows: 1
@@ -320,31 +364,30 @@ the specification's 10 dB at the worst corner, and 1 dB of that is allotted to e
      - extracted tt / ss_hot / ff_cold
    * - stage 1 noise figure at its collector, 10 GHz
      - at most 3.7 dB
-     - 2.24 / 2.97 / 1.77 dB
-     - 2.26 / 3.13 / 1.75 dB
+     - 2.23 / 2.97 / 1.76 dB
+     - 2.38 / 3.21 / 1.89 dB
    * - stage 2 lowest voltage gain from col1 to rf_out, 9.5 to 10.5 GHz
-     - at least 1.5 dB
-     - 4.09 / 2.52 / 5.29 dB
-     - 3.77 / 2.25 / 4.90 dB
+     - at least 5.0 dB
+     - 7.23 / 6.02 / 7.82 dB
+     - 7.03 / 5.82 / 7.59 dB
    * - S21 of the same testbench, lowest from 9.5 to 10.5 GHz (no row)
      -
-     - 17.38 / 12.32 / 19.15 dB
-     - 14.78 / 10.11 / 17.63 dB
+     - 20.51 / 16.80 / 21.16 dB
+     - 17.53 / 14.33 / 18.15 dB
 
-The schematic figures come from ``signoff sim signoff/snowlark_core.toml BENCH --corner CORNER
---schematic`` (stage1 and stage2 testbenches, netlists without wire estimates), the extracted ones from
-``signoff run signoff/snowlark_core.toml``. The extracted stage 2 carries the 13.5 um by 0.5 um base
-stopper that its layout draws. The extraction holds capacitance only, so these figures leave out the
-wire resistance.
+The schematic figures come from ``signoff sim signoff/snowlark_core.toml BENCH --corner
+tt,ss_hot,ff_cold --schematic --samples 0`` (stage1 and stage2 testbenches), the extracted ones from
+``signoff run signoff/snowlark_core.toml``. The extraction holds capacitance only, so these figures
+leave out the wire resistance.
 
 Layout failures
 ^^^^^^^^^^^^^^^
 
 Base stopper below the minimum length
-   Stage 2's base stopper is an rppd of 10 um by 0.3 um, while the PDK's shortest rppd is 0.5 um
-   (Rppd.e), and the PCell draws 0.5 um for any shorter length. LVS therefore fails on it. The layout
-   draws 13.5 um by 0.5 um, which gives the same 14.8 ohm in the PDK's model (14.79 against 14.81 ohm
-   at 27 C from an ngspice operating point), and the netlist must take that size. This remains open.
+   Stage 2's base stopper was an rppd of 10 um by 0.3 um, while the PDK's shortest rppd is 0.5 um
+   (Rppd.e), and the PCell draws 0.5 um for any shorter length, so LVS failed on it. The netlist now
+   takes 13.5 um by 0.5 um, which gives the same 14.8 ohm in the PDK's model (14.79 against 14.81 ohm
+   at 27 C from an ngspice operating point).
 
 Base bus resistance
    An earlier base bus was Metal4, 0.8 um wide and 210 um long, about 23 ohm end to end at the 88 mohm
@@ -359,10 +402,21 @@ Base bus resistance
    joined by resistors of 1e8 to 6e10 ohm and stage 2's gain fell to -4.5 dB.
 
 S21 lost to the extracted capacitance
-   With both stages extracted, the lowest in-band S21 of the block testbench falls by 2.6 dB at tt and
-   2.2 dB at ss_hot, to 10.11 dB there, because the extra capacitance on the base and collector tunes
-   the input match and the interstage tank down. The loss must be recovered by retuning the input match
-   and the interstage tank against the extracted netlist, which remains open.
+   With both revised stages extracted, the lowest in-band S21 of the block testbench falls by 3.0 dB
+   at tt and 2.5 dB at ss_hot, to 14.33 dB there, while stage 2's own gain from col1 loses 0.2 dB. The
+   rest is lost between rf_in and col1. Dropping one group of wiring capacitors from the extracted
+   stage 1 netlist raises the tt figure from 17.53 dB to 18.72 dB for emit and emit_dc, 18.06 dB for
+   base_q and 17.65 dB for col, so the 237 fF across le costs the most. With le lowered from 0.205 nH
+   to 0.172 nH, which puts its effective value back at 10 GHz, the extracted block testbench gives
+   18.38 dB at tt and 14.87 dB at ss_hot, and the stage 1 noise figure 2.24 dB and 3.07 dB. These
+   figures come from ``signoff sim`` of the stage1 and stage2 testbenches on copies of the configuration
+   with the edited netlist or the lower le (extracted layout). The loss must be recovered by retuning le,
+   the input match and the interstage tank against the extracted netlist, which remains open.
+
+Output capacitor joined below the TopMetal1 width
+   The first drawing of the revised stage 2 met the smaller output capacitor with the collector's
+   TopMetal1 strap over 0.2 um of its top plate, which left a notch narrower than 1.64 um (TM1.a). The
+   capacitor now sits higher, and the strap ends at the middle of its top plate.
 
 Base feed row too dense
    At a 1.0 um pitch the base feed segments broke the pSD, EXTBlock and SalBlock spacing rules. They
