@@ -232,11 +232,11 @@ Buses, rails and inputs
 The collector bus runs above the row on Metal4, with the col port between the replica columns. The base
 bus runs below the row on TopMetal1, whose sheet resistance is a fifth of Metal4's (see Base bus
 resistance below). The emitter bus lies on Metal4 over the tops of the ballast strings and comes down
-between the columns to a row of TopMetal1 stacks over the emitter bypass capacitors. The ballast
-strings end on a Metal1 return rail under the units. In stage 1 this rail is emit, and Metal5 straps
-under every unit take it to the bottom plates of the bypass capacitors, which carry the emit port. In
-stage 2 the return rail is tied to gnd at every unit. Below the return rail a Metal1 ground rail
-carries a substrate tap under every column and the dummies' ties.
+between the columns to a row of TopMetal1 stacks over the emitter bypass capacitors. In stage 1 the
+ballast strings return to emit, so the foot of every string goes by its own stack and Metal5 strap to
+the bottom plates of the bypass capacitors, which carry the emit port. In stage 2 the feet end on a
+Metal1 return rail tied to gnd at every unit. Below them a Metal1 ground rail carries a substrate tap
+under every column and the dummies' ties.
 
 Stage 1's base stopper (40 um by 0.5 um) lies along the left end of the base bus with its lower head on
 the bus's centre line, strapped into it by eight stacks, so base_q is the bus itself. Its upper head,
@@ -325,22 +325,22 @@ of ``signoff run signoff/snowlark_core.toml`` (extracted layout).
      - 32.8 (25.6 to gnd)
      - 37.6 (29.1 to gnd)
    * - emit_dc
-     - 185.6 (78.4 to gnd, 65.1 to emit)
-     - 168.9 (127.9 to gnd)
+     - 184.5 (81.5 to gnd, 60.9 to emit)
+     - 168.6 (127.6 to gnd)
    * - emit
-     - 230.7 (158.9 to gnd)
+     - 206.1 (139.4 to gnd)
      -
 
-The previous drawing, without the stopper, had 44.8 fF on stage 1's base. The stopper's base_q head
-is 40 um long, and with its poly, its contacts and its stacks it adds most of the difference. About
+The previous drawing, without the stopper, had 44.8 fF on stage 1's base. The stopper's head on
+base_q is 40 um long, and its poly, contacts and eight stacks lie on base_q beside the bus. About
 12 fF of each base's capacitance couples to the emitter and so adds to the units' base-emitter
 capacitance. Stage 2's base_rf capacitance lies in parallel with ci.
 
-The emitter is bypassed by 20 pF, so emit_dc and emit are one node at 10 GHz, and their 237 fF to gnd
-lies in parallel with le. At 10 GHz it raises le's effective inductance by about a quarter
-(omega squared times 0.205 nH times 237 fF is 0.19). Most of it is the bottom plates of the bypass
-capacitors, which face emit as the netlist orders their plates, and the ballast strings, which now
-return to emit.
+The emitter is bypassed by 20 pF, so emit_dc and emit are one node at 10 GHz, and their 221 fF to gnd
+lies in parallel with le. At 10 GHz it raises le's effective inductance by about a fifth (omega
+squared times 0.205 nH times 221 fF is 0.18). Most of it is the bottom plates of the bypass
+capacitors, which face emit as the netlist orders their plates, and the straps of the ballast
+strings, which now return to emit.
 
 Block rows
 ^^^^^^^^^^
@@ -365,7 +365,7 @@ corner is 6.02 dB in the revised circuit (2.5 dB before), so the limit is 5.0 dB
    * - stage 1 noise figure at its collector, 10 GHz
      - at most 3.7 dB
      - 2.23 / 2.97 / 1.76 dB
-     - 2.38 / 3.21 / 1.89 dB
+     - 2.36 / 3.19 / 1.88 dB
    * - stage 2 lowest voltage gain from col1 to rf_out, 9.5 to 10.5 GHz
      - at least 5.0 dB
      - 7.23 / 6.02 / 7.82 dB
@@ -373,7 +373,7 @@ corner is 6.02 dB in the revised circuit (2.5 dB before), so the limit is 5.0 dB
    * - S21 of the same testbench, lowest from 9.5 to 10.5 GHz (no row)
      -
      - 20.51 / 16.80 / 21.16 dB
-     - 17.53 / 14.33 / 18.15 dB
+     - 17.62 / 14.39 / 18.26 dB
 
 The schematic figures come from ``signoff sim signoff/snowlark_core.toml BENCH --corner
 tt,ss_hot,ff_cold --schematic --samples 0`` (stage1 and stage2 testbenches), the extracted ones from
@@ -402,16 +402,23 @@ Base bus resistance
    joined by resistors of 1e8 to 6e10 ohm and stage 2's gain fell to -4.5 dB.
 
 S21 lost to the extracted capacitance
-   With both revised stages extracted, the lowest in-band S21 of the block testbench falls by 3.0 dB
-   at tt and 2.5 dB at ss_hot, to 14.33 dB there, while stage 2's own gain from col1 loses 0.2 dB. The
+   With both revised stages extracted, the lowest in-band S21 of the block testbench falls by 2.9 dB
+   at tt and 2.4 dB at ss_hot, to 14.39 dB there, while stage 2's own gain from col1 loses 0.2 dB. The
    rest is lost between rf_in and col1. Dropping one group of wiring capacitors from the extracted
-   stage 1 netlist raises the tt figure from 17.53 dB to 18.72 dB for emit and emit_dc, 18.06 dB for
-   base_q and 17.65 dB for col, so the 237 fF across le costs the most. With le lowered from 0.205 nH
-   to 0.172 nH, which puts its effective value back at 10 GHz, the extracted block testbench gives
-   18.38 dB at tt and 14.87 dB at ss_hot, and the stage 1 noise figure 2.24 dB and 3.07 dB. These
+   stage 1 netlist raises the tt figure from 17.62 dB to 18.72 dB for emit and emit_dc, 18.16 dB for
+   base_q and 17.74 dB for col, so the 221 fF across le costs the most. With le lowered from 0.205 nH
+   to 0.172 nH, which puts its effective value near 0.205 nH again at 10 GHz, the extracted block
+   testbench gives 18.43 dB at tt and 14.91 dB at ss_hot, and the stage 1 noise figure 2.23 dB and
+   3.06 dB. These
    figures come from ``signoff sim`` of the stage1 and stage2 testbenches on copies of the configuration
    with the edited netlist or the lower le (extracted layout). The loss must be recovered by retuning le,
    the input match and the interstage tank against the extracted netlist, which remains open.
+
+Emit rail along the row
+   The first drawing of the revised stage 1 joined the feet of the ballast strings on a Metal1 rail
+   along the row, which put 158.9 fF from emit to gnd, against 139.4 fF once each foot has its own
+   stack and Metal5 strap to the bypass capacitors (pex check of ``signoff run
+   signoff/snowlark_core.toml``, extracted layout). Each foot now has its own strap.
 
 Output capacitor joined below the TopMetal1 width
    The first drawing of the revised stage 2 met the smaller output capacitor with the collector's

@@ -168,10 +168,10 @@ def draw_units(cell, size):
             via_stack(cell, "Metal1", "Metal4", x, 5.3)
             via_stack(cell, "Metal1", "TopMetal1", x - 1.4, base_y)
             via_stack(cell, "Metal1", "Metal4", x, emitter_y)
-            box(cell, "Metal1", x - half, bottom[0] - 1.9, x + half, bottom[1])
+            box(cell, "Metal1", x - 0.5, bottom[0] - 2.9, x + 0.5, bottom[1])
 
-    # the ballast strings return to an upper rail (emit in stage 1, gnd in stage 2) above the
-    # ground rail that carries the substrate taps
+    # the feet of the ballast strings reach down to a return level (emit in stage 1, gnd in stage 2)
+    # above the ground rail that carries the substrate taps
     bottom = heads[-1][0]
     levels["return"] = (bottom - 3.3, bottom - 1.8)
     levels["rail"] = (bottom - 5.3, bottom - 3.8)
@@ -199,8 +199,6 @@ def draw_stage(name):
     box(cell, "Metal4", column_x(1) - 3.0, -7.7, column_x(columns - 2) + 3.0, -6.5)
     port(cell, "Metal4", "col", middle, 5.3)
 
-    # ballast return rail
-    box(cell, "Metal1", column_x(1) - 3.2, return_bottom, column_x(columns - 2) + 3.2, return_top)
     return_mid = (return_bottom + return_top) / 2
 
     # emitter bypass row below the units
@@ -222,13 +220,15 @@ def draw_stage(name):
     box(cell, "Metal5", cap_slots[1] - 0.6, bypass_top - side - 0.6, cap_slots[-1] + side + 0.6,
         bypass_top + 0.6)
     if name == "lna_stage1":
-        # the bottom plates are the emit port, which the return rail reaches on Metal5 under every unit
+        # the bottom plates are the emit port, and every string's foot reaches them on its own Metal5
+        # strap, since a Metal1 rail along the row would add about 20 fF across le
         for i in units:
             x = column_x(i)
             via_stack(cell, "Metal1", "Metal5", x, return_mid)
             box(cell, "Metal5", x - 0.5, bypass_top, x + 0.5, return_mid + 0.3)
         port(cell, "Metal5", "emit", cap_slots[1] - 0.3, bypass_top - side / 2)
     else:
+        box(cell, "Metal1", column_x(1) - 3.2, return_bottom, column_x(columns - 2) + 3.2, return_top)
         for i in units:
             x = column_x(i)
             box(cell, "Metal1", x - 0.5, rail_top, x + 0.5, return_bottom)
