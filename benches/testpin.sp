@@ -21,17 +21,18 @@ let pin2 = 1e99
 let stage2 = 1e99
 
 * stage 1 selected
-tran 10n 2.5u
-meas tran pin1 avg i(vforce) from=2u to=2.5u
-meas tran stage1 avg l.xdut.xlc1.l1#branch from=2u to=2.5u
+* read 3 us after the ramp, because at ss_cold the core can start up to 1.3 us after the rails are up
+tran 10n 4.5u
+meas tran pin1 avg i(vforce) from=4u to=4.5u
+meas tran stage1 avg l.xdut.xlc1.l1#branch from=4u to=4.5u
 
 * stage 2 selected
 alterparam pick0=0
 alterparam pick1=1
 reset
-tran 10n 2.5u
-meas tran pin2 avg i(vforce) from=2u to=2.5u
-meas tran stage2 avg l.xdut.xlc2.l1#branch from=2u to=2.5u
+tran 10n 4.5u
+meas tran pin2 avg i(vforce) from=4u to=4.5u
+meas tran stage2 avg l.xdut.xlc2.l1#branch from=4u to=4.5u
 
 if pin1 gt 1e98 or stage1 gt 1e98 or pin2 gt 1e98 or stage2 gt 1e98
   echo "Error: a test-pin measure failed"
