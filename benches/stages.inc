@@ -17,14 +17,11 @@ rforce force_pad test_out 1
 
 xbias vbias bias1 bias2 0 bias
 xstage1 rf_in gate base col1 emit1 sup1 vcc bias1 test_out en1 0 lna_stage1
-xlg gate base ind_q10 l=1.45n
-xle emit1 0 ind_q10 l=0.205n
-xlc1 col1 sup1 ind_q10 l=0.494n
+xlg gate base ind_q10 l=1.42n
+xle emit1 0 ind_q10 l=0.187n
+xlc1 col1 sup1 ind_q10 l=0.5n
 xstage2 col1 col2 out2 sup2 vcc bias2 test_out en2 0 lna_stage2
-xlc2 col2 sup2 ind_q10 l=0.638n
-xlo out2 rf_out ind_q10 l=0.55n
-xcsh rf_out 0 cap_cmim w=8.3u l=8.3u
+xlc2 col2 sup2 ind_q10 l=0.66n
+xlo out2 rf_out ind_q10 l=0.59n
+xcsh rf_out 0 cap_cmim w=6.7u l=6.7u
 
-* the self-biased core also has a solution with no current, so the operating point starts from the
-* start-up latch set
-.nodeset v(xbias.hold)=0

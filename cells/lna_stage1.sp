@@ -111,8 +111,8 @@ xrxa rep_enda rep_emit gnd rppd w=4u l=4.8u
 xrerb1 rep_emitb rep_midb gnd lna_stage1_ballast
 xrerb2 rep_midb rep_endb gnd lna_stage1_ballast
 xrxb rep_endb rep_emit gnd rppd w=4u l=4.8u
-* 20 times the dc resistance of le (1.29 ohm at 0.205 nH), which carries the whole stage current
-xrle rep_emit rep_sw gnd rppd w=10u l=0.73u
+* 20 times the dc resistance of le (1.17 ohm at 0.187 nH), which carries the whole stage current
+xrle rep_emit rep_sw gnd rppd w=10u l=0.64u
 
 * replica switch
 * 100 um keeps its on resistance near 1% of the replica ballast at vdig 1.08 V

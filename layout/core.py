@@ -7,7 +7,7 @@ sizes = {
     "lna_stage1": {
         "ballast": ("4u", "2.76u"),
         "compensation": ("4u", "4.8u"),
-        "replica_le": ("10u", "0.73u"),
+        "replica_le": ("10u", "0.64u"),
         "base_feed": ("0.5u", "9.6u"),
         "stopper": ("40u", "0.5u"),
         "damping": ("1u", "11.9u"),
@@ -156,6 +156,8 @@ def draw_units(cell, size):
         box(cell, "Metal3", x - 0.4, emitter_y, x + 0.4, 0.3)
         box(cell, "Metal1", x - half, top[0], x + half, -6.7)
         if i in replicas:
+            # named, so that the operating-point testbench finds the replica emitters after extraction
+            port(cell, "Metal3", "rep_emita" if i == replicas[0] else "rep_emitb", x, -3.5)
             box(cell, "Metal1", x - 0.5, 1.01, x + 0.5, 3.4)
             via_stack(cell, "Metal1", "Metal5", x, 3.0)
             via_stack(cell, "Metal1", "Metal5", x - 1.35, -2.5)
