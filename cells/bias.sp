@@ -77,6 +77,10 @@ xm_start_dio start_top start_top vbias vbias sg13_hv_pmos w=1u l=2u
 xm_pull kick ngate start_top start_top sg13_hv_pmos w=1u l=20u
 xm_sense kick ngate base gnd sg13_hv_nmos w=4u l=1u
 xm_kick pcasc kick base gnd sg13_hv_nmos w=1u l=5u
+* two nmos diodes hold kick within about 2 V of base while the core is off, because above 3.4 V of vbias
+* it would otherwise rise to 0.35 V under vbias and put 3.25 V across the pull and sense devices
+xm_clamp_top kick kick clamp_mid gnd sg13_hv_nmos w=1u l=2u
+xm_clamp_bottom clamp_mid clamp_mid base gnd sg13_hv_nmos w=1u l=2u
 
 * stage 1 reference
 * a stage copies its reference unit as in Chapter IV of "Using Complementary Silicon-Germanium Transistors
@@ -86,7 +90,9 @@ xm_kick pcasc kick base gnd sg13_hv_nmos w=1u l=5u
 * stage 2), and its base feed is k times 20 base resistors.
 * the follower drives the bias line from vbias, because the 20 stage base currents would otherwise come
 * out of the 30 uA reference (9% at tt, 22% at ss_hot). The ngate cascode keeps the reference vce near
-* 0.6 V under the follower's gate, and a small-side unit loads the follower with 5 uA
+* 0.6 V under the follower's gate. A small-side device of Nx = 3 loads the follower with 15 uA, since its gm
+* against the bias-line decoupling sets the reference loop's second pole. Three Nx = 1 devices in its
+* place left the operating point at ss_cold without a solution
 xm_out1_1 out1_mid1 pgate vbias vbias sg13_hv_pmos w=8u l=4u
 xm_out1_casc1 ref1_top pcasc out1_mid1 vbias sg13_hv_pmos w=8u l=1u
 xm_out1_2 out1_mid2 pgate vbias vbias sg13_hv_pmos w=8u l=4u
@@ -96,8 +102,9 @@ xm_out1_casc3 ref1_top pcasc out1_mid3 vbias sg13_hv_pmos w=8u l=1u
 xm_ref1_casc ref1_top ngate ref1_col gnd sg13_hv_nmos w=4u l=1u
 xq_ref1 ref1_col ref1_base ref1_emit0 gnd npn13G2 Nx=1
 xm_ref1_follow vbias ref1_top bias1 gnd sg13_hv_nmos w=4u l=1u
-xq_ref1_sink bias1 base gnd gnd npn13G2 Nx=1
-* 22 stage 1 ballast segments, 16 for four unit ballasts and 6 for 1180 ohm (4322 ohm against 4321)
+xq_ref1_sink bias1 base gnd gnd npn13G2 Nx=3
+* stage 1 ballast, 22 segments and a half segment of two in parallel, set by simulation so that the stage
+* carries 80 reference currents at tt, since the ideal 22 segments left it 2% low
 xr_ref1_emit1 ref1_emit0 ref1_emit1 gnd rppd w=4u l=2.76u
 xr_ref1_emit2 ref1_emit1 ref1_emit2 gnd rppd w=4u l=2.76u
 xr_ref1_emit3 ref1_emit2 ref1_emit3 gnd rppd w=4u l=2.76u
@@ -119,24 +126,90 @@ xr_ref1_emit18 ref1_emit17 ref1_emit18 gnd rppd w=4u l=2.76u
 xr_ref1_emit19 ref1_emit18 ref1_emit19 gnd rppd w=4u l=2.76u
 xr_ref1_emit20 ref1_emit19 ref1_emit20 gnd rppd w=4u l=2.76u
 xr_ref1_emit21 ref1_emit20 ref1_emit21 gnd rppd w=4u l=2.76u
-xr_ref1_emit22 ref1_emit21 gnd gnd rppd w=4u l=2.76u
-* 80 times rb1 (401 kohm) in 16 segments of 25.1 kohm
-xr_ref1_base1 bias1 ref1_base1 gnd rppd w=0.5u l=49.1u
-xr_ref1_base2 ref1_base1 ref1_base2 gnd rppd w=0.5u l=49.1u
-xr_ref1_base3 ref1_base2 ref1_base3 gnd rppd w=0.5u l=49.1u
-xr_ref1_base4 ref1_base3 ref1_base4 gnd rppd w=0.5u l=49.1u
-xr_ref1_base5 ref1_base4 ref1_base5 gnd rppd w=0.5u l=49.1u
-xr_ref1_base6 ref1_base5 ref1_base6 gnd rppd w=0.5u l=49.1u
-xr_ref1_base7 ref1_base6 ref1_base7 gnd rppd w=0.5u l=49.1u
-xr_ref1_base8 ref1_base7 ref1_base8 gnd rppd w=0.5u l=49.1u
-xr_ref1_base9 ref1_base8 ref1_base9 gnd rppd w=0.5u l=49.1u
-xr_ref1_base10 ref1_base9 ref1_base10 gnd rppd w=0.5u l=49.1u
-xr_ref1_base11 ref1_base10 ref1_base11 gnd rppd w=0.5u l=49.1u
-xr_ref1_base12 ref1_base11 ref1_base12 gnd rppd w=0.5u l=49.1u
-xr_ref1_base13 ref1_base12 ref1_base13 gnd rppd w=0.5u l=49.1u
-xr_ref1_base14 ref1_base13 ref1_base14 gnd rppd w=0.5u l=49.1u
-xr_ref1_base15 ref1_base14 ref1_base15 gnd rppd w=0.5u l=49.1u
-xr_ref1_base16 ref1_base15 ref1_base gnd rppd w=0.5u l=49.1u
+xr_ref1_emit22 ref1_emit21 ref1_emit22 gnd rppd w=4u l=2.76u
+xr_ref1_emit23 ref1_emit22 gnd gnd rppd w=4u l=2.76u
+xr_ref1_emit24 ref1_emit22 gnd gnd rppd w=4u l=2.76u
+* 80 stage 1 base resistors in series
+xr_ref1_base1 bias1 ref1_base1 gnd rppd w=0.5u l=9.6u
+xr_ref1_base2 ref1_base1 ref1_base2 gnd rppd w=0.5u l=9.6u
+xr_ref1_base3 ref1_base2 ref1_base3 gnd rppd w=0.5u l=9.6u
+xr_ref1_base4 ref1_base3 ref1_base4 gnd rppd w=0.5u l=9.6u
+xr_ref1_base5 ref1_base4 ref1_base5 gnd rppd w=0.5u l=9.6u
+xr_ref1_base6 ref1_base5 ref1_base6 gnd rppd w=0.5u l=9.6u
+xr_ref1_base7 ref1_base6 ref1_base7 gnd rppd w=0.5u l=9.6u
+xr_ref1_base8 ref1_base7 ref1_base8 gnd rppd w=0.5u l=9.6u
+xr_ref1_base9 ref1_base8 ref1_base9 gnd rppd w=0.5u l=9.6u
+xr_ref1_base10 ref1_base9 ref1_base10 gnd rppd w=0.5u l=9.6u
+xr_ref1_base11 ref1_base10 ref1_base11 gnd rppd w=0.5u l=9.6u
+xr_ref1_base12 ref1_base11 ref1_base12 gnd rppd w=0.5u l=9.6u
+xr_ref1_base13 ref1_base12 ref1_base13 gnd rppd w=0.5u l=9.6u
+xr_ref1_base14 ref1_base13 ref1_base14 gnd rppd w=0.5u l=9.6u
+xr_ref1_base15 ref1_base14 ref1_base15 gnd rppd w=0.5u l=9.6u
+xr_ref1_base16 ref1_base15 ref1_base16 gnd rppd w=0.5u l=9.6u
+xr_ref1_base17 ref1_base16 ref1_base17 gnd rppd w=0.5u l=9.6u
+xr_ref1_base18 ref1_base17 ref1_base18 gnd rppd w=0.5u l=9.6u
+xr_ref1_base19 ref1_base18 ref1_base19 gnd rppd w=0.5u l=9.6u
+xr_ref1_base20 ref1_base19 ref1_base20 gnd rppd w=0.5u l=9.6u
+xr_ref1_base21 ref1_base20 ref1_base21 gnd rppd w=0.5u l=9.6u
+xr_ref1_base22 ref1_base21 ref1_base22 gnd rppd w=0.5u l=9.6u
+xr_ref1_base23 ref1_base22 ref1_base23 gnd rppd w=0.5u l=9.6u
+xr_ref1_base24 ref1_base23 ref1_base24 gnd rppd w=0.5u l=9.6u
+xr_ref1_base25 ref1_base24 ref1_base25 gnd rppd w=0.5u l=9.6u
+xr_ref1_base26 ref1_base25 ref1_base26 gnd rppd w=0.5u l=9.6u
+xr_ref1_base27 ref1_base26 ref1_base27 gnd rppd w=0.5u l=9.6u
+xr_ref1_base28 ref1_base27 ref1_base28 gnd rppd w=0.5u l=9.6u
+xr_ref1_base29 ref1_base28 ref1_base29 gnd rppd w=0.5u l=9.6u
+xr_ref1_base30 ref1_base29 ref1_base30 gnd rppd w=0.5u l=9.6u
+xr_ref1_base31 ref1_base30 ref1_base31 gnd rppd w=0.5u l=9.6u
+xr_ref1_base32 ref1_base31 ref1_base32 gnd rppd w=0.5u l=9.6u
+xr_ref1_base33 ref1_base32 ref1_base33 gnd rppd w=0.5u l=9.6u
+xr_ref1_base34 ref1_base33 ref1_base34 gnd rppd w=0.5u l=9.6u
+xr_ref1_base35 ref1_base34 ref1_base35 gnd rppd w=0.5u l=9.6u
+xr_ref1_base36 ref1_base35 ref1_base36 gnd rppd w=0.5u l=9.6u
+xr_ref1_base37 ref1_base36 ref1_base37 gnd rppd w=0.5u l=9.6u
+xr_ref1_base38 ref1_base37 ref1_base38 gnd rppd w=0.5u l=9.6u
+xr_ref1_base39 ref1_base38 ref1_base39 gnd rppd w=0.5u l=9.6u
+xr_ref1_base40 ref1_base39 ref1_base40 gnd rppd w=0.5u l=9.6u
+xr_ref1_base41 ref1_base40 ref1_base41 gnd rppd w=0.5u l=9.6u
+xr_ref1_base42 ref1_base41 ref1_base42 gnd rppd w=0.5u l=9.6u
+xr_ref1_base43 ref1_base42 ref1_base43 gnd rppd w=0.5u l=9.6u
+xr_ref1_base44 ref1_base43 ref1_base44 gnd rppd w=0.5u l=9.6u
+xr_ref1_base45 ref1_base44 ref1_base45 gnd rppd w=0.5u l=9.6u
+xr_ref1_base46 ref1_base45 ref1_base46 gnd rppd w=0.5u l=9.6u
+xr_ref1_base47 ref1_base46 ref1_base47 gnd rppd w=0.5u l=9.6u
+xr_ref1_base48 ref1_base47 ref1_base48 gnd rppd w=0.5u l=9.6u
+xr_ref1_base49 ref1_base48 ref1_base49 gnd rppd w=0.5u l=9.6u
+xr_ref1_base50 ref1_base49 ref1_base50 gnd rppd w=0.5u l=9.6u
+xr_ref1_base51 ref1_base50 ref1_base51 gnd rppd w=0.5u l=9.6u
+xr_ref1_base52 ref1_base51 ref1_base52 gnd rppd w=0.5u l=9.6u
+xr_ref1_base53 ref1_base52 ref1_base53 gnd rppd w=0.5u l=9.6u
+xr_ref1_base54 ref1_base53 ref1_base54 gnd rppd w=0.5u l=9.6u
+xr_ref1_base55 ref1_base54 ref1_base55 gnd rppd w=0.5u l=9.6u
+xr_ref1_base56 ref1_base55 ref1_base56 gnd rppd w=0.5u l=9.6u
+xr_ref1_base57 ref1_base56 ref1_base57 gnd rppd w=0.5u l=9.6u
+xr_ref1_base58 ref1_base57 ref1_base58 gnd rppd w=0.5u l=9.6u
+xr_ref1_base59 ref1_base58 ref1_base59 gnd rppd w=0.5u l=9.6u
+xr_ref1_base60 ref1_base59 ref1_base60 gnd rppd w=0.5u l=9.6u
+xr_ref1_base61 ref1_base60 ref1_base61 gnd rppd w=0.5u l=9.6u
+xr_ref1_base62 ref1_base61 ref1_base62 gnd rppd w=0.5u l=9.6u
+xr_ref1_base63 ref1_base62 ref1_base63 gnd rppd w=0.5u l=9.6u
+xr_ref1_base64 ref1_base63 ref1_base64 gnd rppd w=0.5u l=9.6u
+xr_ref1_base65 ref1_base64 ref1_base65 gnd rppd w=0.5u l=9.6u
+xr_ref1_base66 ref1_base65 ref1_base66 gnd rppd w=0.5u l=9.6u
+xr_ref1_base67 ref1_base66 ref1_base67 gnd rppd w=0.5u l=9.6u
+xr_ref1_base68 ref1_base67 ref1_base68 gnd rppd w=0.5u l=9.6u
+xr_ref1_base69 ref1_base68 ref1_base69 gnd rppd w=0.5u l=9.6u
+xr_ref1_base70 ref1_base69 ref1_base70 gnd rppd w=0.5u l=9.6u
+xr_ref1_base71 ref1_base70 ref1_base71 gnd rppd w=0.5u l=9.6u
+xr_ref1_base72 ref1_base71 ref1_base72 gnd rppd w=0.5u l=9.6u
+xr_ref1_base73 ref1_base72 ref1_base73 gnd rppd w=0.5u l=9.6u
+xr_ref1_base74 ref1_base73 ref1_base74 gnd rppd w=0.5u l=9.6u
+xr_ref1_base75 ref1_base74 ref1_base75 gnd rppd w=0.5u l=9.6u
+xr_ref1_base76 ref1_base75 ref1_base76 gnd rppd w=0.5u l=9.6u
+xr_ref1_base77 ref1_base76 ref1_base77 gnd rppd w=0.5u l=9.6u
+xr_ref1_base78 ref1_base77 ref1_base78 gnd rppd w=0.5u l=9.6u
+xr_ref1_base79 ref1_base78 ref1_base79 gnd rppd w=0.5u l=9.6u
+xr_ref1_base80 ref1_base79 ref1_base gnd rppd w=0.5u l=9.6u
 
 * stage 2 reference
 xm_out2_1 out2_mid1 pgate vbias vbias sg13_hv_pmos w=8u l=4u
@@ -148,7 +221,7 @@ xm_out2_casc3 ref2_top pcasc out2_mid3 vbias sg13_hv_pmos w=8u l=1u
 xm_ref2_casc ref2_top ngate ref2_col gnd sg13_hv_nmos w=4u l=1u
 xq_ref2 ref2_col ref2_base ref2_emit0 gnd npn13G2 Nx=1
 xm_ref2_follow vbias ref2_top bias2 gnd sg13_hv_nmos w=4u l=1u
-xq_ref2_sink bias2 base gnd gnd npn13G2 Nx=1
+xq_ref2_sink bias2 base gnd gnd npn13G2 Nx=3
 * 29 stage 2 ballast segments, 20 for five unit ballasts and 9 for 1370 ohm (4529 ohm against 4493)
 xr_ref2_emit1 ref2_emit0 ref2_emit1 gnd rppd w=4u l=2.14u
 xr_ref2_emit2 ref2_emit1 ref2_emit2 gnd rppd w=4u l=2.14u
@@ -179,23 +252,117 @@ xr_ref2_emit26 ref2_emit25 ref2_emit26 gnd rppd w=4u l=2.14u
 xr_ref2_emit27 ref2_emit26 ref2_emit27 gnd rppd w=4u l=2.14u
 xr_ref2_emit28 ref2_emit27 ref2_emit28 gnd rppd w=4u l=2.14u
 xr_ref2_emit29 ref2_emit28 gnd gnd rppd w=4u l=2.14u
-* 100 times rb2 (207 kohm) in 10 segments of 20.7 kohm
-xr_ref2_base1 bias2 ref2_base1 gnd rppd w=0.5u l=40.5u
-xr_ref2_base2 ref2_base1 ref2_base2 gnd rppd w=0.5u l=40.5u
-xr_ref2_base3 ref2_base2 ref2_base3 gnd rppd w=0.5u l=40.5u
-xr_ref2_base4 ref2_base3 ref2_base4 gnd rppd w=0.5u l=40.5u
-xr_ref2_base5 ref2_base4 ref2_base5 gnd rppd w=0.5u l=40.5u
-xr_ref2_base6 ref2_base5 ref2_base6 gnd rppd w=0.5u l=40.5u
-xr_ref2_base7 ref2_base6 ref2_base7 gnd rppd w=0.5u l=40.5u
-xr_ref2_base8 ref2_base7 ref2_base8 gnd rppd w=0.5u l=40.5u
-xr_ref2_base9 ref2_base8 ref2_base9 gnd rppd w=0.5u l=40.5u
-xr_ref2_base10 ref2_base9 ref2_base gnd rppd w=0.5u l=40.5u
+* 100 stage 2 base resistors in series
+xr_ref2_base1 bias2 ref2_base1 gnd rppd w=0.5u l=3.8u
+xr_ref2_base2 ref2_base1 ref2_base2 gnd rppd w=0.5u l=3.8u
+xr_ref2_base3 ref2_base2 ref2_base3 gnd rppd w=0.5u l=3.8u
+xr_ref2_base4 ref2_base3 ref2_base4 gnd rppd w=0.5u l=3.8u
+xr_ref2_base5 ref2_base4 ref2_base5 gnd rppd w=0.5u l=3.8u
+xr_ref2_base6 ref2_base5 ref2_base6 gnd rppd w=0.5u l=3.8u
+xr_ref2_base7 ref2_base6 ref2_base7 gnd rppd w=0.5u l=3.8u
+xr_ref2_base8 ref2_base7 ref2_base8 gnd rppd w=0.5u l=3.8u
+xr_ref2_base9 ref2_base8 ref2_base9 gnd rppd w=0.5u l=3.8u
+xr_ref2_base10 ref2_base9 ref2_base10 gnd rppd w=0.5u l=3.8u
+xr_ref2_base11 ref2_base10 ref2_base11 gnd rppd w=0.5u l=3.8u
+xr_ref2_base12 ref2_base11 ref2_base12 gnd rppd w=0.5u l=3.8u
+xr_ref2_base13 ref2_base12 ref2_base13 gnd rppd w=0.5u l=3.8u
+xr_ref2_base14 ref2_base13 ref2_base14 gnd rppd w=0.5u l=3.8u
+xr_ref2_base15 ref2_base14 ref2_base15 gnd rppd w=0.5u l=3.8u
+xr_ref2_base16 ref2_base15 ref2_base16 gnd rppd w=0.5u l=3.8u
+xr_ref2_base17 ref2_base16 ref2_base17 gnd rppd w=0.5u l=3.8u
+xr_ref2_base18 ref2_base17 ref2_base18 gnd rppd w=0.5u l=3.8u
+xr_ref2_base19 ref2_base18 ref2_base19 gnd rppd w=0.5u l=3.8u
+xr_ref2_base20 ref2_base19 ref2_base20 gnd rppd w=0.5u l=3.8u
+xr_ref2_base21 ref2_base20 ref2_base21 gnd rppd w=0.5u l=3.8u
+xr_ref2_base22 ref2_base21 ref2_base22 gnd rppd w=0.5u l=3.8u
+xr_ref2_base23 ref2_base22 ref2_base23 gnd rppd w=0.5u l=3.8u
+xr_ref2_base24 ref2_base23 ref2_base24 gnd rppd w=0.5u l=3.8u
+xr_ref2_base25 ref2_base24 ref2_base25 gnd rppd w=0.5u l=3.8u
+xr_ref2_base26 ref2_base25 ref2_base26 gnd rppd w=0.5u l=3.8u
+xr_ref2_base27 ref2_base26 ref2_base27 gnd rppd w=0.5u l=3.8u
+xr_ref2_base28 ref2_base27 ref2_base28 gnd rppd w=0.5u l=3.8u
+xr_ref2_base29 ref2_base28 ref2_base29 gnd rppd w=0.5u l=3.8u
+xr_ref2_base30 ref2_base29 ref2_base30 gnd rppd w=0.5u l=3.8u
+xr_ref2_base31 ref2_base30 ref2_base31 gnd rppd w=0.5u l=3.8u
+xr_ref2_base32 ref2_base31 ref2_base32 gnd rppd w=0.5u l=3.8u
+xr_ref2_base33 ref2_base32 ref2_base33 gnd rppd w=0.5u l=3.8u
+xr_ref2_base34 ref2_base33 ref2_base34 gnd rppd w=0.5u l=3.8u
+xr_ref2_base35 ref2_base34 ref2_base35 gnd rppd w=0.5u l=3.8u
+xr_ref2_base36 ref2_base35 ref2_base36 gnd rppd w=0.5u l=3.8u
+xr_ref2_base37 ref2_base36 ref2_base37 gnd rppd w=0.5u l=3.8u
+xr_ref2_base38 ref2_base37 ref2_base38 gnd rppd w=0.5u l=3.8u
+xr_ref2_base39 ref2_base38 ref2_base39 gnd rppd w=0.5u l=3.8u
+xr_ref2_base40 ref2_base39 ref2_base40 gnd rppd w=0.5u l=3.8u
+xr_ref2_base41 ref2_base40 ref2_base41 gnd rppd w=0.5u l=3.8u
+xr_ref2_base42 ref2_base41 ref2_base42 gnd rppd w=0.5u l=3.8u
+xr_ref2_base43 ref2_base42 ref2_base43 gnd rppd w=0.5u l=3.8u
+xr_ref2_base44 ref2_base43 ref2_base44 gnd rppd w=0.5u l=3.8u
+xr_ref2_base45 ref2_base44 ref2_base45 gnd rppd w=0.5u l=3.8u
+xr_ref2_base46 ref2_base45 ref2_base46 gnd rppd w=0.5u l=3.8u
+xr_ref2_base47 ref2_base46 ref2_base47 gnd rppd w=0.5u l=3.8u
+xr_ref2_base48 ref2_base47 ref2_base48 gnd rppd w=0.5u l=3.8u
+xr_ref2_base49 ref2_base48 ref2_base49 gnd rppd w=0.5u l=3.8u
+xr_ref2_base50 ref2_base49 ref2_base50 gnd rppd w=0.5u l=3.8u
+xr_ref2_base51 ref2_base50 ref2_base51 gnd rppd w=0.5u l=3.8u
+xr_ref2_base52 ref2_base51 ref2_base52 gnd rppd w=0.5u l=3.8u
+xr_ref2_base53 ref2_base52 ref2_base53 gnd rppd w=0.5u l=3.8u
+xr_ref2_base54 ref2_base53 ref2_base54 gnd rppd w=0.5u l=3.8u
+xr_ref2_base55 ref2_base54 ref2_base55 gnd rppd w=0.5u l=3.8u
+xr_ref2_base56 ref2_base55 ref2_base56 gnd rppd w=0.5u l=3.8u
+xr_ref2_base57 ref2_base56 ref2_base57 gnd rppd w=0.5u l=3.8u
+xr_ref2_base58 ref2_base57 ref2_base58 gnd rppd w=0.5u l=3.8u
+xr_ref2_base59 ref2_base58 ref2_base59 gnd rppd w=0.5u l=3.8u
+xr_ref2_base60 ref2_base59 ref2_base60 gnd rppd w=0.5u l=3.8u
+xr_ref2_base61 ref2_base60 ref2_base61 gnd rppd w=0.5u l=3.8u
+xr_ref2_base62 ref2_base61 ref2_base62 gnd rppd w=0.5u l=3.8u
+xr_ref2_base63 ref2_base62 ref2_base63 gnd rppd w=0.5u l=3.8u
+xr_ref2_base64 ref2_base63 ref2_base64 gnd rppd w=0.5u l=3.8u
+xr_ref2_base65 ref2_base64 ref2_base65 gnd rppd w=0.5u l=3.8u
+xr_ref2_base66 ref2_base65 ref2_base66 gnd rppd w=0.5u l=3.8u
+xr_ref2_base67 ref2_base66 ref2_base67 gnd rppd w=0.5u l=3.8u
+xr_ref2_base68 ref2_base67 ref2_base68 gnd rppd w=0.5u l=3.8u
+xr_ref2_base69 ref2_base68 ref2_base69 gnd rppd w=0.5u l=3.8u
+xr_ref2_base70 ref2_base69 ref2_base70 gnd rppd w=0.5u l=3.8u
+xr_ref2_base71 ref2_base70 ref2_base71 gnd rppd w=0.5u l=3.8u
+xr_ref2_base72 ref2_base71 ref2_base72 gnd rppd w=0.5u l=3.8u
+xr_ref2_base73 ref2_base72 ref2_base73 gnd rppd w=0.5u l=3.8u
+xr_ref2_base74 ref2_base73 ref2_base74 gnd rppd w=0.5u l=3.8u
+xr_ref2_base75 ref2_base74 ref2_base75 gnd rppd w=0.5u l=3.8u
+xr_ref2_base76 ref2_base75 ref2_base76 gnd rppd w=0.5u l=3.8u
+xr_ref2_base77 ref2_base76 ref2_base77 gnd rppd w=0.5u l=3.8u
+xr_ref2_base78 ref2_base77 ref2_base78 gnd rppd w=0.5u l=3.8u
+xr_ref2_base79 ref2_base78 ref2_base79 gnd rppd w=0.5u l=3.8u
+xr_ref2_base80 ref2_base79 ref2_base80 gnd rppd w=0.5u l=3.8u
+xr_ref2_base81 ref2_base80 ref2_base81 gnd rppd w=0.5u l=3.8u
+xr_ref2_base82 ref2_base81 ref2_base82 gnd rppd w=0.5u l=3.8u
+xr_ref2_base83 ref2_base82 ref2_base83 gnd rppd w=0.5u l=3.8u
+xr_ref2_base84 ref2_base83 ref2_base84 gnd rppd w=0.5u l=3.8u
+xr_ref2_base85 ref2_base84 ref2_base85 gnd rppd w=0.5u l=3.8u
+xr_ref2_base86 ref2_base85 ref2_base86 gnd rppd w=0.5u l=3.8u
+xr_ref2_base87 ref2_base86 ref2_base87 gnd rppd w=0.5u l=3.8u
+xr_ref2_base88 ref2_base87 ref2_base88 gnd rppd w=0.5u l=3.8u
+xr_ref2_base89 ref2_base88 ref2_base89 gnd rppd w=0.5u l=3.8u
+xr_ref2_base90 ref2_base89 ref2_base90 gnd rppd w=0.5u l=3.8u
+xr_ref2_base91 ref2_base90 ref2_base91 gnd rppd w=0.5u l=3.8u
+xr_ref2_base92 ref2_base91 ref2_base92 gnd rppd w=0.5u l=3.8u
+xr_ref2_base93 ref2_base92 ref2_base93 gnd rppd w=0.5u l=3.8u
+xr_ref2_base94 ref2_base93 ref2_base94 gnd rppd w=0.5u l=3.8u
+xr_ref2_base95 ref2_base94 ref2_base95 gnd rppd w=0.5u l=3.8u
+xr_ref2_base96 ref2_base95 ref2_base96 gnd rppd w=0.5u l=3.8u
+xr_ref2_base97 ref2_base96 ref2_base97 gnd rppd w=0.5u l=3.8u
+xr_ref2_base98 ref2_base97 ref2_base98 gnd rppd w=0.5u l=3.8u
+xr_ref2_base99 ref2_base98 ref2_base99 gnd rppd w=0.5u l=3.8u
+xr_ref2_base100 ref2_base99 ref2_base gnd rppd w=0.5u l=3.8u
 
-* decoupling, 3 pF each
-xc_bias1 bias1 gnd cap_cmim w=45u l=45u
-xc_bias2 bias2 gnd cap_cmim w=45u l=45u
+* decoupling, 2 pF each
+* the follower output is the loop's second pole, so the lines carry no more than this
+xc_bias1 bias1 gnd cap_cmim w=36.5u l=36.5u
+xc_bias2 bias2 gnd cap_cmim w=36.5u l=36.5u
 * ref_top sets the dominant pole of the reference loop, 10 pF against 0.19 mS of degenerated reference gm
-xc_ref1_top ref1_top gnd cap_cmim w=82u l=82u
-xc_ref2_top ref2_top gnd cap_cmim w=82u l=82u
+* two plates each, as one 82 um plate breaks the kit's 5625 um2 limit per mim device
+xc_ref1_top1 ref1_top gnd cap_cmim w=58u l=58u
+xc_ref1_top2 ref1_top gnd cap_cmim w=58u l=58u
+xc_ref2_top1 ref2_top gnd cap_cmim w=58u l=58u
+xc_ref2_top2 ref2_top gnd cap_cmim w=58u l=58u
 
 .ends bias
