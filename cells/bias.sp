@@ -77,10 +77,6 @@ xm_start_dio start_top start_top vbias vbias sg13_hv_pmos w=1u l=2u
 xm_pull kick ngate start_top start_top sg13_hv_pmos w=1u l=20u
 xm_sense kick ngate base gnd sg13_hv_nmos w=4u l=1u
 xm_kick pcasc kick base gnd sg13_hv_nmos w=1u l=5u
-* two nmos diodes hold kick within about 2 V of base while the core is off, because above 3.4 V of vbias
-* it would otherwise rise to 0.35 V under vbias and put 3.25 V across the pull and sense devices
-xm_clamp_top kick kick clamp_mid gnd sg13_hv_nmos w=1u l=2u
-xm_clamp_bottom clamp_mid clamp_mid base gnd sg13_hv_nmos w=1u l=2u
 
 * stage 1 reference
 * a stage copies its reference unit as in Chapter IV of "Using Complementary Silicon-Germanium Transistors

@@ -26,11 +26,11 @@ set standing_na_max = 0
 
 * every hv device of the block, by drain, gate, source and bulk
 * warn=1 checks no limit of the osdi mos models, so the limits are measured here
-set drains = ( xbias.ngate xbias.pgate xbias.left_mid1 xbias.ngate xbias.left_mid2 xbias.ngate xbias.right_mid1 xbias.pgate xbias.right_mid2 xbias.pgate xbias.pcasc xbias.pcasc xbias.start_top xbias.kick xbias.kick xbias.pcasc xbias.out1_mid1 xbias.ref1_top xbias.out1_mid2 xbias.ref1_top xbias.out1_mid3 xbias.ref1_top xbias.ref1_top vbias xbias.out2_mid1 xbias.ref2_top xbias.out2_mid2 xbias.ref2_top xbias.out2_mid3 xbias.ref2_top xbias.ref2_top vbias xbias.kick xbias.clamp_mid )
-set gates = ( xbias.ngate xbias.ngate xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.pcasc xbias.start_top xbias.ngate xbias.ngate xbias.kick xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.ref1_top xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.ref2_top xbias.kick xbias.clamp_mid )
-set sources = ( xbias.base xbias.col2 vbias xbias.left_mid1 vbias xbias.left_mid2 vbias xbias.right_mid1 vbias xbias.right_mid2 xbias.casc_col vbias vbias xbias.start_top xbias.base xbias.base vbias xbias.out1_mid1 vbias xbias.out1_mid2 vbias xbias.out1_mid3 xbias.ref1_col bias1 vbias xbias.out2_mid1 vbias xbias.out2_mid2 vbias xbias.out2_mid3 xbias.ref2_col bias2 xbias.clamp_mid xbias.base )
-set bulks = ( ground ground vbias vbias vbias vbias vbias vbias vbias vbias ground vbias vbias xbias.start_top ground ground vbias vbias vbias vbias vbias vbias ground ground vbias vbias vbias vbias vbias vbias ground ground ground ground )
-set devices = 34
+set drains = ( xbias.ngate xbias.pgate xbias.left_mid1 xbias.ngate xbias.left_mid2 xbias.ngate xbias.right_mid1 xbias.pgate xbias.right_mid2 xbias.pgate xbias.pcasc xbias.pcasc xbias.start_top xbias.kick xbias.kick xbias.pcasc xbias.out1_mid1 xbias.ref1_top xbias.out1_mid2 xbias.ref1_top xbias.out1_mid3 xbias.ref1_top xbias.ref1_top vbias xbias.out2_mid1 xbias.ref2_top xbias.out2_mid2 xbias.ref2_top xbias.out2_mid3 xbias.ref2_top xbias.ref2_top vbias )
+set gates = ( xbias.ngate xbias.ngate xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.pcasc xbias.start_top xbias.ngate xbias.ngate xbias.kick xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.ref1_top xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.pgate xbias.pcasc xbias.ngate xbias.ref2_top )
+set sources = ( xbias.base xbias.col2 vbias xbias.left_mid1 vbias xbias.left_mid2 vbias xbias.right_mid1 vbias xbias.right_mid2 xbias.casc_col vbias vbias xbias.start_top xbias.base xbias.base vbias xbias.out1_mid1 vbias xbias.out1_mid2 vbias xbias.out1_mid3 xbias.ref1_col bias1 vbias xbias.out2_mid1 vbias xbias.out2_mid2 vbias xbias.out2_mid3 xbias.ref2_col bias2 )
+set bulks = ( ground ground vbias vbias vbias vbias vbias vbias vbias vbias ground vbias vbias xbias.start_top ground ground vbias vbias vbias vbias vbias vbias ground ground vbias vbias vbias vbias vbias vbias ground ground )
+set devices = 32
 
 set step = 0
 repeat 13
