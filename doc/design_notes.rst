@@ -18,11 +18,16 @@ both). Its ballast is k stage ballasts plus k VT ln(k) / I_unit, and its base fe
 stage's base resistors, so its base sits at the stage unit's base voltage and the stage copies it
 20 k to 1. Because I_unit is VT ln 8 over the PTAT resistor, the added ballast is a fixed fraction of
 that resistor (0.444 in stage 1, 0.516 in stage 2) and is drawn from the stage's own ballast segments
-(22 segments of w = 4 um, l = 2.76 um and 29 of w = 4 um, l = 2.14 um). An hv nMOS cascode gated by
+(29 segments of w = 4 um, l = 2.14 um in stage 2). The formula omits the npn13G2's internal emitter
+resistance, its ideality and ikf, and left stage 1 2% low, so its ballast was set by simulation to 22
+segments of w = 4 um, l = 2.76 um and a half segment (two in parallel). An hv nMOS cascode gated by
 ngate holds the reference collector near 0.65 V, and an hv nMOS source follower from vbias drives the
 bias line, so the base currents of the 20 stage units come from vbias and not from the reference
-current. The follower is loaded by one small-side core unit (5 uA), and a 10 pF cap_cmim at the
-follower gate sets the dominant pole of the reference loop. gm = IC / VT therefore follows a current
+current. The follower is loaded by a small-side core device of Nx = 3 (15 uA), each bias line is
+decoupled by 2 pF, and 10.09 pF of cap_cmim (two 58 um plates) at the follower gate sets the dominant
+pole of the reference loop (see Reference loop stability). The base feed of a reference unit is drawn
+from the stage's own base resistors (80 of w = 0.5 um, l = 9.6 um in stage 1 and 100 of w = 0.5 um,
+l = 3.8 um in stage 2), so it matches them by construction. gm = IC / VT therefore follows a current
 that is proportional to absolute temperature and divided by an rppd value, and stays flat from -40 to
 125 C. Each replica is one more unit
 of its stage, with its base fed through 20 base-resistor units in series and its emitter through one
@@ -37,11 +42,14 @@ Stage-current spread
 
 Both stages copy one PTAT current, so core mismatch moves both gains together. The core is built from
 4 small units against 32 large ones, because one small unit alone would give the PTAT current a sigma
-near 5%. With 30 mismatch samples at tt the stage currents have a sigma of 3.5% (stage 1, 2.27 to
-2.63 mA) and 4.5% (stage 2, 2.76 to 3.40 mA), from ``signoff sim signoff/snowlark.toml oppoint
---corner tt --samples 30`` on the schematic. With the earlier 120 and 150 uA reference units the same
-run gave 3.1% and 3.0%. Mirror devices of four times the area in the 30 uA reference units left the
-spread unchanged, so its source is not yet known. The rows that hold S21, K and the noise figure with 10
+near 5%. With 30 mismatch samples at tt the stage currents have a sigma of 3.9% (stage 1, 2.26 to
+2.63 mA) and 3.9% (stage 2, 2.84 to 3.29 mA) over the 28 samples whose operating point converged, from
+``signoff sim signoff/snowlark.toml oppoint --corner tt --samples 30 --schematic``. With the earlier
+120 and 150 uA reference units the same run gave 3.1% and 3.0%. Mirror devices of four times the area
+in the 30 uA reference units left the spread unchanged, because the reference npn13G2 itself
+dominates: its 10% area sigma moves its base voltage by VT times 0.1 (2.6 mV), which is 2.2% of a stage
+current against the stage unit's VT plus 94 mV. Larger mirror devices are therefore not used. A
+reference of two npn13G2 would lower this by a factor of 1.4 and has not been tried. The rows that hold S21, K and the noise figure with 10
 mismatch samples at every corner gave a worst S21 of 11.24 dB at ss_hot with the earlier reference
 units, 0.38 dB below the same corner without mismatch, and have not been run on the 30 uA units.
 
@@ -189,6 +197,43 @@ Reference loop oscillation
    reference collector had no dominant pole. A 10 pF cap_cmim at the follower gate gives one, against
    0.19 mS of degenerated reference gm, and the bias lines settle without ringing.
 
+Reference loop margin at ff_cold
+   With one 5 uA follower load and 3 pF on each bias line, bias1 overshot by 0.178 of its first dip at
+   ff_cold after a 2 uA load step (``signoff sim signoff/snowlark.toml refloop --corner ff_cold``,
+   extracted stages, schematic bias block), and a testbench-only ac loop gain gave 47 degrees of phase
+   margin. The follower's gm against the bias-line capacitance is the loop's second pole and is lowest
+   at ff_cold. Three attempts were simulated at ff_cold. 2 pF of decoupling alone gave 0.131 and 53
+   degrees, three 5 uA loads alone 0.148, and both together 0.077 and 60 degrees. The block now has 2 pF
+   and a 15 uA load (one Nx = 3 device, see below).
+
+Follower load of three devices
+   Three Nx = 1 load devices per bias line left the operating point at ss_cold without a solution
+   (``signoff sim signoff/snowlark.toml oppoint --corner ss_cold --schematic``), while one Nx = 3 device
+   converges and carries the same current.
+
+Kick clamp
+   Two diode-connected sg13_hv_nmos in series from kick to base (w = 1 um, l = 2 um) were added to hold
+   kick near 2 V while the core is off. They left the operating point without a solution in 2 of 30
+   mismatch samples at tt (``signoff sim signoff/snowlark.toml oppoint --corner tt --samples 30
+   --schematic``), returned to ground they failed at ss_cold, and with l = 5 um in 1 of 30 samples. The
+   clamp was removed. The same run without it still fails in 2 of 30 samples (8 and 14) with "timestep
+   too small" in the transient operating point, so the clamp was not the only cause, and the
+   operating point of the whole circuit with schematic stages is not yet robust under mismatch. Without it, a 100 ns step of vbias to 3.6 V raises kick to at most 2.17 V above
+   base (ss, -40 C) and 1.83 V (ff, 125 C) before the core starts (block testbench bias_step, run with
+   three Nx = 1 follower loads), so the pull and sense devices stay under 3 V. Kick rises toward
+   vbias only while the core is held off, which the start-up path has no dc state for.
+
+Reference ballast from the ideal formula
+   The ballast of k stage ballasts plus k VT ln(k) / I_unit omits the npn13G2's internal emitter
+   resistance, its ideality and ikf. At tt stage 1 ran 2.0% low against its intended current and
+   stage 2 0.05% high (``signoff sim signoff/snowlark.toml coreop --corner tt``). A half segment (two
+   segments in parallel) added to stage 1 gives 1.001 and left stage 2 as it was. Removing a half
+   segment had moved stage 1 the wrong way, to 0.959.
+
+MIM plate above the kit's area limit
+   The 10 pF gate capacitor was one 82 um plate, above the kit's 5625 um2 per MIM device. It is two
+   58 um plates in parallel (10.09 pF).
+
 Start-up
 --------
 
@@ -211,16 +256,16 @@ No testbench uses a nodeset. The start-up figures below are from the schematic.
      - result
      - run
    * - operating point, lower stage current against 20 units of the intended PTAT share
-     - 0.984 (ss_cold) to 1.022 (ff_hot)
+     - 0.983 (ss_cold) to 1.022 (ff_hot)
      - ``signoff sim signoff/snowlark.toml coreop --corner C``, each corner
    * - 10 us ramp of both rails, settling after the ramp
-     - 0.51 us at ss, -40 C, 3.0 V, 0 us at every other combination
+     - 0.40 us at ss, -40 C, 3.0 V, 0 us at every other combination
      - ``signoff sim signoff/snowlark.toml startup --corner C`` for tt, ss_hot and ff_cold
    * - 1 ms ramp of both rails, settling after the ramp
      - 0 us at ss_cold and ff_hot
      - ``signoff sim signoff/snowlark.toml ramp --corner C``
    * - vbias brown-out to 1.5, 0.8 and 0 V for 30 us, settling after the 1 us rising edge
-     - 0, 1.71 and 1.38 us at ss_cold, 0, 0 and 0.43 us at ff_hot, 0, 0.94 and 0.79 us at tt
+     - 0, 1.47 and 1.29 us at ss_cold, 0, 0 and 0.36 us at ff_hot, 0, 0.89 and 0.72 us at tt
      - ``signoff sim signoff/snowlark.toml brownout --corner C --at dip=1.5,0.8,0``
    * - pull-path current with the core running, vbias 3.0 to 3.6 V
      - 20 nA (ss, -40 C) to 291 nA (ff, 125 C), largest at 3.6 V
@@ -236,9 +281,19 @@ vbias 3.0 to 3.6 V at every process and temperature the largest VGS is 1.74 V, V
 During a 10 us ramp of vbias the peaks are higher, VGS 1.84 V, VGD 2.80 V and VDS 2.95 V at ss,
 -40 C and 3.6 V, so the start-up transient leaves only 50 mV of VDS margin. VSB
 now stays below 0.94 V, because the start-up diode and pull device sit in their own wells, but VDB
-still reaches 3.6 V against the model's 1.6 V at every pmos whose drain is near ground. This is not
-met, and it is held against the process's junction breakdown of 12 V. The largest npn13G2 VCE in the
+exceeds the model's 1.6 V in two groups of devices. It reaches 3.6 V at every pmos whose drain is near
+ground, and at the nmos devices whose drain is high above their grounded body: the two followers
+(drain on vbias), the cascode-gate nmos, the core cascode and the two reference cascodes (drains at
+2 to 2.8 V). This is not met, and it is held against the process's junction breakdown of 12 V. The largest npn13G2 VCE in the
 block is 0.94 V (the follower loads at ss, -40 C).
+
+A 100 ns step of vbias from 0 to 3.6 V (block testbench bias_step with three Nx = 1 follower loads, run
+in a folder with the corner file that ``make r2`` writes) is harsher than any ramp. Before the 10.09 pF
+gate node charges, the followers see VGD and VDS of
+3.60 V, the output mirror cascodes VDS of 3.55 V and VGD of 3.36 V, the core cascode VDS of 3.28 V and
+the kick device VGD of 3.11 V (ss, -40 C), each for under 1 us. These are above the model's 3.0 V and
+below the process's drain breakdown of 5 V. The core settles 1.35 us after the step at ss, -40 C and
+0.60 us at ff, 125 C.
 
 Bases driven before the collector rail
    With an ideal PTAT current in place of the bias block (a stand-in used before the block existed),
@@ -250,10 +305,59 @@ Bases driven before the collector rail
    --corner C --at vdd=V``, schematic, test mux off). A large-signal transient with vbias up long
    before vcc has not been run.
 
+Reference loop stability
+------------------------
+
+Each reference unit is a loop: the follower drives the bias line, the base feed carries it to the
+reference npn13G2, whose collector current through the ngate cascode is compared with three mirror
+units at the follower gate (ref1_top, ref2_top). The gate node is a high-impedance node with 10.09 pF,
+which gives the dominant pole near 1 kHz. The loop crosses unity near gm / (2 pi C) of the degenerated
+reference (1.1 to 2.6 MHz). The second pole is the follower's gm against the 2 pF bias-line
+decoupling and the stage bases, and it is lowest at ff_cold, where the follower carries least current.
+
+The project row reference_loop draws 2 uA more from bias1 (at 2 us) and from bias2 (at 22 us) through
+10 Mohm with 10 ns edges and takes, for each line, the overshoot above the settled level against the
+first dip. For a dominant pole and a second pole, 45 degrees of phase margin gives a ratio of 0.23,
+and the limit of 0.2 holds about 47 degrees. A testbench-only ac loop gain, broken at the follower gate
+with 1 GH and 1 F in a copy of the netlist, gave 47.2 degrees where the row read 0.186 and 59.6 degrees
+where it read 0.077 (ff_cold), which confirms the relation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ring ratio, worse line
+     - phase margin, bias1 / bias2 (degrees)
+     - unity-gain frequency, bias1 (MHz)
+   * - tt
+     - 0.010
+     - 68.0 / 73.6
+     - 1.89
+   * - ss_hot
+     - 0 (no overshoot)
+     - 77.7 / 81.7
+     - 1.15
+   * - ff_cold
+     - 0.072
+     - 60.1 / 66.7
+     - 2.65
+   * - ss_cold
+     - 0.007
+     - 68.3 / 73.2
+     - 1.59
+   * - ff_hot
+     - 0.021
+     - 66.2 / 72.8
+     - 2.28
+
+The ring ratio is from ``signoff sim signoff/snowlark.toml refloop --corner C`` (extracted stages,
+schematic bias block). The phase margins are from the testbench-only ac loop gain at the same corners
+and are not a sign-off figure.
+
 Power
 -----
 
-Power with the test mux off is 3.15 mW at tt (``signoff sim signoff/snowlark.toml power --corner tt``,
+Power with the test mux off is 3.22 mW at tt (``signoff sim signoff/snowlark.toml power --corner tt``,
 schematic).
 
 .. list-table::
@@ -263,16 +367,16 @@ schematic).
      - power (mW)
      - use
    * - vcc
-     - 2.738
+     - 2.736
      - both stages, 2.44 and 3.04 mA
    * - vbias
-     - 0.416
-     - PTAT core, cascode bias, two 30 uA reference units, followers and their 5 uA loads
+     - 0.484
+     - PTAT core, cascode bias, two 30 uA reference units, followers and their 15 uA loads
    * - vdig
      - 0.000007
      - select leakage
    * - total
-     - 3.154
+     - 3.220
      -
 
 The 120 and 150 uA reference units of the earlier block took 1.08 mW from vbias. Scaling them to
