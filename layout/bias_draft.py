@@ -1,0 +1,511 @@
+import os
+
+import pya
+
+# counts and sizes, in the order of cells/bias.sp
+SMALL_UNITS = 4
+LARGE_UNITS = 32
+CORE_ARRAY = 6
+SMALL_PLACES = [(1, 1), (4, 1), (1, 4), (4, 4)]
+PTAT_RESISTOR = {"w": "2u", "l": "10u"}
+NMOS_CASCODE = {"w": "4u", "l": "1u"}
+NMOS_CASCODE_GATE = {"w": "1u", "l": "1u"}
+MIRROR = {"w": "8u", "l": "4u"}
+MIRROR_CASCODE = {"w": "8u", "l": "1u"}
+CASCODE_DIODE = {"w": "2u", "l": "4u"}
+CORE_ORDER = ["left", "right", "right", "left"]
+OUT1_UNITS = 12
+OUT2_UNITS = 15
+REF1_BALLAST = {"w": "4u", "l": "2.76u"}
+REF2_BALLAST = {"w": "4u", "l": "2.14u"}
+REF1_BALLAST_SEGMENTS = 4
+REF2_BALLAST_SEGMENTS = 4
+REF1_FEED = {"w": "0.5u", "l": "9.6u"}
+REF2_FEED = {"w": "0.5u", "l": "3.8u"}
+REF1_FEED_SEGMENTS = 20
+REF2_FEED_SEGMENTS = 20
+DECOUPLING = "45u"
+STARTUP_NMOS = [
+    ("kick", {"w": "2u", "l": "1u"}, "pgate", "kick", "base"),
+    ("sense", {"w": "4u", "l": "1u"}, "kick", "ngate", "base"),
+    ("hold_casc", {"w": "1u", "l": "1u"}, "hold", "pgate", "hold_low"),
+    ("hold", {"w": "1u", "l": "10u"}, "hold_low", "kick", "base"),
+]
+STARTUP_PMOS = [
+    ("pull", {"w": "1u", "l": "20u"}, "pull", "hold", "vbias"),
+    ("pull_casc", {"w": "1u", "l": "1u"}, "kick", "ngate", "pull"),
+    ("detect", {"w": "8u", "l": "4u"}, "hold", "pgate", "vbias"),
+]
+STARTUP_CAP = ("hold", "20u")
+
+# floorplan
+CHANNEL_Y = 72.0
+CHANNEL_NETS = ["gnd", "base", "col2", "casc_col", "ngate", "pcasc", "pgate", "bias1", "bias2", "vbias",
+                "kick", "hold", "hold_low", "pull"]
+MIRROR_X = 100.0
+MIRROR_PITCH = 7.0
+STARTUP_X = 0.0
+CORE_X = 100.0
+CASCODE_X = 176.0
+REF1_X = 206.0
+REF2_X = 250.0
+CAPS_X = 292.0
+
+LIBRARY = "SG13_dev"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "ThickGateOx": (44, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
+          "Metal5": (67, 25), "TopMetal1": (126, 25)}
+
+
+# helpers
+
+def place(cell, library, name, params, x, y, rotation=0):
+    layout = cell.layout()
+    device = layout.create_cell(name, library, params)
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(rotation, False, x, y)))
+    return device
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    layout = cell.layout()
+    index = layout.layer(*LAYERS[layer])
+    cell.shapes(index).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(cell, layer, x1, y1, x2, y2, width):
+    # straight run between two points, squared off half a width past each end
+    half = width / 2
+    if x1 == x2:
+        rect(cell, layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+    else:
+        rect(cell, layer, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+
+
+def via(cell, x, y, bottom, top, columns=1, rows=1, pads=True):
+    # pads=False leaves the cuts alone, for a pin or a line that already encloses them
+    # cuts on a 0.41 um pitch; pads of 0.4 um or more keep the metal area rules
+    low = METALS.index(bottom)
+    high = METALS.index(top)
+    for level in range(low, high):
+        cut = CUTS[level]
+        size, pitch, enclosure = (0.42, 0.84, 0.1) if cut == "TopVia1" else (0.19, 0.41, 0.105)
+        width = (columns - 1) * pitch + size
+        height = (rows - 1) * pitch + size
+        for column in range(columns):
+            for row in range(rows):
+                cx = x - width / 2 + column * pitch
+                cy = y - height / 2 + row * pitch
+                rect(cell, cut, cx, cy, cx + size, cy + size)
+        if pads:
+            for metal in (METALS[level], METALS[level + 1]):
+                grow = 0.65 if metal == "TopMetal1" else enclosure
+                rect(cell, metal, x - width / 2 - grow, y - height / 2 - grow,
+                     x + width / 2 + grow, y + height / 2 + grow)
+
+
+def label(cell, layer, text, x, y):
+    layout = cell.layout()
+    index = layout.layer(*LABELS[layer])
+    cell.shapes(index).insert(pya.DText(text, x, y))
+
+
+def write(layout, path):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(path)
+
+
+def gate_contact(cell, x, y, length, width, top=False):
+    # poly head with one row of contacts past the end of the channel; its metal keeps 0.18 um from the
+    # source and drain strips, so they can run past it
+    start = x + 0.34
+    count = max(1, int((length - 0.4) / 0.34) + 1)
+    span = (count - 1) * 0.34 + 0.16
+    first = start + (length - span) / 2
+    if top:
+        poly = (y + width + 0.18, y + width + 0.72)
+        cut = y + width + 0.39
+    else:
+        poly = (y - 0.72, y - 0.18)
+        cut = y - 0.55
+    rect(cell, "GatPoly", start, poly[0], start + length, poly[1])
+    for index in range(count):
+        cx = first + index * 0.34
+        rect(cell, "Cont", cx, cut, cx + 0.16, cut + 0.16)
+    rect(cell, "Metal1", first - 0.05, cut - 0.05, first + span + 0.05, cut + 0.21)
+    return start + length / 2, cut + 0.08
+
+
+def um(value):
+    return float(value.rstrip("u"))
+
+
+class Channel:
+    # horizontal Metal4 tracks above the lower groups, one a net, each fed by straight Metal3 runs
+    def __init__(self, cell, base, nets):
+        self.cell = cell
+        self.y = {net: base + 1.4 * index for index, net in enumerate(nets)}
+        self.extent = {}
+
+    def tap(self, net, x, y, bottom="Metal1"):
+        if bottom != "Metal3":
+            via(self.cell, x, y, bottom, "Metal3")
+        track = self.y[net]
+        wire(self.cell, "Metal3", x, y, x, track, 0.4)
+        via(self.cell, x, track, "Metal3", "Metal4")
+        self.reach(net, x)
+
+    def reach(self, net, x):
+        low, high = self.extent.get(net, (x, x))
+        self.extent[net] = (min(low, x), max(high, x))
+
+    def finish(self):
+        for net, (low, high) in self.extent.items():
+            wire(self.cell, "Metal4", low, self.y[net], high, self.y[net], 0.6)
+
+
+def mos(cell, library, device, params, x, y, gate_top=False):
+    # source strip on the left, drain strip on the right; returns the strip and gate points
+    place(cell, library, device, dict(params, ng=1), x, y)
+    length, width = um(params["l"]), um(params["w"])
+    gate = gate_contact(cell, x, y, length, width, top=gate_top)
+    return {"s": x + 0.15, "d": x + length + 0.53, "g": gate, "top": y + width, "bottom": y}
+
+
+def mos_tapped(cell, library, channel, device, params, x, y, drain, gate, source):
+    pins = mos(cell, library, device, params, x, y)
+    channel.tap(source, pins["s"], pins["top"] - 0.3)
+    channel.tap(drain, pins["d"], pins["top"] - 0.3)
+    channel.tap(gate, *pins["g"])
+    return pins
+
+
+def npn_pin(cell, x, y, side):
+    # via on the collector (side 1) or base (side -1) pin; the metal2 runs away from the emitter pin
+    via(cell, x, y + side * 1.14, "Metal1", "Metal2", pads=False)
+    rect(cell, "Metal2", x - 0.145, y + side * 1.035, x + 0.145, y + side * 1.9)
+    return x, y + side * 1.75
+
+
+def npn_dummy(cell, x, y):
+    # collector, base and emitter joined in metal1, to be tied to gnd through the emitter pin
+    rect(cell, "Metal1", x + 0.6, y - 1.26, x + 0.9, y + 1.25)
+    rect(cell, "Metal1", x + 0.3, y - 0.2, x + 0.7, y + 0.2)
+
+
+def capacitor(cell, library, channel, x, y, size, net):
+    place(cell, library, "cmim", {"w": size, "l": size}, x, y)
+    side = um(size)
+    rect(cell, "Metal5", x + 1, y + side, x + 3, channel.y["gnd"] + 0.5)
+    via(cell, x + 2, channel.y["gnd"], "Metal4", "Metal5")
+    channel.reach("gnd", x + 2)
+    column = x + side - 3
+    rect(cell, "TopMetal1", column - 1, y + side - 1, column + 1, channel.y[net] + 1)
+    via(cell, column, channel.y[net], "Metal4", "TopMetal1")
+    channel.reach(net, column)
+
+
+def substrate_tie(cell, library, channel, x, y, width, taps):
+    place(cell, library, "ptap1", {"w": "%gu" % width, "l": "1u"}, x, y)
+    for tap in taps:
+        channel.tap("gnd", tap, y + 0.5)
+
+
+# groups
+
+def draw_core(cell, library, channel, x, y):
+    # ptat core: common-centroid array of small and large units inside a ring of dummies; (x, y) is
+    # the centre of the lower left dummy
+    pitch_x, pitch_y = 6.7, 7.5
+    size = CORE_ARRAY + 2
+    last = CORE_ARRAY
+    right = x + (size - 1) * pitch_x + 3.35
+    top = y + (size - 1) * pitch_y + 3.78
+    base_trunk, emit_trunk = x - 4.35, x - 5.85
+    col2_trunk, gnd_trunk = right + 1.0, right + 2.5
+    trunk_top = top + 3.0
+    assert sorted(SMALL_PLACES) == sorted(set(SMALL_PLACES)) and len(SMALL_PLACES) == SMALL_UNITS
+    assert CORE_ARRAY * CORE_ARRAY - SMALL_UNITS == LARGE_UNITS
+
+    for row in range(size):
+        cy = y + row * pitch_y
+        active_row = 1 <= row <= last
+        for column in range(size):
+            cx = x + column * pitch_x
+            place(cell, library, "npn13G2", {"Nx": 1}, cx, cy)
+            active = active_row and 1 <= column <= last
+            small = (column - 1, row - 1) in SMALL_PLACES
+            via(cell, cx, cy, "Metal2", "Metal3", pads=False)
+            rect(cell, "Metal3", cx - 0.2, cy - 0.2, cx + 0.2, cy + 0.2)
+            if not active:
+                npn_dummy(cell, cx, cy)
+                wire(cell, "Metal3", cx, cy, cx, cy - 2.6, 0.4)
+            elif small:
+                # collector joined to base beside the emitter
+                rect(cell, "Metal1", cx + 0.6, cy - 1.26, cx + 0.9, cy + 1.25)
+                via(cell, cx - 0.5, cy - 1.14, "Metal1", "Metal2", pads=False)
+                wire(cell, "Metal3", cx, cy, cx, cy - 2.6, 0.4)
+            else:
+                via(cell, cx - 0.5, cy - 1.14, "Metal1", "Metal2", pads=False)
+                via(cell, cx - 0.5, cy + 1.14, "Metal1", "Metal2", pads=False)
+                wire(cell, "Metal3", cx, cy, cx, cy + 2.6, 0.4)
+        # row lines
+        rect(cell, "Metal3", x - 0.2, cy - 2.8, gnd_trunk + 0.2, cy - 2.4)
+        if active_row:
+            rect(cell, "Metal2", base_trunk - 0.3, cy - 1.5, x + last * pitch_x + 0.3, cy - 1.04)
+            rect(cell, "Metal2", x + pitch_x - 1.0, cy + 1.04, col2_trunk + 0.3, cy + 1.5)
+            rect(cell, "Metal3", emit_trunk - 0.2, cy + 2.4, x + last * pitch_x + 0.2, cy + 2.8)
+
+    # trunks
+    low = y - 2.8
+    rect(cell, "Metal2", base_trunk - 0.3, y + pitch_y - 1.5, base_trunk + 0.3, trunk_top)
+    rect(cell, "Metal3", emit_trunk - 0.2, y + pitch_y + 2.4, emit_trunk + 0.2, y + last * pitch_y + 2.8)
+    rect(cell, "Metal2", col2_trunk - 0.3, y + pitch_y + 1.04, col2_trunk + 0.3, trunk_top)
+    rect(cell, "Metal3", gnd_trunk - 0.2, y - 6.0, gnd_trunk + 0.2, trunk_top)
+    channel.tap("base", base_trunk, trunk_top, "Metal2")
+    channel.tap("col2", col2_trunk, trunk_top, "Metal2")
+    channel.tap("gnd", gnd_trunk, trunk_top, "Metal3")
+
+    # substrate ring, top and bottom
+    for tie_y in (y - 3.33 - 2.0, top + 0.8):
+        place(cell, library, "ptap1", {"w": "%gu" % (gnd_trunk + 0.5 - (x - 3.35)), "l": "1u"}, x - 3.35, tie_y)
+        via(cell, gnd_trunk, tie_y + 0.5, "Metal1", "Metal3")
+
+    # ptat resistors, emit2 to ptat_mid to gnd, beside the emitter trunk
+    length = um(PTAT_RESISTOR["l"])
+    bottom = y + pitch_y - 1.0
+    first, second = emit_trunk - 4.0, emit_trunk - 7.0
+    place(cell, library, "rppd", PTAT_RESISTOR, first, bottom)
+    place(cell, library, "rppd", PTAT_RESISTOR, second, bottom)
+    head = bottom + length + 0.28
+    rect(cell, "Metal1", first + 0.02, head - 0.15, emit_trunk + 0.2, head + 0.15)
+    via(cell, emit_trunk, head, "Metal1", "Metal3")
+    rect(cell, "Metal3", emit_trunk - 0.2, head, emit_trunk + 0.2, y + pitch_y + 2.8)
+    rect(cell, "Metal1", second + 0.02, bottom - 0.43, first + 1.98, bottom - 0.13)
+    channel.tap("gnd", second + 1.0, head)
+    return right + 3.0
+
+
+def draw_cascodes(cell, library, channel, x, y):
+    # nmos cascodes and the cascode-gate branch (xq_casc, xm_casc_n; xm_casc_p sits in the mirror row)
+    mos_tapped(cell, library, channel, "nmosHV", NMOS_CASCODE, x, y, "ngate", "ngate", "base")
+    mos_tapped(cell, library, channel, "nmosHV", NMOS_CASCODE, x + 4.0, y, "pgate", "ngate", "col2")
+    mos_tapped(cell, library, channel, "nmosHV", NMOS_CASCODE_GATE, x + 8.0, y, "pcasc", "ngate", "casc_col")
+    npn_x, npn_y = x + 16.0, y + 2.0
+    place(cell, library, "npn13G2", {"Nx": 1}, npn_x, npn_y)
+    channel.tap("casc_col", *npn_pin(cell, npn_x + 0.7, npn_y, 1), bottom="Metal2")
+    channel.tap("base", *npn_pin(cell, npn_x - 0.7, npn_y, -1), bottom="Metal2")
+    channel.tap("gnd", npn_x, npn_y, bottom="Metal2")
+    substrate_tie(cell, library, channel, x - 1.0, y - 5.0, 24.0, [x + 21.5])
+
+
+def draw_reference(cell, library, channel, x, y, net, ballast, segments, feed, feeds):
+    # one stage unit: npn13G2, its ballast string below the emitter, its base feed string beside it
+    place(cell, library, "npn13G2", {"Nx": 1}, x, y)
+    channel.tap(net, *npn_pin(cell, x + 0.7, y, 1), bottom="Metal2")
+
+    # ballast, emitter to gnd
+    width, length = um(ballast["w"]), um(ballast["l"])
+    pitch = length + 1.6
+    top_head = y - 4.0
+    wire(cell, "Metal2", x, y, x, top_head - 0.15, 0.4)
+    via(cell, x, top_head - 0.15, "Metal1", "Metal2", pads=False)
+    for index in range(segments):
+        origin = top_head - 0.43 - length - index * pitch
+        place(cell, library, "rppd", ballast, x - width / 2, origin)
+        if index:
+            rect(cell, "Metal1", x - width / 2 + 0.02, origin + length + 0.13,
+                 x + width / 2 - 0.02, origin + length + 0.43 + pitch - length - 0.86 + 0.3)
+    last = top_head - 0.43 - length - (segments - 1) * pitch
+    tie = last - 0.43 - 1.8
+    place(cell, library, "ptap1", {"w": "%gu" % (width + 2.0), "l": "1u"}, x - width / 2 - 1.0, tie)
+    rect(cell, "Metal1", x - width / 2 + 0.02, tie + 0.5, x + width / 2 - 0.02, last - 0.13)
+    channel.tap("gnd", x - width / 2 - 0.5, tie + 0.5)
+
+    # base feed, net to the base pin, a snake of equal segments
+    length = um(feed["l"])
+    origin = y - 2.2 - length - 0.43
+    pitch = 1.5
+    start = x + 4.0
+    for index in range(feeds):
+        place(cell, library, "rppd", feed, start + index * pitch, origin)
+    for index in range(feeds - 1):
+        head = origin + length + 0.13 if index % 2 else origin - 0.43
+        rect(cell, "Metal1", start + index * pitch + 0.02, head, start + (index + 1) * pitch + 0.48, head + 0.3)
+    channel.tap(net, start + 0.25, origin + length + 0.28)
+    end = start + (feeds - 1) * pitch
+    rect(cell, "Metal1", x - 0.975, y - 1.26, end + 0.48, y - 1.02)
+    if feeds % 2 == 0:
+        rect(cell, "Metal1", end + 0.02, origin + length + 0.13, end + 0.48, y - 1.02)
+    else:
+        rect(cell, "Metal1", end + 0.02, origin - 0.43, end + 1.2, origin - 0.13)
+        rect(cell, "Metal1", end + 0.9, origin - 0.43, end + 1.2, y - 1.02)
+        rect(cell, "Metal1", end + 0.48, y - 1.26, end + 1.2, y - 1.02)
+    return end + 3.0
+
+
+def draw_startup(cell, library, channel, x, y):
+    # start-up latch, its own nwell and hold capacitor, apart at the left end
+    net, size = STARTUP_CAP
+    capacitor(cell, library, channel, x, y, size, net)
+    position = x + um(size) + 4.0
+    for name, params, drain, gate, source in STARTUP_NMOS:
+        mos_tapped(cell, library, channel, "nmosHV", params, position, y, drain, gate, source)
+        position += um(params["l"]) + 3.0
+    substrate_tie(cell, library, channel, x + um(size) + 3.0, y - 4.0, position - x - um(size) - 3.0,
+                  [position - 1.5])
+    well = position + 1.0
+    position = well + 1.5
+    tallest = max(um(params["w"]) for _, params, _, _, _ in STARTUP_PMOS)
+    for name, params, drain, gate, source in STARTUP_PMOS:
+        mos_tapped(cell, library, channel, "pmosHV", params, position, y, drain, gate, source)
+        position += um(params["l"]) + 3.0
+    tie_y = y + tallest + 1.5
+    place(cell, library, "ntap1", {"w": "%gu" % (position - well - 1.5), "l": "1u"}, well + 1.0, tie_y)
+    channel.tap("vbias", position - 1.0, tie_y + 0.5)
+    rect(cell, "NWell", well, y - 1.5, position + 0.5, tie_y + 2.0)
+    return position + 2.0
+
+
+def mirror_order():
+    # output units in pairs mirrored about the core, the two outputs interleaved; an odd unit goes to an end
+    pairs = []
+    counts = {"out1": OUT1_UNITS // 2, "out2": OUT2_UNITS // 2}
+    placed = {"out1": 0, "out2": 0}
+    for _ in range(counts["out1"] + counts["out2"]):
+        kind = min((kind for kind in counts if placed[kind] < counts[kind]),
+                   key=lambda kind: (placed[kind] + 0.5) / counts[kind])
+        placed[kind] += 1
+        pairs.append(kind)
+    left = list(reversed(pairs))
+    right = list(pairs)
+    if OUT1_UNITS % 2:
+        right.append("out1")
+    if OUT2_UNITS % 2:
+        (left.insert(0, "out2") if OUT1_UNITS % 2 else right.append("out2"))
+    return ["dummy"] + left + CORE_ORDER + right + ["dummy"]
+
+
+def draw_mirror(cell, library, channel, x, y):
+    # core mirror and output units in one row of mirror-over-cascode columns, a dummy at each end,
+    # and the cascode-gate diode beyond the right dummy; (x, y) is the lower left of the line bundle
+    lines = {"bias2": y + 0.2, "bias1": y + 1.0, "pgate": y + 1.8, "ngate": y + 2.6}
+    outputs = {"left": "ngate", "right": "pgate", "out1": "bias1", "out2": "bias2"}
+    cascode_y = y + 4.0
+    mirror_y = cascode_y + 9.0
+    pcasc_y = cascode_y - 0.47
+    gate_y = mirror_y + 8.47
+    vbias_y = mirror_y + 9.6
+    tie_y = mirror_y + 10.6
+    mirror_length = um(MIRROR["l"])
+    order = mirror_order()
+
+    for index, kind in enumerate(order):
+        ux = x + index * MIRROR_PITCH
+        cx = ux + mirror_length + 0.38
+        place(cell, library, "pmosHV", dict(MIRROR, ng=1), ux, mirror_y)
+        place(cell, library, "pmosHV", dict(MIRROR_CASCODE, ng=1), cx, cascode_y)
+        mirror_gate = gate_contact(cell, ux, mirror_y, mirror_length, um(MIRROR["w"]), top=True)
+        cascode_gate = gate_contact(cell, cx, cascode_y, um(MIRROR_CASCODE["l"]), um(MIRROR_CASCODE["w"]))
+        drain = cx + um(MIRROR_CASCODE["l"]) + 0.53
+
+        # source to vbias, mirror drain to cascode source
+        rect(cell, "Metal1", ux, mirror_y, ux + 0.3, vbias_y + 0.2)
+        via(cell, ux + 0.15, vbias_y, "Metal1", "Metal2", pads=False)
+        rect(cell, "Metal1", cx + 0.07, cascode_y + 8.0, cx + 0.23, mirror_y)
+        if kind == "dummy":
+            # every terminal to vbias in metal1
+            rect(cell, "Metal1", ux, mirror_y + 8.9, drain + 0.15, mirror_y + 9.2)
+            rect(cell, "Metal1", mirror_gate[0] - 0.13, mirror_y + 8.34, mirror_gate[0] + 0.13, mirror_y + 9.2)
+            rect(cell, "Metal1", cx + 0.07, mirror_y, cx + 0.23, mirror_y + 9.2)
+            rect(cell, "Metal1", drain - 0.15, cascode_y - 0.6, drain + 0.15, mirror_y + 9.2)
+            rect(cell, "Metal1", cascode_gate[0], cascode_y - 0.6, drain, cascode_y - 0.34)
+            continue
+        via(cell, mirror_gate[0], gate_y, "Metal1", "Metal2", pads=False)
+        via(cell, cascode_gate[0], pcasc_y, "Metal1", "Metal2", pads=False)
+        line = lines[outputs[kind]]
+        rect(cell, "Metal1", drain - 0.15, line - 0.2, drain + 0.15, cascode_y + 0.5)
+        via(cell, drain, line, "Metal1", "Metal2", pads=False)
+
+    # cascode-gate diode, gate and drain on pcasc
+    ux = x + len(order) * MIRROR_PITCH
+    length = um(CASCODE_DIODE["l"])
+    place(cell, library, "pmosHV", dict(CASCODE_DIODE, ng=1), ux, cascode_y)
+    gate = gate_contact(cell, ux, cascode_y, length, um(CASCODE_DIODE["w"]))
+    via(cell, gate[0], pcasc_y, "Metal1", "Metal2", pads=False)
+    drain = ux + length + 0.53
+    rect(cell, "Metal1", drain - 0.15, cascode_y - 0.6, drain + 0.15, cascode_y + 0.5)
+    rect(cell, "Metal1", gate[0], cascode_y - 0.6, drain, cascode_y - 0.34)
+    rect(cell, "Metal1", ux, cascode_y, ux + 0.3, vbias_y + 0.2)
+    via(cell, ux + 0.15, vbias_y, "Metal1", "Metal2", pads=False)
+    end = ux + length + 0.68
+
+    # lines
+    for net, line in lines.items():
+        rect(cell, "Metal2", x, line - 0.2, end, line + 0.2)
+    rect(cell, "Metal2", x, pcasc_y - 0.2, end + 0.5, pcasc_y + 0.2)
+    rect(cell, "Metal2", x, gate_y - 0.2, end, gate_y + 0.2)
+    rect(cell, "Metal2", x - 0.5, vbias_y - 0.4, end + 0.5, vbias_y + 0.4)
+    place(cell, library, "ntap1", {"w": "%gu" % (end - x + 1.0), "l": "1u"}, x - 0.5, tie_y)
+    for index in range(len(order) + 1):
+        tx = x + index * MIRROR_PITCH + 2.0
+        rect(cell, "Metal1", tx - 0.2, vbias_y - 0.2, tx + 0.2, tie_y + 0.5)
+        via(cell, tx, vbias_y, "Metal1", "Metal2", pads=False)
+    rect(cell, "NWell", x - 1.5, cascode_y - 1.2, end + 1.5, tie_y + 1.8)
+
+    # one implant and one thick-oxide region over the row, because the devices' own leave notches
+    rect(cell, "pSD", x - 0.18, cascode_y - 0.4, end + 0.18, mirror_y + 8.4)
+    rect(cell, "ThickGateOx", x - 0.62, cascode_y - 0.62, end + 0.62, mirror_y + 8.62)
+
+    # drops to the channel in the gaps between columns, and pgate's gate line joined to its drain line
+    gaps = [x + index * MIRROR_PITCH + mirror_length + 2.53 for index in range(len(order) - 1)]
+    drops = [("bias2", lines["bias2"]), ("bias1", lines["bias1"]), ("pgate", lines["pgate"]),
+             ("ngate", lines["ngate"]), ("pcasc", pcasc_y), ("vbias", vbias_y)]
+    for (net, line), gap in zip(drops, gaps):
+        via(cell, gap, line, "Metal2", "Metal3", pads=False)
+        rect(cell, "Metal3", gap - 0.2, line - 0.2, gap + 0.2, line + 0.2)
+        channel.tap(net, gap, line, bottom="Metal3")
+    link = gaps[len(drops)]
+    wire(cell, "Metal3", link, lines["pgate"], link, gate_y, 0.4)
+    via(cell, link, lines["pgate"], "Metal2", "Metal3", pads=False)
+    via(cell, link, gate_y, "Metal2", "Metal3", pads=False)
+
+    for net in ("bias1", "bias2"):
+        label(cell, "Metal2", net, x + 0.5, lines[net])
+    label(cell, "Metal2", "vbias", x + 0.5, vbias_y)
+    return end
+
+
+def draw_bias(layout, library):
+    cell = layout.create_cell("bias")
+    channel = Channel(cell, CHANNEL_Y, CHANNEL_NETS)
+    draw_startup(cell, library, channel, STARTUP_X, 10.0)
+    draw_core(cell, library, channel, CORE_X + 13.5, 8.0)
+    draw_cascodes(cell, library, channel, CASCODE_X, 20.0)
+    draw_reference(cell, library, channel, REF1_X, 50.0, "bias1", REF1_BALLAST, REF1_BALLAST_SEGMENTS,
+                   REF1_FEED, REF1_FEED_SEGMENTS)
+    draw_reference(cell, library, channel, REF2_X, 50.0, "bias2", REF2_BALLAST, REF2_BALLAST_SEGMENTS,
+                   REF2_FEED, REF2_FEED_SEGMENTS)
+
+    # decoupling
+    capacitor(cell, library, channel, CAPS_X, 10.0, DECOUPLING, "bias1")
+    capacitor(cell, library, channel, CAPS_X + um(DECOUPLING) + 5.0, 10.0, DECOUPLING, "bias2")
+
+    draw_mirror(cell, library, channel, MIRROR_X, CHANNEL_Y + 1.4 * len(CHANNEL_NETS) + 2.0)
+    channel.finish()
+    label(cell, "Metal1", "gnd", CORE_X + 13.5, 8.0 - 3.33 - 1.5)
+    return cell
+
+
+if __name__ == "__main__":
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    draw_bias(layout, LIBRARY)
+    write(layout, os.path.join(os.environ.get("BUILD", "build"), "gds", "bias.gds"))
