@@ -24,6 +24,9 @@ REF1_FEED = {"w": "0.5u", "l": "9.6u"}
 REF2_FEED = {"w": "0.5u", "l": "3.8u"}
 REF1_FEED_SEGMENTS = 20
 REF2_FEED_SEGMENTS = 20
+BALLAST_PER_COLUMN = 5
+REF1_FEED_PER_ROW = 7
+REF2_FEED_PER_ROW = 7
 DECOUPLING = "45u"
 STARTUP_NMOS = [
     ("kick", {"w": "2u", "l": "1u"}, "pgate", "kick", "base"),
@@ -38,18 +41,13 @@ STARTUP_PMOS = [
 ]
 STARTUP_CAP = ("hold", "20u")
 
-# floorplan
+# floorplan: start-up and mirror row above the channel, the rest below, decoupling at the right end
 CHANNEL_Y = 72.0
 CHANNEL_NETS = ["gnd", "base", "col2", "casc_col", "ngate", "pcasc", "pgate", "bias1", "bias2", "vbias",
                 "kick", "hold", "hold_low", "pull"]
-MIRROR_X = 100.0
+LOWER_Y = 8.0
+GAP = 5.0
 MIRROR_PITCH = 7.0
-STARTUP_X = 0.0
-CORE_X = 100.0
-CASCODE_X = 176.0
-REF1_X = 206.0
-REF2_X = 250.0
-CAPS_X = 292.0
 
 LIBRARY = "SG13_dev"
 
@@ -67,10 +65,14 @@ LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (
 
 # helpers
 
-def place(cell, library, name, params, x, y, rotation=0):
+def um(value):
+    return float(value.rstrip("u"))
+
+
+def place(cell, library, name, params, x, y):
     layout = cell.layout()
     device = layout.create_cell(name, library, params)
-    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(rotation, False, x, y)))
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(x, y)))
     return device
 
 
@@ -143,10 +145,6 @@ def gate_contact(cell, x, y, length, width, top=False):
     return start + length / 2, cut + 0.08
 
 
-def um(value):
-    return float(value.rstrip("u"))
-
-
 class Channel:
     # horizontal Metal4 tracks above the lower groups, one a net, each fed by straight Metal3 runs
     def __init__(self, cell, base, nets):
@@ -171,20 +169,13 @@ class Channel:
             wire(self.cell, "Metal4", low, self.y[net], high, self.y[net], 0.6)
 
 
-def mos(cell, library, device, params, x, y, gate_top=False):
-    # source strip on the left, drain strip on the right; returns the strip and gate points
+def mos_tapped(cell, library, channel, device, params, x, y, drain, gate, source):
+    # source strip on the left, drain strip on the right, gate contact below, each tapped to the channel
     place(cell, library, device, dict(params, ng=1), x, y)
     length, width = um(params["l"]), um(params["w"])
-    gate = gate_contact(cell, x, y, length, width, top=gate_top)
-    return {"s": x + 0.15, "d": x + length + 0.53, "g": gate, "top": y + width, "bottom": y}
-
-
-def mos_tapped(cell, library, channel, device, params, x, y, drain, gate, source):
-    pins = mos(cell, library, device, params, x, y)
-    channel.tap(source, pins["s"], pins["top"] - 0.3)
-    channel.tap(drain, pins["d"], pins["top"] - 0.3)
-    channel.tap(gate, *pins["g"])
-    return pins
+    channel.tap(source, x + 0.15, y + width - 0.3)
+    channel.tap(drain, x + length + 0.53, y + width - 0.3)
+    channel.tap(gate, *gate_contact(cell, x, y, length, width))
 
 
 def npn_pin(cell, x, y, side):
@@ -200,14 +191,18 @@ def npn_dummy(cell, x, y):
     rect(cell, "Metal1", x + 0.3, y - 0.2, x + 0.7, y + 0.2)
 
 
-def capacitor(cell, library, channel, x, y, size, net):
+def capacitor(cell, library, channel, x, y, size, net, inset=3.0):
+    # bottom plate to gnd in metal5 and top plate to its net in topmetal1, straight to the channel
+    # from the nearer edge; inset places the top plate's strip
     place(cell, library, "cmim", {"w": size, "l": size}, x, y)
     side = um(size)
-    rect(cell, "Metal5", x + 1, y + side, x + 3, channel.y["gnd"] + 0.5)
+    edge = y + side - 1.0 if channel.y[net] > y else y + 1.0
+    rect(cell, "Metal5", x + 1, edge, x + 3, channel.y["gnd"])
     via(cell, x + 2, channel.y["gnd"], "Metal4", "Metal5")
     channel.reach("gnd", x + 2)
-    column = x + side - 3
-    rect(cell, "TopMetal1", column - 1, y + side - 1, column + 1, channel.y[net] + 1)
+    column = x + side - inset
+    direction = 1 if channel.y[net] > y else -1
+    rect(cell, "TopMetal1", column - 1, edge, column + 1, channel.y[net] + direction)
     via(cell, column, channel.y[net], "Metal4", "TopMetal1")
     channel.reach(net, column)
 
@@ -264,7 +259,6 @@ def draw_core(cell, library, channel, x, y):
             rect(cell, "Metal3", emit_trunk - 0.2, cy + 2.4, x + last * pitch_x + 0.2, cy + 2.8)
 
     # trunks
-    low = y - 2.8
     rect(cell, "Metal2", base_trunk - 0.3, y + pitch_y - 1.5, base_trunk + 0.3, trunk_top)
     rect(cell, "Metal3", emit_trunk - 0.2, y + pitch_y + 2.4, emit_trunk + 0.2, y + last * pitch_y + 2.8)
     rect(cell, "Metal2", col2_trunk - 0.3, y + pitch_y + 1.04, col2_trunk + 0.3, trunk_top)
@@ -275,7 +269,8 @@ def draw_core(cell, library, channel, x, y):
 
     # substrate ring, top and bottom
     for tie_y in (y - 3.33 - 2.0, top + 0.8):
-        place(cell, library, "ptap1", {"w": "%gu" % (gnd_trunk + 0.5 - (x - 3.35)), "l": "1u"}, x - 3.35, tie_y)
+        width = gnd_trunk + 0.5 - (x - 3.35)
+        place(cell, library, "ptap1", {"w": "%gu" % width, "l": "1u"}, x - 3.35, tie_y)
         via(cell, gnd_trunk, tie_y + 0.5, "Metal1", "Metal3")
 
     # ptat resistors, emit2 to ptat_mid to gnd, beside the emitter trunk
@@ -304,51 +299,92 @@ def draw_cascodes(cell, library, channel, x, y):
     channel.tap("base", *npn_pin(cell, npn_x - 0.7, npn_y, -1), bottom="Metal2")
     channel.tap("gnd", npn_x, npn_y, bottom="Metal2")
     substrate_tie(cell, library, channel, x - 1.0, y - 5.0, 24.0, [x + 21.5])
+    return x + 23.0
 
 
-def draw_reference(cell, library, channel, x, y, net, ballast, segments, feed, feeds):
-    # one stage unit: npn13G2, its ballast string below the emitter, its base feed string beside it
+def ballast_string(cell, library, params, count, per_column, x, top):
+    # columns of stacked segments, head to head, the first under x going down and the next ones to
+    # its right in turn; returns the free end of the last segment and the lowest point of the string
+    width, length = um(params["w"]), um(params["l"])
+    pitch = length + 1.6
+    column_pitch = width + 1.0
+    columns = (count + per_column - 1) // per_column
+    origins = []
+    for index in range(count):
+        column, place_in_column = divmod(index, per_column)
+        row = place_in_column if column % 2 == 0 else per_column - 1 - place_in_column
+        left = x - width / 2 + column * column_pitch
+        origin = top - 0.43 - length - row * pitch
+        place(cell, library, "rppd", params, left, origin)
+        origins.append((left, origin, row))
+    for (left, origin, row), (next_left, next_origin, next_row) in zip(origins, origins[1:]):
+        if left == next_left:
+            upper, lower = (origin, next_origin) if row < next_row else (next_origin, origin)
+            rect(cell, "Metal1", left + 0.02, lower + length + 0.13, left + width - 0.02, upper - 0.13)
+        else:
+            head = origin - 0.43 if row else origin + length + 0.13
+            rect(cell, "Metal1", left + 0.02, head, next_left + width - 0.02, head + 0.3)
+    left, origin, row = origins[-1]
+    at_bottom = columns % 2 == 1
+    head = origin - 0.28 if at_bottom else origin + length + 0.28
+    bottom = top - 0.43 - length - (min(count, per_column) - 1) * pitch - 0.43
+    return left + width / 2, head, at_bottom, bottom
+
+
+def feed_string(cell, library, params, count, per_row, x, y):
+    # rows of segments side by side, left to right and back, stacked upward from (x, y), the first
+    # bottom head; per_row is odd, so each full row ends on its top head under the next row's start
+    length = um(params["l"])
+    pitch = 1.5
+    row_pitch = length + 1.6
+    origin = y + 0.28
+    for index in range(count):
+        row, place_in_row = divmod(index, per_row)
+        column = place_in_row if row % 2 == 0 else per_row - 1 - place_in_row
+        left = x - 0.25 + column * pitch
+        bottom = origin + row * row_pitch
+        place(cell, library, "rppd", params, left, bottom)
+        if index == count - 1:
+            up = place_in_row % 2 == 0
+            return left + 0.25, bottom + length + 0.28 if up else bottom - 0.28
+        if place_in_row == per_row - 1:
+            rect(cell, "Metal1", left + 0.02, bottom + length + 0.13, left + 0.48, bottom + row_pitch - 0.13)
+            continue
+        step = pitch if row % 2 == 0 else -pitch
+        head = bottom + length + 0.13 if place_in_row % 2 == 0 else bottom - 0.43
+        rect(cell, "Metal1", min(left, left + step) + 0.02, head, max(left, left + step) + 0.48, head + 0.3)
+
+
+def draw_reference(cell, library, channel, x, y, net, ballast, segments, per_column, feed, feeds, per_row):
+    # one stage unit: npn13G2, its ballast string under the emitter, its base feed string beside it
     place(cell, library, "npn13G2", {"Nx": 1}, x, y)
     channel.tap(net, *npn_pin(cell, x + 0.7, y, 1), bottom="Metal2")
 
     # ballast, emitter to gnd
-    width, length = um(ballast["w"]), um(ballast["l"])
-    pitch = length + 1.6
-    top_head = y - 4.0
-    wire(cell, "Metal2", x, y, x, top_head - 0.15, 0.4)
-    via(cell, x, top_head - 0.15, "Metal1", "Metal2", pads=False)
-    for index in range(segments):
-        origin = top_head - 0.43 - length - index * pitch
-        place(cell, library, "rppd", ballast, x - width / 2, origin)
-        if index:
-            rect(cell, "Metal1", x - width / 2 + 0.02, origin + length + 0.13,
-                 x + width / 2 - 0.02, origin + length + 0.43 + pitch - length - 0.86 + 0.3)
-    last = top_head - 0.43 - length - (segments - 1) * pitch
-    tie = last - 0.43 - 1.8
-    place(cell, library, "ptap1", {"w": "%gu" % (width + 2.0), "l": "1u"}, x - width / 2 - 1.0, tie)
-    rect(cell, "Metal1", x - width / 2 + 0.02, tie + 0.5, x + width / 2 - 0.02, last - 0.13)
-    channel.tap("gnd", x - width / 2 - 0.5, tie + 0.5)
-
-    # base feed, net to the base pin, a snake of equal segments
-    length = um(feed["l"])
-    origin = y - 2.2 - length - 0.43
-    pitch = 1.5
-    start = x + 4.0
-    for index in range(feeds):
-        place(cell, library, "rppd", feed, start + index * pitch, origin)
-    for index in range(feeds - 1):
-        head = origin + length + 0.13 if index % 2 else origin - 0.43
-        rect(cell, "Metal1", start + index * pitch + 0.02, head, start + (index + 1) * pitch + 0.48, head + 0.3)
-    channel.tap(net, start + 0.25, origin + length + 0.28)
-    end = start + (feeds - 1) * pitch
-    rect(cell, "Metal1", x - 0.975, y - 1.26, end + 0.48, y - 1.02)
-    if feeds % 2 == 0:
-        rect(cell, "Metal1", end + 0.02, origin + length + 0.13, end + 0.48, y - 1.02)
+    top = y - 4.0
+    wire(cell, "Metal2", x, y, x, top - 0.15, 0.4)
+    via(cell, x, top - 0.15, "Metal1", "Metal2", pads=False)
+    end_x, end_y, at_bottom, lowest = ballast_string(cell, library, ballast, segments, per_column, x, top)
+    width = um(ballast["w"])
+    tie = lowest - 2.2
+    left, right = x - width / 2 - 1.0, end_x + width / 2 + 1.0
+    place(cell, library, "ptap1", {"w": "%gu" % (right - left), "l": "1u"}, left, tie)
+    channel.tap("gnd", left + 0.5, tie + 0.5)
+    if at_bottom:
+        rect(cell, "Metal1", end_x - width / 2 + 0.02, tie + 0.5, end_x + width / 2 - 0.02, end_y + 0.15)
     else:
-        rect(cell, "Metal1", end + 0.02, origin - 0.43, end + 1.2, origin - 0.13)
-        rect(cell, "Metal1", end + 0.9, origin - 0.43, end + 1.2, y - 1.02)
-        rect(cell, "Metal1", end + 0.48, y - 1.26, end + 1.2, y - 1.02)
-    return end + 3.0
+        # down the free side of the last column
+        rect(cell, "Metal1", end_x, end_y - 0.15, right - 0.4, end_y + 0.15)
+        rect(cell, "Metal1", right - 0.7, tie + 0.5, right - 0.4, end_y + 0.15)
+
+    # base feed, from the base pin to the net
+    feed_x = x + 4.25
+    rect(cell, "Metal1", x - 0.975, y - 1.26, feed_x + 0.23, y - 1.02)
+    end_x, end_y = feed_string(cell, library, feed, feeds, per_row, feed_x, y - 1.11)
+    rows = (feeds + per_row - 1) // per_row
+    assert y + rows * (um(feed["l"]) + 1.6) < CHANNEL_Y - 1.0, "feed string reaches the channel"
+    channel.tap(net, end_x, end_y)
+    return max(feed_x + per_row * 1.5, right) + 1.0
 
 
 def draw_startup(cell, library, channel, x, y):
@@ -375,22 +411,20 @@ def draw_startup(cell, library, channel, x, y):
 
 
 def mirror_order():
-    # output units in pairs mirrored about the core, the two outputs interleaved; an odd unit goes to an end
-    pairs = []
+    # output units in pairs mirrored about the core, the two outputs interleaved; an odd unit of either
+    # output goes into the middle of the core, so both centroids stay within half a pitch of the centre
     counts = {"out1": OUT1_UNITS // 2, "out2": OUT2_UNITS // 2}
     placed = {"out1": 0, "out2": 0}
+    pairs = []
     for _ in range(counts["out1"] + counts["out2"]):
         kind = min((kind for kind in counts if placed[kind] < counts[kind]),
                    key=lambda kind: (placed[kind] + 0.5) / counts[kind])
         placed[kind] += 1
         pairs.append(kind)
-    left = list(reversed(pairs))
-    right = list(pairs)
-    if OUT1_UNITS % 2:
-        right.append("out1")
-    if OUT2_UNITS % 2:
-        (left.insert(0, "out2") if OUT1_UNITS % 2 else right.append("out2"))
-    return ["dummy"] + left + CORE_ORDER + right + ["dummy"]
+    middle = [kind for kind, units in (("out1", OUT1_UNITS), ("out2", OUT2_UNITS)) if units % 2]
+    half = len(CORE_ORDER) // 2
+    centre = CORE_ORDER[:half] + middle + CORE_ORDER[half:]
+    return ["dummy"] + pairs[::-1] + centre + pairs + ["dummy"]
 
 
 def draw_mirror(cell, library, channel, x, y):
@@ -423,7 +457,8 @@ def draw_mirror(cell, library, channel, x, y):
         if kind == "dummy":
             # every terminal to vbias in metal1
             rect(cell, "Metal1", ux, mirror_y + 8.9, drain + 0.15, mirror_y + 9.2)
-            rect(cell, "Metal1", mirror_gate[0] - 0.13, mirror_y + 8.34, mirror_gate[0] + 0.13, mirror_y + 9.2)
+            gate_x = mirror_gate[0]
+            rect(cell, "Metal1", gate_x - 0.13, mirror_y + 8.34, gate_x + 0.13, mirror_y + 9.2)
             rect(cell, "Metal1", cx + 0.07, mirror_y, cx + 0.23, mirror_y + 9.2)
             rect(cell, "Metal1", drain - 0.15, cascode_y - 0.6, drain + 0.15, mirror_y + 9.2)
             rect(cell, "Metal1", cascode_gate[0], cascode_y - 0.6, drain, cascode_y - 0.34)
@@ -486,21 +521,31 @@ def draw_mirror(cell, library, channel, x, y):
 def draw_bias(layout, library):
     cell = layout.create_cell("bias")
     channel = Channel(cell, CHANNEL_Y, CHANNEL_NETS)
-    draw_startup(cell, library, channel, STARTUP_X, 10.0)
-    draw_core(cell, library, channel, CORE_X + 13.5, 8.0)
-    draw_cascodes(cell, library, channel, CASCODE_X, 20.0)
-    draw_reference(cell, library, channel, REF1_X, 50.0, "bias1", REF1_BALLAST, REF1_BALLAST_SEGMENTS,
-                   REF1_FEED, REF1_FEED_SEGMENTS)
-    draw_reference(cell, library, channel, REF2_X, 50.0, "bias2", REF2_BALLAST, REF2_BALLAST_SEGMENTS,
-                   REF2_FEED, REF2_FEED_SEGMENTS)
+    upper = CHANNEL_Y + 1.4 * len(CHANNEL_NETS) + 2.0
 
-    # decoupling
-    capacitor(cell, library, channel, CAPS_X, 10.0, DECOUPLING, "bias1")
-    capacitor(cell, library, channel, CAPS_X + um(DECOUPLING) + 5.0, 10.0, DECOUPLING, "bias2")
+    # above the channel
+    x = draw_startup(cell, library, channel, 0.0, upper + 4.5)
+    upper_end = draw_mirror(cell, library, channel, x + GAP, upper)
 
-    draw_mirror(cell, library, channel, MIRROR_X, CHANNEL_Y + 1.4 * len(CHANNEL_NETS) + 2.0)
+    # below the channel
+    x = draw_core(cell, library, channel, 13.5, LOWER_Y)
+    x = draw_cascodes(cell, library, channel, x + GAP, LOWER_Y + 12.0)
+    x = draw_reference(cell, library, channel, x + GAP + 3.35, LOWER_Y + 22.0, "bias1",
+                       REF1_BALLAST, REF1_BALLAST_SEGMENTS, BALLAST_PER_COLUMN,
+                       REF1_FEED, REF1_FEED_SEGMENTS, REF1_FEED_PER_ROW)
+    x = draw_reference(cell, library, channel, x + GAP + 3.35, LOWER_Y + 22.0, "bias2",
+                       REF2_BALLAST, REF2_BALLAST_SEGMENTS, BALLAST_PER_COLUMN,
+                       REF2_FEED, REF2_FEED_SEGMENTS, REF2_FEED_PER_ROW)
+
+    # decoupling, one capacitor either side of the channel
+    x = max(x, upper_end) + GAP
+    capacitor(cell, library, channel, x, LOWER_Y, DECOUPLING, "bias1")
+    capacitor(cell, library, channel, x, upper + 2.0, DECOUPLING, "bias2", inset=7.0)
+
     channel.finish()
-    label(cell, "Metal1", "gnd", CORE_X + 13.5, 8.0 - 3.33 - 1.5)
+
+    # gnd port on the core's lower substrate tie
+    label(cell, "Metal1", "gnd", 13.5, LOWER_Y - 4.83)
     return cell
 
 
@@ -508,4 +553,4 @@ if __name__ == "__main__":
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     draw_bias(layout, LIBRARY)
-    write(layout, os.path.join(os.environ.get("BUILD", "build"), "gds", "bias.gds"))
+    write(layout, "build/gds/bias.gds")
