@@ -185,3 +185,90 @@ base, whose real part depends on the Miller feedback and so on the stage gain, a
 to 0.35 nH (with the stage 1 damping at 63 to 82 ohm) traded S11 at tt between -6.2 and -9.3 dB against
 S21, and did not bring ff_cold and ss_hot below -7 dB. A base-emitter capacitor for a lower input q made
 K negative (see above). The row stays open for corner closure.
+
+Bias block layout
+-----------------
+
+The bias block is drawn from the kit's SG13_dev PCells by a klayout.db script, run from the project's
+root as ``klayout -zz -r layout/bias_draft.py`` with KLAYOUT_PATH set to the kit's klayout folder. It
+writes build/gds/bias.gds. Every count and size of cells/bias.sp is a constant at the top of the script,
+and each group is drawn by its own function, so a change to the circuit changes a constant rather than
+the drawing.
+
+Floorplan
+   A channel of Metal4 tracks, one for each net, runs across the block, and every terminal reaches its
+   track by a straight Metal3 run. Above the channel sit the start-up group at the left end, in its own
+   n-well with its hold capacitor, and the mirror row. Below it sit the PTAT core with its rppd pair,
+   the nMOS cascodes with the cascode-gate branch, and the two reference units. The decoupling
+   capacitors form a column at the right end, one on either side of the channel.
+
+PTAT core
+   The 36 npn13G2 units form a 6 by 6 array at a pitch of 6.7 by 7.5 um. The four small units sit at
+   the corners of the inner 4 by 4 square, so both groups have their centroid at the array's centre. A
+   ring of 28 dummies, with collector, base and emitter on gnd, surrounds the array, and substrate ties
+   run above and below it. Each row carries base and col2 in Metal2 and emit2 and gnd in Metal3.
+
+Mirror row
+   Each column holds one mirror device (w=8u l=4u) above its cascode (w=8u l=1u) at a pitch of 7 um. The
+   core mirror sits in the middle in the order left, right, right, left. The output units stand in
+   pairs mirrored about the core, stage 1 and stage 2 interleaved, and an odd unit of either output goes
+   into the middle of the core, so both centroids lie within half a pitch of the row's centre. A dummy
+   column at each end has every terminal on vbias, so every output unit has a column of the same kind on
+   both sides. The cascode-gate diode sits beyond the right dummy.
+
+Reference units
+   Each reference is one npn13G2 (Nx=1) with its ballast string directly under the emitter, built from
+   the stage's own segments (w=4u, l=2.76u for stage 1 and l=2.14u for stage 2) stacked head to head in
+   columns of five. The base feed is a string of rppd segments of the stages' base resistors (w=0.5u,
+   l=9.6u for stage 1 and l=3.8u for stage 2) in rows of seven beside the unit.
+
+.. list-table:: Bias block ports (text labels on the metal's label layer)
+   :header-rows: 1
+
+   * - port
+     - layer
+   * - vbias
+     - Metal2, the mirror row's source line
+   * - bias1, bias2
+     - Metal2, the mirror row's output lines
+   * - gnd
+     - Metal1, the PTAT core's lower substrate tie
+
+The block measures 379.4 by 139.2 um (52,810 um2), and its wiring adds 840 fF in all (figures
+bias.area_um2 and bias.wiring_fF of ``signoff run signoff/bias_draft.toml``, extracted layout). The mirror
+row of 27 output units sets the width. The main nets carry the following wiring capacitance, from
+``signoff extract signoff/bias_draft.toml bias`` followed by ``python3 scripts/net_capacitance.py
+build/extracted/bias.spice base pgate bias1 bias2`` (extracted layout). The rest of each total is
+coupling to other nets, mostly to vbias along the mirror row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - total (fF)
+     - to gnd (fF)
+   * - base
+     - 90.5
+     - 51.1
+   * - pgate
+     - 260.5
+     - 12.4
+   * - bias1
+     - 118.9
+     - 32.9
+   * - bias2
+     - 105.5
+     - 41.2
+
+The row of signoff/bias_draft.toml holds the spread of either stage current over vbias 3.0 to 3.6 V,
+with the extracted block loaded by both stages, to 2%. The worst is 0.030% at ss_hot (``signoff run
+signoff/bias_draft.toml``, extracted). At vbias 3.3 V the stage currents are 2.41 and 3.01 mA at tt,
+2.75 and 3.44 mA at ss_hot and 2.11 and 2.63 mA at ff_cold (``signoff sim signoff/bias_draft.toml
+bias_spread --corner CORNER``). The schematic gives the same figures to the printed digits, because the
+extraction holds capacitance only and the row is a dc one.
+
+Mirror row implants
+   The first mirror row failed DRC with 33 pSD.b and 64 TGO.f errors, because the pSD and ThickGateOx
+   that each PCell draws around its own device left a 0.2 um gap between a mirror device and its cascode
+   and a narrow sliver between neighbouring columns. One pSD and one ThickGateOx rectangle now cover the
+   whole row.

@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """Total wiring capacitance of named nets in an extracted netlist, with the part to gnd."""
 import argparse
 import collections
