@@ -76,7 +76,7 @@ def place(cell, library, name, params, x, y):
     return device
 
 
-def rect(cell, layer, x1, y1, x2, y2):
+def box(cell, layer, x1, y1, x2, y2):
     layout = cell.layout()
     index = layout.layer(*LAYERS[layer])
     cell.shapes(index).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -86,9 +86,9 @@ def wire(cell, layer, x1, y1, x2, y2, width):
     # straight run between two points, squared off half a width past each end
     half = width / 2
     if x1 == x2:
-        rect(cell, layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+        box(cell, layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
     else:
-        rect(cell, layer, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+        box(cell, layer, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
 
 
 def via(cell, x, y, bottom, top, columns=1, rows=1, pads=True):
@@ -105,15 +105,15 @@ def via(cell, x, y, bottom, top, columns=1, rows=1, pads=True):
             for row in range(rows):
                 cx = x - width / 2 + column * pitch
                 cy = y - height / 2 + row * pitch
-                rect(cell, cut, cx, cy, cx + size, cy + size)
+                box(cell, cut, cx, cy, cx + size, cy + size)
         if pads:
             for metal in (METALS[level], METALS[level + 1]):
                 grow = 0.65 if metal == "TopMetal1" else enclosure
-                rect(cell, metal, x - width / 2 - grow, y - height / 2 - grow,
+                box(cell, metal, x - width / 2 - grow, y - height / 2 - grow,
                      x + width / 2 + grow, y + height / 2 + grow)
 
 
-def label(cell, layer, text, x, y):
+def port(cell, layer, text, x, y):
     layout = cell.layout()
     index = layout.layer(*LABELS[layer])
     cell.shapes(index).insert(pya.DText(text, x, y))
@@ -137,11 +137,11 @@ def gate_contact(cell, x, y, length, width, top=False):
     else:
         poly = (y - 0.72, y - 0.18)
         cut = y - 0.55
-    rect(cell, "GatPoly", start, poly[0], start + length, poly[1])
+    box(cell, "GatPoly", start, poly[0], start + length, poly[1])
     for index in range(count):
         cx = first + index * 0.34
-        rect(cell, "Cont", cx, cut, cx + 0.16, cut + 0.16)
-    rect(cell, "Metal1", first - 0.05, cut - 0.05, first + span + 0.05, cut + 0.21)
+        box(cell, "Cont", cx, cut, cx + 0.16, cut + 0.16)
+    box(cell, "Metal1", first - 0.05, cut - 0.05, first + span + 0.05, cut + 0.21)
     return start + length / 2, cut + 0.08
 
 
@@ -181,14 +181,14 @@ def mos_tapped(cell, library, channel, device, params, x, y, drain, gate, source
 def npn_pin(cell, x, y, side):
     # via on the collector (side 1) or base (side -1) pin; the metal2 runs away from the emitter pin
     via(cell, x, y + side * 1.14, "Metal1", "Metal2", pads=False)
-    rect(cell, "Metal2", x - 0.145, y + side * 1.035, x + 0.145, y + side * 1.9)
+    box(cell, "Metal2", x - 0.145, y + side * 1.035, x + 0.145, y + side * 1.9)
     return x, y + side * 1.75
 
 
 def npn_dummy(cell, x, y):
     # collector, base and emitter joined in metal1, to be tied to gnd through the emitter pin
-    rect(cell, "Metal1", x + 0.6, y - 1.26, x + 0.9, y + 1.25)
-    rect(cell, "Metal1", x + 0.3, y - 0.2, x + 0.7, y + 0.2)
+    box(cell, "Metal1", x + 0.6, y - 1.26, x + 0.9, y + 1.25)
+    box(cell, "Metal1", x + 0.3, y - 0.2, x + 0.7, y + 0.2)
 
 
 def capacitor(cell, library, channel, x, y, size, net, inset=3.0):
@@ -197,12 +197,12 @@ def capacitor(cell, library, channel, x, y, size, net, inset=3.0):
     place(cell, library, "cmim", {"w": size, "l": size}, x, y)
     side = um(size)
     edge = y + side - 1.0 if channel.y[net] > y else y + 1.0
-    rect(cell, "Metal5", x + 1, edge, x + 3, channel.y["gnd"])
+    box(cell, "Metal5", x + 1, edge, x + 3, channel.y["gnd"])
     via(cell, x + 2, channel.y["gnd"], "Metal4", "Metal5")
     channel.reach("gnd", x + 2)
     column = x + side - inset
     direction = 1 if channel.y[net] > y else -1
-    rect(cell, "TopMetal1", column - 1, edge, column + 1, channel.y[net] + direction)
+    box(cell, "TopMetal1", column - 1, edge, column + 1, channel.y[net] + direction)
     via(cell, column, channel.y[net], "Metal4", "TopMetal1")
     channel.reach(net, column)
 
@@ -238,13 +238,13 @@ def draw_core(cell, library, channel, x, y):
             active = active_row and 1 <= column <= last
             small = (column - 1, row - 1) in SMALL_PLACES
             via(cell, cx, cy, "Metal2", "Metal3", pads=False)
-            rect(cell, "Metal3", cx - 0.2, cy - 0.2, cx + 0.2, cy + 0.2)
+            box(cell, "Metal3", cx - 0.2, cy - 0.2, cx + 0.2, cy + 0.2)
             if not active:
                 npn_dummy(cell, cx, cy)
                 wire(cell, "Metal3", cx, cy, cx, cy - 2.6, 0.4)
             elif small:
                 # collector joined to base beside the emitter
-                rect(cell, "Metal1", cx + 0.6, cy - 1.26, cx + 0.9, cy + 1.25)
+                box(cell, "Metal1", cx + 0.6, cy - 1.26, cx + 0.9, cy + 1.25)
                 via(cell, cx - 0.5, cy - 1.14, "Metal1", "Metal2", pads=False)
                 wire(cell, "Metal3", cx, cy, cx, cy - 2.6, 0.4)
             else:
@@ -252,17 +252,17 @@ def draw_core(cell, library, channel, x, y):
                 via(cell, cx - 0.5, cy + 1.14, "Metal1", "Metal2", pads=False)
                 wire(cell, "Metal3", cx, cy, cx, cy + 2.6, 0.4)
         # row lines
-        rect(cell, "Metal3", x - 0.2, cy - 2.8, gnd_trunk + 0.2, cy - 2.4)
+        box(cell, "Metal3", x - 0.2, cy - 2.8, gnd_trunk + 0.2, cy - 2.4)
         if active_row:
-            rect(cell, "Metal2", base_trunk - 0.3, cy - 1.5, x + last * pitch_x + 0.3, cy - 1.04)
-            rect(cell, "Metal2", x + pitch_x - 1.0, cy + 1.04, col2_trunk + 0.3, cy + 1.5)
-            rect(cell, "Metal3", emit_trunk - 0.2, cy + 2.4, x + last * pitch_x + 0.2, cy + 2.8)
+            box(cell, "Metal2", base_trunk - 0.3, cy - 1.5, x + last * pitch_x + 0.3, cy - 1.04)
+            box(cell, "Metal2", x + pitch_x - 1.0, cy + 1.04, col2_trunk + 0.3, cy + 1.5)
+            box(cell, "Metal3", emit_trunk - 0.2, cy + 2.4, x + last * pitch_x + 0.2, cy + 2.8)
 
     # trunks
-    rect(cell, "Metal2", base_trunk - 0.3, y + pitch_y - 1.5, base_trunk + 0.3, trunk_top)
-    rect(cell, "Metal3", emit_trunk - 0.2, y + pitch_y + 2.4, emit_trunk + 0.2, y + last * pitch_y + 2.8)
-    rect(cell, "Metal2", col2_trunk - 0.3, y + pitch_y + 1.04, col2_trunk + 0.3, trunk_top)
-    rect(cell, "Metal3", gnd_trunk - 0.2, y - 6.0, gnd_trunk + 0.2, trunk_top)
+    box(cell, "Metal2", base_trunk - 0.3, y + pitch_y - 1.5, base_trunk + 0.3, trunk_top)
+    box(cell, "Metal3", emit_trunk - 0.2, y + pitch_y + 2.4, emit_trunk + 0.2, y + last * pitch_y + 2.8)
+    box(cell, "Metal2", col2_trunk - 0.3, y + pitch_y + 1.04, col2_trunk + 0.3, trunk_top)
+    box(cell, "Metal3", gnd_trunk - 0.2, y - 6.0, gnd_trunk + 0.2, trunk_top)
     channel.tap("base", base_trunk, trunk_top, "Metal2")
     channel.tap("col2", col2_trunk, trunk_top, "Metal2")
     channel.tap("gnd", gnd_trunk, trunk_top, "Metal3")
@@ -280,10 +280,10 @@ def draw_core(cell, library, channel, x, y):
     place(cell, library, "rppd", PTAT_RESISTOR, first, bottom)
     place(cell, library, "rppd", PTAT_RESISTOR, second, bottom)
     head = bottom + length + 0.28
-    rect(cell, "Metal1", first + 0.02, head - 0.15, emit_trunk + 0.2, head + 0.15)
+    box(cell, "Metal1", first + 0.02, head - 0.15, emit_trunk + 0.2, head + 0.15)
     via(cell, emit_trunk, head, "Metal1", "Metal3")
-    rect(cell, "Metal3", emit_trunk - 0.2, head, emit_trunk + 0.2, y + pitch_y + 2.8)
-    rect(cell, "Metal1", second + 0.02, bottom - 0.43, first + 1.98, bottom - 0.13)
+    box(cell, "Metal3", emit_trunk - 0.2, head, emit_trunk + 0.2, y + pitch_y + 2.8)
+    box(cell, "Metal1", second + 0.02, bottom - 0.43, first + 1.98, bottom - 0.13)
     channel.tap("gnd", second + 1.0, head)
     return right + 3.0
 
@@ -320,10 +320,10 @@ def ballast_string(cell, library, params, count, per_column, x, top):
     for (left, origin, row), (next_left, next_origin, next_row) in zip(origins, origins[1:]):
         if left == next_left:
             upper, lower = (origin, next_origin) if row < next_row else (next_origin, origin)
-            rect(cell, "Metal1", left + 0.02, lower + length + 0.13, left + width - 0.02, upper - 0.13)
+            box(cell, "Metal1", left + 0.02, lower + length + 0.13, left + width - 0.02, upper - 0.13)
         else:
             head = origin - 0.43 if row else origin + length + 0.13
-            rect(cell, "Metal1", left + 0.02, head, next_left + width - 0.02, head + 0.3)
+            box(cell, "Metal1", left + 0.02, head, next_left + width - 0.02, head + 0.3)
     left, origin, row = origins[-1]
     at_bottom = columns % 2 == 1
     head = origin - 0.28 if at_bottom else origin + length + 0.28
@@ -348,20 +348,21 @@ def feed_string(cell, library, params, count, per_row, x, y):
             up = place_in_row % 2 == 0
             return left + 0.25, bottom + length + 0.28 if up else bottom - 0.28
         if place_in_row == per_row - 1:
-            rect(cell, "Metal1", left + 0.02, bottom + length + 0.13, left + 0.48, bottom + row_pitch - 0.13)
+            box(cell, "Metal1", left + 0.02, bottom + length + 0.13, left + 0.48, bottom + row_pitch - 0.13)
             continue
         step = pitch if row % 2 == 0 else -pitch
         head = bottom + length + 0.13 if place_in_row % 2 == 0 else bottom - 0.43
-        rect(cell, "Metal1", min(left, left + step) + 0.02, head, max(left, left + step) + 0.48, head + 0.3)
+        box(cell, "Metal1", min(left, left + step) + 0.02, head, max(left, left + step) + 0.48, head + 0.3)
 
 
 def draw_reference(cell, library, channel, x, y, net, ballast, segments, per_column, feed, feeds, per_row):
-    # one stage unit: npn13G2, its ballast string under the emitter, its base feed string beside it
+    # one stage unit: npn13G2 and its ballast string under the emitter at the stage's spacing, with the
+    # base feed string beside it
     place(cell, library, "npn13G2", {"Nx": 1}, x, y)
     channel.tap(net, *npn_pin(cell, x + 0.7, y, 1), bottom="Metal2")
 
     # ballast, emitter to gnd
-    top = y - 4.0
+    top = y - 7.5
     wire(cell, "Metal2", x, y, x, top - 0.15, 0.4)
     via(cell, x, top - 0.15, "Metal1", "Metal2", pads=False)
     end_x, end_y, at_bottom, lowest = ballast_string(cell, library, ballast, segments, per_column, x, top)
@@ -371,15 +372,15 @@ def draw_reference(cell, library, channel, x, y, net, ballast, segments, per_col
     place(cell, library, "ptap1", {"w": "%gu" % (right - left), "l": "1u"}, left, tie)
     channel.tap("gnd", left + 0.5, tie + 0.5)
     if at_bottom:
-        rect(cell, "Metal1", end_x - width / 2 + 0.02, tie + 0.5, end_x + width / 2 - 0.02, end_y + 0.15)
+        box(cell, "Metal1", end_x - width / 2 + 0.02, tie + 0.5, end_x + width / 2 - 0.02, end_y + 0.15)
     else:
         # down the free side of the last column
-        rect(cell, "Metal1", end_x, end_y - 0.15, right - 0.4, end_y + 0.15)
-        rect(cell, "Metal1", right - 0.7, tie + 0.5, right - 0.4, end_y + 0.15)
+        box(cell, "Metal1", end_x, end_y - 0.15, right - 0.4, end_y + 0.15)
+        box(cell, "Metal1", right - 0.7, tie + 0.5, right - 0.4, end_y + 0.15)
 
     # base feed, from the base pin to the net
     feed_x = x + 4.25
-    rect(cell, "Metal1", x - 0.975, y - 1.26, feed_x + 0.23, y - 1.02)
+    box(cell, "Metal1", x - 0.975, y - 1.26, feed_x + 0.23, y - 1.02)
     end_x, end_y = feed_string(cell, library, feed, feeds, per_row, feed_x, y - 1.11)
     rows = (feeds + per_row - 1) // per_row
     assert y + rows * (um(feed["l"]) + 1.6) < CHANNEL_Y - 1.0, "feed string reaches the channel"
@@ -406,7 +407,7 @@ def draw_startup(cell, library, channel, x, y):
     tie_y = y + tallest + 1.5
     place(cell, library, "ntap1", {"w": "%gu" % (position - well - 1.5), "l": "1u"}, well + 1.0, tie_y)
     channel.tap("vbias", position - 1.0, tie_y + 0.5)
-    rect(cell, "NWell", well, y - 1.5, position + 0.5, tie_y + 2.0)
+    box(cell, "NWell", well, y - 1.5, position + 0.5, tie_y + 2.0)
     return position + 2.0
 
 
@@ -451,22 +452,22 @@ def draw_mirror(cell, library, channel, x, y):
         drain = cx + um(MIRROR_CASCODE["l"]) + 0.53
 
         # source to vbias, mirror drain to cascode source
-        rect(cell, "Metal1", ux, mirror_y, ux + 0.3, vbias_y + 0.2)
+        box(cell, "Metal1", ux, mirror_y, ux + 0.3, vbias_y + 0.2)
         via(cell, ux + 0.15, vbias_y, "Metal1", "Metal2", pads=False)
-        rect(cell, "Metal1", cx + 0.07, cascode_y + 8.0, cx + 0.23, mirror_y)
+        box(cell, "Metal1", cx + 0.07, cascode_y + 8.0, cx + 0.23, mirror_y)
         if kind == "dummy":
             # every terminal to vbias in metal1
-            rect(cell, "Metal1", ux, mirror_y + 8.9, drain + 0.15, mirror_y + 9.2)
+            box(cell, "Metal1", ux, mirror_y + 8.9, drain + 0.15, mirror_y + 9.2)
             gate_x = mirror_gate[0]
-            rect(cell, "Metal1", gate_x - 0.13, mirror_y + 8.34, gate_x + 0.13, mirror_y + 9.2)
-            rect(cell, "Metal1", cx + 0.07, mirror_y, cx + 0.23, mirror_y + 9.2)
-            rect(cell, "Metal1", drain - 0.15, cascode_y - 0.6, drain + 0.15, mirror_y + 9.2)
-            rect(cell, "Metal1", cascode_gate[0], cascode_y - 0.6, drain, cascode_y - 0.34)
+            box(cell, "Metal1", gate_x - 0.13, mirror_y + 8.34, gate_x + 0.13, mirror_y + 9.2)
+            box(cell, "Metal1", cx + 0.07, mirror_y, cx + 0.23, mirror_y + 9.2)
+            box(cell, "Metal1", drain - 0.15, cascode_y - 0.6, drain + 0.15, mirror_y + 9.2)
+            box(cell, "Metal1", cascode_gate[0], cascode_y - 0.6, drain, cascode_y - 0.34)
             continue
         via(cell, mirror_gate[0], gate_y, "Metal1", "Metal2", pads=False)
         via(cell, cascode_gate[0], pcasc_y, "Metal1", "Metal2", pads=False)
         line = lines[outputs[kind]]
-        rect(cell, "Metal1", drain - 0.15, line - 0.2, drain + 0.15, cascode_y + 0.5)
+        box(cell, "Metal1", drain - 0.15, line - 0.2, drain + 0.15, cascode_y + 0.5)
         via(cell, drain, line, "Metal1", "Metal2", pads=False)
 
     # cascode-gate diode, gate and drain on pcasc
@@ -476,28 +477,28 @@ def draw_mirror(cell, library, channel, x, y):
     gate = gate_contact(cell, ux, cascode_y, length, um(CASCODE_DIODE["w"]))
     via(cell, gate[0], pcasc_y, "Metal1", "Metal2", pads=False)
     drain = ux + length + 0.53
-    rect(cell, "Metal1", drain - 0.15, cascode_y - 0.6, drain + 0.15, cascode_y + 0.5)
-    rect(cell, "Metal1", gate[0], cascode_y - 0.6, drain, cascode_y - 0.34)
-    rect(cell, "Metal1", ux, cascode_y, ux + 0.3, vbias_y + 0.2)
+    box(cell, "Metal1", drain - 0.15, cascode_y - 0.6, drain + 0.15, cascode_y + 0.5)
+    box(cell, "Metal1", gate[0], cascode_y - 0.6, drain, cascode_y - 0.34)
+    box(cell, "Metal1", ux, cascode_y, ux + 0.3, vbias_y + 0.2)
     via(cell, ux + 0.15, vbias_y, "Metal1", "Metal2", pads=False)
     end = ux + length + 0.68
 
     # lines
     for net, line in lines.items():
-        rect(cell, "Metal2", x, line - 0.2, end, line + 0.2)
-    rect(cell, "Metal2", x, pcasc_y - 0.2, end + 0.5, pcasc_y + 0.2)
-    rect(cell, "Metal2", x, gate_y - 0.2, end, gate_y + 0.2)
-    rect(cell, "Metal2", x - 0.5, vbias_y - 0.4, end + 0.5, vbias_y + 0.4)
+        box(cell, "Metal2", x, line - 0.2, end, line + 0.2)
+    box(cell, "Metal2", x, pcasc_y - 0.2, end + 0.5, pcasc_y + 0.2)
+    box(cell, "Metal2", x, gate_y - 0.2, end, gate_y + 0.2)
+    box(cell, "Metal2", x - 0.5, vbias_y - 0.4, end + 0.5, vbias_y + 0.4)
     place(cell, library, "ntap1", {"w": "%gu" % (end - x + 1.0), "l": "1u"}, x - 0.5, tie_y)
     for index in range(len(order) + 1):
         tx = x + index * MIRROR_PITCH + 2.0
-        rect(cell, "Metal1", tx - 0.2, vbias_y - 0.2, tx + 0.2, tie_y + 0.5)
+        box(cell, "Metal1", tx - 0.2, vbias_y - 0.2, tx + 0.2, tie_y + 0.5)
         via(cell, tx, vbias_y, "Metal1", "Metal2", pads=False)
-    rect(cell, "NWell", x - 1.5, cascode_y - 1.2, end + 1.5, tie_y + 1.8)
+    box(cell, "NWell", x - 1.5, cascode_y - 1.2, end + 1.5, tie_y + 1.8)
 
     # one implant and one thick-oxide region over the row, because the devices' own leave notches
-    rect(cell, "pSD", x - 0.18, cascode_y - 0.4, end + 0.18, mirror_y + 8.4)
-    rect(cell, "ThickGateOx", x - 0.62, cascode_y - 0.62, end + 0.62, mirror_y + 8.62)
+    box(cell, "pSD", x - 0.18, cascode_y - 0.4, end + 0.18, mirror_y + 8.4)
+    box(cell, "ThickGateOx", x - 0.62, cascode_y - 0.62, end + 0.62, mirror_y + 8.62)
 
     # drops to the channel in the gaps between columns, and pgate's gate line joined to its drain line
     gaps = [x + index * MIRROR_PITCH + mirror_length + 2.53 for index in range(len(order) - 1)]
@@ -505,7 +506,7 @@ def draw_mirror(cell, library, channel, x, y):
              ("ngate", lines["ngate"]), ("pcasc", pcasc_y), ("vbias", vbias_y)]
     for (net, line), gap in zip(drops, gaps):
         via(cell, gap, line, "Metal2", "Metal3", pads=False)
-        rect(cell, "Metal3", gap - 0.2, line - 0.2, gap + 0.2, line + 0.2)
+        box(cell, "Metal3", gap - 0.2, line - 0.2, gap + 0.2, line + 0.2)
         channel.tap(net, gap, line, bottom="Metal3")
     link = gaps[len(drops)]
     wire(cell, "Metal3", link, lines["pgate"], link, gate_y, 0.4)
@@ -513,8 +514,8 @@ def draw_mirror(cell, library, channel, x, y):
     via(cell, link, gate_y, "Metal2", "Metal3", pads=False)
 
     for net in ("bias1", "bias2"):
-        label(cell, "Metal2", net, x + 0.5, lines[net])
-    label(cell, "Metal2", "vbias", x + 0.5, vbias_y)
+        port(cell, "Metal2", net, x + 0.5, lines[net])
+    port(cell, "Metal2", "vbias", x + 0.5, vbias_y)
     return end
 
 
@@ -545,7 +546,7 @@ def draw_bias(layout, library):
     channel.finish()
 
     # gnd port on the core's lower substrate tie
-    label(cell, "Metal1", "gnd", 13.5, LOWER_Y - 4.83)
+    port(cell, "Metal1", "gnd", 13.5, LOWER_Y - 4.83)
     return cell
 
 
