@@ -28,18 +28,16 @@ BALLAST_PER_COLUMN = 5
 REF1_FEED_PER_ROW = 7
 REF2_FEED_PER_ROW = 7
 DECOUPLING = "45u"
-STARTUP_NMOS = [
-    ("kick", {"w": "2u", "l": "1u"}, "pgate", "kick", "base"),
-    ("sense", {"w": "4u", "l": "1u"}, "kick", "ngate", "base"),
-    ("hold_casc", {"w": "1u", "l": "1u"}, "hold", "pgate", "hold_low"),
-    ("hold", {"w": "1u", "l": "10u"}, "hold_low", "kick", "base"),
+STARTUP = [
+    ("cmim", "hold", "20u"),
+    ("nmos", {"w": "2u", "l": "1u"}, "pgate", "kick", "base"),
+    ("nmos", {"w": "4u", "l": "1u"}, "kick", "ngate", "base"),
+    ("nmos", {"w": "1u", "l": "1u"}, "hold", "pgate", "hold_low"),
+    ("nmos", {"w": "1u", "l": "10u"}, "hold_low", "kick", "base"),
+    ("pmos", {"w": "1u", "l": "20u"}, "pull", "hold", "vbias"),
+    ("pmos", {"w": "1u", "l": "1u"}, "kick", "ngate", "pull"),
+    ("pmos", {"w": "8u", "l": "4u"}, "hold", "pgate", "vbias"),
 ]
-STARTUP_PMOS = [
-    ("pull", {"w": "1u", "l": "20u"}, "pull", "hold", "vbias"),
-    ("pull_casc", {"w": "1u", "l": "1u"}, "kick", "ngate", "pull"),
-    ("detect", {"w": "8u", "l": "4u"}, "hold", "pgate", "vbias"),
-]
-STARTUP_CAP = ("hold", "20u")
 
 # floorplan: start-up and mirror row above the channel, the rest below, decoupling at the right end
 CHANNEL_Y = 72.0
@@ -146,18 +144,33 @@ def gate_contact(cell, x, y, length, width, top=False):
 
 
 class Channel:
-    # horizontal Metal4 tracks above the lower groups, one a net, each fed by straight Metal3 runs
+    # horizontal Metal4 tracks between the bands, one a net, each fed by straight Metal3 runs
     def __init__(self, cell, base, nets):
         self.cell = cell
         self.y = {net: base + 1.4 * index for index, net in enumerate(nets)}
         self.extent = {}
+        self.runs = []
 
     def tap(self, net, x, y, bottom="Metal1"):
         if bottom != "Metal3":
             via(self.cell, x, y, bottom, "Metal3")
         track = self.y[net]
+        low, high = min(y, track), max(y, track)
         wire(self.cell, "Metal3", x, y, x, track, 0.4)
-        via(self.cell, x, track, "Metal3", "Metal4")
+
+        # a run closer to another than the metal3 spacing allows is merged with it on the same net, and refused
+        # on another net
+        merged = False
+        for other_x, other_low, other_high, other_net in self.runs:
+            if abs(other_x - x) < 0.62 and other_low < high + 0.5 and low < other_high + 0.5:
+                if other_net != net:
+                    raise ValueError("runs of %s and %s meet near x = %.2f" % (net, other_net, x))
+                box(self.cell, "Metal3", min(x, other_x), max(low, other_low) - 0.2,
+                    max(x, other_x), min(high, other_high) + 0.2)
+                merged = True
+        if not merged:
+            via(self.cell, x, track, "Metal3", "Metal4")
+        self.runs.append((x, low, high, net))
         self.reach(net, x)
 
     def reach(self, net, x):
@@ -389,25 +402,53 @@ def draw_reference(cell, library, channel, x, y, net, ballast, segments, per_col
 
 
 def draw_startup(cell, library, channel, x, y):
-    # start-up latch, its own nwell and hold capacitor, apart at the left end
-    net, size = STARTUP_CAP
-    capacitor(cell, library, channel, x, y, size, net)
-    position = x + um(size) + 4.0
-    for name, params, drain, gate, source in STARTUP_NMOS:
-        mos_tapped(cell, library, channel, "nmosHV", params, position, y, drain, gate, source)
-        position += um(params["l"]) + 3.0
-    substrate_tie(cell, library, channel, x + um(size) + 3.0, y - 4.0, position - x - um(size) - 3.0,
-                  [position - 1.5])
+    # start-up group, apart at the left end: capacitors, then nmos, npn13G2 and rppd strings over one
+    # substrate tie, then the pmos in their own nwell. entries: ("cmim", top, side),
+    # ("nmos" or "pmos", size, drain, gate, source), ("npn", collector, base, emitter) and
+    # ("rppd", segment, count, per_row, first, last)
+    position = x
+    for kind, *spec in STARTUP:
+        if kind == "cmim":
+            net, side = spec
+            capacitor(cell, library, channel, position, y, side, net)
+            position += um(side) + 4.0
+
+    start = position
+    for kind, *spec in STARTUP:
+        if kind == "nmos":
+            params, drain, gate, source = spec
+            mos_tapped(cell, library, channel, "nmosHV", params, position, y, drain, gate, source)
+            position += um(params["l"]) + 3.0
+        elif kind == "npn":
+            collector, base, emitter = spec
+            centre = position + 3.35
+            place(cell, library, "npn13G2", {"Nx": 1}, centre, y + 3.33)
+            channel.tap(collector, *npn_pin(cell, centre + 0.7, y + 3.33, 1), bottom="Metal2")
+            channel.tap(base, *npn_pin(cell, centre - 0.7, y + 3.33, -1), bottom="Metal2")
+            channel.tap(emitter, centre, y + 3.33, bottom="Metal2")
+            position += 9.0
+        elif kind == "rppd":
+            params, count, per_row, first, last = spec
+            # the first head is tapped a little to its left, clear of the last head's run
+            box(cell, "Metal1", position + 0.6, y - 0.15, position + 1.75, y + 0.15)
+            channel.tap(first, position + 0.8, y)
+            end = feed_string(cell, library, params, count, per_row, position + 1.75, y)
+            channel.tap(last, *end)
+            position += per_row * 1.5 + 3.0
+    if position > start:
+        substrate_tie(cell, library, channel, start - 1.0, y - 4.0, position - start, [position - 1.5])
+
     well = position + 1.0
     position = well + 1.5
-    tallest = max(um(params["w"]) for _, params, _, _, _ in STARTUP_PMOS)
-    for name, params, drain, gate, source in STARTUP_PMOS:
+    pmos = [spec for kind, *spec in STARTUP if kind == "pmos"]
+    for params, drain, gate, source in pmos:
         mos_tapped(cell, library, channel, "pmosHV", params, position, y, drain, gate, source)
         position += um(params["l"]) + 3.0
-    tie_y = y + tallest + 1.5
-    place(cell, library, "ntap1", {"w": "%gu" % (position - well - 1.5), "l": "1u"}, well + 1.0, tie_y)
-    channel.tap("vbias", position - 1.0, tie_y + 0.5)
-    box(cell, "NWell", well, y - 1.5, position + 0.5, tie_y + 2.0)
+    if pmos:
+        tie_y = y + max(um(params["w"]) for params, _, _, _ in pmos) + 1.5
+        place(cell, library, "ntap1", {"w": "%gu" % (position - well - 1.5), "l": "1u"}, well + 1.0, tie_y)
+        channel.tap("vbias", position - 1.0, tie_y + 0.5)
+        box(cell, "NWell", well, y - 1.5, position + 0.5, tie_y + 2.0)
     return position + 2.0
 
 
