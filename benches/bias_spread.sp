@@ -4,9 +4,6 @@ bias block stage currents over the bias rail, both stages as the load
 vbias vbias 0 3.3
 xbias vbias bias1 bias2 0 bias
 
-* the block also has a dc solution with the core off, so start from the set latch
-.nodeset v(xbias.hold)=0
-
 .control
 set stage1 = ( )
 set stage2 = ( )

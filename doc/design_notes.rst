@@ -197,10 +197,15 @@ the drawing.
 
 Floorplan
    A channel of Metal4 tracks, one for each net, runs across the block, and every terminal reaches its
-   track by a straight Metal3 run. Above the channel sit the start-up group at the left end, in its own
-   n-well with its hold capacitor, and the mirror row. Below it sit the PTAT core with its rppd pair,
-   the nMOS cascodes with the cascode-gate branch, and the two reference units. The decoupling
-   capacitors form a column at the right end, one on either side of the channel.
+   track by a straight Metal3 run. Above the channel sit the start-up group at the left end, the mirror
+   row and the two decoupling capacitors. Below it sit the PTAT core with its rppd pair, the nMOS
+   cascodes with the cascode-gate branch, and the two references. The four plates of the reference
+   loop capacitors form a row under everything else, and their straps rise to the channel on Metal5
+   and TopMetal1, which nothing below the channel uses.
+
+Start-up
+   The start-up devices sit apart at the left end. The pMOS diode and the pull device have n-wells of
+   their own, tied to vbias and to start_top, as their bulks are in the netlist.
 
 PTAT core
    The 36 npn13G2 units form a 6 by 6 array at a pitch of 6.7 by 7.5 um. The four small units sit at
@@ -216,11 +221,13 @@ Mirror row
    column at each end has every terminal on vbias, so every output unit has a column of the same kind on
    both sides. The cascode-gate diode sits beyond the right dummy.
 
-Reference units
-   Each reference is one npn13G2 (Nx=1) with its ballast string directly under the emitter, built from
-   the stage's own segments (w=4u, l=2.76u for stage 1 and l=2.14u for stage 2) stacked head to head in
-   columns of five. The base feed is a string of rppd segments of the stages' base resistors (w=0.5u,
-   l=9.6u for stage 1 and l=3.8u for stage 2) in rows of seven beside the unit.
+References
+   Each reference is a stage unit, one npn13G2 (Nx=1) with its ballast string directly under the
+   emitter at the stage's spacing, beside its nMOS cascode, its follower and its sink npn13G2. The
+   ballast uses the stage's own segments (w=4u, l=2.76u for stage 1 and l=2.14u for stage 2), stacked
+   head to head in columns of six. The base feed runs from the base pin along x in one stack of
+   segments. Its segments (w=0.5u, l=49.1u and l=40.5u) are longer than the stages' base resistors
+   (l=9.6u and l=3.8u), so the two match in sheet resistance but not in their end resistance.
 
 .. list-table:: Bias block ports (text labels on the metal's label layer)
    :header-rows: 1
@@ -230,16 +237,16 @@ Reference units
    * - vbias
      - Metal2, the mirror row's source line
    * - bias1, bias2
-     - Metal2, the mirror row's output lines
+     - Metal1, the last head of each base feed
    * - gnd
      - Metal1, the PTAT core's lower substrate tie
 
-The block measures 379.4 by 139.2 um (52,810 um2), and its wiring adds 840 fF in all (figures
-bias.area_um2 and bias.wiring_fF of ``signoff run signoff/bias_draft.toml``, extracted layout). The mirror
-row of 27 output units sets the width. The main nets carry the following wiring capacitance, from
-``signoff extract signoff/bias_draft.toml bias`` followed by ``python3 scripts/net_capacitance.py
-build/extracted/bias.spice base pgate bias1 bias2`` (extracted layout). The rest of each total is
-coupling to other nets, mostly to vbias along the mirror row.
+The block measures 255.4 by 210.6 um (53,781 um2), and its wiring adds 955 fF in all (figures
+bias.area_um2 and bias.wiring_fF of ``signoff run signoff/bias_draft.toml``, extracted layout). The
+capacitors take 17,500 um2 of it. The main nets carry the following wiring capacitance, from ``signoff
+extract signoff/bias_draft.toml bias`` followed by ``python3 scripts/net_capacitance.py
+build/extracted/bias.spice base pgate bias1 bias2 ref1_top ref2_top`` (extracted layout). The rest of each
+total is coupling to other nets.
 
 .. list-table::
    :header-rows: 1
@@ -248,27 +255,38 @@ coupling to other nets, mostly to vbias along the mirror row.
      - total (fF)
      - to gnd (fF)
    * - base
-     - 90.5
-     - 51.1
+     - 116.6
+     - 76.4
    * - pgate
-     - 260.5
-     - 12.4
+     - 93.6
+     - 4.9
    * - bias1
-     - 118.9
-     - 32.9
+     - 40.7
+     - 23.8
    * - bias2
-     - 105.5
-     - 41.2
+     - 38.1
+     - 24.7
+   * - ref1_top
+     - 102.0
+     - 43.9
+   * - ref2_top
+     - 102.9
+     - 51.5
 
 The row of signoff/bias_draft.toml holds the spread of either stage current over vbias 3.0 to 3.6 V,
-with the extracted block loaded by both stages, to 2%. The worst is 0.030% at ss_hot (``signoff run
-signoff/bias_draft.toml``, extracted). At vbias 3.3 V the stage currents are 2.41 and 3.01 mA at tt,
-2.75 and 3.44 mA at ss_hot and 2.11 and 2.63 mA at ff_cold (``signoff sim signoff/bias_draft.toml
-bias_spread --corner CORNER``). The schematic gives the same figures to the printed digits, because the
-extraction holds capacitance only and the row is a dc one.
+with the extracted block loaded by both stages, to 2%. The worst is 0.47% at ff_cold (``signoff run
+signoff/bias_draft.toml``, extracted). At vbias 3.3 V the stage currents are 2.43 and 3.04 mA at tt,
+2.91 and 3.62 mA at ss_hot and 2.10 and 2.63 mA at ff_cold (``signoff sim signoff/bias_draft.toml
+bias_spread --corner CORNER``, extracted). The schematic gives the same figures to the printed digits,
+because the extraction holds capacitance only and the row is a dc one.
 
 Mirror row implants
    The first mirror row failed DRC with 33 pSD.b and 64 TGO.f errors, because the pSD and ThickGateOx
    that each PCell draws around its own device left a 0.2 um gap between a mirror device and its cascode
    and a narrow sliver between neighbouring columns. One pSD and one ThickGateOx rectangle now cover the
    whole row.
+
+Reference loop capacitors over the MIM area limit
+   Each 10 pF reference loop capacitor (cap_cmim w=82u l=82u) failed DRC with MIM.g, which allows at most
+   5625 um2 for one MIM device. Each is drawn as two 58 um plates in parallel (10.09 pF against 10.09 pF),
+   which LVS merges into one device. The netlist should follow with two plates.

@@ -14,35 +14,35 @@ MIRROR = {"w": "8u", "l": "4u"}
 MIRROR_CASCODE = {"w": "8u", "l": "1u"}
 CASCODE_DIODE = {"w": "2u", "l": "4u"}
 CORE_ORDER = ["left", "right", "right", "left"]
-OUT1_UNITS = 12
-OUT2_UNITS = 15
+STARTUP = [
+    ("pmos", {"w": "1u", "l": "2u"}, "start_top", "start_top", "vbias", "vbias"),
+    ("pmos", {"w": "1u", "l": "20u"}, "kick", "ngate", "start_top", "start_top"),
+    ("nmos", {"w": "4u", "l": "1u"}, "kick", "ngate", "base"),
+    ("nmos", {"w": "1u", "l": "5u"}, "pcasc", "kick", "base"),
+]
+OUT1_UNITS = 3
+OUT2_UNITS = 3
+REF_CASCODE = {"w": "4u", "l": "1u"}
+REF_FOLLOWER = {"w": "4u", "l": "1u"}
 REF1_BALLAST = {"w": "4u", "l": "2.76u"}
 REF2_BALLAST = {"w": "4u", "l": "2.14u"}
-REF1_BALLAST_SEGMENTS = 4
-REF2_BALLAST_SEGMENTS = 4
-REF1_FEED = {"w": "0.5u", "l": "9.6u"}
-REF2_FEED = {"w": "0.5u", "l": "3.8u"}
-REF1_FEED_SEGMENTS = 20
-REF2_FEED_SEGMENTS = 20
-BALLAST_PER_COLUMN = 5
-REF1_FEED_PER_ROW = 7
-REF2_FEED_PER_ROW = 7
+REF1_BALLAST_SEGMENTS = 22
+REF2_BALLAST_SEGMENTS = 29
+REF1_FEED = {"w": "0.5u", "l": "49.1u"}
+REF2_FEED = {"w": "0.5u", "l": "40.5u"}
+REF1_FEED_SEGMENTS = 16
+REF2_FEED_SEGMENTS = 10
 DECOUPLING = "45u"
-STARTUP = [
-    ("cmim", "hold", "20u"),
-    ("nmos", {"w": "2u", "l": "1u"}, "pgate", "kick", "base"),
-    ("nmos", {"w": "4u", "l": "1u"}, "kick", "ngate", "base"),
-    ("nmos", {"w": "1u", "l": "1u"}, "hold", "pgate", "hold_low"),
-    ("nmos", {"w": "1u", "l": "10u"}, "hold_low", "kick", "base"),
-    ("pmos", {"w": "1u", "l": "20u"}, "pull", "hold", "vbias"),
-    ("pmos", {"w": "1u", "l": "1u"}, "kick", "ngate", "pull"),
-    ("pmos", {"w": "8u", "l": "4u"}, "hold", "pgate", "vbias"),
-]
+# two plates of 58 um for each 82 um one, because MIM.g allows at most 5625 um2 a device
+REF_TOP_CAP = "58u"
+REF_TOP_PLATES = 2
 
-# floorplan: start-up and mirror row above the channel, the rest below, decoupling at the right end
+# floorplan: start-up, mirror row and decoupling above the channel, the rest below it
+BALLAST_PER_COLUMN = 6
+FEED_PER_STACK = 17
 CHANNEL_Y = 72.0
-CHANNEL_NETS = ["gnd", "base", "col2", "casc_col", "ngate", "pcasc", "pgate", "bias1", "bias2", "vbias",
-                "kick", "hold", "hold_low", "pull"]
+CHANNEL_NETS = ["gnd", "base", "col2", "casc_col", "ngate", "pcasc", "pgate", "ref1_top", "ref2_top",
+                "ref1_col", "ref2_col", "bias1", "bias2", "vbias", "kick", "start_top"]
 LOWER_Y = 8.0
 GAP = 5.0
 MIRROR_PITCH = 7.0
@@ -67,10 +67,11 @@ def um(value):
     return float(value.rstrip("u"))
 
 
-def place(cell, library, name, params, x, y):
+def place(cell, library, name, params, x, y, frame=None):
     layout = cell.layout()
     device = layout.create_cell(name, library, params)
-    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(x, y)))
+    trans = pya.DTrans(x, y) if frame is None else frame * pya.DTrans(x, y)
+    cell.insert(pya.DCellInstArray(device.cell_index(), trans))
     return device
 
 
@@ -158,8 +159,8 @@ class Channel:
         low, high = min(y, track), max(y, track)
         wire(self.cell, "Metal3", x, y, x, track, 0.4)
 
-        # a run closer to another than the metal3 spacing allows is merged with it on the same net, and refused
-        # on another net
+        # a run closer to another than the metal3 spacing allows is merged with it on the same net,
+        # and refused on another net
         merged = False
         for other_x, other_low, other_high, other_net in self.runs:
             if abs(other_x - x) < 0.62 and other_low < high + 0.5 and low < other_high + 0.5:
@@ -204,16 +205,16 @@ def npn_dummy(cell, x, y):
     box(cell, "Metal1", x + 0.3, y - 0.2, x + 0.7, y + 0.2)
 
 
-def capacitor(cell, library, channel, x, y, size, net, inset=3.0):
+def capacitor(cell, library, channel, x, y, size, net):
     # bottom plate to gnd in metal5 and top plate to its net in topmetal1, straight to the channel
-    # from the nearer edge; inset places the top plate's strip
+    # from the nearer edge
     place(cell, library, "cmim", {"w": size, "l": size}, x, y)
     side = um(size)
     edge = y + side - 1.0 if channel.y[net] > y else y + 1.0
     box(cell, "Metal5", x + 1, edge, x + 3, channel.y["gnd"])
     via(cell, x + 2, channel.y["gnd"], "Metal4", "Metal5")
     channel.reach("gnd", x + 2)
-    column = x + side - inset
+    column = x + side - 3.0
     direction = 1 if channel.y[net] > y else -1
     box(cell, "TopMetal1", column - 1, edge, column + 1, channel.y[net] + direction)
     via(cell, column, channel.y[net], "Metal4", "TopMetal1")
@@ -344,41 +345,63 @@ def ballast_string(cell, library, params, count, per_column, x, top):
     return left + width / 2, head, at_bottom, bottom
 
 
-def feed_string(cell, library, params, count, per_row, x, y):
-    # rows of segments side by side, left to right and back, stacked upward from (x, y), the first
-    # bottom head; per_row is odd, so each full row ends on its top head under the next row's start
+def feed_string(cell, library, params, count, per_stack, x, y, turned=False):
+    # stacks of segments side by side, there and back, from the first bottom head at (x, y); per_stack
+    # is odd, so each full stack ends on its top head under the next stack's start. turned lays the
+    # segments along x and stacks them upward; returns the free end of the last segment
+    frame = pya.DTrans(pya.DTrans.M45 if turned else pya.DTrans.R0, pya.DVector(x, y))
     length = um(params["l"])
     pitch = 1.5
-    row_pitch = length + 1.6
-    origin = y + 0.28
+    stack_pitch = length + 1.6
+
+    def link(x1, y1, x2, y2):
+        edge = pya.DBox(x1, y1, x2, y2).transformed(frame)
+        box(cell, "Metal1", edge.left, edge.bottom, edge.right, edge.top)
+
     for index in range(count):
-        row, place_in_row = divmod(index, per_row)
-        column = place_in_row if row % 2 == 0 else per_row - 1 - place_in_row
-        left = x - 0.25 + column * pitch
-        bottom = origin + row * row_pitch
-        place(cell, library, "rppd", params, left, bottom)
+        stack, place_in_stack = divmod(index, per_stack)
+        column = place_in_stack if stack % 2 == 0 else per_stack - 1 - place_in_stack
+        left = column * pitch - 0.25
+        bottom = stack * stack_pitch + 0.28
+        place(cell, library, "rppd", params, left, bottom, frame)
         if index == count - 1:
-            up = place_in_row % 2 == 0
-            return left + 0.25, bottom + length + 0.28 if up else bottom - 0.28
-        if place_in_row == per_row - 1:
-            box(cell, "Metal1", left + 0.02, bottom + length + 0.13, left + 0.48, bottom + row_pitch - 0.13)
+            end = bottom + length + 0.28 if place_in_stack % 2 == 0 else bottom - 0.28
+            point = frame * pya.DPoint(left + 0.25, end)
+            return point.x, point.y
+        if place_in_stack == per_stack - 1:
+            link(left + 0.02, bottom + length + 0.13, left + 0.48, bottom + stack_pitch - 0.13)
             continue
-        step = pitch if row % 2 == 0 else -pitch
-        head = bottom + length + 0.13 if place_in_row % 2 == 0 else bottom - 0.43
-        box(cell, "Metal1", min(left, left + step) + 0.02, head, max(left, left + step) + 0.48, head + 0.3)
+        step = pitch if stack % 2 == 0 else -pitch
+        head = bottom + length + 0.13 if place_in_stack % 2 == 0 else bottom - 0.43
+        link(min(left, left + step) + 0.02, head, max(left, left + step) + 0.48, head + 0.3)
 
 
-def draw_reference(cell, library, channel, x, y, net, ballast, segments, per_column, feed, feeds, per_row):
-    # one stage unit: npn13G2 and its ballast string under the emitter at the stage's spacing, with the
-    # base feed string beside it
+def draw_reference(cell, library, channel, x, y, stage, ballast, segments, feed, feeds):
+    # reference of one stage: its cascode, follower and sink beside a stage unit, that is an npn13G2 with
+    # its ballast string under the emitter at the stage's spacing, and the base feed turned along x
+    top, column, bias = "ref%d_top" % stage, "ref%d_col" % stage, "bias%d" % stage
+
+    # cascode, follower and sink
+    mos_tapped(cell, library, channel, "nmosHV", REF_CASCODE, x, y - 4.0, top, "ngate", column)
+    mos_tapped(cell, library, channel, "nmosHV", REF_FOLLOWER, x + 4.0, y - 4.0, "vbias", top, bias)
+    sink = x + 12.0
+    place(cell, library, "npn13G2", {"Nx": 1}, sink, y)
+    channel.tap(bias, *npn_pin(cell, sink + 0.7, y, 1), bottom="Metal2")
+    channel.tap("base", *npn_pin(cell, sink - 0.7, y, -1), bottom="Metal2")
+    channel.tap("gnd", sink, y, bottom="Metal2")
+    substrate_tie(cell, library, channel, x - 1.0, y - 9.0, 16.5, [x + 7.5])
+
+    # stage unit
+    x += 24.0
     place(cell, library, "npn13G2", {"Nx": 1}, x, y)
-    channel.tap(net, *npn_pin(cell, x + 0.7, y, 1), bottom="Metal2")
+    channel.tap(column, *npn_pin(cell, x + 0.7, y, 1), bottom="Metal2")
 
     # ballast, emitter to gnd
-    top = y - 7.5
-    wire(cell, "Metal2", x, y, x, top - 0.15, 0.4)
-    via(cell, x, top - 0.15, "Metal1", "Metal2", pads=False)
-    end_x, end_y, at_bottom, lowest = ballast_string(cell, library, ballast, segments, per_column, x, top)
+    head = y - 7.5
+    wire(cell, "Metal2", x, y, x, head - 0.15, 0.4)
+    via(cell, x, head - 0.15, "Metal1", "Metal2", pads=False)
+    end_x, end_y, at_bottom, lowest = ballast_string(cell, library, ballast, segments, BALLAST_PER_COLUMN,
+                                                     x, head)
     width = um(ballast["w"])
     tie = lowest - 2.2
     left, right = x - width / 2 - 1.0, end_x + width / 2 + 1.0
@@ -391,21 +414,22 @@ def draw_reference(cell, library, channel, x, y, net, ballast, segments, per_col
         box(cell, "Metal1", end_x, end_y - 0.15, right - 0.4, end_y + 0.15)
         box(cell, "Metal1", right - 0.7, tie + 0.5, right - 0.4, end_y + 0.15)
 
-    # base feed, from the base pin to the net
+    # base feed, from the base pin to the bias output
     feed_x = x + 4.25
     box(cell, "Metal1", x - 0.975, y - 1.26, feed_x + 0.23, y - 1.02)
-    end_x, end_y = feed_string(cell, library, feed, feeds, per_row, feed_x, y - 1.11)
-    rows = (feeds + per_row - 1) // per_row
-    assert y + rows * (um(feed["l"]) + 1.6) < CHANNEL_Y - 1.0, "feed string reaches the channel"
-    channel.tap(net, end_x, end_y)
-    return max(feed_x + per_row * 1.5, right) + 1.0
+    end_x, end_y = feed_string(cell, library, feed, feeds, FEED_PER_STACK, feed_x, y - 1.11, turned=True)
+    stacks = (feeds + FEED_PER_STACK - 1) // FEED_PER_STACK
+    assert y + 1.5 * min(feeds, FEED_PER_STACK) < CHANNEL_Y - 1.0, "feed string reaches the channel"
+    channel.tap(bias, end_x, end_y)
+    port(cell, "Metal1", bias, end_x, end_y)
+    return max(feed_x + stacks * (um(feed["l"]) + 1.6), right) + 1.0
 
 
 def draw_startup(cell, library, channel, x, y):
     # start-up group, apart at the left end: capacitors, then nmos, npn13G2 and rppd strings over one
-    # substrate tie, then the pmos in their own nwell. entries: ("cmim", top, side),
-    # ("nmos" or "pmos", size, drain, gate, source), ("npn", collector, base, emitter) and
-    # ("rppd", segment, count, per_row, first, last)
+    # substrate tie, then the pmos in an nwell for each bulk net. entries: ("cmim", top, side),
+    # ("nmos", size, drain, gate, source), ("pmos", size, drain, gate, source, bulk),
+    # ("npn", collector, base, emitter) and ("rppd", segment, count, per_row, first, last)
     position = x
     for kind, *spec in STARTUP:
         if kind == "cmim":
@@ -438,18 +462,23 @@ def draw_startup(cell, library, channel, x, y):
     if position > start:
         substrate_tie(cell, library, channel, start - 1.0, y - 4.0, position - start, [position - 1.5])
 
-    well = position + 1.0
-    position = well + 1.5
-    pmos = [spec for kind, *spec in STARTUP if kind == "pmos"]
-    for params, drain, gate, source in pmos:
-        mos_tapped(cell, library, channel, "pmosHV", params, position, y, drain, gate, source)
-        position += um(params["l"]) + 3.0
-    if pmos:
-        tie_y = y + max(um(params["w"]) for params, _, _, _ in pmos) + 1.5
+    # pmos, one nwell for each bulk net
+    wells = {}
+    for kind, *spec in STARTUP:
+        if kind == "pmos":
+            wells.setdefault(spec[4], []).append(spec[:4])
+    for bulk, devices in wells.items():
+        well = position + 1.0
+        position = well + 1.5
+        for params, drain, gate, source in devices:
+            mos_tapped(cell, library, channel, "pmosHV", params, position, y, drain, gate, source)
+            position += um(params["l"]) + 3.0
+        tie_y = y + max(um(params["w"]) for params, _, _, _ in devices) + 1.5
         place(cell, library, "ntap1", {"w": "%gu" % (position - well - 1.5), "l": "1u"}, well + 1.0, tie_y)
-        channel.tap("vbias", position - 1.0, tie_y + 0.5)
+        channel.tap(bulk, position - 1.0, tie_y + 0.5)
         box(cell, "NWell", well, y - 1.5, position + 0.5, tie_y + 2.0)
-    return position + 2.0
+        position += 3.0
+    return position
 
 
 def mirror_order():
@@ -472,8 +501,8 @@ def mirror_order():
 def draw_mirror(cell, library, channel, x, y):
     # core mirror and output units in one row of mirror-over-cascode columns, a dummy at each end,
     # and the cascode-gate diode beyond the right dummy; (x, y) is the lower left of the line bundle
-    lines = {"bias2": y + 0.2, "bias1": y + 1.0, "pgate": y + 1.8, "ngate": y + 2.6}
-    outputs = {"left": "ngate", "right": "pgate", "out1": "bias1", "out2": "bias2"}
+    lines = {"ref2_top": y + 0.2, "ref1_top": y + 1.0, "pgate": y + 1.8, "ngate": y + 2.6}
+    outputs = {"left": "ngate", "right": "pgate", "out1": "ref1_top", "out2": "ref2_top"}
     cascode_y = y + 4.0
     mirror_y = cascode_y + 9.0
     pcasc_y = cascode_y - 0.47
@@ -543,7 +572,7 @@ def draw_mirror(cell, library, channel, x, y):
 
     # drops to the channel in the gaps between columns, and pgate's gate line joined to its drain line
     gaps = [x + index * MIRROR_PITCH + mirror_length + 2.53 for index in range(len(order) - 1)]
-    drops = [("bias2", lines["bias2"]), ("bias1", lines["bias1"]), ("pgate", lines["pgate"]),
+    drops = [("ref2_top", lines["ref2_top"]), ("ref1_top", lines["ref1_top"]), ("pgate", lines["pgate"]),
              ("ngate", lines["ngate"]), ("pcasc", pcasc_y), ("vbias", vbias_y)]
     for (net, line), gap in zip(drops, gaps):
         via(cell, gap, line, "Metal2", "Metal3", pads=False)
@@ -554,8 +583,6 @@ def draw_mirror(cell, library, channel, x, y):
     via(cell, link, lines["pgate"], "Metal2", "Metal3", pads=False)
     via(cell, link, gate_y, "Metal2", "Metal3", pads=False)
 
-    for net in ("bias1", "bias2"):
-        port(cell, "Metal2", net, x + 0.5, lines[net])
     port(cell, "Metal2", "vbias", x + 0.5, vbias_y)
     return end
 
@@ -565,24 +592,29 @@ def draw_bias(layout, library):
     channel = Channel(cell, CHANNEL_Y, CHANNEL_NETS)
     upper = CHANNEL_Y + 1.4 * len(CHANNEL_NETS) + 2.0
 
-    # above the channel
+    # above the channel, with the decoupling capacitors at the right end
     x = draw_startup(cell, library, channel, 0.0, upper + 4.5)
-    upper_end = draw_mirror(cell, library, channel, x + GAP, upper)
+    x = draw_mirror(cell, library, channel, x + GAP, upper) + GAP
+    for net in ("bias1", "bias2"):
+        capacitor(cell, library, channel, x, upper + 2.0, DECOUPLING, net)
+        x += um(DECOUPLING) + GAP
 
     # below the channel
     x = draw_core(cell, library, channel, 13.5, LOWER_Y)
     x = draw_cascodes(cell, library, channel, x + GAP, LOWER_Y + 12.0)
-    x = draw_reference(cell, library, channel, x + GAP + 3.35, LOWER_Y + 22.0, "bias1",
-                       REF1_BALLAST, REF1_BALLAST_SEGMENTS, BALLAST_PER_COLUMN,
-                       REF1_FEED, REF1_FEED_SEGMENTS, REF1_FEED_PER_ROW)
-    x = draw_reference(cell, library, channel, x + GAP + 3.35, LOWER_Y + 22.0, "bias2",
-                       REF2_BALLAST, REF2_BALLAST_SEGMENTS, BALLAST_PER_COLUMN,
-                       REF2_FEED, REF2_FEED_SEGMENTS, REF2_FEED_PER_ROW)
+    x = draw_reference(cell, library, channel, x + GAP, LOWER_Y + 22.0, 1,
+                       REF1_BALLAST, REF1_BALLAST_SEGMENTS, REF1_FEED, REF1_FEED_SEGMENTS)
+    x = draw_reference(cell, library, channel, x + GAP, LOWER_Y + 22.0, 2,
+                       REF2_BALLAST, REF2_BALLAST_SEGMENTS, REF2_FEED, REF2_FEED_SEGMENTS)
 
-    # decoupling, one capacitor either side of the channel
-    x = max(x, upper_end) + GAP
-    capacitor(cell, library, channel, x, LOWER_Y, DECOUPLING, "bias1")
-    capacitor(cell, library, channel, x, upper + 2.0, DECOUPLING, "bias2", inset=7.0)
+    # reference loop capacitors in a row under the rest; their straps rise over it on Metal5 and
+    # TopMetal1, which nothing below the channel uses
+    side = um(REF_TOP_CAP)
+    x = 0.0
+    for net in ("ref1_top", "ref2_top"):
+        for _ in range(REF_TOP_PLATES):
+            capacitor(cell, library, channel, x, LOWER_Y - 16.0 - side, REF_TOP_CAP, net)
+            x += side + GAP
 
     channel.finish()
 
