@@ -368,6 +368,51 @@ substrate taps and the ground plates. The inductors stay lumped outside the core
 labelled ports.
 
 .. list-table::
+
+Bias block layout
+-----------------
+
+The bias block is drawn from the kit's SG13_dev PCells by a klayout.db script, run from the project's
+root as ``klayout -zz -r layout/bias_draft.py`` with KLAYOUT_PATH set to the kit's klayout folder. It
+writes build/gds/bias.gds. Every count and size of cells/bias.sp is a constant at the top of the script,
+and each group is drawn by its own function, so a change to the circuit changes a constant rather than
+the drawing.
+
+Floorplan
+   A channel of Metal4 tracks, one for each net, runs across the block, and every terminal reaches its
+   track by a straight Metal3 run. Above the channel sit the start-up group at the left end, the mirror
+   row and the two decoupling capacitors. Below it sit the PTAT core with its rppd pair, the nMOS
+   cascodes with the cascode-gate branch, and the two references. The four plates of the reference
+   loop capacitors form a row under everything else, and their straps rise to the channel on Metal5
+   and TopMetal1, which nothing below the channel uses.
+
+Start-up
+   The start-up devices sit apart at the left end. The pMOS diode and the pull device have n-wells of
+   their own, tied to vbias and to start_top, as their bulks are in the netlist.
+
+PTAT core
+   The 36 npn13G2 units form a 6 by 6 array at a pitch of 6.7 by 7.5 um. The four small units sit at
+   the corners of the inner 4 by 4 square, so both groups have their centroid at the array's centre. A
+   ring of 28 dummies, with collector, base and emitter on gnd, surrounds the array, and substrate ties
+   run above and below it. Each row carries base and col2 in Metal2 and emit2 and gnd in Metal3.
+
+Mirror row
+   Each column holds one mirror device (w=8u l=4u) above its cascode (w=8u l=1u) at a pitch of 7 um. The
+   core mirror sits in the middle in the order left, right, right, left. The output units stand in
+   pairs mirrored about the core, stage 1 and stage 2 interleaved, and an odd unit of either output goes
+   into the middle of the core, so both centroids lie within half a pitch of the row's centre. A dummy
+   column at each end has every terminal on vbias, so every output unit has a column of the same kind on
+   both sides. The cascode-gate diode sits beyond the right dummy.
+
+References
+   Each reference is a stage unit, one npn13G2 (Nx=1) with its ballast string directly under the
+   emitter at the stage's spacing, beside its nMOS cascode, its follower and its sink npn13G2. The
+   ballast uses the stage's own segments (w=4u, l=2.76u for stage 1 and l=2.14u for stage 2), stacked
+   head to head in columns of six. The base feed runs from the base pin along x in one stack of
+   segments. Its segments (w=0.5u, l=49.1u and l=40.5u) are longer than the stages' base resistors
+   (l=9.6u and l=3.8u), so the two match in sheet resistance but not in their end resistance.
+
+.. list-table:: Bias block ports (text labels on the metal's label layer)
    :header-rows: 1
 
    * - port
@@ -420,6 +465,20 @@ Extracted capacitance
 The netlists carry no wire estimates, and the extracted netlist carries the real capacitance. The
 table gives the sum of the extracted wiring capacitors on each net, from the netlists of the pex check
 of ``signoff run signoff/snowlark_core.toml`` (extracted layout).
+
+   * - vbias
+     - Metal2, the mirror row's source line
+   * - bias1, bias2
+     - Metal1, the last head of each base feed
+   * - gnd
+     - Metal1, the PTAT core's lower substrate tie
+
+The block measures 255.4 by 210.6 um (53,781 um2), and its wiring adds 955 fF in all (figures
+bias.area_um2 and bias.wiring_fF of ``signoff run signoff/bias_draft.toml``, extracted layout). The
+capacitors take 17,500 um2 of it. The main nets carry the following wiring capacitance, from ``signoff
+extract signoff/bias_draft.toml bias`` followed by ``python3 scripts/net_capacitance.py
+build/extracted/bias.spice base pgate bias1 bias2 ref1_top ref2_top`` (extracted layout). The rest of each
+total is coupling to other nets.
 
 .. list-table::
    :header-rows: 1
@@ -544,3 +603,42 @@ Base feed row too dense
 Metal5 wider than 30 um
    A single Metal5 sheet from the ground spine to the capacitor plates needed slots (Slt.c.M5), so the
    plates are tied to the spine by 8 um straps.
+
+     - total (fF)
+     - to gnd (fF)
+   * - base
+     - 116.6
+     - 76.4
+   * - pgate
+     - 93.6
+     - 4.9
+   * - bias1
+     - 40.7
+     - 23.8
+   * - bias2
+     - 38.1
+     - 24.7
+   * - ref1_top
+     - 102.0
+     - 43.9
+   * - ref2_top
+     - 102.9
+     - 51.5
+
+The row of signoff/bias_draft.toml holds the spread of either stage current over vbias 3.0 to 3.6 V,
+with the extracted block loaded by both stages, to 2%. The worst is 0.47% at ff_cold (``signoff run
+signoff/bias_draft.toml``, extracted). At vbias 3.3 V the stage currents are 2.43 and 3.04 mA at tt,
+2.91 and 3.62 mA at ss_hot and 2.10 and 2.63 mA at ff_cold (``signoff sim signoff/bias_draft.toml
+bias_spread --corner CORNER``, extracted). The schematic gives the same figures to the printed digits,
+because the extraction holds capacitance only and the row is a dc one.
+
+Mirror row implants
+   The first mirror row failed DRC with 33 pSD.b and 64 TGO.f errors, because the pSD and ThickGateOx
+   that each PCell draws around its own device left a 0.2 um gap between a mirror device and its cascode
+   and a narrow sliver between neighbouring columns. One pSD and one ThickGateOx rectangle now cover the
+   whole row.
+
+Reference loop capacitors over the MIM area limit
+   Each 10 pF reference loop capacitor (cap_cmim w=82u l=82u) failed DRC with MIM.g, which allows at most
+   5625 um2 for one MIM device. Each is drawn as two 58 um plates in parallel (10.09 pF against 10.09 pF),
+   which LVS merges into one device. The netlist should follow with two plates.
