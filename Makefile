@@ -29,7 +29,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
 	$(KLAYOUT) -r layout/core.py
-	test -s build/gds/lna_stage1.gds && test -s build/gds/lna_stage2.gds
+	test -s build/gds/lna_stage1.gds && test -s build/gds/lna_stage2.gds && test -s build/gds/bias.gds
 
 layout-plot: layout
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -r scripts/plot_layout.py
