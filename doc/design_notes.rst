@@ -298,57 +298,54 @@ to 0.35 nH (with the stage 1 damping at 63 to 82 ohm) traded S11 at tt between -
 S21, and did not bring ff_cold and ss_hot below -7 dB. A base-emitter capacitor for a lower input q made
 K negative (see above). The row stays open for corner closure.
 
-Layout of the stages
---------------------
+Layout
+------
 
-Both stages are drawn by one klayout.db script (``make layout``) from the PDK's own PCells, with every
-wire placed explicitly. The device sizes sit in one table at the top of the script and follow the
-stage netlists, so a retuned capacitor or resistor changes one entry. Each stage is one cell with the
-same floorplan, and each block is written to its own GDS from one table of blocks, to which the bias
-block will be added.
+The drawn core is three blocks, lna_stage1, lna_stage2 and bias. All three are drawn by one klayout.db
+script (``make layout``) from the PDK's own PCells, with every wire placed explicitly. The device sizes
+and counts sit in one table at the top of the script and follow the netlists, so a retuned capacitor or
+resistor changes one entry. Each block is one cell, written to build/gds/NAME.gds from one table of
+blocks. The inductors stay lumped outside the core and meet it at the labelled ports.
 
 .. image:: plots/layout.png
 
-Stage 1 (left) and stage 2 (right), from ``make layout-plot``.
+Stage 1, stage 2 and the bias block, from left to right (drawn layout, ``make layout-plot``).
 
-Unit row and replica
-^^^^^^^^^^^^^^^^^^^^
+Stages
+^^^^^^
 
-The 20 units and the two replica units form one row of 24 columns at a 7.5 um pitch: a dummy npn13G2,
-ten units, replica units a and b, ten units and a second dummy. Every column holds its npn13G2 with the
-collector strapped up, the base strapped down and its four ballast segments below. The replica units
-take the two columns either side of the row's centre, so their centroid is the centroid of the 20
-units and a linear gradient along the row moves the replica current as much as the stage current.
-Each replica unit has the orientation, the ballast string and the surroundings of a stage unit, and
-the dummies at the row ends give the outer units the same neighbours as the inner ones. The dummies
-have every terminal and every ballast segment on gnd, and LVS drops them.
+Both stages have the same floorplan. The 20 units and the two replica units form one row of 24 columns
+at a 7.5 um pitch: a dummy npn13G2, ten units, replica units a and b, ten units and a second dummy.
+Every column holds its npn13G2 with the collector strapped up, the base strapped down and its four
+ballast segments below. The replica units take the two columns either side of the row's centre, so
+their centroid is the centroid of the 20 units and a linear gradient along the row moves the replica
+current as much as the stage current. Each replica unit has the orientation, the ballast string and the
+surroundings of a stage unit, and the dummies at the row ends give the outer units the same neighbours
+as the inner ones. The dummies have every terminal and every ballast segment on gnd, and LVS drops
+them.
 
-The ballast string in a replica column is the first of the two strings of that replica unit. Its
-foot is taken on Metal5 to a bank of four resistor columns left of the replica switch, below the ground
+The ballast string in a replica column is the first of the two strings of that replica unit. Its foot
+is taken on Metal5 to a bank of four resistor columns left of the replica switch, below the ground
 rail: a dummy, replica b, replica a and a second dummy. Each bank column repeats the ballast's four
 segments (4 um wide, at the same 1.6 um gap between bodies) and continues, at the same gap, with the
-compensation resistor (4 um by 4.8 um in stage 1, 3.86 um in stage 2), so the replica's eight
-segments are the stage ballast's own geometry. The dummy columns are tied to gnd. In stage 1 the two
-compensation resistors join at rep_emit, and the copy of le's dc resistance (10 um by 0.73 um) lies
+compensation resistor (4 um by 4.8 um in stage 1, 3.86 um in stage 2), so the replica's eight segments
+are the stage ballast's own geometry. The dummy columns are tied to gnd. In stage 1 the two
+compensation resistors join at rep_emit, and the copy of le's dc resistance (10 um by 0.64 um) lies
 under them, from rep_emit to rep_sw. The bank is about 140 um from the row's centre, so a gradient of
 the rppd sheet across the core shifts the replica's second strings against the stage ballast, while
-the first strings sit at the centroid.
-
-The replica collectors join on a Metal5 bar at rep_c, which reaches the left of the row. The replica
-bases join on Metal5 and are fed from the base feed row. The replica's emitter stacks stop at Metal3,
-under the Metal4 emitter bus of the stage.
-
-Buses, rails and inputs
-^^^^^^^^^^^^^^^^^^^^^^^
+the first strings sit at the centroid. The replica collectors join on a Metal5 bar at rep_c. The
+replica bases join on Metal5 and are fed from the base feed row. The replica emitter stacks stop at
+Metal3, under the Metal4 emitter bus of the stage, and carry the labels rep_emita and rep_emitb, by
+which the operating-point testbench finds them after extraction.
 
 The collector bus runs above the row on Metal4, with the col port between the replica columns. The base
 bus runs below the row on TopMetal1, whose sheet resistance is a fifth of Metal4's (see Base bus
-resistance below). The emitter bus lies on Metal4 over the tops of the ballast strings and comes down
-between the columns to a row of TopMetal1 stacks over the emitter bypass capacitors. In stage 1 the
-ballast strings return to emit, so the foot of every string goes by its own stack and Metal5 strap to
-the bottom plates of the bypass capacitors, which carry the emit port. In stage 2 the feet end on a
-Metal1 return rail tied to gnd at every unit. Below them a Metal1 ground rail carries a substrate tap
-under every column and the dummies' ties.
+resistance under Layout failures). The emitter bus lies on Metal4 over the tops of the ballast strings
+and comes down between the columns to a row of TopMetal1 stacks over the emitter bypass capacitors. In
+stage 1 the foot of every ballast string goes by its own stack and Metal5 strap to the bottom plates
+of the bypass capacitors, which carry the emit port. In stage 2 the feet end on a Metal1 return rail
+tied to gnd at every unit. Below them a Metal1 ground rail carries a substrate tap under every column
+and the dummies' ties.
 
 Stage 1's base stopper (40 um by 0.5 um) lies along the left end of the base bus with its lower head on
 the bus's centre line, strapped into it by eight stacks, so base_q is the bus itself. Its upper head,
@@ -360,35 +357,28 @@ second dummy, so the stage's and the replica's base resistors match by construct
 
 The capacitors are 58 um plates in two rows. Above the unit row are the damping dc block and the four
 supply capacitors, with the supply feed resistors (two in stage 1, three in stage 2) along their top
-edge. Below it are the four emitter bypass capacitors. The tank damping rsil lies along the row
-between the collector bus and the supply row, its right head on the first unit's collector strap and
-its left head taken up on TopMetal1 to the dc block. Stage 2's output capacitor lies right of the unit
-row at the end of the collector bus. A ground spine on Metal1 and Metal5 at the left edge carries
-substrate taps and the ground plates. The inductors stay lumped outside the core and meet it at the
-labelled ports.
+edge. Below it are the four emitter bypass capacitors. The tank damping rsil lies along the row between
+the collector bus and the supply row, its right head on the first unit's collector strap and its left
+head taken up on TopMetal1 to the dc block. Stage 2's output capacitor lies right of the unit row at
+the end of the collector bus. A ground spine on Metal1 and Metal5 at the left edge carries substrate
+taps and the ground plates.
 
-.. list-table::
-
-Bias block layout
------------------
-
-The bias block is drawn from the kit's SG13_dev PCells by a klayout.db script, run from the project's
-root as ``klayout -zz -r layout/bias_draft.py`` with KLAYOUT_PATH set to the kit's klayout folder. It
-writes build/gds/bias.gds. Every count and size of cells/bias.sp is a constant at the top of the script,
-and each group is drawn by its own function, so a change to the circuit changes a constant rather than
-the drawing.
+Bias block
+^^^^^^^^^^
 
 Floorplan
    A channel of Metal4 tracks, one for each net, runs across the block, and every terminal reaches its
-   track by a straight Metal3 run. Above the channel sit the start-up group at the left end, the mirror
-   row and the two decoupling capacitors. Below it sit the PTAT core with its rppd pair, the nMOS
-   cascodes with the cascode-gate branch, and the two references. The four plates of the reference
-   loop capacitors form a row under everything else, and their straps rise to the channel on Metal5
-   and TopMetal1, which nothing below the channel uses.
+   track by a straight Metal3 run. The script refuses two runs of different nets that come closer than
+   the Metal3 spacing. Above the channel sit the start-up group at the left end, the mirror row and the
+   two decoupling capacitors. Below it sit the PTAT core with its rppd pair, the nMOS cascodes with
+   the cascode-gate branch, and the two references. The four plates of the reference loop capacitors
+   form a row under everything else, and their straps rise to the channel on Metal5 and TopMetal1,
+   which nothing below the channel uses.
 
 Start-up
-   The start-up devices sit apart at the left end. The pMOS diode and the pull device have n-wells of
-   their own, tied to vbias and to start_top, as their bulks are in the netlist.
+   The start-up devices sit apart at the left end, the nMOS over one substrate tie. The pMOS diode and
+   the pull device have n-wells of their own, tied to vbias and to start_top, as their bulks are in the
+   netlist.
 
 PTAT core
    The 36 npn13G2 units form a 6 by 6 array at a pitch of 6.7 by 7.5 um. The four small units sit at
@@ -397,54 +387,74 @@ PTAT core
    run above and below it. Each row carries base and col2 in Metal2 and emit2 and gnd in Metal3.
 
 Mirror row
-   Each column holds one mirror device (w=8u l=4u) above its cascode (w=8u l=1u) at a pitch of 7 um. The
-   core mirror sits in the middle in the order left, right, right, left. The output units stand in
-   pairs mirrored about the core, stage 1 and stage 2 interleaved, and an odd unit of either output goes
-   into the middle of the core, so both centroids lie within half a pitch of the row's centre. A dummy
-   column at each end has every terminal on vbias, so every output unit has a column of the same kind on
-   both sides. The cascode-gate diode sits beyond the right dummy.
+   Each column holds one mirror device (w = 8 um, l = 4 um) above its cascode (w = 8 um, l = 1 um) at a
+   pitch of 7 um. The core mirror sits in the middle in the order left, right, right, left. The output
+   units stand in pairs mirrored about the core, stage 1 and stage 2 interleaved, and an odd unit of
+   either output goes into the middle of the core, so both centroids lie within half a pitch of the
+   row's centre. A dummy column at each end has every terminal on vbias, so every output unit has a
+   column of the same kind on both sides. The cascode-gate diode sits beyond the right dummy. One pSD
+   and one ThickGateOx rectangle cover the whole row (see Mirror row implants).
 
 References
-   Each reference is a stage unit, one npn13G2 (Nx=1) with its ballast string directly under the
+   Each reference is a stage unit, one npn13G2 (Nx = 1) with its ballast string directly under the
    emitter at the stage's spacing, beside its nMOS cascode, its follower and its sink npn13G2. The
-   ballast uses the stage's own segments (w=4u, l=2.76u for stage 1 and l=2.14u for stage 2), stacked
-   head to head in columns of six. The base feed runs from the base pin along x in one stack of
-   segments. Its segments (w=0.5u, l=49.1u and l=40.5u) are longer than the stages' base resistors
-   (l=9.6u and l=3.8u), so the two match in sheet resistance but not in their end resistance.
+   ballast is drawn from the stage's own segments (w = 4 um, l = 2.76 um in stage 1 and l = 2.14 um in
+   stage 2), which the script takes from the stage's entry of the size table, stacked head to head in
+   columns of six at the stage's 1.6 um gap. The base feed runs from the base pin along x in one stack
+   of segments. Its segments (w = 0.5 um, l = 49.1 um and l = 40.5 um) are longer than the stages'
+   base resistors (l = 9.6 um and l = 3.8 um), so the two match in sheet resistance but not in their
+   end resistance.
 
-.. list-table:: Bias block ports (text labels on the metal's label layer)
+.. list-table:: Ports (text labels on the metal's label layer)
    :header-rows: 1
 
    * - port
      - layer
-     - stage
+     - block
    * - rf_in, in
      - TopMetal1 (input capacitor top plate)
-     - 1, 2
+     - stage 1, stage 2
    * - gate, emit
      - Metal5 (capacitor bottom plates)
-     - 1
+     - stage 1
    * - out
      - Metal5 (output capacitor bottom plate)
-     - 2
+     - stage 2
    * - base
      - Metal1 (upper head of the base stopper)
-     - 1
+     - stage 1
    * - col
      - Metal4
-     - 1, 2
+     - both stages
    * - sup
      - TopMetal1 (supply capacitor top plates)
-     - 1, 2
+     - both stages
    * - rep_c
      - Metal5
-     - 1, 2
+     - both stages
+   * - rep_emita, rep_emitb
+     - Metal3 (replica emitter stacks)
+     - both stages
    * - vcc, bias, rep_en, gnd
      - Metal1
-     - 1, 2
+     - both stages
+   * - vbias
+     - Metal2 (source line of the mirror row)
+     - bias
+   * - bias1, bias2
+     - Metal1 (last head of each base feed)
+     - bias
+   * - gnd
+     - Metal1 (lower substrate tie of the PTAT core)
+     - bias
 
-Both cells pass the PDK's DRC deck with no error and match their netlists in LVS, and the planted
-replica-emitter fault fails LVS in both (``signoff run signoff/snowlark_core.toml``, SIGNOFF PASS).
+Areas
+^^^^^
+
+All three blocks pass the PDK's DRC deck with no error and match their netlists in LVS, and the planted
+replica-emitter fault fails LVS (``signoff run signoff/snowlark_core.toml``, SIGNOFF PASS). Sizes are
+the cells' bounding boxes, and the areas and wiring capacitance are the figures CELL.area_um2 and
+CELL.wiring_fF of that run (extracted layout).
 
 .. list-table::
    :header-rows: 1
@@ -452,33 +462,28 @@ replica-emitter fault fails LVS in both (``signoff run signoff/snowlark_core.tom
    * - cell
      - size (um)
      - area (um2)
+     - wiring (fF)
    * - lna_stage1
      - 309.0 by 171.4
      - 52,963
+     - 830
    * - lna_stage2
      - 309.0 by 168.9
      - 52,196
+     - 641
+   * - bias
+     - 255.4 by 210.6
+     - 53,781
+     - 955
 
 Extracted capacitance
 ^^^^^^^^^^^^^^^^^^^^^
 
 The netlists carry no wire estimates, and the extracted netlist carries the real capacitance. The
-table gives the sum of the extracted wiring capacitors on each net, from the netlists of the pex check
-of ``signoff run signoff/snowlark_core.toml`` (extracted layout).
-
-   * - vbias
-     - Metal2, the mirror row's source line
-   * - bias1, bias2
-     - Metal1, the last head of each base feed
-   * - gnd
-     - Metal1, the PTAT core's lower substrate tie
-
-The block measures 255.4 by 210.6 um (53,781 um2), and its wiring adds 955 fF in all (figures
-bias.area_um2 and bias.wiring_fF of ``signoff run signoff/bias_draft.toml``, extracted layout). The
-capacitors take 17,500 um2 of it. The main nets carry the following wiring capacitance, from ``signoff
-extract signoff/bias_draft.toml bias`` followed by ``python3 scripts/net_capacitance.py
-build/extracted/bias.spice base pgate bias1 bias2 ref1_top ref2_top`` (extracted layout). The rest of each
-total is coupling to other nets.
+tables give the sum of the extracted wiring capacitors on each net, from the netlists of the pex check
+of ``signoff run signoff/snowlark_core.toml`` read by ``python3 scripts/net_capacitance.py
+build/signoff/snowlark_core/netlists/CELL.spice NET ...`` (extracted layout). The rest of each total
+is coupling to other nets.
 
 .. list-table::
    :header-rows: 1
@@ -502,29 +507,57 @@ total is coupling to other nets.
      - 206.1 (139.4 to gnd)
      -
 
-The previous drawing, without the stopper, had 44.8 fF on stage 1's base. The stopper's head on
-base_q is 40 um long, and its poly, contacts and eight stacks lie on base_q beside the bus. About
-12 fF of each base's capacitance couples to the emitter and so adds to the units' base-emitter
-capacitance. Stage 2's base_rf capacitance lies in parallel with ci.
+About 12 fF of each unit base's capacitance couples to the emitter and so adds to the units'
+base-emitter capacitance. Stage 2's base_rf capacitance lies in parallel with ci. The emitter is
+bypassed by 20 pF, so emit_dc and emit are one node at 10 GHz, and their 221 fF to gnd lies in parallel
+with le. Most of it is the bottom plates of the bypass capacitors, which face emit as the netlist
+orders their plates, and the straps of the ballast strings, which return to emit.
 
-The emitter is bypassed by 20 pF, so emit_dc and emit are one node at 10 GHz, and their 221 fF to gnd
-lies in parallel with le. At 10 GHz it raises le's effective inductance by about a fifth (omega
-squared times 0.205 nH times 221 fF is 0.18). Most of it is the bottom plates of the bypass
-capacitors, which face emit as the netlist orders their plates, and the straps of the ballast
-strings, which now return to emit.
+.. list-table::
+   :header-rows: 1
+
+   * - bias net
+     - total (fF)
+     - to gnd (fF)
+   * - base
+     - 116.6
+     - 76.4
+   * - ngate
+     - 133.4
+     - 17.7
+   * - pgate
+     - 93.6
+     - 4.9
+   * - ref1_top
+     - 102.0
+     - 43.9
+   * - ref2_top
+     - 102.9
+     - 51.5
+   * - bias1
+     - 40.7
+     - 23.8
+   * - bias2
+     - 38.1
+     - 24.7
+
+Most of pgate's wiring capacitance (53 fF) is to vbias, from its gate line beside the source line of the
+mirror row, so it lies across the mirror devices' own gate-source capacitance. The wiring on ref1_top
+and ref2_top is 1% of their 10 pF, and on bias1 and bias2 1.3% of their 3 pF decoupling.
 
 Block rows
 ^^^^^^^^^^
 
-Each stage has one row in the configuration of kind analog, from a testbench that places it between its
-real neighbours: the input match, the bias block, the other stage, the lumped inductors and the output
-match into 50 ohm, with the inductor values of the whole circuit. The limits come from the budgets of
-the snowlark architecture (section Budgets). The whole amplifier may have a noise figure of 4.2 dB at
-its worst corner, of which 0.5 dB is for the base feed, the ballast and stage 2, so stage 1 with its
-input network has 3.7 dB. The revised schematic reaches 2.97 dB at ss_hot, which leaves 0.73 dB for the
-layout. S21 is planned 3 dB above the specification's 10 dB at the worst corner, and 1 dB of that is
-allotted to each stage's layout, so stage 2 must keep its lowest schematic corner less 1 dB. That
-corner is 6.02 dB in the revised circuit (2.5 dB before), so the limit is 5.0 dB.
+Each block has one row in signoff/snowlark_core.toml, the configuration of kind analog, from a
+testbench that places it between its real neighbours. The stage testbenches hold the input match, the
+bias block, the other stage, the lumped inductors and the output match into 50 ohm, with the inductor
+values of the whole circuit. The limits come from the budgets of the snowlark architecture (section
+Budgets). The whole amplifier may have a noise figure of 4.2 dB at its worst corner, of which 0.5 dB is
+for the base feed, the ballast and stage 2, so stage 1 with its input network has 3.7 dB. S21 is
+planned 3 dB above the specification's 10 dB at the worst corner, and 1 dB of that is allotted to each
+stage's layout, so stage 2 must keep its lowest schematic corner (6.02 dB at ss_hot when the limit was
+set) less 1 dB. The bias row holds the spread of either stage current over vbias 3.0 to 3.6 V to 2%,
+with both stages as the load and their collectors held where they sit at tt.
 
 .. list-table::
    :header-rows: 1
@@ -535,21 +568,27 @@ corner is 6.02 dB in the revised circuit (2.5 dB before), so the limit is 5.0 dB
      - extracted tt / ss_hot / ff_cold
    * - stage 1 noise figure at its collector, 10 GHz
      - at most 3.7 dB
-     - 2.23 / 2.97 / 1.76 dB
-     - 2.36 / 3.19 / 1.88 dB
+     - 2.18 / 2.91 / 1.72 dB
+     - 2.28 / 3.09 / 1.80 dB
    * - stage 2 lowest voltage gain from col1 to rf_out, 9.5 to 10.5 GHz
      - at least 5.0 dB
-     - 7.23 / 6.02 / 7.82 dB
-     - 7.03 / 5.82 / 7.59 dB
-   * - S21 of the same testbench, lowest from 9.5 to 10.5 GHz (no row)
+     - 7.23 / 6.20 / 7.90 dB
+     - 7.03 / 6.00 / 7.65 dB
+   * - spread of either stage current over vbias 3.0 to 3.6 V
+     - at most 2%
+     - 0.38 / 0.42 / 0.47%
+     - 0.38 / 0.42 / 0.47%
+   * - S21 of the stage 2 testbench, lowest from 9.5 to 10.5 GHz (no row)
      -
-     - 20.51 / 16.80 / 21.16 dB
-     - 17.62 / 14.39 / 18.26 dB
+     - 20.91 / 17.22 / 21.65 dB
+     - 18.14 / 14.97 / 18.89 dB
 
 The schematic figures come from ``signoff sim signoff/snowlark_core.toml BENCH --corner
-tt,ss_hot,ff_cold --schematic --samples 0`` (stage1 and stage2 testbenches), the extracted ones from
-``signoff run signoff/snowlark_core.toml``. The extraction holds capacitance only, so these figures
-leave out the wire resistance.
+tt,ss_hot,ff_cold --schematic --samples 0`` (stage1, stage2 and bias_spread testbenches), the extracted
+ones from ``signoff run signoff/snowlark_core.toml``, in which all three blocks are extracted. The
+extraction holds capacitance only, so these figures leave out the wire resistance, and the bias row,
+a dc one, gives the same figures on both. At vbias 3.3 V the stage currents are 2.43 and 3.04 mA at tt,
+2.91 and 3.62 mA at ss_hot and 2.10 and 2.63 mA at ff_cold.
 
 Layout failures
 ^^^^^^^^^^^^^^^
@@ -573,17 +612,14 @@ Base bus resistance
    joined by resistors of 1e8 to 6e10 ohm and stage 2's gain fell to -4.5 dB.
 
 S21 lost to the extracted capacitance
-   With both revised stages extracted, the lowest in-band S21 of the block testbench falls by 2.9 dB
-   at tt and 2.4 dB at ss_hot, to 14.39 dB there, while stage 2's own gain from col1 loses 0.2 dB. The
-   rest is lost between rf_in and col1. Dropping one group of wiring capacitors from the extracted
-   stage 1 netlist raises the tt figure from 17.62 dB to 18.72 dB for emit and emit_dc, 18.16 dB for
-   base_q and 17.74 dB for col, so the 221 fF across le costs the most. With le lowered from 0.205 nH
-   to 0.172 nH, which puts its effective value near 0.205 nH again at 10 GHz, the extracted block
-   testbench gives 18.43 dB at tt and 14.91 dB at ss_hot, and the stage 1 noise figure 2.23 dB and
-   3.06 dB. These
-   figures come from ``signoff sim`` of the stage1 and stage2 testbenches on copies of the configuration
-   with the edited netlist or the lower le (extracted layout). The loss must be recovered by retuning le,
-   the input match and the interstage tank against the extracted netlist, which remains open.
+   With both revised stages extracted, the lowest in-band S21 of the block testbench fell by 2.9 dB at
+   tt and 2.4 dB at ss_hot, to 14.39 dB there, while stage 2's own gain from col1 lost 0.2 dB. The rest
+   was lost between rf_in and col1. Dropping one group of wiring capacitors from the extracted stage 1
+   netlist raised the tt figure from 17.62 dB to 18.72 dB for emit and emit_dc, 18.16 dB for base_q
+   and 17.74 dB for col, so the 221 fF across le cost the most. These figures come from ``signoff sim``
+   of the stage1 and stage2 testbenches on copies of the configuration with the edited netlist
+   (extracted layout). The match was then retuned against the extracted stages (Lg 1.42 nH, Le
+   0.187 nH, Lc1 0.5 nH, Lc2 0.66 nH, Lo 0.59 nH), which gives the figures under Block rows.
 
 Emit rail along the row
    The first drawing of the revised stage 1 joined the feet of the ballast strings on a Metal1 rail
@@ -604,34 +640,6 @@ Metal5 wider than 30 um
    A single Metal5 sheet from the ground spine to the capacitor plates needed slots (Slt.c.M5), so the
    plates are tied to the spine by 8 um straps.
 
-     - total (fF)
-     - to gnd (fF)
-   * - base
-     - 116.6
-     - 76.4
-   * - pgate
-     - 93.6
-     - 4.9
-   * - bias1
-     - 40.7
-     - 23.8
-   * - bias2
-     - 38.1
-     - 24.7
-   * - ref1_top
-     - 102.0
-     - 43.9
-   * - ref2_top
-     - 102.9
-     - 51.5
-
-The row of signoff/bias_draft.toml holds the spread of either stage current over vbias 3.0 to 3.6 V,
-with the extracted block loaded by both stages, to 2%. The worst is 0.47% at ff_cold (``signoff run
-signoff/bias_draft.toml``, extracted). At vbias 3.3 V the stage currents are 2.43 and 3.04 mA at tt,
-2.91 and 3.62 mA at ss_hot and 2.10 and 2.63 mA at ff_cold (``signoff sim signoff/bias_draft.toml
-bias_spread --corner CORNER``, extracted). The schematic gives the same figures to the printed digits,
-because the extraction holds capacitance only and the row is a dc one.
-
 Mirror row implants
    The first mirror row failed DRC with 33 pSD.b and 64 TGO.f errors, because the pSD and ThickGateOx
    that each PCell draws around its own device left a 0.2 um gap between a mirror device and its cascode
@@ -639,6 +647,6 @@ Mirror row implants
    whole row.
 
 Reference loop capacitors over the MIM area limit
-   Each 10 pF reference loop capacitor (cap_cmim w=82u l=82u) failed DRC with MIM.g, which allows at most
-   5625 um2 for one MIM device. Each is drawn as two 58 um plates in parallel (10.09 pF against 10.09 pF),
-   which LVS merges into one device. The netlist should follow with two plates.
+   Each 10 pF reference loop capacitor (cap_cmim w = 82 um, l = 82 um) failed DRC with MIM.g, which
+   allows at most 5625 um2 for one MIM device. Each is drawn as two 58 um plates in parallel (10.09 pF
+   against 10.09 pF), which LVS merges into one device.

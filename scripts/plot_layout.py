@@ -2,7 +2,7 @@ import os
 
 import pya
 
-blocks = ["lna_stage1", "lna_stage2"]
+blocks = ["lna_stage1", "lna_stage2", "bias"]
 gap = 40.0
 
 layout = pya.Layout()
@@ -27,4 +27,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
 os.makedirs("doc/plots", exist_ok=True)
-view.save_image("doc/plots/layout.png", 1600, 500)
+view.save_image("doc/plots/layout.png", 1800, 460)
