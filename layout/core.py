@@ -686,14 +686,18 @@ def ballast_string(cell, width, lengths, x, top):
     """Columns of segments head to head, the first column under x going down and the next ones to its
     right in turn. Returns the free end of the last segment, whether it is a lower head, and the
     lowest point of the string."""
-    pitch = um(lengths[0]) + segment_gap
     half = um(width) / 2 - 0.02
     columns = [lengths[k:k + ballast_per_column] for k in range(0, len(lengths), ballast_per_column)]
+    floor = top - sum(um(length) + segment_gap for length in columns[0]) + segment_gap
     strings = []
     for index, column in enumerate(columns):
         cx = x + index * (um(width) + 1.0)
-        # odd columns run upward, so a short last one sits at the bottom
-        y_top = top - (ballast_per_column - len(column)) * pitch if index % 2 else top
+        if index % 2:
+            # odd columns run upward from the floor of the first
+            column = column[::-1]
+            y_top = floor + sum(um(length) + segment_gap for length in column) - segment_gap
+        else:
+            y_top = top
         strings.append((cx, draw_string(cell, cx, y_top, width, column)))
     for index, ((cx, heads), (next_x, _)) in enumerate(zip(strings, strings[1:])):
         head = heads[-1] if index % 2 == 0 else heads[0]
