@@ -49,10 +49,11 @@ sizes = {
         "outputs": {"out1": 3, "out2": 3},
         "ref_cascode": ("4u", "1u"),
         "ref_follower": ("4u", "1u"),
-        # segments of the stage's own ballast, and of the base feed
-        "ref_ballast": {1: 22, 2: 29},
-        "ref_feed": {1: (("0.5u", "49.1u"), 16), 2: (("0.5u", "40.5u"), 10)},
-        "decoupling_cap": "45u",
+        "ref_sink": 3,
+        # the stage's own segments: ballast places in series, segments in parallel in the last, base feed
+        "ref_ballast": {1: (23, 2), 2: (29, 1)},
+        "ref_feed": {1: 80, 2: 100},
+        "decoupling_cap": "36.5u",
         # two 58 um plates for each 10 pF, because MIM.g allows at most 5625 um2 a device
         "ref_cap": ("58u", 2),
         # (kind, (w, l), drain, gate, source[, bulk])
@@ -61,6 +62,8 @@ sizes = {
             ("pmos", ("1u", "20u"), "kick", "ngate", "start_top", "start_top"),
             ("nmos", ("4u", "1u"), "kick", "ngate", "base"),
             ("nmos", ("1u", "5u"), "pcasc", "kick", "base"),
+            ("nmos", ("1u", "2u"), "kick", "kick", "clamp_mid"),
+            ("nmos", ("1u", "2u"), "clamp_mid", "clamp_mid", "base"),
         ],
     },
 }
@@ -110,6 +113,7 @@ cap_pitch = 60.6                  # 58 um plates, TopMetal1 apart by more than 1
 cap_slots = [cap_pitch * k for k in range(5)]
 spine = (-8.0, -4.0)              # ground spine, Metal1 and Metal5
 feeds = 26.0                      # base feeds, left of the unit row
+feed_pitch = 1.4                  # base feed segments, also in the bias block's references
 bank = [4.0 + pitch * k for k in range(4)]   # replica resistor bank: dummy, replica b, replica a, dummy
 segment_gap = 1.6                 # between the bodies of a resistor string
 
@@ -348,7 +352,7 @@ def draw_replica(cell, name, size, levels):
     y = -6.43 - length
     top = (y + length + 0.13, y + length + 0.43)
     bottom = (y - 0.43, y - 0.13)
-    feed_x = [feeds + 1.4 * k for k in range(23)]
+    feed_x = [feeds + feed_pitch * k for k in range(23)]
     for x in feed_x:
         place(cell, "rppd", x, y, w=width, l=f"{length:g}u")
     for x in (feed_x[0], feed_x[-1]):
@@ -486,12 +490,12 @@ def draw_output_stage2(cell, size):
 # floorplan of the bias block: start-up, mirror row and decoupling above the channel, the rest below it
 channel_y = 72.0
 channel_nets = ["gnd", "base", "col2", "casc_col", "ngate", "pcasc", "pgate", "ref1_top", "ref2_top",
-                "ref1_col", "ref2_col", "bias1", "bias2", "vbias", "kick", "start_top"]
+                "ref1_col", "ref2_col", "bias1", "bias2", "vbias", "kick", "start_top", "clamp_mid"]
 lower_y = 8.0
 group_gap = 5.0
 mirror_pitch = 7.0
 ballast_per_column = 6
-feed_per_stack = 17
+feed_per_row = 27
 
 
 def gate_contact(cell, x, y, length, width, top=False):
@@ -572,8 +576,8 @@ def npn_pin(cell, x, y, side):
     return x, y + side * 1.75
 
 
-def npn_tapped(cell, channel, x, y, collector, base, emitter):
-    place(cell, "npn13G2", x, y, Nx=1)
+def npn_tapped(cell, channel, x, y, collector, base, emitter, nx=1):
+    place(cell, "npn13G2", x, y, Nx=nx)
     channel.tap(collector, *npn_pin(cell, x + 0.7, y, 1), bottom="Metal2")
     channel.tap(base, *npn_pin(cell, x - 0.7, y, -1), bottom="Metal2")
     channel.tap(emitter, x, y, bottom="Metal2")
@@ -682,73 +686,69 @@ def draw_cascodes(cell, size, channel, x, y):
     return x + 23.0
 
 
-def ballast_string(cell, width, lengths, x, top):
+def ballast_string(cell, width, lengths, x, top, parallel=1):
     """Columns of segments head to head, the first column under x going down and the next ones to its
-    right in turn. Returns the free end of the last segment, whether it is a lower head, and the
-    lowest point of the string."""
+    right in turn. The last segment gets parallel - 1 copies beside it, in the next columns with both
+    heads joined. Returns the free end of the last copy, whether it is a lower head, and the lowest
+    point of the string."""
+    row_pitch = um(lengths[0]) + segment_gap
     half = um(width) / 2 - 0.02
     columns = [lengths[k:k + ballast_per_column] for k in range(0, len(lengths), ballast_per_column)]
-    floor = top - sum(um(length) + segment_gap for length in columns[0]) + segment_gap
     strings = []
     for index, column in enumerate(columns):
         cx = x + index * (um(width) + 1.0)
-        if index % 2:
-            # odd columns run upward from the floor of the first
-            column = column[::-1]
-            y_top = floor + sum(um(length) + segment_gap for length in column) - segment_gap
-        else:
-            y_top = top
+        # odd columns run upward, so a short last one sits at the bottom
+        y_top = top - (ballast_per_column - len(column)) * row_pitch if index % 2 else top
         strings.append((cx, draw_string(cell, cx, y_top, width, column)))
     for index, ((cx, heads), (next_x, _)) in enumerate(zip(strings, strings[1:])):
         head = heads[-1] if index % 2 == 0 else heads[0]
         box(cell, "Metal1", cx - half, head[0], next_x + half, head[0] + 0.3)
     cx, heads = strings[-1]
     at_bottom = len(strings) % 2 == 1
-    end = heads[-1] if at_bottom else heads[0]
-    return cx, sum(end) / 2, at_bottom, strings[0][1][-1][0]
+    upper, lower = heads[-2:] if at_bottom else heads[:2]
+    for copy in range(1, parallel):
+        copy_x = cx + copy * (um(width) + 1.0)
+        draw_string(cell, copy_x, upper[1], width, lengths[-1:])
+        for head in (upper, lower):
+            box(cell, "Metal1", copy_x - um(width) - 1.0 - half, head[0], copy_x + half, head[1])
+    end = lower if at_bottom else upper
+    return cx + (parallel - 1) * (um(width) + 1.0), sum(end) / 2, at_bottom, strings[0][1][-1][0]
 
 
 def feed_string(cell, size, count, x, y):
-    """Segments along x, stacked upward and back and forth, from the first left head at (x, y). The
-    stack count is odd, so a full stack ends on its right head beside the next stack's start. Returns
-    the free end of the last segment."""
+    """Upright segments side by side in rows that run back and forth and stack upward, from the first
+    lower head at (x, y). A row holds an odd count, so a full row ends on its upper head below the
+    next row's start. Returns the free end of the last segment."""
     width, length = size
     length = um(length)
-    pitch = 1.5
-    stack_pitch = length + 1.6
-
-    def link(u1, v1, u2, v2):
-        box(cell, "Metal1", x + v1, y + u1, x + v2, y + u2)
-
+    row_pitch = length + segment_gap
     for index in range(count):
-        stack, place_in_stack = divmod(index, feed_per_stack)
-        row = place_in_stack if stack % 2 == 0 else feed_per_stack - 1 - place_in_stack
-        across = row * pitch - 0.25
-        along = stack * stack_pitch + 0.28
-        # mirrored about the diagonal, so the PCell's length runs along x
-        place(cell, "rppd", x + along, y + across, rotation=90, mirror=True, w=width, l=f"{length:g}u")
+        row, place_in_row = divmod(index, feed_per_row)
+        column = place_in_row if row % 2 == 0 else feed_per_row - 1 - place_in_row
+        left = x + column * feed_pitch - 0.25
+        bottom = y + row * row_pitch + 0.28
+        place(cell, "rppd", left, bottom, w=width, l=f"{length:g}u")
         if index == count - 1:
-            end = along + length + 0.28 if place_in_stack % 2 == 0 else along - 0.28
-            return x + end, y + across + 0.25
-        if place_in_stack == feed_per_stack - 1:
-            link(across + 0.02, along + length + 0.13, across + 0.48, along + stack_pitch - 0.13)
+            return left + 0.25, bottom + length + 0.28 if place_in_row % 2 == 0 else bottom - 0.28
+        if place_in_row == feed_per_row - 1:
+            box(cell, "Metal1", left + 0.02, bottom + length + 0.13, left + 0.48, bottom + row_pitch - 0.13)
             continue
-        step = pitch if stack % 2 == 0 else -pitch
-        head = along + length + 0.13 if place_in_stack % 2 == 0 else along - 0.43
-        link(min(across, across + step) + 0.02, head, max(across, across + step) + 0.48, head + 0.3)
+        step = feed_pitch if row % 2 == 0 else -feed_pitch
+        head = bottom + length + 0.13 if place_in_row % 2 == 0 else bottom - 0.43
+        box(cell, "Metal1", min(left, left + step) + 0.02, head, max(left, left + step) + 0.48, head + 0.3)
 
 
 def draw_reference(cell, size, channel, x, y, stage):
     """Reference of one stage: its cascode, follower and sink beside a stage unit, that is an npn13G2
-    with the stage's ballast segments under the emitter at the stage's spacing, and the base feed
-    turned along x."""
+    with the stage's ballast segments under the emitter and its base feed of the stage's base resistor
+    segments, each at the stage's spacing."""
     top, column, bias = f"ref{stage}_top", f"ref{stage}_col", f"bias{stage}"
     stage_size = sizes[f"lna_stage{stage}"]
 
     # cascode, follower and sink
     mos_tapped(cell, channel, "nmosHV", size["ref_cascode"], x, y - 4.0, top, "ngate", column)
     mos_tapped(cell, channel, "nmosHV", size["ref_follower"], x + 4.0, y - 4.0, "vbias", top, bias)
-    npn_tapped(cell, channel, x + 12.0, y, bias, "base", "gnd")
+    npn_tapped(cell, channel, x + 12.0, y, bias, "base", "gnd", size["ref_sink"])
     substrate_tie(cell, channel, x - 1.0, y - 9.0, 16.5, [x + 7.5])
 
     # stage unit
@@ -761,8 +761,8 @@ def draw_reference(cell, size, channel, x, y, stage):
     box(cell, "Metal2", x - 0.2, head - 0.35, x + 0.2, y + 0.2)
     via_stack(cell, "Metal1", "Metal2", x, head - 0.15, 1, 1)
     width, length = stage_size["ballast"]
-    lengths = [length] * size["ref_ballast"][stage]
-    end_x, end_y, at_bottom, lowest = ballast_string(cell, width, lengths, x, head)
+    places, parallel = size["ref_ballast"][stage]
+    end_x, end_y, at_bottom, lowest = ballast_string(cell, width, [length] * places, x, head, parallel)
     half = um(width) / 2
     tie = lowest - 2.2
     left, right = x - half - 1.0, end_x + half + 1.0
@@ -775,16 +775,17 @@ def draw_reference(cell, size, channel, x, y, stage):
         box(cell, "Metal1", end_x, end_y - 0.15, right - 0.4, end_y + 0.15)
         box(cell, "Metal1", right - 0.7, tie + 0.5, right - 0.4, end_y + 0.15)
 
-    # base feed, from the base pin to the bias output
-    feed, feeds = size["ref_feed"][stage]
+    # base feed, the stage's own base resistor segments from the base pin to the bias output
+    feed = stage_size["base_feed"]
+    feeds = size["ref_feed"][stage]
     feed_x = x + 4.25
+    rows = -(-feeds // feed_per_row)
+    assert y + rows * (um(feed[1]) + segment_gap) < channel_y - 1.0, "feed string reaches the channel"
     box(cell, "Metal1", x - 0.975, y - 1.26, feed_x + 0.23, y - 1.02)
     end_x, end_y = feed_string(cell, feed, feeds, feed_x, y - 1.11)
-    stacks = (feeds + feed_per_stack - 1) // feed_per_stack
-    assert y + 1.5 * min(feeds, feed_per_stack) < channel_y - 1.0, "feed string reaches the channel"
     channel.tap(bias, end_x, end_y)
     port(cell, "Metal1", bias, end_x, end_y)
-    return max(feed_x + stacks * (um(feed[1]) + 1.6), right) + 1.0
+    return max(feed_x + feed_per_row * feed_pitch, right) + 1.0
 
 
 def draw_startup(cell, size, channel, x, y):
