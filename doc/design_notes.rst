@@ -376,9 +376,9 @@ Floorplan
    which nothing below the channel uses.
 
 Start-up
-   The start-up devices sit apart at the left end, the nMOS over one substrate tie. The pMOS diode and
-   the pull device have n-wells of their own, tied to vbias and to start_top, as their bulks are in the
-   netlist.
+   The start-up devices sit apart at the left end, the nMOS (sense, kick and the two clamp diodes) over
+   one substrate tie. The pMOS diode and the pull device have n-wells of their own, tied to vbias and
+   to start_top, as their bulks are in the netlist.
 
 PTAT core
    The 36 npn13G2 units form a 6 by 6 array at a pitch of 6.7 by 7.5 um. The four small units sit at
@@ -397,13 +397,16 @@ Mirror row
 
 References
    Each reference is a stage unit, one npn13G2 (Nx = 1) with its ballast string directly under the
-   emitter at the stage's spacing, beside its nMOS cascode, its follower and its sink npn13G2. The
-   ballast is drawn from the stage's own segments (w = 4 um, l = 2.76 um in stage 1 and l = 2.14 um in
-   stage 2), which the script takes from the stage's entry of the size table, stacked head to head in
-   columns of six at the stage's 1.6 um gap. The base feed runs from the base pin along x in one stack
-   of segments. Its segments (w = 0.5 um, l = 49.1 um and l = 40.5 um) are longer than the stages'
-   base resistors (l = 9.6 um and l = 3.8 um), so the two match in sheet resistance but not in their
-   end resistance.
+   emitter, beside its nMOS cascode, its follower and its sink npn13G2 (Nx = 3, the 15 uA follower
+   load). The ballast is drawn from the stage's own segments (w = 4 um, l = 2.76 um in stage 1 and
+   l = 2.14 um in stage 2), which the script takes from the stage's entry of the size table, stacked
+   head to head in columns of six at the stage's 1.6 um gap. Stage 1's reference has 22 segments in
+   series and a last half segment of two in parallel. The second of the pair stands in a column of its
+   own beside the first, with both heads joined, and its foot goes down the free side to the substrate
+   tie. The base feed is the stage's own base resistor, 80 segments of 0.5 by 9.6 um for stage 1 and
+   100 of 0.5 by 3.8 um for stage 2, upright as in the stage's feed row and at its 1.4 um pitch, in
+   rows of 27 that run back and forth up towards the channel. The reference feed and the stage's base
+   resistors therefore match in sheet and in end resistance.
 
 .. list-table:: Ports (text labels on the metal's label layer)
    :header-rows: 1
@@ -472,9 +475,9 @@ CELL.wiring_fF of that run (extracted layout).
      - 52,196
      - 641
    * - bias
-     - 255.4 by 210.6
-     - 53,781
-     - 955
+     - 248.6 by 203.5
+     - 50,596
+     - 1,008
 
 Extracted capacitance
 ^^^^^^^^^^^^^^^^^^^^^
@@ -520,30 +523,32 @@ orders their plates, and the straps of the ballast strings, which return to emit
      - total (fF)
      - to gnd (fF)
    * - base
-     - 116.6
-     - 76.4
+     - 119.6
+     - 77.7
    * - ngate
-     - 133.4
-     - 17.7
+     - 133.5
+     - 17.3
    * - pgate
-     - 93.6
-     - 4.9
+     - 94.8
+     - 5.1
    * - ref1_top
-     - 102.0
-     - 43.9
+     - 102.2
+     - 44.0
    * - ref2_top
-     - 102.9
-     - 51.5
+     - 102.3
+     - 52.0
    * - bias1
-     - 40.7
-     - 23.8
+     - 41.9
+     - 23.7
    * - bias2
-     - 38.1
-     - 24.7
+     - 38.9
+     - 25.0
 
 Most of pgate's wiring capacitance (53 fF) is to vbias, from its gate line beside the source line of the
 mirror row, so it lies across the mirror devices' own gate-source capacitance. The wiring on ref1_top
-and ref2_top is 1% of their 10 pF, and on bias1 and bias2 1.3% of their 3 pF decoupling.
+and ref2_top is 1% of their 10 pF. On bias1 and bias2 it is 2% of the 2 pF decoupling, which sets the
+second pole of the reference loop with the follower, and about 10 fF of it couples to ref1_top and
+ref2_top, the follower gates.
 
 Block rows
 ^^^^^^^^^^
@@ -568,27 +573,27 @@ with both stages as the load and their collectors held where they sit at tt.
      - extracted tt / ss_hot / ff_cold
    * - stage 1 noise figure at its collector, 10 GHz
      - at most 3.7 dB
-     - 2.18 / 2.91 / 1.72 dB
-     - 2.28 / 3.09 / 1.80 dB
+     - 2.17 / 2.90 / 1.71 dB
+     - 2.27 / 3.08 / 1.79 dB
    * - stage 2 lowest voltage gain from col1 to rf_out, 9.5 to 10.5 GHz
      - at least 5.0 dB
-     - 7.23 / 6.20 / 7.90 dB
-     - 7.03 / 6.00 / 7.65 dB
+     - 7.23 / 6.16 / 7.90 dB
+     - 7.02 / 5.97 / 7.65 dB
    * - spread of either stage current over vbias 3.0 to 3.6 V
      - at most 2%
-     - 0.38 / 0.42 / 0.47%
-     - 0.38 / 0.42 / 0.47%
+     - 0.39 / 0.53 / 0.47%
+     - 0.39 / 0.53 / 0.47%
    * - S21 of the stage 2 testbench, lowest from 9.5 to 10.5 GHz (no row)
      -
-     - 20.91 / 17.22 / 21.65 dB
-     - 18.14 / 14.97 / 18.89 dB
+     - 20.91 / 17.19 / 21.68 dB
+     - 18.16 / 14.95 / 18.92 dB
 
 The schematic figures come from ``signoff sim signoff/snowlark_core.toml BENCH --corner
 tt,ss_hot,ff_cold --schematic --samples 0`` (stage1, stage2 and bias_spread testbenches), the extracted
 ones from ``signoff run signoff/snowlark_core.toml``, in which all three blocks are extracted. The
 extraction holds capacitance only, so these figures leave out the wire resistance, and the bias row,
-a dc one, gives the same figures on both. At vbias 3.3 V the stage currents are 2.43 and 3.04 mA at tt,
-2.91 and 3.62 mA at ss_hot and 2.10 and 2.63 mA at ff_cold.
+a dc one, gives the same figures on both. At vbias 3.3 V the stage currents are 2.48 and 3.03 mA at tt,
+2.95 and 3.60 mA at ss_hot and 2.15 and 2.63 mA at ff_cold.
 
 Layout failures
 ^^^^^^^^^^^^^^^
@@ -649,4 +654,4 @@ Mirror row implants
 Reference loop capacitors over the MIM area limit
    Each 10 pF reference loop capacitor (cap_cmim w = 82 um, l = 82 um) failed DRC with MIM.g, which
    allows at most 5625 um2 for one MIM device. Each is drawn as two 58 um plates in parallel (10.09 pF
-   against 10.09 pF), which LVS merges into one device.
+   against 10.09 pF), and the netlist now lists the same two plates.
