@@ -62,8 +62,6 @@ sizes = {
             ("pmos", ("1u", "20u"), "kick", "ngate", "start_top", "start_top"),
             ("nmos", ("4u", "1u"), "kick", "ngate", "base"),
             ("nmos", ("1u", "5u"), "pcasc", "kick", "base"),
-            ("nmos", ("1u", "2u"), "kick", "kick", "clamp_mid"),
-            ("nmos", ("1u", "2u"), "clamp_mid", "clamp_mid", "base"),
         ],
     },
 }
@@ -490,7 +488,7 @@ def draw_output_stage2(cell, size):
 # floorplan of the bias block: start-up, mirror row and decoupling above the channel, the rest below it
 channel_y = 72.0
 channel_nets = ["gnd", "base", "col2", "casc_col", "ngate", "pcasc", "pgate", "ref1_top", "ref2_top",
-                "ref1_col", "ref2_col", "bias1", "bias2", "vbias", "kick", "start_top", "clamp_mid"]
+                "ref1_col", "ref2_col", "bias1", "bias2", "vbias", "kick", "start_top"]
 lower_y = 8.0
 group_gap = 5.0
 mirror_pitch = 7.0
@@ -932,12 +930,17 @@ def draw_bias(name):
     channel = Channel(cell, channel_y, channel_nets)
     upper = channel_y + 1.4 * len(channel_nets) + 2.0
 
-    # above the channel, the decoupling capacitors at the right end
+    # above the channel, the decoupling capacitors flush with the right end of the plate row below
+    side, plates = size["ref_cap"]
+    right = 2 * plates * (um(side) + group_gap) - group_gap
     x = draw_startup(cell, size, channel, 0.0, upper + 4.5)
-    x = draw_mirror(cell, size, channel, x + group_gap, upper) + group_gap
+    end = draw_mirror(cell, size, channel, x + group_gap, upper)
+    decoupling = um(size["decoupling_cap"])
+    x = right - 2 * decoupling - group_gap
+    assert x > end + group_gap, "decoupling capacitors reach the mirror row"
     for net in ("bias1", "bias2"):
         capacitor(cell, channel, x, upper + 2.0, size["decoupling_cap"], net)
-        x += um(size["decoupling_cap"]) + group_gap
+        x += decoupling + group_gap
 
     # below the channel
     x = draw_core(cell, size, channel, 13.5, lower_y)
@@ -947,7 +950,6 @@ def draw_bias(name):
 
     # reference loop capacitors in a row under the rest; their straps rise over it on Metal5 and
     # TopMetal1, which nothing below the channel uses
-    side, plates = size["ref_cap"]
     x = 0.0
     for net in ("ref1_top", "ref2_top"):
         for _ in range(plates):
