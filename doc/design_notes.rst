@@ -370,14 +370,14 @@ Floorplan
    A channel of Metal4 tracks, one for each net, runs across the block, and every terminal reaches its
    track by a straight Metal3 run. The script refuses two runs of different nets that come closer than
    the Metal3 spacing. Above the channel sit the start-up group at the left end, the mirror row and the
-   two decoupling capacitors. Below it sit the PTAT core with its rppd pair, the nMOS cascodes with
+   two decoupling capacitors, which end flush with the plate row below (see Decoupling strap beside a
+   plate strap). Below it sit the PTAT core with its rppd pair, the nMOS cascodes with
    the cascode-gate branch, and the two references. The four plates of the reference loop capacitors
    form a row under everything else, and their straps rise to the channel on Metal5 and TopMetal1,
    which nothing below the channel uses.
 
 Start-up
-   The start-up devices sit apart at the left end, the nMOS (sense, kick and the two clamp diodes) over
-   one substrate tie. The pMOS diode and the pull device have n-wells of their own, tied to vbias and
+   The start-up devices sit apart at the left end, the sense and kick nMOS over one substrate tie. The pMOS diode and the pull device have n-wells of their own, tied to vbias and
    to start_top, as their bulks are in the netlist.
 
 PTAT core
@@ -475,9 +475,9 @@ CELL.wiring_fF of that run (extracted layout).
      - 52,196
      - 641
    * - bias
-     - 248.6 by 203.5
-     - 50,596
-     - 1,008
+     - 248.6 by 202.1
+     - 50,248
+     - 999
 
 Extracted capacitance
 ^^^^^^^^^^^^^^^^^^^^^
@@ -523,26 +523,26 @@ orders their plates, and the straps of the ballast strings, which return to emit
      - total (fF)
      - to gnd (fF)
    * - base
-     - 119.6
-     - 77.7
+     - 116.7
+     - 76.2
    * - ngate
-     - 133.5
-     - 17.3
+     - 132.4
+     - 17.2
    * - pgate
-     - 94.8
-     - 5.1
+     - 93.6
+     - 4.9
    * - ref1_top
-     - 102.2
-     - 44.0
+     - 102.0
+     - 43.9
    * - ref2_top
-     - 102.3
+     - 103.3
      - 52.0
    * - bias1
-     - 41.9
-     - 23.7
+     - 42.6
+     - 23.8
    * - bias2
-     - 38.9
-     - 25.0
+     - 40.0
+     - 25.6
 
 Most of pgate's wiring capacitance (53 fF) is to vbias, from its gate line beside the source line of the
 mirror row, so it lies across the mirror devices' own gate-source capacitance. The wiring on ref1_top
@@ -655,3 +655,9 @@ Reference loop capacitors over the MIM area limit
    Each 10 pF reference loop capacitor (cap_cmim w = 82 um, l = 82 um) failed DRC with MIM.g, which
    allows at most 5625 um2 for one MIM device. Each is drawn as two 58 um plates in parallel (10.09 pF
    against 10.09 pF), and the netlist now lists the same two plates.
+
+Decoupling strap beside a plate strap
+   With the decoupling capacitors placed right after the mirror row, the Metal5 ground strap of the
+   second one came down to the ground track 0.09 um beside the strap of a reference loop plate that
+   rises to the same track, and DRC failed with M5.b. The decoupling capacitors now end flush with the
+   right end of the plate row, so their straps lie well clear of the plate straps.
