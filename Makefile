@@ -1,7 +1,7 @@
 CONFIG := signoff/snowlark.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: sim test pytest signoff bursts review r1 r2 r3 r5 r6 plots touchstone layout layout-plot crossings testpin-budget
+.PHONY: sim test pytest signoff bursts review r1 r2 r3 r5 r6 plots touchstone layout layout-plot crossings testpin-budget gain-split
 
 sim:
 	$(SIM) sp --corner tt
@@ -62,6 +62,14 @@ r3:
 	$(SIM) testpin --corner tt,ss_hot --samples 300 --out build/review/r3 > build/review/r3.txt
 	python3 scripts/testpin_record.py build/review/r3/spec/testpin tt ss_hot \
 	  --run "$(SIM) testpin --corner tt,ss_hot --samples 300" > doc/records/r3_testpin.rst
+
+# band-minimum S21 with temperature, collector rail and process apart, outside ci
+gain-split:
+	mkdir -p build/review doc/records
+	$(SIM) sp --schematic --corner tt,ss_hot,ff_cold --samples 0 --at temp=-40,27,125 --at vdd=0.45,0.5,0.65 --out build/review/gain_split > build/review/gain_split.txt
+	$(RECORD) sp --title "Gain with temperature, collector rail and process apart" \
+	  --run "$(SIM) sp --schematic --corner tt,ss_hot,ff_cold --samples 0 --at temp=-40,27,125 --at vdd=0.45,0.5,0.65" \
+	  --figures s21_min_db f_peak_ghz s21_10g_db --drop mux= < build/review/gain_split.txt > doc/records/gain_split.rst
 
 testpin-budget:
 	mkdir -p build/budget doc/records

@@ -7,11 +7,13 @@ import sys
 LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>.*)$")
 
 
-def parse(text, bench):
+def parse(text, bench, drop=()):
     rows = []
     for line in text.splitlines():
         match = LINE.match(line.strip())
         if not match or match["bench"] != bench or "mismatch" in match["where"]:
+            continue
+        if any(word in match["where"] for word in drop):
             continue
         figures = {}
         for item in match["figures"].split(", "):
@@ -27,9 +29,11 @@ def main():
     parser.add_argument("--title", required=True)
     parser.add_argument("--run", required=True, help="the command that made the figures")
     parser.add_argument("--figures", nargs="+", required=True)
+    parser.add_argument("--drop", nargs="+", default=[], help="leave out the places that name any of these")
+    parser.add_argument("--source", default="the schematic", help="what was simulated")
     arguments = parser.parse_args()
 
-    rows = parse(sys.stdin.read(), arguments.bench)
+    rows = parse(sys.stdin.read(), arguments.bench, arguments.drop)
     if not rows:
         sys.exit(f"record.py: no figures of bench {arguments.bench} in the input")
     missing = [(where, name) for where, figures in rows for name in arguments.figures if name not in figures]
@@ -39,7 +43,7 @@ def main():
     print(arguments.title)
     print("=" * len(arguments.title))
     print()
-    print(f"Made by ``{arguments.run}`` on the schematic.")
+    print(f"Made by ``{arguments.run}`` on {arguments.source}.")
     print()
     print(".. list-table::")
     print("   :header-rows: 1")
