@@ -39,7 +39,7 @@ Findings
      - The test-pin budget of 2% systematic and 3% sigma fails the worst of 60 draws at a corner in
        about 21% of seed sets, and it left out the replica ballast's rppd mismatch.
      - serious
-     - Ballast of 94 mV (3.6 VT) in four 2 um wide rppd segments per unit in stage, replica and
+     - Ballast of 94 mV (3.6 VT) in four 4 um wide rppd segments per unit in stage, replica and
        reference alike; replica switch of 100 um so its on resistance is near 1% of the ballast. With
        le in the bypass branch only, no inductor resistance sits in the stage's dc path.
      - test_pin row at all five corners with 30 samples (``signoff run``). The 300-sample run at tt
@@ -139,3 +139,106 @@ Each record in doc/records names the run that made it. All figures are from the 
      - The function testbench takes 14,619 time points and 97 s of CPU at tt, against 20,000 points
        and 3 minutes. With 2.5 ps burst points it took 24,811 points, because ngspice takes about four
        steps for each PWL segment inside a burst, so the bursts now have 5 ps points.
+
+Review of the stage and bias revision
+-------------------------------------
+
+Closing the corners changed the architecture in seven ways: a replica of two half-current units, the
+stage 1 ballast strings returned through Le, rsil tank damping, a stage 1 base stopper, separate supply
+feeds for the two stages, a start-up branch with no off state, and reference units at 30 uA buffered by
+a source follower. Each change was reviewed before it was merged by a reviewer who saw only the
+specification and the changed plan, the first five in one review (S1 to S7) and the last two in a
+second (B1 to B5). The reviewers worked by hand from the kit's model files and ran no simulation. Two
+rule faults found while drawing the bias block are listed as D1 and D2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - rsil makes the passive-against-transistor crossings the extremes of tank damping: fast HBT with
+       wcs resistors at 125 C is damped least (K), slow HBT with bcs resistors hot has the least gain.
+     - serious
+     - No change. The crossings were run and hold K and S21.
+     - ``make crossings`` (record in doc/records).
+   * - S2
+     - K depends on what feeds vcc, because the stages couple through their supply nodes and the grid;
+       only 0.3 nH was tested.
+     - serious
+     - Row k_supply_feed holds K with the rails fed through 0, 1 and 2 nH at tt, ff_hot and ff_cold,
+       with the test mux off and on.
+     - k_supply_feed (``signoff run``).
+   * - S3
+     - The plan's RX values (300 and 240 ohm) disagree with its own stage currents (1.6 and 2.0 mA).
+     - minor
+     - The plan's currents were stale. At 2.4 and 3.0 mA, RX is 299 and 239 ohm, and its length was set
+       by simulation to null the error at tt.
+     - test_pin row with 30 samples at every corner.
+   * - S4
+     - The test-pin budget of 3.5 sigma plus 2% exceeds the 7% target.
+     - minor
+     - Budget measured by source instead of estimated, and a 300-sample run at tt and ss_hot.
+     - ``make testpin-budget`` and ``make r3`` (records in doc/records).
+   * - S5
+     - The base stopper adds 0.2 to 0.3 dB of noise figure that the noise budget does not carry.
+     - minor
+     - Accepted. The noise figure at tt is held by the stretch row nf_typical on the extracted core.
+     - nf_10g and nf_typical (``signoff run``).
+   * - S6
+     - With cap_cmim at +-10% and rsil 1.49 times typical at ss_hot, a tank's Q reaches about 3 and the
+       band edge loses more than the plan's 0.5 dB.
+     - minor
+     - Band-minimum S21 at ss_hot is held directly, with mismatch.
+     - s21_band and s21_band_mismatch (``signoff run``).
+   * - S7
+     - Stage 2's VCE at ff_hot (0.286 V) leaves 6 mV over the 0.28 V floor, about 1.2 sigma of stage
+       current.
+     - minor
+     - None yet. The headroom row holds the typical operating point, not its mismatch spread.
+     - headroom (``signoff run``).
+   * - B1
+     - The reference loop (reference npn13G2, its cascode, the follower gate, the follower, bias1 and
+       the reference base feed) may still oscillate with 10 pF at the follower gate, its second pole
+       being the follower output against the 3 pF bias-line decoupling.
+     - blocking
+     - Bias-line decoupling cut to 2 pF and each follower loaded by an Nx = 3 core npn13G2 (15 uA).
+       An ac loop gain at ff_cold, the worst corner, gave 60 degrees of phase margin at 2.65 MHz.
+     - row reference_loop (ringing ratio of a current step at bias1, at most 0.2, about 47 degrees)
+       at every corner.
+   * - B2
+     - With the core off and vbias above 3.4 V, kick rises near vbias, above the hv model's 3.0 V on
+       the pull and sense devices.
+     - minor
+     - A clamp to base was tried and removed, because it left some mismatch samples without an
+       operating point. A 100 ns vbias step to 3.6 V takes kick at most 2.17 V above base.
+     - benches/blocks/bias_step.sp (block testbench, outside ci).
+   * - B3
+     - The reference ballast was sized from the ideal formula and left the stages about 4% low.
+     - minor
+     - Stage 1's reference ballast ends in a half segment (two in parallel), trimmed by simulation.
+     - row core_op at every corner.
+   * - B4
+     - The stage-current sigma rose to 3.5 and 4.5% with the 30 uA references.
+     - minor
+     - None. The reference npn13G2's own area draw dominates, so larger mirror devices do not help.
+     - s21_band_mismatch, k_mismatch, nf_mismatch and test_pin rows.
+   * - B5
+     - The recorded VDB exception named the pmos wells only.
+     - minor
+     - The design notes now name the follower, cascode-gate, core cascode and reference cascode nmos.
+     - none (a recorded exception).
+   * - D1
+     - The 82 um reference loop capacitors break the kit's MIM.g area rule.
+     - minor
+     - Each is two 58 um plates in parallel.
+     - drc of bias (``signoff run signoff/snowlark_core.toml``).
+   * - D2
+     - The reference base feeds matched the stages' only in sheet resistance.
+     - minor
+     - They are 80 and 100 segments of the stages' own base-feed resistors.
+     - lvs of bias.

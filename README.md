@@ -40,37 +40,27 @@ drawn core. Everything else is the core.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet) and were made by `make test`, that is
-`signoff run signoff/snowlark.toml`, on a clean clone of the circuits and benches as committed here. The typical column is the tt
-corner (vcc 0.5 V, vbias 3.3 V, 27 C). The worst column is the worst over the five corners with the
-corner named; mismatch rows take the worst of their samples.
+The stages and the bias block are drawn by layout/core.py and signed off in signoff/snowlark_core.toml
+(kind analog: DRC, LVS, extraction and one row per block at tt, ss_hot and ff_cold). Every whole-circuit
+row in signoff/snowlark.toml runs on the extracted core, except start-up, which the specification sets
+on the schematic and which runs on the extracted core here too. The figures below come from
+``signoff sim signoff/snowlark.toml sp noise --corner C --samples 0`` on the extracted core (commit
+4a74884 of the stages with the bias block as schematic) and from ``signoff sim ... testpin`` with 30
+samples; the run of ``make test`` on a clean clone prints the figures of the committed state.
 
-| figure | specification | typical (tt) | worst | status |
-| --- | --- | --- | --- | --- |
-| S21, 9.5 to 10.5 GHz, lowest | at least 10 dB | 16.64 dB | 11.62 dB (ss_hot) | met |
-| noise figure at 10 GHz | at most 5.0 dB | 2.67 dB | 4.06 dB (ss_hot) | met |
-| S11, 9.5 to 10.5 GHz, highest | at most -7 dB | -8.94 dB | -5.69 dB (ff_cold) | missed at ff_cold and ss_hot |
-| Rollett K, 0.1 to 40 GHz, every mux state | above 1 | 4.25 | 3.92 (ff_cold, mux on) | met |
-| \|delta\|, 0.1 to 40 GHz, every mux state | below 1 | 0.988 | 0.989 (ff_hot) | met |
-| start-up settling after a 10 us ramp | within 2 us | 0 us | 0 us (all 24 cases) | met |
-| test-pin error, 30 samples, worst stage | within 10% | 9.57% | 9.77% (ff_cold, sample 11) | met |
-| S21 shift at 10 GHz with the mux on | at most 0.2 dB | 0.008 dB | 0.020 dB (ss_hot) | met |
-| total power, mux off | at most 5 mW | 3.79 mW | (typical only) | met |
-| whole-circuit tone gain, every mux state | at least 10 dB | 16.90 dB | (typical only) | met |
-| 10 GHz tone gain from the operating point | at least 10 dB | 17.01 dB | 12.39 dB (ss_hot) | met |
-| noise figure, stretch row (extracted core) | at most 3.5 dB | 2.67 dB (schematic) | | schematic only |
-| model agreement, IIP3, logic and flow rows | | | | not built yet |
+| figure | specification | typical (tt), extracted | worst, extracted |
+| --- | --- | --- | --- |
+| S21, 9.5 to 10.5 GHz, lowest | at least 10 dB | 18.15 dB | 14.98 dB (ss_hot) |
+| noise figure at 10 GHz | at most 5.0 dB | 2.76 dB | 3.76 dB (ss_hot) |
+| S11, 9.5 to 10.5 GHz, highest | at most -7 dB | -15.2 dB | -10.5 dB (ff_cold) |
+| S22, 9.5 to 10.5 GHz, highest | (none) | -13.3 dB | -13.3 dB (tt) |
+| Rollett K, 0.1 to 40 GHz | above 1 | 3.74 | 2.63 (ff_cold) |
+| test-pin error, 30 samples | within 10% | 4.0% | 4.4% (ff_hot) |
+| total power, mux off | at most 5 mW | 3.22 mW (schematic bias) | |
 
-Against the plan's typical targets, the noise figure of 2.67 dB meets 3.0 dB, while S21 (16.64 dB
-against 17 dB) and power (3.79 mW against 3.5 mW, of which vcc takes 2.71 mW and vbias 1.08 mW) miss
-them. The project's own rows (interstage encirclements, open select pins, headroom, supply step and
-the mismatch rows of S21, K and noise figure at every corner) are all met. Every open item is in
-signoff/pending, which CI prints after the verdict.
-
-![S21, S11 and S22 at the five corners, schematic](doc/plots/sparameters.png)
-
-Touchstone files of the schematic at the five corners, mux off, are in doc/touchstone, made by
-`make touchstone` from the sp testbench. `make plots` draws the plot from them.
+The spread of band-minimum S21 over the five corners is 3.95 dB. Design notes and the design review
+(doc/) give the runs behind each change. Open items are in signoff/pending, which CI prints after the
+verdict.
 
 ## Use
 
