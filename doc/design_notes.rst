@@ -391,16 +391,72 @@ Function testbench over its point budget
    takes about four steps for each PWL segment at 10 GHz. The bursts now have 5 ps points, and the run
    takes 14,619 points and 97 s of CPU (``make r6``). The gain it reads moved by 0.05 dB.
 
-S11 over the corners
+Input match and degeneration
+----------------------------
+
+Stage 1 is matched by a series resonance of Cin, Lg, the base stopper and the device's input, with Le
+setting the real part. The first circuit returned each unit's ballast string to gnd and took Le into
+the bypass branch only, so at 10 GHz the 20 strings (39 ohm in parallel) stood across Le. The emitter
+then showed 4.7 + j12.7 ohm instead of j15 ohm, the input's real part was 24 to 33 ohm over the band
+and the corners, and its Q near 5.6, so the narrow dip moved out of the band at ff_cold and ss_hot.
+The strings now run from the emitters to the emit pin, bypassed there by 20 pF, and Le carries the
+stage's DC current to gnd, as the plan's block diagram shows. With the first cut's match the real
+part rose to 33 to 51 ohm and S11 at tt from -8.9 to -13.8 dB, and after retuning the match stays
+below -10 dB at every corner. The 20 pF keeps the strings' corner near 0.2 GHz, so Le alone
+degenerates the stage in the band. Replica 1 carries 20 times Le's DC resistance in its emitter, because
+Le now carries the stage's current (see Replica and test pin).
+
+S11 was the row left open by the first circuit. Its three recorded attempts are: Lg and Le re-tuned
+(first circuit, failed at ff_cold and ss_hot), a base-emitter capacitor (made K negative), and the
+strings returned through Le (met).
+
+Gain over temperature and process
+---------------------------------
+
+``make gain-split`` sweeps temperature and the collector rail at the tt, ss and ff process corners on
+the schematic. On the first circuit (``signoff sim signoff/snowlark.toml sp --corner C --samples 0 --at
+temp=T --at vdd=V``) band-minimum S21 fell by 2.2 dB from tt to ss at 27 C, by 2.9 to 3.2 dB from -40
+to 125 C at every process, and by 0.5 dB from vcc 0.5 to 0.45 V at 125 C, and the peak of S21 moved from
+10.1 to 8.9 GHz. gm stays flat over temperature, since the stage current is PTAT. Raising every stage
+current by 11% (the PTAT resistor 10% shorter) raised S21 at 125 C by only 0.35 dB, against 0.6 dB at
+-40 C, because at 125 C with VCE near 0.3 V the base-collector junction sits further into forward bias
+and fT, not gm, sets the gain. A steeper current slope would also take VCE below 0.28 V at ff_hot. The
+bias current therefore keeps its PTAT slope.
+
+The tanks' damping resistors are rsil instead of rppd. rsil has a temperature coefficient of
++3100 ppm/K and moves by 14% with the resistor corner, so a tank is loaded less when hot and at wcs,
+where the stage has the least gain, and more when cold and at bcs. With the first sizing this moved
+the worst corner from 14.0 to 15.3 dB and ff_cold from 21.2 to 19.6 dB on the schematic. The damping
+resistors carry no DC (each has its own 5 pF dc block), so they do not enter the test pin.
+
+Stability
+---------
+
+With the strings no longer across Le, the input's loss near 3.6 GHz is small, and below the
+interstage tank's resonance the collector load is inductive, so the Miller feedback cancels much of the
+input's real part. At ff_hot, where rsil loads the tanks least, K fell to 0.66 at 3.6 GHz. It depends on
+the supply nodes as well: the two stages couple through their damping resistors, vcc and the grid.
+Without a base stopper K at ff_hot was 0.66 with 3.3 ohm feeds on both supply nodes, 0.90 with 5 ohm
+on stage 1 only and 1.29 with 5 ohm on both. Stage 1 therefore has a base stopper of about 5 ohm (rppd
+w = 40 um, l = 0.5 um) between the base pin and the bases, with the base feed on the device side,
+and a 5 ohm supply feed, while stage 2 keeps 3.3 ohm for its VCE. K at ff_hot is then 1.99 on the
+schematic and 1.82 over 10 mismatch samples, and the stopper costs 0.3 dB of noise figure at tt.
+The row k_supply_feed holds K with the rails fed through 0, 1 and 2 nH, since K depends on the feed.
+
+Replica and test pin
 --------------------
 
-S11 meets -7 dB at tt (-8.94 dB), ss_cold and ff_hot but reaches -5.69 dB at ff_cold and -5.88 dB at
-ss_hot (``signoff run``, schematic). The input match of stage 1 is a series resonance of Lg, Cin and the
-base, whose real part depends on the Miller feedback and so on the stage gain, and the caps move by
-10% at bcs and wcs. Two attempts are recorded so far. Re-tuning Lg from 1.8 to 2.0 nH and Le from 0.24
-to 0.35 nH (with the stage 1 damping at 63 to 82 ohm) traded S11 at tt between -6.2 and -9.3 dB against
-S21, and did not bring ff_cold and ss_hot below -7 dB. A base-emitter capacitor for a lower input q made
-K negative (see above). The row stays open for corner closure.
+Each replica is two unit npn13G2 instances inside its stage's array, one either side of the centre,
+each at half a stage unit's current, so the 10% area draw of each instance is averaged over two. A
+unit at half current has a VBE lower by VT ln 2, so each replica unit's emitter has two ballast strings
+and an rppd rx = 2 VT ln 2 / I_unit (299 ohm in stage 1, 239 ohm in stage 2 at 27 C). I_unit is VT ln 8
+over the PTAT resistor times a mirror ratio, so rx is a fixed multiple of an rppd value and tracks the
+ballast over process and temperature. rx's length was set by simulation to null the error at tt
+(l = 4.8 um and 3.86 um). The two bases join and are fed through 20 base-feed segments, which carry the
+base current of one whole unit, as the stage's base feed carries 20. Replica 1 adds an rppd of 20 times
+Le's DC resistance (23.5 ohm at 0.187 nH) after its two emitters join. The collectors go straight to
+test_out, whose forced vcc sits 15 to 20 mV above the stage's collector, while the replica's emitter
+sits VT ln 2 higher, so the replica's VCE is within 5 mV of its stage's.
 
 Layout
 ------
