@@ -1,7 +1,7 @@
 CONFIG := signoff/snowlark.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: sim test pytest signoff bursts review r1 r2 r3 r5 r6 plots touchstone layout layout-plot crossings testpin-budget gain-split
+.PHONY: sim test pytest signoff bursts review r1 r2 r3 r5 r6 plots touchstone layout layout-plot crossings testpin-budget gain-split characteristics
 
 sim:
 	$(SIM) sp --corner tt
@@ -59,7 +59,7 @@ r2:
 
 r3:
 	mkdir -p build/review doc/records
-	$(SIM) testpin --corner tt,ss_hot --samples 300 --out build/review/r3 > build/review/r3.txt
+	-$(SIM) testpin --corner tt,ss_hot --samples 300 --out build/review/r3 > build/review/r3.txt
 	python3 scripts/testpin_record.py build/review/r3/spec/testpin tt ss_hot \
 	  --run "$(SIM) testpin --corner tt,ss_hot --samples 300" > doc/records/r3_testpin.rst
 
@@ -78,27 +78,30 @@ testpin-budget:
 # each block's shortest bench at the range crossings, outside ci
 CROSSINGS := ss_cold ff_hot xpass_wcs_hot xpass_wcs_cold xpass_bcs_hot xpass_bcs_cold
 crossings:
+	bash scripts/crossings.sh build/review/crossings doc/records/crossings.rst $(CROSSINGS)
+
+# datasheet characteristics at every corner, extracted core, outside ci
+characteristics:
 	mkdir -p build/review doc/records
-	for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml sp noise oppoint testpin opensel --schematic --corner $$corner --samples 0 --out build/review/crossings_$$corner || exit 1; \
-	done > build/review/crossings.txt
-	( $(RECORD) sp --title "Range crossings, S-parameters" --run "signoff sim benches/crossings.toml sp --corner CORNER" \
-	    --figures s21_min_db s11_max_db s22_max_db k_min delta_max encirclements < build/review/crossings.txt && echo && \
-	  $(RECORD) noise --title "Range crossings, noise figure" --run "signoff sim benches/crossings.toml noise --corner CORNER" \
-	    --figures nf_db < build/review/crossings.txt && echo && \
-	  $(RECORD) oppoint --title "Range crossings, operating points" --run "signoff sim benches/crossings.toml oppoint --corner CORNER" \
-	    --figures vce_min stage1_ma stage2_ma < build/review/crossings.txt && echo && \
-	  $(RECORD) testpin --title "Range crossings, test pin" --run "signoff sim benches/crossings.toml testpin --corner CORNER" \
-	    --figures err1_pct err2_pct < build/review/crossings.txt && echo && \
-	  $(RECORD) opensel --title "Range crossings, open select pins" --run "signoff sim benches/crossings.toml opensel --corner CORNER" \
-	    --figures en_max_v < build/review/crossings.txt ) > doc/records/crossings.rst
+	for corner in $(CORNERS); do \
+	  $(SIM) sp noise power mux --corner $$corner --samples 0 --out build/review/characteristics_$$corner || exit 1; \
+	done > build/review/characteristics.txt
+	( $(RECORD) sp --title "Characteristics, S-parameters" --run "$(SIM) sp --corner CORNER --samples 0, at each corner" \
+	    --figures s21_min_db s21_10g_db f_peak_ghz s11_max_db s22_max_db k_min delta_max --drop = \
+	    --source "the extracted core" < build/review/characteristics.txt && echo && \
+	  $(RECORD) noise --title "Characteristics, noise figure at 10 GHz" --run "$(SIM) noise --corner CORNER --samples 0" \
+	    --figures nf_db --source "the extracted core" < build/review/characteristics.txt && echo && \
+	  $(RECORD) power --title "Characteristics, power with the test mux off" --run "$(SIM) power --corner CORNER --samples 0" \
+	    --figures total_mw vcc_mw vbias_mw vdig_mw --source "the extracted core" < build/review/characteristics.txt && echo && \
+	  $(RECORD) mux --title "Characteristics, S21 shift with the test mux on" --run "$(SIM) mux --corner CORNER --samples 0" \
+	    --figures s21_shift_db --source "the extracted core" < build/review/characteristics.txt ) > doc/records/characteristics.rst
 
 r5:
 	mkdir -p build/review doc/records
 	for corner in $(CORNERS); do $(SIM) oppoint --corner $$corner || exit 1; done > build/review/r5.txt
 	$(RECORD) oppoint --title "Operating points" --run "$(SIM) oppoint --corner CORNER, at each corner" \
 	  --figures stage1_vce stage1_vbc stage2_vce stage2_vbc replica1_vce replica1_vbc replica2_vce replica2_vbc \
-	  stage1_ma stage2_ma < build/review/r5.txt > doc/records/r5_operating_points.rst
+	  stage1_ma stage2_ma --source "the extracted core" < build/review/r5.txt > doc/records/r5_operating_points.rst
 
 r6:
 	mkdir -p build/review doc/records

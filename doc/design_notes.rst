@@ -29,9 +29,9 @@ pole of the reference loop (see Reference loop stability). The base feed of a re
 from the stage's own base resistors (80 of w = 0.5 um, l = 9.6 um in stage 1 and 100 of w = 0.5 um,
 l = 3.8 um in stage 2), so it matches them by construction. gm = IC / VT therefore follows a current
 that is proportional to absolute temperature and divided by an rppd value, and stays flat from -40 to
-125 C. Each replica is one more unit
-of its stage, with its base fed through 20 base-resistor units in series and its emitter through one
-ballast and an sg13_lv switch.
+125 C. Each replica is two units inside its stage's row at half a unit's current, with their bases
+fed through 20 base-resistor units in series and their emitters through their own ballast strings and
+an sg13_lv switch (see Replica and test pin).
 
 Unit currents are 120 uA in stage 1 and 150 uA in stage 2 at 27 C. At 80 and 100 uA (the first plan)
 fT at VCE 0.4 V is near 75 GHz and the gain at ss_hot fell to 8 dB, so the currents were raised. fT is

@@ -15,13 +15,26 @@ def read_samples(folder, corner):
     if not runs:
         sys.exit(f"testpin_record.py: no samples of {corner} in {folder}")
     values = []
+    failed = []
     for run in runs:
         log = run / "run.log"
-        found = dict(FIGURE.findall(log.read_text())) if log.exists() else {}
+        if not log.exists():
+            sys.exit(f"testpin_record.py: {log} is missing")
+        found = dict(FIGURE.findall(log.read_text()))
         if set(found) != {"err1_pct", "err2_pct"}:
-            sys.exit(f"testpin_record.py: {log} lacks err1_pct or err2_pct")
+            failed.append((run.name, first_error(log)))
+            continue
         values.append((float(found["err1_pct"]), float(found["err2_pct"])))
-    return np.array(values)
+    if not values:
+        sys.exit(f"testpin_record.py: no sample of {corner} printed err1_pct and err2_pct")
+    return np.array(values), failed
+
+
+def first_error(log):
+    for line in log.read_text(errors="replace").splitlines():
+        if "error" in line.lower() or "too small" in line:
+            return line.strip()
+    return "no figures and no error line"
 
 
 def main():
@@ -35,16 +48,18 @@ def main():
     print(title)
     print("=" * len(title))
     print()
-    print(f"Made by ``{arguments.run}`` on the schematic. The error is 20 times the test_out current over the")
+    print(f"Made by ``{arguments.run}`` on the extracted core. The error is 20 times the test_out current over the")
     print("selected stage's current, less one. The limit of the specification is 10% at every sample.")
     print()
     print(".. list-table::")
     print("   :header-rows: 1")
     print()
-    for heading in ["corner", "samples", "stage 1 mean / sigma (%)", "stage 2 mean / sigma (%)", "worst (%)", "beyond 8%", "beyond 10%"]:
+    for heading in ["corner", "samples", "stage 1 mean / sigma (%)", "stage 2 mean / sigma (%)", "worst (%)", "beyond 8%", "beyond 10%", "failed"]:
         print(f"   {'*' if heading == 'corner' else ' '} - {heading}")
+    failures = []
     for corner in arguments.corners:
-        values = read_samples(arguments.folder, corner)
+        values, failed = read_samples(arguments.folder, corner)
+        failures += failed
         worst = np.abs(values).max()
         print(f"   * - {corner}")
         print(f"     - {len(values)}")
@@ -53,6 +68,13 @@ def main():
         print(f"     - {worst:.2f}")
         print(f"     - {int((np.abs(values) > 8).any(axis=1).sum())}")
         print(f"     - {int((np.abs(values) > 10).any(axis=1).sum())}")
+        print(f"     - {len(failed)}")
+    if failures:
+        print()
+        print("Samples that printed no error, with the first error line of their log:")
+        print()
+        for name, line in failures:
+            print(f"- {name}: ``{line}``")
 
 
 if __name__ == "__main__":
