@@ -1,7 +1,7 @@
 CONFIG := signoff/snowlark.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: sim test pytest signoff bursts review r1 r2 r3 r5 r6 plots touchstone layout layout-plot crossings testpin-budget gain-split
+.PHONY: sim test pytest logic flow signoff bursts review r1 r2 r3 r5 r6 plots touchstone layout layout-plot crossings testpin-budget gain-split
 
 sim:
 	$(SIM) sp --corner tt
@@ -12,6 +12,13 @@ test: pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
+
+# test-mux decoder: Icarus testbench, and the OpenROAD flow that renews cells/testsel.sp
+logic:
+	bash benches/logic.sh
+
+flow:
+	bash flow/flow.sh --update
 
 # every configuration, then the open items
 signoff: layout

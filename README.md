@@ -62,26 +62,60 @@ The spread of band-minimum S21 over the five corners is 3.95 dB. Design notes an
 (doc/) give the runs behind each change. Open items are in signoff/pending, which CI prints after the
 verdict.
 
+## Test-mux logic
+
+The select decoder is rtl/testsel.sv. It asserts en1 for test_sel 01 and en2 for 10, and neither for 00
+and 11. The pull-downs that read open pins as 00 are the transistor cell selpull, outside the
+synthesised logic.
+
+flow/flow.sh runs the stock OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2) on the decoder in
+build/flow, or in the sign-off run's own folder. It repairs at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners and times the routed design with its extracted wires at both, setup
+and hold, with a 5% derate. The decoder has no clock, so flow/constraint.sdc bounds test_sel to en1
+and en2 with a 10 ns virtual clock. The flow puts a buffer on every port, so the routed netlist has
+two nor2b cells and four buffers. `make flow` copies that netlist to flow/testsel_final.v and generates
+cells/testsel.sp from it (snowlark/netlist.py), which every whole-circuit bench then simulates. Run
+by signoff, the flow fails if either committed file differs from its own result.
+
+benches/logic.sh runs the testbench benches/logic/testsel_tb.sv in Icarus Verilog on the RTL and on
+flow/testsel_final.v with the kit's cell models. It checks every code and every change between two
+codes in both orders against a reference decode, and counts unknown outputs from power-up, with both
+pins left to the pull-downs, onward. `make logic` runs it.
+
+| figure | specification | result | command |
+| --- | --- | --- | --- |
+| testbench failures, RTL and netlist | 0 | 0 | `signoff sim signoff/snowlark.toml logic` |
+| unknown outputs, RTL and netlist | 0 | 0 | `signoff sim signoff/snowlark.toml logic` |
+| worst slack, slow corner | at least 0 | 0.342 ns (hold) | `signoff sim signoff/snowlark.toml flow` |
+| worst slack, fast corner | at least 0 | 0.154 ns (hold) | `signoff sim signoff/snowlark.toml flow` |
+| detailed-route violations | 0 | 0 | `signoff sim signoff/snowlark.toml flow` |
+
+The flow took 37 to 50 s of wall time on this machine with two cores.
+
 ## Use
 
-`make sim` prints the typical S-parameters, noise figure and power. `make test` is what CI runs: the
-pytest tests of the measurement code, then `signoff run` on every configuration in signoff/, then the
-open items in signoff/pending. `make review` writes the review records in doc/records (outside CI, about
+`make sim` prints the typical S-parameters, noise figure and power. `make logic` and `make flow` run the
+decoder's testbench and its flow outside signoff. `make test` is what CI runs: the pytest tests of the
+measurement code, then `signoff run` on every configuration in signoff/, then the open items in
+signoff/pending. `make review` writes the review records in doc/records (outside CI, about
 half an hour).
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT
 (its OSDI models are loaded by the sign-off tool), Python 3 with numpy, scipy, scikit-rf and pytest
-(requirements.txt), and `signoff`, the project's sign-off tool. `signoff` judges every row of the
-specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+(requirements.txt), Icarus Verilog 12 or later, OpenROAD-flow-scripts with its openroad and yosys
+(found through $FLOW_HOME, /opt/orfs/flow by default), and `signoff`, the project's sign-off tool.
+`signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is listed in signoff/pending.
 
 ## Layout of the repository
 
 | path | contents |
 | --- | --- |
-| cells/ | one hand-written subcircuit a block |
-| benches/ | ngspice testbenches of the sign-off configuration; benches/blocks holds block testbenches run outside it |
-| snowlark/ | measurement code (S-parameters, K, noise figure, tone gain, settling) run as the benches' post scripts |
+| cells/ | one subcircuit a block, hand-written except testsel.sp, which the flow generates |
+| rtl/ | SystemVerilog of the test-mux decoder |
+| flow/ | the decoder's OpenROAD flow script, its settings and constraints, and its routed netlist |
+| benches/ | ngspice testbenches of the sign-off configuration and the decoder's Icarus testbench (benches/logic); benches/blocks holds block testbenches run outside it |
+| snowlark/ | measurement code (S-parameters, K, noise figure, tone gain, settling, flow figures) run as the benches' post scripts, and the netlist generator |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | pytest tests, their inputs (tests/cases) and the planted faults (tests/faults) |
 | scripts/ | generators and review-record helpers |
