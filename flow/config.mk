@@ -14,6 +14,8 @@ export DIE_AREA = 0 0 100 100
 export CORE_AREA = 17.5 17.5 82.5 82.5
 export PLACE_DENSITY = 0.3
 
+# no registers, so nothing to repair after the tree stage
 export SKIP_CTS_REPAIR_TIMING = 1
-export USE_FILL = 0
+
+# fillers without the platform's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
