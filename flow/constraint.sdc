@@ -1,7 +1,7 @@
 current_design testsel
 
 # test_sel is static, so the decode only has to settle well inside the 100 ns that the function
-# testbench leaves between a select step and its tone burst; the virtual clock gives it a tenth of that
+# testbench leaves between a select step and its tone burst. The virtual clock allows a tenth of that.
 set select_period 10.0
 create_clock -name select -period $select_period
 
