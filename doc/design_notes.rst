@@ -443,6 +443,21 @@ and a 5 ohm supply feed, while stage 2 keeps 3.3 ohm for its VCE. K at ff_hot is
 schematic and 1.82 over 10 mismatch samples, and the stopper costs 0.3 dB of noise figure at tt.
 The row k_supply_feed holds K with the rails fed through 0, 1 and 2 nH, since K depends on the feed.
 
+Stability of the bare schematic
+   The netlists lost their estimated wire loads when the core was drawn, and the match was then retuned
+   against the extracted stages. Run without any wiring capacitance, the schematic has K of -0.32 at
+   ff_hot near 4 GHz, where \|S11\| reaches 1.004 (``make crossings``, schematic), while the extracted
+   core gives 2.79 at the same corner (``signoff sim`` of the sp testbench at ff_hot, extracted). The
+   input is nearly lossless at 4 GHz, so the small negative resistance that the Miller feedback of an
+   inductive collector load gives decides K, and the extracted base bus damps it. Added to the bare
+   schematic, 34 fF from base_q to gnd (the extracted figure) gave K of 1.33, 12 fF from base_q to
+   emit_dc 1.06, and 221 fF from emit to gnd 0.03. Three design changes were simulated at ff_hot on the
+   bare schematic: a base stopper of 8 ohm (w = 25 um) gave 0.21, stage 1 damping of l = 8 um gave
+   0.52, and both, with the stopper at 10 ohm (w = 20 um), 1.45, at a cost of 1.7 dB of S21 at 10 GHz
+   and about 0.3 dB of noise figure. These runs used ``signoff sim`` on a copy of the configuration with
+   one K row and the edited sizes. The drawn core is stable with margin, so the sizes stay, and the
+   specification's stability row on the schematic is held open in signoff/pending with this figure.
+
 Replica and test pin
 --------------------
 
