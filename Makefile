@@ -1,7 +1,7 @@
 CONFIG := signoff/snowlark.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: sim test pytest signoff bursts review r1 r2 r3 r5 r6 plots touchstone layout layout-plot crossings testpin-budget gain-split
+.PHONY: sim test pytest signoff bursts review r1 r2 r3 r5 r6 plots touchstone layout layout-plot crossings testpin-budget gain-split model-sweep twotone
 
 sim:
 	$(SIM) sp --corner tt
@@ -122,3 +122,24 @@ touchstone:
 	  test -s build/signoff/snowlark.sim.sp/spec/sp/$$corner/sp.s2p || exit 1; \
 	  ( echo "! snowlark S-parameters at corner $$corner, schematic, test mux off, made by make touchstone"; \
 	    cat build/signoff/snowlark.sim.sp/spec/sp/$$corner/sp.s2p ) > doc/touchstone/snowlark_$$corner.s2p; done
+
+# model over temperature and collector rail at every corner, with transistor points at tt, outside ci
+model-sweep: layout
+	mkdir -p build/review doc/records doc/plots
+	( for corner in $(CORNERS); do $(SIM) model --corner $$corner --out build/review/model_$$corner || exit 1; done; \
+	  $(SIM) model --corner tt --at temp=-40,27,125 --at vdd=0.45,0.65 --out build/review/model_points ) > build/review/model_sweep.txt 2>&1 || \
+	  { ( echo "Model sweep"; echo "==========="; echo; echo "Failed: $(SIM) model at each corner and at tt points, see build/review/model_sweep.txt." ) > doc/records/model_sweep.rst; exit 1; }
+	python3 scripts/model_sweep.py build/review --curves build/review/model_sweep.json \
+	  --run "$(SIM) model --corner CORNER at each corner, and $(SIM) model --corner tt --at temp=-40,27,125 --at vdd=0.45,0.65" \
+	  > doc/records/model_sweep.rst
+	python3 scripts/plot_model_sweep.py build/review/model_sweep.json doc/plots/model_sweep.png
+
+# two-tone transient of the whole extracted circuit at tt against the model's IIP3, outside ci
+TWOTONE := signoff sim benches/records.toml twotone --corner tt --samples 0 --at ptone=-40,-35,-30
+twotone: layout
+	mkdir -p build/review doc/records
+	$(TWOTONE) --out build/review/twotone > build/review/twotone.txt 2>&1 || \
+	  { ( echo "Two-tone intercept"; echo "=================="; echo; echo "Failed: $(TWOTONE), see build/review/twotone.txt." ) > doc/records/twotone.rst; exit 1; }
+	$(SIM) model --corner tt --out build/review/twotone_model > build/review/twotone_model.txt
+	python3 scripts/twotone_record.py build/review/twotone.txt build/review/twotone_model/spec/model/tt/figures.json \
+	  --run "$(TWOTONE); $(SIM) model --corner tt" > doc/records/twotone.rst

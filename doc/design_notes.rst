@@ -458,6 +458,145 @@ Le's DC resistance (23.5 ohm at 0.187 nH) after its two emitters join. The colle
 test_out, whose forced vcc sits 15 to 20 mV above the stage's collector, while the replica's emitter
 sits VT ln 2 higher, so the replica's VCE is within 5 mV of its stage's.
 
+Model
+-----
+
+The model (snowlark/model.py, run by the model testbench, ``python3 -m snowlark.modelbench``) gives S21,
+noise figure and IIP3 at 10 GHz at any temperature from -40 to 125 C and collector rail from 0.45 to
+0.65 V. It is fitted at each corner's own point from block simulations of the extracted stages, which the
+testbench runs itself at that corner through the sign-off header and netlist. The same testbench also
+simulates the whole circuit (the deck of the sp testbench at 10 GHz alone) and prints the absolute
+difference of the two S21 figures as s21_err_db.
+
+Block data
+^^^^^^^^^^
+
+The stages are cut at the interstage. Stage 1 runs with its input match and lumped inductors into 50 ohm
+at its collector, stage 2 from 50 ohm at its input through its output match into 50 ohm, each on its own
+rails, and the bias block feeds both as in the circuit. The inductor and output shunt values are read
+from cells/snowlark.sp and cells/snowlark_core.sp, so the model sees the circuit's own values. The
+operating point of this deck gives the bias-line voltages, and a second deck holds the bias lines at
+them, because every new operating point of the self-biased block costs 2.5 s of gmin stepping. The
+second deck gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - data
+     - how
+   * - 5 by 5 impedance matrix of each stage at 10 GHz
+     - ac test currents at port 1, port 2, base to emitter and collector to emitter of the 20 units, and
+       across the rsil tank damping, with both ports in 50 ohm
+   * - emitter feedback at 10 MHz and 20 GHz
+     - base-emitter voltage left by a test current beside the collector current
+   * - noise parameters (Fmin, Rn, Yopt)
+     - .noise with silent source resistors of 50, 100 and 25 ohm and 50 plus and minus j40 ohm, fitted as
+       F Gs = Fmin Gs + Rn abs(Ys)^2 - 2 Rn (Gs Gopt + Bs Bopt) + Rn abs(Yopt)^2
+   * - hybrid pi of one unit (gm, gpi, cpi, cmu, go)
+     - Y at 10 GHz of one npn13G2 at the stage's own VBE and VCE, with both raised by 10 mV (for tf) and
+       with VCE lowered by 10 mV (for the slopes against VBC)
+   * - g1, g2, g3
+     - dc sweep of the bias line, a fifth-order fit of Ic against the units' own VBE within 15 mV of the bias
+   * - rsil resistance
+     - operating point of one rsil of the stage's size
+
+Equations
+^^^^^^^^^
+
+The PTAT law gives each stage current as Ic = Ic0 (T / T0) R(T0) / R(T), with rppd's TC1 of 170 ppm/K
+and TC2 of 0.4 ppm/K2, so gm = Ic / VT follows 1 / R(T). VBE follows the npn13G2 card's saturation
+current (EA = 1.056 eV, XIS = 2.30), the ballast drop goes as T, and the collector sits below the rail by
+the feed drops times the current ratio. tf goes as T^0.7 as in the card, so cpi moves by tf gm. The base
+current follows the card's IBEI law (EAIE = 1.056 eV, XII = 3.30, NEI = 1.066). The forward base-collector
+junction injects against a saturation current that moves with temperature as the base-emitter one
+does, so the saturation terms of gm, gpi, cpi and go follow VCE / VT. cmu follows VBC against the
+junction's built-in potential (0.558 V at 27 C, moved with temperature as ni does). The changes of the
+hybrid pi of 20 units and of rsil (TC1 of 3100 ppm/K) are connected across the internal ports of the
+measured impedance matrix, Z' = (I + Z Y)^-1 Z, and S = 2 Z' / 50 - I at the outer ports.
+
+The two stages are cascaded as scikit-rf noisy networks. The noise temperatures (Fmin - 1 and Rn) scale
+with absolute temperature, since the shot noise at a fixed gm and the thermal noise of the losses both
+go as kT, and Yopt is held.
+
+IIP3 comes from the power series of each stage's Ic against VBE, in the feedback form of a single
+nonlinear transconductance in a linear network. With Zcl the base-emitter voltage that a current beside
+the collector current leaves, K3 = g3 - 2 g2^2 (2/3 Zcl(10 MHz) + 1/3 Zcl(20 GHz)), and the base-emitter
+amplitude at the intercept is v^2 = 4/3 g1 / (abs(K3) abs(1 - g1 Zcl(10 GHz))). The source power follows
+from the base-emitter voltage per source emf in the impedance matrix. Stage 2 is driven from stage 1's
+output impedance, and 1 / IIP3 = 1 / IIP3_1 + G1 / IIP3_2 with G1 stage 1's available gain. The power
+series scales as Ic / VT^n with temperature. Self-heating follows the dc sweep, so the third-order term
+includes a little thermal feedback that the tones do not see. The base current's own nonlinearity and
+the nonlinear capacitances are left out.
+
+Results
+^^^^^^^
+
+From ``signoff sim -j 2 signoff/snowlark.toml model --corner C`` at each corner (extracted stages and
+bias block, model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 model / whole circuit (dB)
+     - error (dB)
+     - noise figure (dB)
+     - IIP3 (dBm)
+     - lowest S21 over the range (dB)
+     - CPU (s)
+   * - tt
+     - 18.96 / 18.88
+     - 0.09
+     - 2.74
+     - -18.7
+     - 18.06
+     - 16
+   * - ss_hot
+     - 15.95 / 15.87
+     - 0.08
+     - 3.75
+     - -13.6
+     - 15.95
+     - 27
+   * - ff_cold
+     - 19.50 / 19.41
+     - 0.09
+     - 2.23
+     - -21.5
+     - 19.25
+     - 14
+   * - ss_cold
+     - 16.65 / 16.60
+     - 0.06
+     - 2.57
+     - -19.8
+     - 16.65
+     - 11
+   * - ff_hot
+     - 19.87 / 19.73
+     - 0.14
+     - 3.13
+     - -16.3
+     - 19.35
+     - 20
+
+The noise figure agrees with the noise testbench (2.76 dB at tt and 3.76 dB at ss_hot, extracted). The
+specification's stretch IIP3 of -12 dBm is not met at any corner. Stage 1 alone reaches -8.7 dBm at tt,
+and stage 2, driven through 9.5 dB of available gain, sets the cascade.
+
+The model fitted at tt was compared with the whole circuit at tt at -40, 27 and 125 C and rails of 0.45
+and 0.65 V (``signoff sim -j 2 signoff/snowlark.toml model --corner tt --at temp=-40,27,125 --at
+vdd=0.45,0.65``). The S21 error is within 0.33 dB except at -40 C and 0.65 V (+0.60 dB) and at 125 C and
+0.45 V (+1.16 dB), where the model is optimistic. Put the true unit cmu in the model at 125 C and 0.45 V
+and the error falls to 0.3 dB, so the base-collector capacitance law is the weak part. Linear slopes in
+VCE / VT first gave +2.10 dB there, and with the built-in potential's temperature law for cmu +1.16 dB.
+The gain_range row (lowest model S21 over the range at the corner's process, at least 10 dB) keeps more
+than 5 dB of margin at every corner, which covers this error.
+
+The planted fault tests/faults/lc1_value.patch enters Lc1 as 0.05 nH, and the model's S21 at ss_hot
+falls to -6.6 dB (whole circuit -6.5 dB), which fails gain_range. A tenfold Le was tried first, but it
+raised S21 at 10 GHz at tt and ss_hot and was not caught.
+
 Layout
 ------
 

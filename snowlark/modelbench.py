@@ -440,6 +440,7 @@ def main(argv=None):
         for name, value in figures.items():
             if not np.isfinite(value):
                 raise DataError(f"{name} is {value}")
+        (folder / "figures.json").write_text(json.dumps({name: float(value) for name, value in figures.items()}))
     except (DataError, OSError, np.linalg.LinAlgError) as error:
         print(f"snowlark.modelbench: {error}", file=sys.stderr)
         return 1

@@ -69,6 +69,25 @@ def post_tone(folder, arguments):
         return {"gain_db": waves.transducer_gain_db(time, emf, out, arguments.f0, start, stop)}
 
 
+def post_twotone(folder, arguments):
+    time, emf, out = read_transient(folder / "twotone.txt")
+    low, high = arguments.f0, arguments.f0 + arguments.spacing
+    with about("twotone.txt"):
+        source = waves.tone_amplitude(time, emf, low, arguments.start, arguments.stop)
+        if source == 0:
+            raise DataError("the source has no component at the first tone")
+        fundamental = [waves.tone_amplitude(time, out, frequency, arguments.start, arguments.stop)
+                       for frequency in (low, high)]
+        products = [waves.tone_amplitude(time, out, frequency, arguments.start, arguments.stop)
+                    for frequency in (2 * low - high, 2 * high - low)]
+
+    # available power of a tone from 50 ohm, output powers into the 50 ohm load
+    pin = 10 * np.log10((source / 2) ** 2 / (2 * 50) / 1e-3)
+    pout = 10 * np.log10(min(fundamental) ** 2 / (2 * 50) / 1e-3)
+    im3 = 10 * np.log10(max(products) ** 2 / (2 * 50) / 1e-3)
+    return {"pin_dbm": pin, "pout_dbm": pout, "im3_dbm": im3, "iip3_dbm": pin + (pout - im3) / 2}
+
+
 def post_function(folder, arguments):
     if not arguments.burst:
         raise DataError("no --burst T1:T2 given")
@@ -123,6 +142,7 @@ KINDS = {
     "noise": post_noise,
     "tone": post_tone,
     "function": post_function,
+    "twotone": post_twotone,
     "startup": post_startup,
 }
 
@@ -146,6 +166,11 @@ def parser():
     tone.add_argument("--f0", type=float, default=10e9)
     tone.add_argument("--start", type=float)
     tone.add_argument("--stop", type=float)
+    twotone = kinds.add_parser("twotone", parents=[common], help="twotone.txt")
+    twotone.add_argument("--f0", type=float, default=10e9)
+    twotone.add_argument("--spacing", type=float, default=100e6)
+    twotone.add_argument("--start", type=float, required=True)
+    twotone.add_argument("--stop", type=float, required=True)
     function = kinds.add_parser("function", parents=[common], help="function.txt")
     function.add_argument("--f0", type=float, default=10e9)
     function.add_argument("--burst", type=burst, action="append", default=[])

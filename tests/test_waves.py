@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -143,3 +145,35 @@ def test_operating_point_as_ngspice_writes_it(cases, tmp_path, run_post):
                 [time, np.full_like(time, 1e-3), np.full_like(time, 5e-4)])
     code, figures, _ = run_post("startup", tmp_path)
     assert code == 0 and figures == {"settle_us": 0}
+
+
+def twotone_case(folder, swap=False):
+    time = np.linspace(0, 12e-9, 4801)
+    amplitude, gain, product = 0.01, 5.0, 0.02
+    emf = amplitude * (np.sin(2 * np.pi * 10e9 * time) + np.sin(2 * np.pi * 10.1e9 * time))
+    lower, upper = (product, product / 4) if not swap else (product / 4, product)
+    out = (gain * amplitude / 2 * (np.sin(2 * np.pi * 10e9 * time) + np.sin(2 * np.pi * 10.1e9 * time))
+           + lower * np.sin(2 * np.pi * 9.9e9 * time) + upper * np.cos(2 * np.pi * 10.2e9 * time))
+    write_table(Path(folder) / "twotone.txt", ["time", "v(emf)", "v(rf_out)"], [time, emf, out])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_twotone_intercept(swap, tmp_path, run_post):
+    twotone_case(tmp_path, swap)
+    code, figures, _ = run_post("twotone", tmp_path, "--start", "2e-9", "--stop", "12e-9")
+    assert code == 0
+    # 5 mV of available tone, 25 mV out, 20 mV of the larger product, each across 50 ohm
+    pin = 10 * np.log10(0.005 ** 2 / 100 / 1e-3)
+    pout = 10 * np.log10(0.025 ** 2 / 100 / 1e-3)
+    im3 = 10 * np.log10(0.02 ** 2 / 100 / 1e-3)
+    assert figures["pin_dbm"] == pytest.approx(pin, abs=0.01)
+    assert figures["im3_dbm"] == pytest.approx(im3, abs=0.01)
+    assert figures["iip3_dbm"] == pytest.approx(pin + (pout - im3) / 2, abs=0.01)
+
+
+def test_twotone_truncated(tmp_path, run_post):
+    twotone_case(tmp_path)
+    text = (tmp_path / "twotone.txt").read_text()
+    (tmp_path / "twotone.txt").write_text(text[: len(text) // 2])
+    code, _, _ = run_post("twotone", tmp_path, "--start", "2e-9", "--stop", "12e-9")
+    assert code != 0
