@@ -582,7 +582,7 @@ bias block, model):
 
 The noise figure agrees with the noise testbench (2.76 dB at tt and 3.76 dB at ss_hot, extracted). The
 specification's stretch IIP3 of -12 dBm is not met at any corner. Stage 1 alone reaches -8.7 dBm at tt,
-and stage 2, driven through 9.5 dB of available gain, sets the cascade.
+and stage 2, driven through 7.0 dB of stage 1 available gain, sets the cascade.
 
 The model fitted at tt was compared with the whole circuit at tt at -40, 27 and 125 C and rails of 0.45
 and 0.65 V (``signoff sim -j 2 signoff/snowlark.toml model --corner tt --at temp=-40,27,125 --at
