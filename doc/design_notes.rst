@@ -593,8 +593,17 @@ VCE / VT first gave +2.10 dB there, and with the built-in potential's temperatur
 The gain_range row (lowest model S21 over the range at the corner's process, at least 10 dB) keeps more
 than 5 dB of margin at every corner, which covers this error.
 
+A two-tone transient of the whole circuit at tt (10.0 and 10.1 GHz, -40, -35 and -30 dBm a tone, ``make
+twotone``) gives -18.7 dBm from lines of slope 1 and 3 through the points, the same as the model. The
+fitted slopes are 0.86 and 2.55, so the -30 dBm point already compresses, and the -40 dBm point alone
+gives -19.3 dBm. The model's curves over temperature and rail at every corner are in the record of
+``make model-sweep`` and in doc/plots/model_sweep.png.
+
 The planted fault tests/faults/lc1_value.patch enters Lc1 as 0.05 nH, and the model's S21 at ss_hot
-falls to -6.6 dB (whole circuit -6.5 dB), which fails gain_range. A tenfold Le was tried first, but it
+falls to -6.6 dB (whole circuit -6.5 dB), which fails gain_range. In the patched copy of ``signoff run
+signoff/snowlark.toml --only faults`` the row read -5.1 (tt), -6.6 (ss_hot), -4.2 (ff_cold), -6.3
+(ss_cold) and -4.1 dB (ff_hot). That run was stopped during its clean pass of the whole specification,
+so its verdict was not reached. A tenfold Le was tried first, but it
 raised S21 at 10 GHz at tt and ss_hot and was not caught.
 
 Layout
