@@ -1,5 +1,6 @@
 CONFIG := signoff/snowlark.toml
-SIM := signoff sim -j 2 $(CONFIG)
+JOBS ?= 2
+SIM := signoff sim -j $(JOBS) $(CONFIG)
 
 .PHONY: sim test pytest logic flow signoff bursts review r1 r2 r3 r5 r6 plots touchstone layout layout-plot crossings testpin-budget gain-split characteristics model-sweep twotone
 
@@ -145,7 +146,7 @@ model-sweep: layout
 	python3 scripts/plot_model_sweep.py build/review/model_sweep.json doc/plots/model_sweep.png
 
 # two-tone transient of the whole extracted circuit at tt against the model's IIP3, outside ci
-TWOTONE := signoff sim -j 2 benches/records.toml twotone --corner tt --samples 0 --at ptone=-40,-35,-30
+TWOTONE := signoff sim -j $(JOBS) benches/records.toml twotone --corner tt --samples 0 --at ptone=-40,-35,-30
 twotone: layout
 	mkdir -p build/review doc/records
 	$(TWOTONE) --out build/review/twotone > build/review/twotone.txt 2>&1 || \

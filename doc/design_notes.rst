@@ -599,6 +599,17 @@ The noise figure agrees with the noise testbench (2.76 dB at tt and 3.76 dB at s
 specification's stretch IIP3 of -12 dBm is not met at any corner. Stage 1 alone reaches -8.7 dBm at tt,
 and stage 2, driven through 7.0 dB of stage 1 available gain, sets the cascade.
 
+The worst corner is ff_cold, where the model gives -21.5 dBm at 19.4 dB of gain, an output intercept
+near -2 dBm. Meeting -12 dBm there at the same gain needs an output intercept of +7.4 dBm (5.5 mW). Stage
+2 carries 2.65 mA at ff_cold, and its collector can swing about 0.3 V before the base-collector junction
+takes the peaks, so it can deliver about 0.4 mW (-4 dBm) of linear output, and a class-A stage rarely
+holds its intercept more than 10 dB above that. The stretch row therefore needs both less gain and more
+stage 2 current. The gain spread over the corners is 4.4 dB, so with 1 dB of margin at ss_hot the gain
+at ff_cold could fall to about 15.4 dB, and the output intercept would then still have to be +3.4 dBm,
+about twice the stage 2 current. The power limit leaves room for 3 mA more on vcc (1.5 mW), but such a
+stage 2 has not been designed or simulated, and the row stays open in signoff/pending with the model's
+figure.
+
 The model fitted at tt was compared with the whole circuit at tt at -40, 27 and 125 C and rails of 0.45
 and 0.65 V (``signoff sim -j 2 signoff/snowlark.toml model --corner tt --at temp=-40,27,125 --at
 vdd=0.45,0.65``). The S21 error is within 0.33 dB except at -40 C and 0.65 V (+0.60 dB) and at 125 C and
