@@ -16,8 +16,9 @@ rload rf_out 0 50
 vtick tick 0 dc 0 pulse(0 1 1m 10n 10n 40n 100n)
 rtick tick 0 1k
 
-* gear stops with "timestep too small" as the core restarts from a dead rail, trap runs through
-.option method=trap reltol=1e-4
+* gear: on the extracted core at ss_cold, trap stopped with "timestep too small" at 0.71 ms in a stage 1
+* unit as the core came on
+.option method=gear maxord=2 reltol=1e-4
 .save l.xdut.xlc1.l1#branch l.xdut.xlc2.l1#branch
 .control
 set wr_singlescale

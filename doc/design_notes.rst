@@ -183,7 +183,8 @@ Start-up transient stopped at -40 C
    core came on, since kick held pgate at base and every mirror device then conducted hard as soon as
    the cascodes turned on. The kick device now pulls the cascode gate pcasc, whose diode (w = 2 um,
    l = 4 um) limits the start-up current. The 1 ms ramp also needs time steps of at most 0.2 us, and
-   the ramp and brown-out testbenches use trapezoidal integration, with which the restart runs through.
+   the brown-out testbench uses trapezoidal integration, with which the restart runs through (see Slow
+   ramp stopped on the extracted core for the ramp testbench).
 
 Reference starved by the stage base currents
    The first 30 uA reference units took the stage's base current (20 units at 1/beta) from their own
@@ -230,6 +231,15 @@ Reference ballast from the ideal formula
    segments in parallel) added to stage 1 gives 1.001 and left stage 2 as it was. Removing a half
    segment had moved stage 1 the wrong way, to 0.959.
 
+Slow ramp stopped on the extracted core
+   With trapezoidal integration and time steps of at most 0.2 us, the 1 ms ramp at ss_cold on the
+   extracted core stopped with "timestep too small" at 0.71 ms in a stage 1 unit, as the core came on,
+   although the schematic had run through. Two changes were simulated at ss_cold and ff_hot (``signoff
+   sim signoff/snowlark.toml ramp --corner C`` in copies of the project, extracted): steps of at most
+   0.1 us with trap gave 0 us at both corners (220 s and 141 s), and gear integration of order 2 with
+   0.2 us steps gave 0 us at both (146 s and 76 s). A larger iteration limit alone (itl4 = 100) stopped
+   at the same point. The ramp testbench now uses gear, and the brown-out testbench keeps trap.
+
 MIM plate above the kit's area limit
    The 10 pF gate capacitor was one 82 um plate, above the kit's 5625 um2 per MIM device. It is two
    58 um plates in parallel (10.09 pF).
@@ -262,7 +272,7 @@ No testbench uses a nodeset. The start-up figures below are from the schematic.
      - 0.40 us at ss, -40 C, 3.0 V, 0 us at every other combination
      - ``signoff sim signoff/snowlark.toml startup --corner C`` for tt, ss_hot and ff_cold
    * - 1 ms ramp of both rails, settling after the ramp
-     - 0 us at ss_cold and ff_hot
+     - 0 us at ss_cold and ff_hot, schematic and extracted
      - ``signoff sim signoff/snowlark.toml ramp --corner C``
    * - vbias brown-out to 1.5, 0.8 and 0 V for 30 us, settling after the 1 us rising edge
      - 0, 1.47 and 1.29 us at ss_cold, 0, 0 and 0.36 us at ff_hot, 0, 0.89 and 0.72 us at tt
