@@ -74,10 +74,12 @@ r3:
 # band-minimum S21 with temperature, collector rail and process apart, outside ci
 gain-split:
 	mkdir -p build/review doc/records
-	$(SIM) sp --schematic --corner tt,ss_hot,ff_cold --samples 0 --at temp=-40,27,125 --at vdd=0.45,0.5,0.65 --out build/review/gain_split > build/review/gain_split.txt
-	$(RECORD) sp --title "Gain with temperature, collector rail and process apart" \
+	-$(SIM) sp --schematic --corner tt,ss_hot,ff_cold --samples 0 --at temp=-40,27,125 --at vdd=0.45,0.5,0.65 --out build/review/gain_split > build/review/gain_split.txt
+	( $(RECORD) sp --title "Gain with temperature, collector rail and process apart" \
 	  --run "$(SIM) sp --schematic --corner tt,ss_hot,ff_cold --samples 0 --at temp=-40,27,125 --at vdd=0.45,0.5,0.65" \
-	  --figures s21_min_db f_peak_ghz s21_10g_db --drop mux= < build/review/gain_split.txt > doc/records/gain_split.rst
+	  --figures s21_min_db f_peak_ghz s21_10g_db k_min --drop mux= < build/review/gain_split.txt && echo && \
+	  echo "Rows missed in this run:" && echo && \
+	  { grep "missed" build/review/gain_split.txt | sed 's/^/- /' || echo "None."; } ) > doc/records/gain_split.rst
 
 testpin-budget:
 	mkdir -p build/budget doc/records
