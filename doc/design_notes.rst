@@ -42,22 +42,49 @@ Stage-current spread
 
 Both stages copy one PTAT current, so core mismatch moves both gains together. The core is built from
 4 small units against 32 large ones, because one small unit alone would give the PTAT current a sigma
-near 5%. With 30 mismatch samples at tt the stage currents have a sigma of 3.9% (stage 1, 2.26 to
-2.63 mA) and 3.9% (stage 2, 2.84 to 3.29 mA) over the 28 samples whose operating point converged, from
-``signoff sim signoff/snowlark.toml oppoint --corner tt --samples 30 --schematic``. With the earlier
-120 and 150 uA reference units the same run gave 3.1% and 3.0%. Mirror devices of four times the area
-in the 30 uA reference units left the spread unchanged, because the reference npn13G2 itself
-dominates: its 10% area sigma moves its base voltage by VT times 0.1 (2.6 mV), which is 2.2% of a stage
-current against the stage unit's VT plus 94 mV. Larger mirror devices are therefore not used. A
-reference of two npn13G2 would lower this by a factor of 1.4 and has not been tried. The rows that hold S21, K and the noise figure with 10
-mismatch samples at every corner gave a worst S21 of 11.24 dB at ss_hot with the earlier reference
-units, 0.38 dB below the same corner without mismatch, and have not been run on the 30 uA units.
+near 5%. Each reference unit is one npn13G2, whose 10% area sigma moves its base voltage by VT times
+0.1 (2.6 mV), about 2.2% of a stage current against a unit's VT plus its 94 mV ballast drop. Larger
+mirror devices left the spread unchanged, because the reference npn13G2 dominates, and a reference of
+two npn13G2 has not been tried.
 
-The test-pin error without mismatch is -0.5% (stage 1) and -0.7% (stage 2) at tt. With 30 samples its
-sigma is 2.5 to 3.0%, close to the 2.2% that 10% of npn13G2 area and a 94 mV ballast predict, and the
-worst sample reads 9.8% at ff_cold against the 10% limit. Widening the ballast segments from 2 to 4 um
-left the spread unchanged, so the npn13G2 area dominates. More margin needs a larger ballast drop or a
-replica of two units, both of which cost headroom or area, and comes with corner closure.
+The test pin reads a replica of two half-current units against its stage of 20 (see Replica and test
+pin), so the error is set by the replica's own area mismatch against the averaged stage. The budget
+below gives the sigma of each stage's error at tt with mismatch on one group of devices at a time
+(``make testpin-budget``, 30 samples a group, schematic). The rows add in quadrature to 1.48% and 1.35%,
+against 1.37% and 1.41% from all devices together on the extracted core (``make r3``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - stage 1 sigma (%)
+     - stage 2 sigma (%)
+   * - replica npn13G2 area
+     - 1.35
+     - 1.09
+   * - stage npn13G2 area
+     - 0.36
+     - 0.66
+   * - ballast, compensation and base-feed rppd, stage and replica
+     - 0.11
+     - 0.11
+   * - replica switch
+     - 0.00
+     - 0.00
+   * - bias block (a common shift of replica and stage)
+     - 0.47
+     - 0.45
+
+The systematic part, the error without mismatch, lies between -0.79% and +0.36% over the five corners
+(``signoff sim signoff/snowlark.toml testpin --corner C --samples 0``, extracted). It is largest at
+ff_cold (-0.54% and -0.79%) and includes the base-current drop. The replica's base feed carries one unit's base
+current through 20 base-feed segments, as the stage's feed carries 20 units' current through one, so
+the drops match at any beta, and the error at ss_hot, where beta is lowest, is +0.17% and +0.36%. The
+kit draws npn13G2 mismatch as area alone, so beta mismatch is not modelled apart from it.
+
+Over 300 samples the worst error is 4.73% at tt and 4.25% at ss_hot, with no sample beyond 8% and
+none failed (``make r3``, extracted). The worst of 30 samples at each corner is in the test_pin row of
+``make test``.
 
 Model limits
 ------------
