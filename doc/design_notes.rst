@@ -100,8 +100,8 @@ must be confirmed by measurement, as the dissertation found for its own saturate
 Operating points
 ----------------
 
-Made by ``make r5`` (``signoff sim signoff/snowlark.toml oppoint`` at each corner, schematic). VBC is
-positive when the base-collector junction is forward. Replica figures are taken with that replica
+Made by ``make r5`` (``signoff sim signoff/snowlark.toml oppoint`` at each corner, extracted core). VBC
+is positive when the base-collector junction is forward. Replica figures are taken with that replica
 selected and test_out held at vcc.
 
 .. list-table::
@@ -114,34 +114,34 @@ selected and test_out held at vcc.
      - replica 2 VCE / VBC (V)
      - stage 1 / stage 2 current (mA)
    * - tt
-     - 0.382 / 0.414
-     - 0.376 / 0.427
-     - 0.385 / 0.412
-     - 0.379 / 0.424
+     - 0.379 / 0.418
+     - 0.380 / 0.424
+     - 0.381 / 0.396
+     - 0.384 / 0.399
      - 2.44 / 3.04
    * - ss_hot
-     - 0.297 / 0.420
-     - 0.291 / 0.435
-     - 0.299 / 0.418
-     - 0.292 / 0.434
-     - 2.91 / 3.61
+     - 0.293 / 0.424
+     - 0.295 / 0.431
+     - 0.292 / 0.397
+     - 0.297 / 0.400
+     - 2.90 / 3.60
    * - ff_cold
-     - 0.556 / 0.293
-     - 0.550 / 0.304
-     - 0.559 / 0.290
-     - 0.554 / 0.301
+     - 0.553 / 0.296
+     - 0.553 / 0.302
+     - 0.557 / 0.277
+     - 0.559 / 0.280
      - 2.11 / 2.65
    * - ss_cold
-     - 0.361 / 0.497
-     - 0.357 / 0.506
-     - 0.362 / 0.495
-     - 0.358 / 0.505
-     - 1.71 / 2.13
+     - 0.358 / 0.499
+     - 0.359 / 0.504
+     - 0.359 / 0.483
+     - 0.361 / 0.485
+     - 1.72 / 2.13
    * - ff_hot
-     - 0.290 / 0.414
-     - 0.281 / 0.433
-     - 0.294 / 0.410
-     - 0.286 / 0.427
+     - 0.285 / 0.420
+     - 0.285 / 0.429
+     - 0.288 / 0.388
+     - 0.293 / 0.393
      - 3.59 / 4.49
 
 Design failures

@@ -1,7 +1,7 @@
 Operating points
 ================
 
-Made by ``signoff sim signoff/snowlark.toml oppoint --corner CORNER, at each corner`` on the schematic.
+Made by ``signoff sim -j 4 signoff/snowlark.toml oppoint --corner CORNER, at each corner`` on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -18,57 +18,57 @@ Made by ``signoff sim signoff/snowlark.toml oppoint --corner CORNER, at each cor
      - stage1_ma
      - stage2_ma
    * - tt
-     - 0.38347
-     - 0.41296
-     - 0.37756
-     - 0.42579
-     - 0.38607
-     - 0.41016
-     - 0.38012
-     - 0.42297
-     - 2.414
-     - 3.0136
+     - 0.37869
+     - 0.41805
+     - 0.37953
+     - 0.42407
+     - 0.38066
+     - 0.39555
+     - 0.38379
+     - 0.39878
+     - 2.4379
+     - 3.0379
    * - ss_hot
-     - 0.30472
-     - 0.41
-     - 0.29844
-     - 0.42566
-     - 0.30678
-     - 0.40755
-     - 0.30002
-     - 0.42359
-     - 2.7579
-     - 3.4422
+     - 0.29282
+     - 0.42404
+     - 0.29545
+     - 0.43055
+     - 0.29191
+     - 0.39714
+     - 0.29711
+     - 0.40042
+     - 2.9017
+     - 3.5958
    * - ff_cold
-     - 0.55634
-     - 0.29322
-     - 0.55088
-     - 0.30387
-     - 0.55924
-     - 0.29019
-     - 0.55408
-     - 0.30051
-     - 2.1127
-     - 2.6384
+     - 0.5533
+     - 0.29624
+     - 0.55281
+     - 0.30203
+     - 0.55675
+     - 0.27726
+     - 0.55853
+     - 0.28038
+     - 2.1103
+     - 2.6501
    * - ss_cold
-     - 0.36116
-     - 0.49605
-     - 0.35688
-     - 0.50579
-     - 0.36255
-     - 0.4945
-     - 0.35803
-     - 0.50444
-     - 1.7053
-     - 2.1291
+     - 0.35796
+     - 0.49943
+     - 0.35915
+     - 0.50354
+     - 0.3586
+     - 0.48273
+     - 0.36114
+     - 0.48512
+     - 1.7177
+     - 2.1311
    * - ff_hot
-     - 0.29174
-     - 0.41217
-     - 0.28342
-     - 0.4297
-     - 0.29626
-     - 0.40728
-     - 0.28834
-     - 0.42429
-     - 3.5489
-     - 4.4294
+     - 0.28474
+     - 0.41961
+     - 0.28496
+     - 0.42869
+     - 0.28848
+     - 0.38843
+     - 0.29255
+     - 0.39289
+     - 3.5859
+     - 4.4877

@@ -1,0 +1,486 @@
+snowlark datasheet
+==================
+
+Description
+-----------
+
+snowlark is an X-band low-noise amplifier hard macro on IHP SG13G2 for the receive path of a radar or
+satellite transceiver. It gives at least 10 dB of gain from 9.5 to 10.5 GHz from a 0.5 V collector
+rail, from -40 to 125 C. Two npn13G2 common-emitter stages run in weak saturation, with VCE near 0.4 V
+and their base-collector junctions slightly forward. A self-biased PTAT mirror on the 3.3 V bias rail
+sets both stage currents, so gm, and with it the gain, stays flat over temperature. A test mux puts a
+1:20 replica of either stage's collector current on the test_out pin, so a tester reads both bias
+currents at DC without RF probing.
+
+Stage 1 has inductive emitter degeneration (Le) and a series L-C input match (Cin, Lg) for noise
+figure and S11. A cap_cmim series arm and shunt arm couple it to stage 2, whose output match (Co, Lo,
+Csh) sets S22. The five inductors are lumped models with a Q of 10 at 10 GHz and lie outside the drawn
+core, which they meet at labelled pins.
+
+Block diagram
+^^^^^^^^^^^^^
+
+::
+
+   rf_in - Cin - Lg - Rstop -+- stage 1 -+- Lc1 - sup1        sup2 - Lc2 -+- Co - Lo -+- rf_out
+                             |  20 units |                                |           Csh
+               bias1 - RB ---+  ballast strings || Ce, then Le to gnd      |
+                                         +- Cc -+- Rs - stage 2 ----------+
+                                                Ci     20 units, ballast strings || Ce to gnd
+                                           bias2 - RB --+
+
+   sup1, sup2     own 20 pF decoupling, fed from vcc through 5 ohm and 3.3 ohm
+   bias (vbias)   PTAT core of 4 and 32 units with an rppd reference, hv nMOS cascodes, cascoded
+                  hv PMOS mirror, start-up path, one 30 uA reference unit and hv nMOS follower
+                  for each stage
+   replica k      two half-current units inside stage k's row, bases through 20 RB, emitters
+                  through their ballast strings to an sg13_lv switch, collectors to test_out
+   testsel        test_sel[1:0] to en1 and en2 (vdig), with pull-downs outside the decoder
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - type
+     - description
+   * - rf_in
+     - RF input
+     - 50 ohm, DC-blocked inside
+   * - rf_out
+     - RF output
+     - 50 ohm, DC-blocked inside
+   * - vcc
+     - supply
+     - collector rail of both stages
+   * - vbias
+     - supply
+     - bias rail, sg13_hv devices only
+   * - vdig
+     - supply
+     - test-mux logic and replica switch gates
+   * - gnd
+     - ground
+     - emitters, substrate and logic ground
+   * - test_sel0, test_sel1
+     - static digital input (vdig CMOS)
+     - test-mux select, pulled down inside, so an open pin reads 0
+   * - test_out
+     - analog output
+     - collector current of the selected replica; forced to vcc by the tester
+
+Operating ranges
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - minimum
+     - typical
+     - maximum
+   * - vcc
+     - 0.45 V
+     - 0.5 V
+     - 0.65 V
+   * - vbias
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - vdig
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - frequency band
+     - 9.5 GHz
+     -
+     - 10.5 GHz
+   * - source and load impedance
+     -
+     - 50 ohm
+     -
+
+The rails may come up in any order. Both stage currents settle within 2 us of the end of a rail ramp
+of 10 us or 1 ms, and within 2 us of vbias returning from a dip to 1.5, 0.8 or 0 V (design notes,
+Start-up).
+
+Corners
+^^^^^^^
+
+Minimum and maximum figures below are over these five corners. Resistor, capacitor and HBT corners are
+the kit's wcs and bcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vcc (V)
+     - vbias (V)
+     - vdig (V)
+     - temperature (C)
+     - passives and HBT
+   * - tt
+     - typical
+     - 0.50
+     - 3.3
+     - 1.20
+     - 27
+     - typical
+   * - ss_hot
+     - slow
+     - 0.45
+     - 3.0
+     - 1.08
+     - 125
+     - wcs
+   * - ff_cold
+     - fast
+     - 0.65
+     - 3.6
+     - 1.32
+     - -40
+     - bcs
+   * - ss_cold
+     - slow
+     - 0.45
+     - 3.0
+     - 1.08
+     - -40
+     - wcs
+   * - ff_hot
+     - fast
+     - 0.45
+     - 3.6
+     - 1.08
+     - 125
+     - bcs
+
+Electrical characteristics
+--------------------------
+
+Figures are the lowest and highest over the five corners, and typical is tt. The source column names
+what was simulated and the run, and the runs are listed below the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - minimum
+     - typical
+     - maximum
+     - unit
+     - specification
+     - source
+   * - S21, lowest from 9.5 to 10.5 GHz
+     - 14.95 (ss_hot)
+     - 18.16
+     - 18.92 (ff_cold)
+     - dB
+     - at least 10
+     - extracted, characteristics
+   * - S21 at 10 GHz
+     - 15.87 (ss_hot)
+     - 18.88
+     - 19.73 (ff_hot)
+     - dB
+     -
+     - extracted, characteristics
+   * - S11, highest from 9.5 to 10.5 GHz
+     -
+     - -15.56
+     - -10.45 (ss_hot)
+     - dB
+     - at most -7
+     - extracted, characteristics
+   * - S22, highest from 9.5 to 10.5 GHz
+     -
+     - -13.36
+     - -13.36 (tt)
+     - dB
+     -
+     - extracted, characteristics
+   * - noise figure at 10 GHz, 50 ohm source
+     - 2.23 (ff_cold)
+     - 2.75
+     - 3.76 (ss_hot)
+     - dB
+     - at most 5.0 (3.5 at tt, stretch)
+     - extracted, characteristics
+   * - Rollett K, lowest from 0.1 to 40 GHz
+     - 2.63 (ff_cold)
+     - 3.74
+     -
+     -
+     - above 1
+     - extracted, characteristics
+   * - \|delta\|, highest from 0.1 to 40 GHz
+     -
+     - 0.992
+     - 0.993 (ff_cold)
+     -
+     - below 1
+     - extracted, characteristics
+   * - IIP3 at 10 GHz
+     - -21.5 (ff_cold)
+     - -18.7
+     - -13.6 (ss_hot)
+     - dBm
+     - at least -12 (stretch)
+     - model, model bench; -18.7 dBm from the two-tone transient at tt
+   * - S21 change at 10 GHz with the test mux on
+     -
+     - 0.002
+     - 0.002 (ff_cold)
+     - dB
+     - at most 0.2
+     - extracted, characteristics
+   * - stage 1 collector current
+     - 1.72 (ss_cold)
+     - 2.44
+     - 3.59 (ff_hot)
+     - mA
+     -
+     - extracted, r5
+   * - stage 2 collector current
+     - 2.13 (ss_cold)
+     - 3.04
+     - 4.49 (ff_hot)
+     - mA
+     -
+     - extracted, r5
+   * - lowest stage VCE
+     - 0.285 (ff_hot)
+     - 0.379
+     -
+     - V
+     -
+     - extracted, r5
+   * - total power, test mux off
+     - 1.85 (ss_cold)
+     - 3.22
+     - 4.41 (ff_hot)
+     - mW
+     - at most 5 at tt
+     - extracted, characteristics
+   * - power on vcc
+     - 1.53 (ss_cold)
+     - 2.74
+     - 3.63 (ff_hot)
+     - mW
+     -
+     - extracted, characteristics
+   * - power on vbias
+     - 0.31 (ss_cold)
+     - 0.48
+     - 0.78 (ff_hot)
+     - mW
+     -
+     - extracted, characteristics
+   * - test-pin error against 1/20 of the stage current, 300 samples
+     - -4.73
+     - -0.3
+     - 4.73
+     - %
+     - within 10
+     - extracted, r3 (tt and ss_hot)
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - run
+     - command
+   * - characteristics
+     - ``make characteristics``: ``signoff sim signoff/snowlark.toml sp noise power mux --corner C
+       --samples 0`` at each corner, recorded under Characteristics
+   * - r5
+     - ``make r5``: ``signoff sim signoff/snowlark.toml oppoint --corner C`` at each corner, recorded under Operating points
+   * - model bench
+     - ``signoff sim signoff/snowlark.toml model --corner C`` at each corner (design notes, Model)
+   * - two-tone transient
+     - ``make twotone``, recorded under Two-tone intercept
+   * - r3
+     - ``make r3``: ``signoff sim signoff/snowlark.toml testpin --corner tt,ss_hot --samples 300``, recorded under Test-pin error over 300 samples
+
+The stretch IIP3 of -12 dBm is not met at any corner, and the worst corner gives -21.5 dBm (design
+notes, Model). The extracted core holds capacitance only, so these figures leave out the resistance of
+the wiring.
+
+Typical curves
+--------------
+
+S-parameters at the five corners, test mux off (extracted core, ``make plots`` from the Touchstone
+files of ``make touchstone``):
+
+.. image:: plots/sparameters.png
+
+Noise figure from 8 to 12 GHz at the five corners (extracted core, ``make nf-curve``):
+
+.. image:: plots/noise_figure.png
+
+S21 and noise figure at 10 GHz and IIP3 against temperature and collector rail, from the model fitted
+at each corner, with transistor points of the extracted core at tt (``make model-sweep``):
+
+.. image:: plots/model_sweep.png
+
+Over -40 to 125 C and a collector rail of 0.45 to 0.65 V the model gives S21 at 10 GHz from 15.95 dB
+(ss process) to 21.85 dB (ff process), a noise figure of at most 3.75 dB and an IIP3 of at least
+-21.9 dBm (``make model-sweep``, model). Against the extracted transistors at tt the model's S21 is
+within 0.34 dB, except at -40 C and 0.65 V (+0.60 dB) and 125 C and 0.45 V (+1.16 dB), where it is
+optimistic.
+
+The Touchstone files of ``make touchstone`` (doc/touchstone) hold the S-parameters of the extracted core
+from 0.1 to 40 GHz at each corner, with the test mux off.
+
+Test pin
+--------
+
+The test pin reads each stage's bias current at DC. With test_sel at 01 the replica of stage 1
+conducts, with 10 the replica of stage 2, and with 00 or 11 neither. Each replica is two units inside
+its stage's row at half a unit's current, so it carries 1/20 of its stage's collector current when its
+collector sits at the stage's own VCE, which the tester gives it by forcing test_out to vcc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test_sel1, test_sel0
+     - selected
+     - test_out current
+   * - 0, 0
+     - none
+     - leakage only
+   * - 0, 1
+     - stage 1
+     - stage 1 collector current / 20
+   * - 1, 0
+     - stage 2
+     - stage 2 collector current / 20
+   * - 1, 1
+     - none
+     - leakage only
+
+Expected readings
+^^^^^^^^^^^^^^^^^
+
+Readings are the current into test_out with the pin forced to vcc, at each corner's rails and
+temperature (``make testpin-table``, extracted core). Typical is the run without mismatch. The limits
+are typical plus and minus 10%, which hold the three-sigma band of 30 mismatch samples at tt (-9.0% to
++8.9% for stage 1, -9.5% to +8.9% for stage 2) and at ff_hot (-9.0% to +8.9% and -9.4% to +8.8%).
+They bound the stage current itself, of which the reading is 1/20. The reading's own error against
+its stage is at most 4.7% over 300 samples at tt and ss_hot (``make r3``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 01, typical (uA)
+     - 01, limits (uA)
+     - 10, typical (uA)
+     - 10, limits (uA)
+     - 00 and 11, typical (uA)
+   * - tt
+     - 121.6
+     - 109.4 to 133.7
+     - 151.6
+     - 136.5 to 166.8
+     - 0.006
+   * - ss_hot
+     - 145.3
+     - 130.8 to 159.8
+     - 180.4
+     - 162.4 to 198.5
+     - 0.039
+   * - ff_cold
+     - 105.0
+     - 94.5 to 115.4
+     - 131.4
+     - 118.3 to 144.6
+     - 0.0016
+   * - ss_cold
+     - 85.7
+     - 77.1 to 94.2
+     - 106.7
+     - 96.0 to 117.3
+     - 0.001
+   * - ff_hot
+     - 179.4
+     - 161.5 to 197.4
+     - 223.7
+     - 201.3 to 246.0
+     - 1.22
+
+The readings follow the stage currents, which rise with absolute temperature (PTAT) and fall with the
+rppd sheet resistance, so a tester at 27 C and typical rails uses the tt row.
+
+Tester procedure
+^^^^^^^^^^^^^^^^
+
+1. Power vcc, vbias and vdig inside their operating ranges, and wait 5 us for the bias to start.
+2. Force test_out to vcc with a source that sinks at least 300 uA, and measure its current.
+3. Set test_sel to 00 and read the leakage reading.
+4. Set test_sel to 01, wait at least 1 us, and read stage 1's reading.
+5. Set test_sel to 10, wait at least 1 us, and read stage 2's reading.
+6. Set test_sel to 00 again, so that the mux is off for the RF test and in the application.
+7. Compare each reading with the limits for the tester's temperature and rails.
+
+The reading settles within 1% of its final value 62 ns after a select edge and within 0.1% after
+325 ns at the slowest corner, ss_hot (``make testpin-table``, extracted core), so 1 us leaves a wide
+margin. The 00 and 11 readings are leakage, at most 1.26 uA (ff_hot, 125 C, with mismatch), and a
+reading above 5 uA means a replica switch or the select logic conducts when it
+should not.
+
+A stage reading below its limit points to a weak or open stage or bias path (a low reference current,
+an open base feed, a short to gnd in the emitter path). A reading above its limit points to excess
+bias (a high reference current or a shorted ballast). Equal deviations of both readings point to the
+bias block, one deviating alone to its stage. A reading within the limits does not show that the RF
+path works, because the replica does not carry the signal.
+
+Application
+^^^^^^^^^^^
+
+In the application test_out is tied to vcc and test_sel is left open or tied to gnd, so the mux is off
+and the amplifier does not depend on vdig. With the mux on, S21 at 10 GHz moves by at most 0.002 dB
+(mux testbench, extracted core).
+
+If a stage is selected while test_out is left open, the replica's collector falls to about 10 mV, so
+the replica saturates and carries 1.4 to 4.4 uA instead of its 86 to 224 uA. The stage itself does not
+notice: its current moves by at most 0.05% (ss_hot), its VCE by at most 1 mV, and S21 at 10 GHz by at
+most 0.004 dB (``make testpin-open``, extracted core, every corner). An open test_out is therefore
+harmless, and reads as a failed part at the tester.
+
+Layout
+------
+
+.. image:: plots/layout.png
+
+Stage 1, stage 2 and the bias block, drawn by layout/core.py (``make layout-plot``). Each block passes
+the kit's DRC deck with no error and matches its netlist in LVS (``signoff run
+signoff/snowlark_core.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size (um)
+     - area (um2)
+   * - lna_stage1
+     - 309.0 by 171.4
+     - 52,963
+   * - lna_stage2
+     - 309.0 by 168.9
+     - 52,196
+   * - bias
+     - 248.6 by 202.1
+     - 50,248
+   * - drawn core
+     -
+     - 155,407
+
+The five inductors are not part of the drawn core. Their values are Lg 1.42 nH, Le 0.187 nH, Lc1 0.5 nH,
+Lc2 0.66 nH and Lo 0.59 nH, each with a Q of 10 at 10 GHz.
