@@ -8,7 +8,9 @@ corners=("$@")
 benches="sp noise oppoint testpin opensel"
 mkdir -p "$folder" "$(dirname "$record")"
 
+# RECORD_ONLY=1 writes the record from an earlier run's output
 for view in schematic extracted; do
+  [ "${RECORD_ONLY:-0}" = 1 ] && break
   flag=""
   [ "$view" = schematic ] && flag="--schematic"
   for corner in "${corners[@]}"; do
@@ -19,7 +21,7 @@ for view in schematic extracted; do
 done
 
 table() {
-  python3 scripts/record.py "$@" --drop = < "$folder/$view.txt" || exit 1
+  python3 scripts/record.py "$@" --drop = --failed < "$folder/$view.txt" || exit 1
   echo
 }
 

@@ -16,6 +16,9 @@ def parse(text, bench, drop=()):
         if any(word in match["where"] for word in drop):
             continue
         figures = {}
+        if "=" not in match["figures"]:
+            rows.append((match["where"], figures))
+            continue
         for item in match["figures"].split(", "):
             name, _, value = item.partition("=")
             figures[name] = value
@@ -31,12 +34,14 @@ def main():
     parser.add_argument("--figures", nargs="+", required=True)
     parser.add_argument("--drop", nargs="+", default=[], help="leave out the places that name any of these")
     parser.add_argument("--source", default="the schematic", help="what was simulated")
+    parser.add_argument("--failed", action="store_true", help="print a place whose run gave no figures as failed")
     arguments = parser.parse_args()
 
     rows = parse(sys.stdin.read(), arguments.bench, arguments.drop)
     if not rows:
         sys.exit(f"record.py: no figures of bench {arguments.bench} in the input")
-    missing = [(where, name) for where, figures in rows for name in arguments.figures if name not in figures]
+    missing = [(where, name) for where, figures in rows for name in arguments.figures
+               if name not in figures and not (arguments.failed and not figures)]
     if missing:
         sys.exit(f"record.py: {missing[0][1]} missing at {missing[0][0]}")
 
@@ -54,7 +59,7 @@ def main():
     for where, figures in rows:
         print(f"   * - {where}")
         for name in arguments.figures:
-            print(f"     - {figures[name]}")
+            print(f"     - {figures.get(name, 'failed')}")
 
 
 if __name__ == "__main__":
