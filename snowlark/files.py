@@ -1,7 +1,9 @@
 import math
+import warnings
 from pathlib import Path
 
 import numpy as np
+import skrf
 
 
 class DataError(ValueError):
@@ -43,50 +45,63 @@ def _increasing(path, values, name):
         raise DataError(f"{Path(path).name}: {name} does not increase at data row {row}")
 
 
+def read_network(path):
+    """Two-port Touchstone v1 file as a scikit-rf Network, after checks that scikit-rf does not make.
+
+    scikit-rf 2.3 reads without complaint a file with no option line (as GHz), a nan, a 75 ohm reference,
+    and a sweep whose frequency steps back, of which it keeps only the rows before the step. Every row is
+    therefore checked here first, and the Network must then hold the same sweep.
+    """
+    frequency = _check_touchstone(path)
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            network = skrf.Network(str(path))
+    except Exception as error:
+        raise DataError(f"{Path(path).name}: scikit-rf cannot read it ({error})") from None
+
+    if network.nports != 2:
+        raise DataError(f"{Path(path).name}: scikit-rf reads {network.nports} ports, 2 expected")
+    if network.f.shape != frequency.shape or not np.allclose(network.f, frequency, rtol=1e-12, atol=0):
+        raise DataError(f"{Path(path).name}: scikit-rf reads {len(network.f)} frequencies, "
+                        f"the file holds {len(frequency)} rows")
+    if not np.all(network.z0 == 50):
+        raise DataError(f"{Path(path).name}: scikit-rf reads a reference other than 50 ohm")
+    return network
+
+
 def read_touchstone(path):
     """Two-port Touchstone v1 file, returned as frequency in Hz and S of shape (n, 2, 2)."""
-    options = None
+    network = read_network(path)
+    return network.f, network.s
+
+
+def _check_touchstone(path):
+    unit = None
     rows = []
     for number, line in enumerate(_lines(path), start=1):
         line = line.split("!", 1)[0].strip()
         if not line:
             continue
         if line.startswith("#"):
-            if options is not None or rows:
+            if unit is not None or rows:
                 raise DataError(f"{Path(path).name} line {number}: option line out of place")
-            options = _touchstone_options(path, line)
+            unit = _touchstone_options(path, line)
             continue
-        if options is None:
+        if unit is None:
             raise DataError(f"{Path(path).name}: data before the option line (# Hz S RI R 50)")
         rows.append(_numbers(path, number, line.split(), 9))
 
-    if options is None:
+    if unit is None:
         raise DataError(f"{Path(path).name}: no option line (# Hz S RI R 50)")
-    unit, form = options
-    data = np.array(rows, dtype=float).reshape(-1, 9)
-    frequency = data[:, 0] * unit
+    frequency = np.array(rows, dtype=float).reshape(-1, 9)[:, 0] * unit
     _increasing(path, frequency, "frequency")
-
-    first, second = data[:, 1::2], data[:, 2::2]
-    if form == "ri":
-        values = first + 1j * second
-    elif form == "ma":
-        values = first * np.exp(1j * np.radians(second))
-    else:
-        values = 10 ** (first / 20) * np.exp(1j * np.radians(second))
-
-    # v1 two-port column order is S11 S21 S12 S22
-    s = np.empty((len(frequency), 2, 2), dtype=complex)
-    s[:, 0, 0] = values[:, 0]
-    s[:, 1, 0] = values[:, 1]
-    s[:, 0, 1] = values[:, 2]
-    s[:, 1, 1] = values[:, 3]
-    return frequency, s
+    return frequency
 
 
 def _touchstone_options(path, line):
     tokens = line[1:].lower().split()
-    unit, parameter, form, reference = 1e9, "s", "ma", 50.0
+    unit, parameter, reference = 1e9, "s", 50.0
     index = 0
     while index < len(tokens):
         token = tokens[index]
@@ -94,15 +109,13 @@ def _touchstone_options(path, line):
             unit = FREQUENCY_UNITS[token]
         elif token in ("s", "y", "z", "h", "g"):
             parameter = token
-        elif token in ("ri", "ma", "db"):
-            form = token
         elif token == "r" and index + 1 < len(tokens):
             index += 1
             try:
                 reference = float(tokens[index])
             except ValueError:
                 raise DataError(f"{Path(path).name}: bad reference resistance in {line!r}") from None
-        else:
+        elif token not in ("ri", "ma", "db"):
             raise DataError(f"{Path(path).name}: unknown option {token!r} in {line!r}")
         index += 1
 
@@ -110,7 +123,7 @@ def _touchstone_options(path, line):
         raise DataError(f"{Path(path).name}: holds {parameter.upper()} parameters, S expected")
     if reference != 50.0:
         raise DataError(f"{Path(path).name}: reference is {reference:g} ohm, 50 ohm expected (let Rbase = 50)")
-    return unit, form
+    return unit
 
 
 def read_wrdata(path, columns):

@@ -1,4 +1,5 @@
 import numpy as np
+import skrf
 
 from snowlark.files import DataError
 
@@ -14,10 +15,24 @@ def delta(s):
     return s[..., 0, 0] * s[..., 1, 1] - s[..., 0, 1] * s[..., 1, 0]
 
 
+def two_port(frequency, s):
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=50)
+
+
 def rollett_k(s):
-    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
-    with np.errstate(divide="ignore"):
-        return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta(s)) ** 2) / (2 * abs(s12 * s21))
+    """Rollett K from scikit-rf's stability, of a Network or of S of shape (n, 2, 2)."""
+    # K takes no frequency, so bare S gets the sweep index as its frequency
+    network = s if isinstance(s, skrf.Network) else two_port(np.arange(1.0, len(s) + 1), s)
+    k = network.stability
+
+    # scikit-rf gives inf wherever S12 S21 is zero. The numerator there is (1 - |S11|^2)(1 - |S22|^2), and its
+    # sign is kept, so a point with |S11| or |S22| of 1 or more has no finite K.
+    s = network.s
+    unilateral = np.abs(s[:, 0, 1]) * np.abs(s[:, 1, 0]) == 0
+    numerator = (1 - np.abs(s[unilateral, 0, 0]) ** 2) * (1 - np.abs(s[unilateral, 1, 1]) ** 2)
+    with np.errstate(invalid="ignore"):
+        k[unilateral] = np.sign(numerator) * np.inf
+    return k
 
 
 def band(frequency, low, high, minimum=2):
@@ -65,18 +80,24 @@ def at_frequency(frequency, values, target):
 def sp_figures(frequency, s, band_low=9.5e9, band_high=10.5e9, low=0.1e9, high=40e9):
     whole = span(frequency, low, high)
     inband = band(frequency, band_low, band_high)
+    network = two_port(frequency, s)
 
-    k = rollett_k(s)
-    k_min, _ = lowest(frequency, k, whole)
-    if not np.isfinite(k_min):
+    k_min, _ = lowest(frequency, rollett_k(network), whole)
+    if np.isposinf(k_min):
         raise DataError("Rollett K is undefined because S12 S21 is zero over the whole sweep")
+    if not np.isfinite(k_min):
+        raise DataError("Rollett K is undefined where S12 S21 is zero and |S11| or |S22| is 1 or more")
 
+    with np.errstate(divide="ignore"):
+        decibels = network.s_db
+
+    # scikit-rf 2.3 has no |delta| of its own
     figures = {
-        "s21_min_db": lowest(frequency, db(s[:, 1, 0]), inband)[0],
-        "s11_max_db": highest(frequency, db(s[:, 0, 0]), inband)[0],
-        "s22_max_db": highest(frequency, db(s[:, 1, 1]), inband)[0],
+        "s21_min_db": lowest(frequency, decibels[:, 1, 0], inband)[0],
+        "s11_max_db": highest(frequency, decibels[:, 0, 0], inband)[0],
+        "s22_max_db": highest(frequency, decibels[:, 1, 1], inband)[0],
         "k_min": k_min,
-        "delta_max": highest(frequency, np.abs(delta(s)), whole)[0],
+        "delta_max": highest(frequency, np.abs(delta(network.s)), whole)[0],
         "f_peak_ghz": highest(frequency, np.abs(s[:, 1, 0]), whole)[1] / 1e9,
         "s21_10g_db": db(at_frequency(frequency, s[:, 1, 0], 10e9)),
     }

@@ -4,7 +4,7 @@ import skrf
 
 from conftest import copy_case, write_s2p
 from snowlark import rf
-from snowlark.files import read_touchstone
+from snowlark.files import DataError, read_touchstone
 
 
 def abcd_to_s(a, b, c, d, z0=50.0):
@@ -152,3 +152,45 @@ def test_mux_shift_between_points(tmp_path, run_post):
     code, figures, _ = run_post("mux", tmp_path)
     assert code == 0
     assert figures["s21_shift_db"] == pytest.approx(expected, rel=1e-5)
+
+
+def rewrite(path, frequency, s, header, columns):
+    lines = ["! tank_amp.s2p in another form", header]
+    for f, matrix in zip(frequency, s):
+        values = [matrix[0, 0], matrix[1, 0], matrix[0, 1], matrix[1, 1]]
+        lines.append(" ".join([f"{f / 1e9:.12e}"] + [columns(value) for value in values]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_forms_read_alike(cases, tmp_path):
+    frequency, s = read_touchstone(cases / "tank_amp.s2p")
+    rewrite(tmp_path / "ma.s2p", frequency, s, "# GHz S MA R 50",
+            lambda value: f"{abs(value):.12e} {np.degrees(np.angle(value)):.12e}")
+    rewrite(tmp_path / "db.s2p", frequency, s, "# GHz S DB R 50",
+            lambda value: f"{rf.db(value):.12e} {np.degrees(np.angle(value)):.12e}")
+    for name in ("ma.s2p", "db.s2p"):
+        other_frequency, other = read_touchstone(tmp_path / name)
+        assert np.allclose(other_frequency, frequency, rtol=1e-11)
+        assert np.allclose(other, s, rtol=1e-9, atol=1e-12)
+
+
+def test_unilateral_point():
+    # S12 is zero at 20 GHz, where K keeps the sign of (1 - |S11|^2)(1 - |S22|^2)
+    frequency = np.linspace(0.1e9, 40e9, 400)
+    s = np.zeros((400, 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 1], s[:, 0, 1], s[:, 1, 0] = 0.3, 0.2, 0.05, 4.0
+    point = np.argmin(np.abs(frequency - 20e9))
+    s[point, 0, 1] = 0
+    k = (1 - 0.09 - 0.04 + abs(0.06 - 0.2) ** 2) / (2 * 0.05 * 4.0)
+    assert rf.sp_figures(frequency, s)["k_min"] == pytest.approx(k)
+    assert rf.rollett_k(s)[point] == np.inf
+
+    s[point, 0, 0] = 1.2
+    assert rf.rollett_k(s)[point] == -np.inf
+    with pytest.raises(DataError, match="1 or more"):
+        rf.sp_figures(frequency, s)
+
+    s[:, 0, 1] = 0
+    s[point, 0, 0] = 0.3
+    with pytest.raises(DataError, match="whole sweep"):
+        rf.sp_figures(frequency, s)
