@@ -1,7 +1,9 @@
 CONFIG := signoff/snowlark.toml
-SIM := signoff sim $(CONFIG)
+JOBS ?= 2
+SIM := signoff sim -j $(JOBS) $(CONFIG)
 
-.PHONY: sim test pytest signoff bursts review r1 r2 r3 r5 r6 plots touchstone layout layout-plot crossings testpin-budget gain-split
+.PHONY: sim test pytest signoff bursts review r1 r2 r3 r5 r6 plots touchstone layout layout-plot crossings testpin-budget gain-split \
+	testpin-table testpin-open nf-curve
 
 sim:
 	$(SIM) sp --corner tt
@@ -41,6 +43,10 @@ bursts:
 # review records, outside ci; each writes doc/records
 RECORD := python3 scripts/record.py
 CORNERS := tt ss_hot ff_cold ss_cold ff_hot
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 
 review: r1 r2 r3 r5 r6
 
@@ -74,6 +80,27 @@ gain-split:
 testpin-budget:
 	mkdir -p build/budget doc/records
 	python3 scripts/testpin_budget.py build/budget > doc/records/testpin_budget.rst
+
+# test-pin readings by select code, their mismatch spread and settling, extracted core, outside ci
+# a failed run is written into the record, so the simulations may fail without stopping make
+SELECT_MISMATCH := tt,ff_hot
+testpin-table: layout
+	mkdir -p build/review doc/records
+	-$(SIM) select --corner $(CORNER_LIST) --samples 0 --out build/review/select_corners > build/review/select_corners.txt
+	-$(SIM) select --corner $(SELECT_MISMATCH) --samples 30 --out build/review/select_mismatch \
+	  > build/review/select_mismatch.txt
+	python3 scripts/testpin_table.py build/review/select_corners build/review/select_mismatch \
+	  --corners $(CORNERS) --mismatch-corners $(subst $(comma), ,$(SELECT_MISMATCH)) --samples 30 \
+	  --run "$(SIM) select --corner $(CORNER_LIST) --samples 0" \
+	        "$(SIM) select --corner $(SELECT_MISMATCH) --samples 30" \
+	  > doc/records/testpin_table.rst
+
+# each stage selected with test_out left open, extracted core, outside ci
+testpin-open: layout
+	mkdir -p build/review doc/records
+	-$(SIM) openpin --corner $(CORNER_LIST) --samples 0 --out build/review/openpin > build/review/openpin.txt
+	python3 scripts/testpin_open.py build/review/openpin --corners $(CORNERS) \
+	  --run "$(SIM) openpin --corner $(CORNER_LIST) --samples 0" > doc/records/testpin_open.rst
 
 # each block's shortest bench at the range crossings, outside ci
 CROSSINGS := ss_cold ff_hot xpass_wcs_hot xpass_wcs_cold xpass_bcs_hot xpass_bcs_cold
@@ -113,12 +140,19 @@ r6:
 # datasheet curves from the touchstone files, outside ci (needs matplotlib)
 plots: touchstone
 	mkdir -p doc/plots
-	PYTHONPATH=. python3 scripts/plot_sp.py doc/plots/sparameters.png $(foreach corner,$(CORNERS),$(corner)=doc/touchstone/snowlark_$(corner).s2p)
+	PYTHONPATH=. python3 scripts/plot_sp.py doc/plots/sparameters.png --source "extracted core" $(foreach corner,$(CORNERS),$(corner)=doc/touchstone/snowlark_$(corner).s2p)
 
-# touchstone files of the schematic at each corner, from the sp testbench (mux off)
-touchstone:
+# touchstone files of the extracted core at each corner, from the sp testbench (mux off)
+touchstone: layout
 	mkdir -p doc/touchstone
 	for corner in $(CORNERS); do $(SIM) sp --corner $$corner --samples 0 > /dev/null; \
 	  test -s build/signoff/snowlark.sim.sp/spec/sp/$$corner/sp.s2p || exit 1; \
-	  ( echo "! snowlark S-parameters at corner $$corner, schematic, test mux off, made by make touchstone"; \
+	  ( echo "! snowlark S-parameters at corner $$corner, extracted core (stages and bias block), test mux off, made by make touchstone"; \
 	    cat build/signoff/snowlark.sim.sp/spec/sp/$$corner/sp.s2p ) > doc/touchstone/snowlark_$$corner.s2p; done
+
+# noise figure from 8 to 12 GHz at each corner, extracted core, outside ci
+nf-curve: layout
+	mkdir -p build/review doc/records doc/plots
+	-$(SIM) nfcurve --corner $(CORNER_LIST) --samples 0 --out build/review/nfcurve > build/review/nfcurve.txt
+	PYTHONPATH=. python3 scripts/plot_nf.py doc/plots/noise_figure.png --run "$(SIM) nfcurve --corner $(CORNER_LIST) --samples 0" \
+	  $(foreach corner,$(CORNERS),$(corner)=build/review/nfcurve/spec/nfcurve/$(corner)/noise.txt) > doc/records/nf_curve.rst

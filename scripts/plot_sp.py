@@ -16,6 +16,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output")
     parser.add_argument("sweeps", nargs="+", help="CORNER=PATH of an sp.s2p")
+    parser.add_argument("--source", default="schematic", help="what was simulated, for the titles")
     arguments = parser.parse_args()
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharex=True)
@@ -36,6 +37,7 @@ def main():
     axes[0].set_ylim(-10, 25)
     axes[1].set_ylim(-25, 0)
     axes[0].legend(fontsize=8)
+    figure.suptitle(f"test mux off, {arguments.source}", fontsize=10)
     figure.tight_layout()
     figure.savefig(arguments.output, dpi=90)
 

@@ -5,6 +5,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import trapezoid
 
 from snowlark import rf, waves
 from snowlark.files import DataError, read_sweep, read_touchstone, read_wrdata
@@ -43,15 +44,21 @@ def post_mux(folder, arguments):
         return {"s21_shift_db": rf.s21_shift_db(sweeps, arguments.f0)}
 
 
-def post_noise(folder, arguments):
-    names, data = read_sweep(folder / "noise.txt", 3, "frequency")
+def read_noise(path):
+    """Frequency and input-referred noise density from the noise table that ngspice wrote."""
+    names, data = read_sweep(path, 3, "frequency")
     if "inoise_spectrum" not in names:
-        raise DataError(f"noise.txt: no inoise_spectrum among {' '.join(names)}")
+        raise DataError(f"{Path(path).name}: no inoise_spectrum among {' '.join(names)}")
     inoise = data[:, names.index("inoise_spectrum")]
     if np.any(inoise <= 0):
-        raise DataError("noise.txt: inoise_spectrum is not positive everywhere")
+        raise DataError(f"{Path(path).name}: inoise_spectrum is not positive everywhere")
+    return data[:, 0], inoise
+
+
+def post_noise(folder, arguments):
+    frequency, inoise = read_noise(folder / "noise.txt")
     with about("noise.txt"):
-        power = rf.at_frequency(data[:, 0], inoise ** 2, arguments.f0)
+        power = rf.at_frequency(frequency, inoise ** 2, arguments.f0)
     return {"nf_db": rf.noise_figure_db(np.sqrt(power), arguments.rs, arguments.noiseless_source)}
 
 
@@ -99,12 +106,77 @@ def post_startup(folder, arguments):
     return {"settle_us": settled * 1e6}
 
 
+# test_sel[1:0] codes that select a stage, and the stage
+SELECTED = {"01": 1, "10": 2}
+
+
+def post_select(folder, arguments):
+    names, data = read_sweep(folder / "select.txt", 4, "time")
+    if names[1:] != ["pin", "stage1", "stage2"]:
+        raise DataError(f"select.txt: columns {' '.join(names)}, expected time pin stage1 stage2")
+    if not arguments.code:
+        raise DataError("no --code T=CODE given")
+    time, columns = data[:, 0], dict(zip(names[1:], data[:, 1:].T))
+    edges = sorted(arguments.code)
+    if len({code for _, code in edges}) < len(edges):
+        raise DataError("a code is given twice")
+    ends = [edge for edge, _ in edges[1:]] + [time[-1]]
+
+    figures, settling, previous = {}, {}, None
+    for (edge, code), end in zip(edges, ends):
+        if not time[0] < edge < end - arguments.read:
+            raise DataError(f"select.txt: code {code} from {edge:g} to {end:g} s leaves no {arguments.read:g} s "
+                            "reading window inside the data")
+        readings = {name: _average(time, values, end - arguments.read, end) for name, values in columns.items()}
+        figures[f"pin_{code}_ua"] = readings["pin"] * 1e6
+        figures[f"stage1_{code}_ma"] = readings["stage1"] * 1e3
+        figures[f"stage2_{code}_ma"] = readings["stage2"] * 1e3
+        if code in SELECTED:
+            stage = SELECTED[code]
+            figures[f"err{stage}_pct"] = 100 * (20 * readings["pin"] / readings[f"stage{stage}"] - 1)
+
+        # an off code settles against the reading that it leaves, since its own is leakage
+        scale = readings["pin"] if code in SELECTED else previous
+        if scale is not None:
+            first = max(np.searchsorted(time, edge) - 1, 0)
+            last = np.searchsorted(time, end, side="right")
+            for name, tolerance in (("settle", arguments.tolerance), ("fine", arguments.fine)):
+                with about(f"select.txt, code {code}"):
+                    settling.setdefault(name, {})[code] = 1e6 * waves.settle_within(
+                        time[first:last], columns["pin"][first:last], edge, readings["pin"], tolerance * abs(scale))
+        previous = readings["pin"] if code in SELECTED else None
+
+    if not settling:
+        raise DataError("select.txt: no code change that settles against a reading")
+    for name, times in settling.items():
+        figures.update({f"{name}_{code}_us": value for code, value in times.items()})
+        figures[f"{name}_us"] = max(times.values())
+    return figures
+
+
+def _average(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise DataError(f"fewer than 2 points from {start:g} to {stop:g} s")
+    return trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
 def _column_count(path):
     # an operating point written without wr_singlescale repeats its scale before each vector
     for line in path.read_text(encoding="ascii", errors="replace").splitlines():
         if line.split():
             return len(line.split())
     return 0
+
+
+def select_code(text):
+    moment, _, code = text.partition("=")
+    if code not in ("00", "01", "10", "11"):
+        raise argparse.ArgumentTypeError(f"{text!r} is not T=CODE with CODE one of 00, 01, 10, 11")
+    try:
+        return float(moment), code
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not T=CODE") from None
 
 
 def burst(text):
@@ -124,6 +196,7 @@ KINDS = {
     "tone": post_tone,
     "function": post_function,
     "startup": post_startup,
+    "select": post_select,
 }
 
 
@@ -151,6 +224,12 @@ def parser():
     function.add_argument("--burst", type=burst, action="append", default=[])
     kinds.add_parser("startup", parents=[common], help="startup.txt and startup_op.txt").add_argument(
         "--ramp", type=float, default=10e-6)
+    select = kinds.add_parser("select", parents=[common], help="select.txt")
+    select.add_argument("--code", type=select_code, action="append", default=[],
+                        help="T=CODE: test_sel[1:0] changes to CODE at T seconds; each code once")
+    select.add_argument("--read", type=float, default=0.5e-6, help="reading window at the end of each code (s)")
+    select.add_argument("--tolerance", type=float, default=0.01, help="settle_* figures")
+    select.add_argument("--fine", type=float, default=0.001, help="fine_* figures, a tighter tolerance")
     return top
 
 

@@ -57,21 +57,29 @@ def settle_time(time, currents, intended, ramp, tolerance=0.05, floor=1e-6):
     for index, (current, target) in enumerate(zip(currents, intended), start=1):
         if abs(target) < floor:
             raise DataError(f"intended current {index} is {target:.3g} A, below {floor:g} A: the core never started")
-        error = np.abs(current - target) - tolerance * abs(target)
-        if error[-1] > 0:
+        if abs(current[-1] - target) > tolerance * abs(target):
             raise DataError(f"current {index} ends at {current[-1]:.4g} A, more than {tolerance:.0%} "
                             f"from its intended {target:.4g} A")
-
-        # errors from the ramp's end on, the value at the ramp's end interpolated
-        after = time > ramp
-        span = np.concatenate([[ramp], time[after]])
-        error = np.concatenate([[np.interp(ramp, time, error)], error[after]])
-        outside = np.flatnonzero(error > 0)
-        if outside.size == 0:
-            continue
-
-        # entry between the last sample outside and the next one, found linearly
-        last = outside[-1]
-        crossing = span[last] + (span[last + 1] - span[last]) * error[last] / (error[last] - error[last + 1])
-        settled = max(settled, crossing - ramp)
+        settled = max(settled, settle_within(time, current, ramp, target, tolerance * abs(target)))
     return settled
+
+
+def settle_within(time, value, edge, final, band):
+    """Time after the edge from which the value stays within band of final up to the end of the data."""
+    if not time[0] <= edge < time[-1]:
+        raise DataError(f"edge at {edge:g} s is not inside the data, {time[0]:g} to {time[-1]:g} s")
+    error = np.abs(value - final) - band
+    if error[-1] > 0:
+        raise DataError(f"the value ends at {value[-1]:.4g}, more than {band:.3g} from {final:.4g}")
+
+    # errors from the edge on, the value at the edge interpolated
+    after = time > edge
+    span = np.concatenate([[edge], time[after]])
+    error = np.concatenate([[np.interp(edge, time, error)], error[after]])
+    outside = np.flatnonzero(error > 0)
+    if outside.size == 0:
+        return 0.0
+
+    # entry between the last sample outside and the next one, found linearly
+    last = outside[-1]
+    return span[last] + (span[last + 1] - span[last]) * error[last] / (error[last] - error[last + 1]) - edge
