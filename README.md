@@ -67,7 +67,11 @@ verdict.
 `make sim` prints the typical S-parameters, noise figure and power. `make test` is what CI runs: the
 pytest tests of the measurement code, then `signoff run` on every configuration in signoff/, then the
 open items in signoff/pending. `make review` writes the review records in doc/records (outside CI, about
-half an hour).
+half an hour). The figures for the datasheet come from the extracted core and are made outside CI too:
+`make testpin-table` (test-pin readings by select code, their mismatch spread and settling, about 20
+minutes), `make testpin-open` (a stage selected with test_out open), `make nf-curve` (noise figure from
+8 to 12 GHz) and `make plots` (the Touchstone files in doc/touchstone and their plot). Each writes its
+record in doc/records, its plot in doc/plots or both.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT
 (its OSDI models are loaded by the sign-off tool), Python 3 with numpy, scipy, scikit-rf and pytest
