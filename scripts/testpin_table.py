@@ -96,6 +96,8 @@ def main():
     print("mismatch. The lowest and highest sample are given beside the mean and three sigma of the samples.")
     print()
     rows = []
+    spans = {code: [] for code in SELECTED}
+    slowest_samples = []
     for corner in arguments.mismatch_corners:
         samples = []
         for number in range(1, arguments.samples + 1):
@@ -104,6 +106,7 @@ def main():
                 failures.append((f"{corner} sample {number}", reason))
             else:
                 samples.append(found)
+                slowest_samples.append((found["fine_us"], found["settle_us"], f"{corner} sample {number}"))
         typical = nominal.get(corner)
         for code in CODES:
             if not samples or typical is None:
@@ -114,6 +117,7 @@ def main():
             if code in SELECTED:
                 error = np.array([sample[f"err{SELECTED[code]}_pct"] for sample in samples])
                 errors = f"{error.min():+.2f} to {error.max():+.2f}"
+                spans[code].append((pin.min(), pin.max(), np.abs(error).max()))
             else:
                 errors = ""
             digits = 2 if code in SELECTED else 4
@@ -124,6 +128,13 @@ def main():
     print(table(["corner", "code", "samples", "lowest (uA)", "typical (uA)", "highest (uA)",
                  "mean and 3 sigma (uA)", "sigma (uA)", "error, lowest to highest (%)"], rows))
     print()
+    if all(spans.values()):
+        low = {code: min(span[0] for span in spans[code]) for code in SELECTED}
+        high = {code: max(span[1] for span in spans[code]) for code in SELECTED}
+        worst = max(span[2] for code in SELECTED for span in spans[code])
+        print(f"Over these corners and their samples, code 01 reads from {low['01']:.1f} to {high['01']:.1f} uA and")
+        print(f"code 10 from {low['10']:.1f} to {high['10']:.1f} uA, and the error stays within {worst:.2f}%.")
+        print()
 
     print("Settling")
     print("--------")
@@ -149,6 +160,13 @@ def main():
         found = nominal[slowest]
         print(f"The slowest corner is {slowest}, where the reading is within 1% after "
               f"{found['settle_us'] * 1e3:.1f} ns and within 0.1% after {found['fine_us'] * 1e3:.0f} ns.")
+        print()
+    if slowest_samples:
+        fine, _, where = max(slowest_samples)
+        settle = max(slowest_samples, key=lambda sample: sample[1])
+        print(f"Over the {len(slowest_samples)} mismatch samples the reading is within 1% after at most "
+              f"{settle[1] * 1e3:.1f} ns ({settle[2]})")
+        print(f"and within 0.1% after at most {fine * 1e3:.0f} ns ({where}).")
         print()
 
     if failures:

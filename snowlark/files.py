@@ -54,8 +54,11 @@ def read_network(path):
     """
     frequency = _check_touchstone(path)
     try:
+        # a warning about the data fails the read, but the library's own deprecation notices do not
         with warnings.catch_warnings():
             warnings.simplefilter("error")
+            warnings.simplefilter("ignore", DeprecationWarning)
+            warnings.simplefilter("ignore", PendingDeprecationWarning)
             network = skrf.Network(str(path))
     except Exception as error:
         raise DataError(f"{Path(path).name}: scikit-rf cannot read it ({error})") from None
