@@ -81,9 +81,9 @@ testpin-budget:
 	mkdir -p build/budget doc/records
 	python3 scripts/testpin_budget.py build/budget > doc/records/testpin_budget.rst
 
-# test-pin readings by select code, their mismatch spread and settling, extracted core, outside ci
+# test-pin readings by select code, their mismatch spread at every corner and settling, extracted core, outside ci
 # a failed run is written into the record, so the simulations may fail without stopping make
-SELECT_MISMATCH := tt,ff_hot
+SELECT_MISMATCH := $(CORNER_LIST)
 testpin-table: layout
 	mkdir -p build/review doc/records
 	-$(SIM) select --corner $(CORNER_LIST) --samples 0 --out build/review/select_corners > build/review/select_corners.txt

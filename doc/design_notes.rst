@@ -462,14 +462,15 @@ The readings for the datasheet are in the records Test pin by select code and Te
 on the extracted core. With test_out forced to vcc, test_out carries 121.6 uA for code 01 and 151.6 uA
 for code 10 at tt. Over the five corners the readings run from 85.6 uA (ss_cold, code 01) to 223.7 uA
 (ff_hot, code 10), within 0.8% of 1/20 of the selected stage's current. Over 30 mismatch samples at tt
-they span 114.1 to 128.3 uA and 142.1 to 160.9 uA. Most of that spread is the stage current's own, which
-the reading follows, and the error against 1/20 of the stage current stays within 3.3% at tt and ff_hot.
-Codes 00 and 11 leave only the leakage of the two off replicas on test_out, 6 nA at tt and 1.22 uA at
-ff_hot.
+they span 114.1 to 128.3 uA and 142.1 to 160.9 uA, and over 30 samples at each of the five corners
+80.4 to 189.2 uA (code 01) and 99.8 to 237.6 uA (code 10). Most of that spread is the stage current's
+own, which the reading follows, and the error against 1/20 of the stage current stays within 3.5% in
+all 150 samples. Codes 00 and 11 leave only the leakage of the two off replicas on test_out, 6 nA at tt
+and 1.22 uA at ff_hot.
 
 After a change of test_sel the reading is within 1% of its final value after 62 ns and within 0.1%
-after 325 ns at the slowest corner (ss_hot, the change from 01 to 10), so a wait of 1 us before each
-reading covers every corner.
+after 325 ns at the slowest corner (ss_hot, the change from 01 to 10). The slowest of the 150 mismatch
+samples takes 73 ns and 341 ns, so a wait of 1 us before each reading covers every corner.
 
 With a stage selected and test_out left open, the selected replica saturates. test_out settles at 8 to
 11 mV, the replica's VCE at 6 to 7 mV, and its emitter carries only the 1.4 to 4.4 uA that its 20

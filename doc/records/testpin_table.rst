@@ -4,7 +4,7 @@ Test pin by select code
 Made by ``make testpin-table``, which runs these commands:
 
 - ``signoff sim -j 2 signoff/snowlark.toml select --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 0``
-- ``signoff sim -j 2 signoff/snowlark.toml select --corner tt,ff_hot --samples 30``
+- ``signoff sim -j 2 signoff/snowlark.toml select --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 30``
 
 Every figure comes from the extracted core (stages and bias block), with the inductors and the
 select logic as schematic. test_out is forced to vcc through 1 ohm, as the tester does.
@@ -130,6 +130,114 @@ mismatch. The lowest and highest sample are given beside the mean and three sigm
      - 0.0056 to 0.0063
      - 0.0001
      -
+   * - ss_hot
+     - 00
+     - 30 of 30
+     - 0.0353
+     - 0.0391
+     - 0.0414
+     - 0.0343 to 0.0439
+     - 0.0016
+     -
+   * - ss_hot
+     - 01
+     - 30 of 30
+     - 137.15
+     - 145.31
+     - 152.69
+     - 133.17 to 157.21
+     - 4.01
+     - -1.65 to +2.86
+   * - ss_hot
+     - 10
+     - 30 of 30
+     - 169.38
+     - 180.41
+     - 190.97
+     - 164.03 to 195.76
+     - 5.29
+     - -2.29 to +2.16
+   * - ss_hot
+     - 11
+     - 30 of 30
+     - 0.0353
+     - 0.0391
+     - 0.0414
+     - 0.0343 to 0.0439
+     - 0.0016
+     -
+   * - ff_cold
+     - 00
+     - 30 of 30
+     - 0.0015
+     - 0.0016
+     - 0.0016
+     - 0.0015 to 0.0016
+     - 0.0000
+     -
+   * - ff_cold
+     - 01
+     - 30 of 30
+     - 98.34
+     - 104.95
+     - 110.89
+     - 95.29 to 114.48
+     - 3.20
+     - -2.62 to +2.70
+   * - ff_cold
+     - 10
+     - 30 of 30
+     - 123.14
+     - 131.45
+     - 139.43
+     - 118.92 to 143.19
+     - 4.05
+     - -3.48 to +1.00
+   * - ff_cold
+     - 11
+     - 30 of 30
+     - 0.0011
+     - 0.0012
+     - 0.0012
+     - 0.0011 to 0.0013
+     - 0.0000
+     -
+   * - ss_cold
+     - 00
+     - 30 of 30
+     - 0.0010
+     - 0.0010
+     - 0.0010
+     - 0.0010 to 0.0010
+     - 0.0000
+     -
+   * - ss_cold
+     - 01
+     - 30 of 30
+     - 80.41
+     - 85.65
+     - 90.41
+     - 77.89 to 93.32
+     - 2.57
+     - -2.22 to +2.86
+   * - ss_cold
+     - 10
+     - 30 of 30
+     - 99.82
+     - 106.67
+     - 113.06
+     - 96.44 to 116.26
+     - 3.30
+     - -2.66 to +1.94
+   * - ss_cold
+     - 11
+     - 30 of 30
+     - 0.0006
+     - 0.0006
+     - 0.0006
+     - 0.0006 to 0.0006
+     - 0.0000
+     -
    * - ff_hot
      - 00
      - 30 of 30
@@ -167,6 +275,9 @@ mismatch. The lowest and highest sample are given beside the mean and three sigm
      - 0.0185
      -
 
+Over these corners and their samples, code 01 reads from 80.4 to 189.2 uA and
+code 10 from 99.8 to 237.6 uA, and the error stays within 3.48%.
+
 Settling
 --------
 
@@ -203,4 +314,7 @@ final current is leakage.
      - 3.6 / 10
 
 The slowest corner is ss_hot, where the reading is within 1% after 62.4 ns and within 0.1% after 325 ns.
+
+Over the 150 mismatch samples the reading is within 1% after at most 73.2 ns (ss_hot sample 30)
+and within 0.1% after at most 341 ns (ss_hot sample 30).
 

@@ -68,7 +68,7 @@ verdict.
 pytest tests of the measurement code, then `signoff run` on every configuration in signoff/, then the
 open items in signoff/pending. `make review` writes the review records in doc/records (outside CI, about
 half an hour). The figures for the datasheet come from the extracted core and are made outside CI too:
-`make testpin-table` (test-pin readings by select code, their mismatch spread and settling, about 20
+`make testpin-table` (test-pin readings by select code, their mismatch spread and settling, about 45
 minutes), `make testpin-open` (a stage selected with test_out open), `make nf-curve` (noise figure from
 8 to 12 GHz) and `make plots` (the Touchstone files in doc/touchstone and their plot). Each writes its
 record in doc/records, its plot in doc/plots or both.
