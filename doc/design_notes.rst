@@ -465,8 +465,7 @@ for code 10 at tt. Over the five corners the readings run from 85.6 uA (ss_cold,
 they span 114.1 to 128.3 uA and 142.1 to 160.9 uA, and over 30 samples at each of the five corners
 80.4 to 189.2 uA (code 01) and 99.8 to 237.6 uA (code 10). Most of that spread is the stage current's
 own, which the reading follows, and the error against 1/20 of the stage current stays within 3.5% in
-all 150 samples. Codes 00 and 11 leave only the leakage of the two off replicas on test_out, 6 nA at tt
-and 1.22 uA at ff_hot.
+all 150 samples. Codes 00 and 11 leave only leakage on test_out, 6 nA at tt and 1.22 uA at ff_hot.
 
 After a change of test_sel the reading is within 1% of its final value after 62 ns and within 0.1%
 after 325 ns at the slowest corner (ss_hot, the change from 01 to 10). The slowest of the 150 mismatch
