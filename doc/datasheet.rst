@@ -369,11 +369,12 @@ Expected readings
 ^^^^^^^^^^^^^^^^^
 
 Readings are the current into test_out with the pin forced to vcc, at each corner's rails and
-temperature (``make testpin-table``, extracted core). Typical is the run without mismatch. The limits
-are typical plus and minus 10%, which hold the three-sigma band of 30 mismatch samples at tt (-9.0% to
-+8.9% for stage 1, -9.5% to +8.9% for stage 2) and at ff_hot (-9.0% to +8.9% and -9.4% to +8.8%).
-They bound the stage current itself, of which the reading is 1/20. The reading's own error against
-its stage is at most 4.7% over 300 samples at tt and ss_hot (``make r3``, extracted core).
+temperature (``make testpin-table``, extracted core, recorded under Test pin by select code). Typical
+is the run without mismatch. The limits are typical plus and minus 10%. At every corner all 30
+mismatch samples lie within -6.4% and +6.2% of typical, and the three-sigma band of the samples within
+-9.6% and +9.1%. The limits bound the stage current itself, of which the reading is 1/20. The reading's
+own error against its stage is at most 3.5% in those 150 samples, and at most 4.7% over 300 samples at
+tt and ss_hot (``make r3``, extracted core).
 
 .. list-table::
    :header-rows: 1

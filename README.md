@@ -8,18 +8,18 @@ puts a 1:20 replica of either stage's collector current on one pin, so a tester 
 currents at DC.
 
 ```
- rf_in ── Cin ── Lg ──┬── stage 1 ──┬── Lc1 ── sup1           sup2 ── Lc2 ──┬── Co ── Lo ──┬── rf_out
-                      │  20 units   │                                       │              Csh
-            bias1 ─RB─┤  ballast to gnd, Ce ── Le to gnd                    │
-                      │             └── Cc ──┬── Rs ── stage 2 ─────────────┘
-                      │                      Ci        20 units, ballast ‖ Ce
-                      │                        bias2 ─RB─┘
- sup1, sup2: own 20 pF decoupling, fed from vcc through 5 ohm
- bias (vbias): PTAT core 4:32 with rppd, hv nMOS cascodes, cascoded hv PMOS mirror, start-up latch,
-               one reference unit per stage
- replica k: one unit beside stage k, base through 20 RB, emitter through its ballast and an
-            sg13_lv switch, collector to test_out
- testsel and selpull (vdig): test_sel[1:0] to en1, en2, with pull-downs outside the decoder
+ rf_in - Cin - Lg - Rstop -+- stage 1 -+- Lc1 - sup1        sup2 - Lc2 -+- Co - Lo -+- rf_out
+                           |  20 units |                                |           Csh
+             bias1 - RB ---+  ballast strings || Ce, then Le to gnd      |
+                                       +- Cc -+- Rs - stage 2 ----------+
+                                              Ci     20 units, ballast strings || Ce to gnd
+                                         bias2 - RB --+
+ sup1, sup2     own 20 pF decoupling, fed from vcc through 5 ohm and 3.3 ohm
+ bias (vbias)   PTAT core of 4 and 32 units with an rppd reference, hv nMOS cascodes, cascoded hv
+                PMOS mirror, start-up path, one 30 uA reference unit and hv nMOS follower a stage
+ replica k      two half-current units inside stage k's row, bases through 20 RB, emitters through
+                their ballast strings to an sg13_lv switch, collectors to test_out
+ testsel        test_sel[1:0] to en1 and en2 (vdig), with pull-downs outside the decoder
 ```
 
 The inductors (Lg, Le, Lc1, Lc2, Lo) are lumped models with a q of 10 at 10 GHz and sit outside the
@@ -40,27 +40,36 @@ drawn core. Everything else is the core.
 
 ## Results
 
-The stages and the bias block are drawn by layout/core.py and signed off in signoff/snowlark_core.toml
-(kind analog: DRC, LVS, extraction and one row per block at tt, ss_hot and ff_cold). Every whole-circuit
-row in signoff/snowlark.toml runs on the extracted core, except start-up, which the specification sets
-on the schematic and which runs on the extracted core here too. The figures below come from
-``signoff sim signoff/snowlark.toml sp noise --corner C --samples 0`` on the extracted core (commit
-4a74884 of the stages with the bias block as schematic) and from ``signoff sim ... testpin`` with 30
-samples; the run of ``make test`` on a clean clone prints the figures of the committed state.
+The datasheet (doc/datasheet.rst) gives the electrical characteristics over the corners, the curves,
+the test-pin readings with their limits and the tester procedure. The stages and the bias block are
+drawn by layout/core.py and signed off in signoff/snowlark_core.toml (kind analog: DRC, LVS, extraction
+and one row per block at tt, ss_hot and ff_cold). Every whole-circuit row in signoff/snowlark.toml runs
+on the extracted core. The figures below come from ``make characteristics`` (``signoff sim
+signoff/snowlark.toml sp noise power mux --corner C --samples 0`` at each corner, extracted core), from
+the model testbench (``signoff sim signoff/snowlark.toml model --corner C``, model fitted to the
+extracted stages), from ``make r3`` and from the logic and flow testbenches. The run of ``make test`` on
+a clean clone prints the figures of the committed state.
 
-| figure | specification | typical (tt), extracted | worst, extracted |
-| --- | --- | --- | --- |
-| S21, 9.5 to 10.5 GHz, lowest | at least 10 dB | 18.15 dB | 14.98 dB (ss_hot) |
-| noise figure at 10 GHz | at most 5.0 dB | 2.76 dB | 3.76 dB (ss_hot) |
-| S11, 9.5 to 10.5 GHz, highest | at most -7 dB | -15.2 dB | -10.5 dB (ff_cold) |
-| S22, 9.5 to 10.5 GHz, highest | (none) | -13.3 dB | -13.3 dB (tt) |
-| Rollett K, 0.1 to 40 GHz | above 1 | 3.74 | 2.63 (ff_cold) |
-| test-pin error, 30 samples | within 10% | 4.0% | 4.4% (ff_hot) |
-| total power, mux off | at most 5 mW | 3.22 mW (schematic bias) | |
+| figure | specification | typical (tt) | worst (corner) | source |
+| --- | --- | --- | --- | --- |
+| S21, 9.5 to 10.5 GHz, lowest | at least 10 dB | 18.16 dB | 14.95 dB (ss_hot) | extracted |
+| noise figure at 10 GHz | at most 5.0 dB, 3.5 dB at tt (stretch) | 2.75 dB | 3.76 dB (ss_hot) | extracted |
+| S11, 9.5 to 10.5 GHz, highest | at most -7 dB | -15.6 dB | -10.5 dB (ss_hot) | extracted |
+| S22, 9.5 to 10.5 GHz, highest | (none) | -13.4 dB | -13.4 dB (tt) | extracted |
+| Rollett K, 0.1 to 40 GHz | above 1 | 3.74 | 2.63 (ff_cold) | extracted |
+| S21 shift with the test mux on | at most 0.2 dB | 0.002 dB | 0.002 dB (ff_cold) | extracted |
+| test-pin error, 300 samples | within 10% | mean -0.3%, sigma 1.4% | 4.73% (tt) | extracted, tt and ss_hot |
+| total power, mux off | at most 5 mW | 3.22 mW | | extracted |
+| model S21 at 10 GHz against the transistors | within 1 dB | 0.09 dB | 0.14 dB (ff_hot) | model and extracted |
+| IIP3 | at least -12 dBm (stretch) | -18.7 dBm | -21.5 dBm (ff_cold) | model |
+| logic testbench failures and unknown outputs | 0 | 0 | | Icarus, RTL and routed netlist |
+| worst slack, slow and fast corners | at least 0 | 0.154 ns (hold, fast) | | OpenROAD flow |
+| detailed-route violations | 0 | 0 | | OpenROAD flow |
 
-The spread of band-minimum S21 over the five corners is 3.95 dB. Design notes and the design review
-(doc/) give the runs behind each change. Open items are in signoff/pending, which CI prints after the
-verdict.
+The spread of band-minimum S21 over the five corners is 3.97 dB. The stretch IIP3 is not met, and
+Rollett K on the schematic without wire loads falls below 1 at ff_hot, while the extracted core holds
+2.79 there. Both stand in signoff/pending with their figures, which CI prints after the verdict. The
+design notes and the design review (doc/) give the runs behind each change.
 
 ## Test-mux logic
 
