@@ -116,7 +116,8 @@ open-select case are now also held by rows.
 Results of the review runs
 --------------------------
 
-Each record in doc/records names the run that made it. All figures are from the schematic.
+Each record in doc/records names the run that made it. The figures of R1, R2, R5 and R6 are from the
+schematic, those of R3 and R4 from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +133,15 @@ Each record in doc/records names the run that made it. All figures are from the 
        (block testbench with both stages as the load). The largest npn13G2 VCE in the bias block is
        0.87 V. ngspice's safe-operating-area check reports nothing for the OSDI MOS models, so the
        hv device voltages are measured by the testbench itself (largest VDS 2.35 V).
+   * - R3
+     - Over 300 mismatch samples the worst test-pin error is 4.73% at tt and 4.25% at ss_hot, with no
+       sample beyond 8% and none failed (``make r3``). Measured by source at tt, the replica npn13G2
+       area gives a sigma of 1.35% (stage 1) and 1.09% (stage 2), the bias block 0.47%, the stage
+       npn13G2 area 0.36% and 0.66%, the rppd 0.11% and the switch nothing (``make testpin-budget``,
+       schematic). Without mismatch the error is at most 0.79% over the five corners.
+   * - R4
+     - Band-minimum S21 is 18.16 dB at tt, 14.95 dB at ss_hot and 18.92 dB at ff_cold, a spread of
+       3.97 dB over the five corners (``make characteristics``).
    * - R5
      - VCE is lowest at ff_hot (0.283 V in stage 2) and highest at ff_cold (0.56 V). The replica
        units sit within 3 mV of their stage's VCE. Row headroom holds 0.28 V at every corner.
@@ -242,3 +252,44 @@ rule faults found while drawing the bias block are listed as D1 and D2.
      - minor
      - They are 80 and 100 segments of the stages' own base-feed resistors.
      - lvs of bias.
+
+Corner closure, extraction and crossings
+----------------------------------------
+
+These faults were found while the corners were closed on the extracted core and while the range
+crossings were run (``make crossings``, on the schematic and on the extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - X1
+     - The 1 ms ramp at ss_cold on the extracted core stopped with "timestep too small" at 0.71 ms, as
+       the core came on.
+     - minor (simulator)
+     - The ramp testbench integrates with gear of order 2, which settles in 0 us at ss_cold and ff_hot.
+       Steps of 0.1 us with trap gave the same result at a higher cost.
+     - row startup_slow_ramp at ss_cold and ff_hot.
+   * - X2
+     - The schematic without wire loads has Rollett K of -0.32 at ff_hot and -0.50 with wcs passives
+       and bcs transistors hot, near 4 GHz, where \|S11\| reaches 1. The extracted core gives 2.79
+       and 2.26.
+     - serious
+     - None yet. Stability rests on about 30 fF of base bus capacitance. A 10 ohm stopper with stage 1
+       damping of l = 8 um holds the bare schematic above 1 at 1.7 dB of gain, and has not been drawn.
+     - stability rows on the extracted core; signoff/pending holds the schematic figure.
+   * - X3
+     - With wcs passives and bcs transistors cold the bare schematic misses S11 (-6.57 dB) and its
+       operating point fails, while the extracted core gives -12.05 dB and converges.
+     - minor
+     - None yet, held open in signoff/pending.
+     - ``make crossings``.
+   * - X4
+     - The stretch IIP3 is -21.5 dBm at ff_cold from the model, against -12 dBm.
+     - minor (stretch)
+     - None. It needs less gain and about twice the stage 2 current (design notes, Model).
+     - stretch row iip3 (printed by ``signoff run``).
