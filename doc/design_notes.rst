@@ -655,16 +655,37 @@ The noise figure agrees with the noise testbench (2.76 dB at tt and 3.76 dB at s
 specification's stretch IIP3 of -12 dBm is not met at any corner. Stage 1 alone reaches -8.7 dBm at tt,
 and stage 2, driven through 7.0 dB of stage 1 available gain, sets the cascade.
 
-The worst corner is ff_cold, where the model gives -21.5 dBm at 19.4 dB of gain, an output intercept
-near -2 dBm. Meeting -12 dBm there at the same gain needs an output intercept of +7.4 dBm (5.5 mW). Stage
-2 carries 2.65 mA at ff_cold, and its collector can swing about 0.3 V before the base-collector junction
-takes the peaks, so it can deliver about 0.4 mW (-4 dBm) of linear output, and a class-A stage rarely
-holds its intercept more than 10 dB above that. The stretch row therefore needs both less gain and more
-stage 2 current. The gain spread over the corners is 4.4 dB, so with 1 dB of margin at ss_hot the gain
-at ff_cold could fall to about 15.4 dB, and the output intercept would then still have to be +3.4 dBm,
-about twice the stage 2 current. The power limit leaves room for 3 mA more on vcc (1.5 mW), but such a
-stage 2 has not been designed or simulated, and the row stays open in signoff/pending with the model's
-figure.
+The worst corner is ff_cold, where the model gives -21.5 dBm at 19.4 dB of gain, and stage 1 alone
+reaches -11.2 dBm there (``signoff sim signoff/snowlark.toml model --corner ff_cold``, extracted). With
+1 / IIP3 = 1 / IIP3_1 + G1 / IIP3_2 and stage 1's available gain of about 7 dB, -12 dBm would need
+stage 2 to reach +2.7 dBm at its input, 16.7 dB above its -14.0 dBm. Three changes were simulated on
+the schematic at ff_cold (worst IIP3) and ss_hot (least gain), in copies of the project with the model
+testbench (``signoff sim signoff/snowlark.toml model --corner ff_cold,ss_hot --schematic``, model
+fitted to the schematic stages):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - IIP3 at ff_cold (dBm)
+     - S21 at 10 GHz, ff_cold / ss_hot (dB)
+   * - none (schematic)
+     - -24.5
+     - 22.0 / 18.2
+   * - stage 2 emitter bypass returned through 3.3 ohm of rppd
+     - -21.0
+     - 19.0 / 16.3
+   * - stage 1 tank damping rsil of l = 8 um
+     - -22.7
+     - 20.0 / 17.3
+   * - stage 2 reference from four mirror units instead of three
+     - -24.1
+     - 24.4 / 19.3
+
+Degenerating stage 2 bought 3.5 dB for 3 dB of gain, and a stronger stage 2 current raised the gain as
+much as the intercept. On the schematic stage 1 alone gives -13.9 dBm at ff_cold, below the row, so no
+change of stage 2 can meet it there. Stage 1's intercept is set by Le, which also sets the input match
+and the noise figure. The stretch row stays open in signoff/pending with the model's figure.
 
 The model fitted at tt was compared with the whole circuit at tt at -40, 27 and 125 C and rails of 0.45
 and 0.65 V (``signoff sim -j 2 signoff/snowlark.toml model --corner tt --at temp=-40,27,125 --at
