@@ -291,5 +291,6 @@ crossings were run (``make crossings``, on the schematic and on the extracted co
    * - X4
      - The stretch IIP3 is -21.5 dBm at ff_cold from the model, against -12 dBm.
      - minor (stretch)
-     - None. It needs less gain and about twice the stage 2 current (design notes, Model).
+     - None. Stage 1 alone gives -11.2 dBm there, so stage 2 would need +2.7 dBm at its input. Three
+       stage 2 and interstage changes reached -21.0 dBm on the schematic (design notes, Model).
      - stretch row iip3 (printed by ``signoff run``).
