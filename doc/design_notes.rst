@@ -308,7 +308,10 @@ No testbench uses a nodeset. The start-up figures below are from the schematic.
      - 20 nA (ss, -40 C) to 291 nA (ff, 125 C), largest at 3.6 V
      - ``make r2`` (block testbench, both stages as the load)
 
-The brown-out to 0.8 V at ss_cold is the closest to its 2 us limit. During a dip the bias lines hold
+On the extracted core the clean-clone run of ``make test`` gave a longest settling of 0.81 us after
+the 10 us ramp (ss, -40 C, 3.0 V), 0 us after the 1 ms ramp, and 1.91 us after the brown-out to 0 V at
+ss_cold, 1.04 us to 0.8 V and 0 us to 1.5 V. The brown-out to 0 V at ss_cold is therefore the row
+with the least margin on the extracted core, and the brown-out to 0.8 V at ss_cold on the schematic. During a dip the bias lines hold
 their charge while the core stops, and the core restarts on the rising edge.
 
 The model limits of the hv devices are measured by the block testbenches of ``make r2``, because

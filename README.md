@@ -66,7 +66,9 @@ a clean clone prints the figures of the committed state.
 | worst slack, slow and fast corners | at least 0 | 0.154 ns (hold, fast) | | OpenROAD flow |
 | detailed-route violations | 0 | 0 | | OpenROAD flow |
 
-The spread of band-minimum S21 over the five corners is 3.97 dB. The stretch IIP3 is not met, and
+signoff prints these rows as met "on the schematic", because the inductors and the select cells have
+no layout; the stages and the bias block in the same netlist are the extracted ones. The spread of
+band-minimum S21 over the five corners is 3.97 dB. The stretch IIP3 is not met, and
 Rollett K on the schematic without wire loads falls below 1 at ff_hot, while the extracted core holds
 2.79 there. Both stand in signoff/pending with their figures, which CI prints after the verdict. The
 design notes and the design review (doc/) give the runs behind each change.
