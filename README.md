@@ -112,15 +112,20 @@ signoff/pending. `make review` writes the review records in doc/records (outside
 half an hour). The figures for the datasheet come from the extracted core and are made outside CI too:
 `make testpin-table` (test-pin readings by select code, their mismatch spread and settling, about 45
 minutes), `make testpin-open` (a stage selected with test_out open), `make nf-curve` (noise figure from
-8 to 12 GHz) and `make plots` (the Touchstone files in doc/touchstone and their plot). Each writes its
-record in doc/records, its plot in doc/plots or both.
+8 to 12 GHz), `make plots` (the Touchstone files in doc/touchstone and their plot), `make
+characteristics` (the datasheet table at every corner), `make model-sweep` and `make twotone` (the
+model over temperature and rail, and its IIP3 against a two-tone transient), `make crossings` (range
+crossings on the schematic and the extracted core), `make r3`, `make testpin-budget` and `make
+gain-split`. Each writes its record in doc/records, its plot in doc/plots or both. `JOBS` sets how many
+simulations a target runs at once (2 by default). The plots need matplotlib, which CI does not install.
+On a clean clone with an empty HOME, `.ci/run` took 22 minutes on 8 cores.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT
 (its OSDI models are loaded by the sign-off tool), Python 3 with numpy, scipy, scikit-rf and pytest
 (requirements.txt), Icarus Verilog 12 or later, OpenROAD-flow-scripts with its openroad and yosys
 (found through $FLOW_HOME, /opt/orfs/flow by default), and `signoff`, the project's sign-off tool.
-`signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item is listed in signoff/pending.
+`signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 ## Layout of the repository
 
