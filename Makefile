@@ -92,16 +92,15 @@ testpin-budget:
 
 # test-pin readings by select code, their mismatch spread at every corner and settling, extracted core, outside ci
 # a failed run is written into the record, so the simulations may fail without stopping make
-SELECT_MISMATCH := $(CORNER_LIST)
 testpin-table: layout
 	mkdir -p build/review doc/records
 	-$(SIM) select --corner $(CORNER_LIST) --samples 0 --out build/review/select_corners > build/review/select_corners.txt
-	-$(SIM) select --corner $(SELECT_MISMATCH) --samples 30 --out build/review/select_mismatch \
+	-$(SIM) select --corner $(CORNER_LIST) --samples 30 --out build/review/select_mismatch \
 	  > build/review/select_mismatch.txt
 	python3 scripts/testpin_table.py build/review/select_corners build/review/select_mismatch \
-	  --corners $(CORNERS) --mismatch-corners $(subst $(comma), ,$(SELECT_MISMATCH)) --samples 30 \
+	  --corners $(CORNERS) --mismatch-corners $(CORNERS) --samples 30 \
 	  --run "$(SIM) select --corner $(CORNER_LIST) --samples 0" \
-	        "$(SIM) select --corner $(SELECT_MISMATCH) --samples 30" \
+	        "$(SIM) select --corner $(CORNER_LIST) --samples 30" \
 	  > doc/records/testpin_table.rst
 
 # each stage selected with test_out left open, extracted core, outside ci

@@ -109,7 +109,7 @@ def run(deck, folder, log):
         raise DataError(f"ngspice {deck} failed (exit {result.returncode}), see {log}")
 
 
-def header(title, root):
+def header(title):
     return "\n".join([
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -118,8 +118,8 @@ def header(title, root):
     ])
 
 
-def whole_deck(root, values):
-    return header("snowlark s21 at 10 GHz, whole circuit", root) + f"""
+def whole_deck(root):
+    return header("snowlark s21 at 10 GHz, whole circuit") + f"""
 .include {root}/cells/snowlark_core.sp
 .include {root}/cells/snowlark.sp
 .include {root}/benches/dut.inc
@@ -143,7 +143,7 @@ print s21_re s21_im > whole.txt
 
 def block_deck(root, values):
     """Both stages cut at the interstage, the bias block feeding them as in the circuit."""
-    return header("snowlark stages at their operating point, bias block in place", root) + f"""
+    return header("snowlark stages at their operating point, bias block in place") + f"""
 .include {root}/cells/ind_q10.sp
 
 {_stages(values)}
@@ -268,7 +268,7 @@ def _injectors(copy):
     }
 
 
-def source_elements(resistance, reactance):
+def source_elements(reactance):
     """Series inductor and capacitor that give the reactance at f0 with positive values."""
     omega = 2 * np.pi * F0
     if reactance == 0:
@@ -278,7 +278,7 @@ def source_elements(resistance, reactance):
 
 def small_signal_deck(root, values, op, rsil):
     """Stages held at the bias-line voltages of the block deck, for the injections, noise and dc sweeps."""
-    lines = [header("snowlark stage small-signal and noise parameters, dc sweeps", root),
+    lines = [header("snowlark stage small-signal and noise parameters, dc sweeps"),
              f".include {root}/cells/ind_q10.sp", "", _stages(values), "",
              "* bias lines held where the bias block put them",
              f"vline_a bias1_a 0 dc {op['line1']:.9g}",
@@ -336,7 +336,7 @@ def small_signal_deck(root, values, op, rsil):
     for copy in NODES:
         output = NODES[copy]["out"]
         for index, (resistance, reactance) in enumerate(SOURCES):
-            inductance, capacitance = source_elements(resistance, reactance)
+            inductance, capacitance = source_elements(reactance)
             control += [f"alter rsource_{copy} = {resistance}",
                         f"alter lsource_{copy} = {inductance:.9g}",
                         f"alter csource_{copy} = {capacitance:.9g}",
@@ -365,7 +365,7 @@ def collect(folder, root):
     values = circuit_values(root)
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    (folder / "whole.sp").write_text(whole_deck(root, values))
+    (folder / "whole.sp").write_text(whole_deck(root))
     run("whole.sp", folder, "whole.log")
     whole = read_values(folder / "whole.txt", ["s21_re", "s21_im"])
 

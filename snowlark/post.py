@@ -89,10 +89,14 @@ def post_twotone(folder, arguments):
                     for frequency in (2 * low - high, 2 * high - low)]
 
     # available power of a tone from 50 ohm, output powers into the 50 ohm load
-    pin = 10 * np.log10((source / 2) ** 2 / (2 * 50) / 1e-3)
-    pout = 10 * np.log10(min(fundamental) ** 2 / (2 * 50) / 1e-3)
-    im3 = 10 * np.log10(max(products) ** 2 / (2 * 50) / 1e-3)
+    pin = _dbm(source / 2)
+    pout = _dbm(min(fundamental))
+    im3 = _dbm(max(products))
     return {"pin_dbm": pin, "pout_dbm": pout, "im3_dbm": im3, "iip3_dbm": pin + (pout - im3) / 2}
+
+
+def _dbm(amplitude, resistance=50):
+    return 10 * np.log10(amplitude ** 2 / (2 * resistance) / 1e-3)
 
 
 def post_function(folder, arguments):
