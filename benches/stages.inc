@@ -1,6 +1,6 @@
 * both stages between their neighbours: input match, real bias block, inductors, output match
 * into rf_out, rails through the chip grid
-.param lgrid=0.3n
+.param lgrid=0.3n law=0
 vvcc vcc_pad 0 dc {vdd}
 rgrid_vcc vcc_pad vcc_grid 0.5
 lgrid_vcc vcc_grid vcc {lgrid}
@@ -17,11 +17,11 @@ rforce force_pad test_out 1
 
 xbias vbias bias1 bias2 0 bias
 xstage1 rf_in gate base col1 emit1 sup1 vcc bias1 test_out en1 0 lna_stage1
-xlg gate base ind_q10 l=1.42n
-xle emit1 0 ind_q10 l=0.187n
-xlc1 col1 sup1 ind_q10 l=0.5n
+xlg gate base ind_q10 l=1.42n law={law}
+xle emit1 0 ind_q10 l=0.187n law={law}
+xlc1 col1 sup1 ind_q10 l=0.5n law={law}
 xstage2 col1 col2 out2 sup2 vcc bias2 test_out en2 0 lna_stage2
-xlc2 col2 sup2 ind_q10 l=0.66n
-xlo out2 rf_out ind_q10 l=0.59n
+xlc2 col2 sup2 ind_q10 l=0.66n law={law}
+xlo out2 rf_out ind_q10 l=0.59n law={law}
 xcsh rf_out 0 cap_cmim w=6.7u l=6.7u
 

@@ -89,7 +89,7 @@ def circuit_values(root):
     text = (root / "cells/snowlark.sp").read_text()
     inductors = {}
     for name in ("lg", "le", "lc1", "lc2", "lo"):
-        match = re.search(rf"^x{name} \S+ \S+ ind_q10 l=(\S+)\s*$", text, re.M)
+        match = re.search(rf"^x{name} \S+ \S+ ind_q10 l=(\S+)( law=\S+)?\s*$", text, re.M)
         if not match:
             raise DataError(f"cells/snowlark.sp: no inductor x{name}")
         inductors[name] = match[1]

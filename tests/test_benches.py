@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def inductors(text, prefix):
     found = {}
     for line in text.splitlines():
-        match = re.match(rf"^x{prefix}(lg|le|lc1|lc2|lo) .* ind_q10 l=(\S+)$", line.strip())
+        match = re.match(rf"^x{prefix}(lg|le|lc1|lc2|lo) .* ind_q10 l=(\S+)( law=\S+)?$", line.strip())
         if match:
             found[match[1]] = match[2]
     return found
