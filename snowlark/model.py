@@ -4,6 +4,7 @@ import numpy as np
 import skrf
 
 from snowlark.files import DataError
+from snowlark.rf import db, dbm
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -58,14 +59,6 @@ def junction_potential(celsius, reference, potential=PC):
 def noise_figure(inoise, resistance):
     """Noise factor from the input-referred noise density of a silent source resistor."""
     return 1 + inoise ** 2 / (4 * BOLTZMANN * T0 * resistance)
-
-
-def db(value):
-    return 20 * np.log10(np.abs(value))
-
-
-def dbm(watts):
-    return 10 * np.log10(watts / 1e-3)
 
 
 # one stage unit as a hybrid pi
@@ -274,7 +267,7 @@ class Stage:
         network = skrf.Network(frequency=frequency, s=s[None], z0=Z0)
         optimum_z = 1 / optimum
         gamma = (optimum_z - Z0) / (optimum_z + Z0)
-        network.set_noise_a(frequency, nfmin_db=np.array([10 * np.log10(1 + (minimum - 1) * ratio)]),
+        network.set_noise_a(frequency, nfmin_db=np.array([db(1 + (minimum - 1) * ratio, power=True)]),
                             gamma_opt=np.array([gamma]), rn=np.array([resistance * ratio]))
         return network
 
@@ -310,11 +303,11 @@ class Amplifier:
         intercept = 1 / (1 / intercept1 + gain1 / intercept2)
         return {
             "s21_db": db(s21),
-            "nf_db": 10 * np.log10(cascade.nf(Z0)[0]),
+            "nf_db": db(cascade.nf(Z0)[0], power=True),
             "iip3_dbm": dbm(intercept),
             "iip3_stage1_dbm": dbm(intercept1),
             "iip3_stage2_dbm": dbm(intercept2),
-            "gain1_db": 10 * np.log10(gain1),
+            "gain1_db": db(gain1, power=True),
         }
 
     def sweep(self, temperatures=TEMPERATURES, rails=RAILS):

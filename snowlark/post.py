@@ -89,14 +89,14 @@ def post_twotone(folder, arguments):
                     for frequency in (2 * low - high, 2 * high - low)]
 
     # available power of a tone from 50 ohm, output powers into the 50 ohm load
-    pin = _dbm(source / 2)
-    pout = _dbm(min(fundamental))
-    im3 = _dbm(max(products))
+    pin = rf.dbm(_watts(source / 2))
+    pout = rf.dbm(_watts(min(fundamental)))
+    im3 = rf.dbm(_watts(max(products)))
     return {"pin_dbm": pin, "pout_dbm": pout, "im3_dbm": im3, "iip3_dbm": pin + (pout - im3) / 2}
 
 
-def _dbm(amplitude, resistance=50):
-    return 10 * np.log10(amplitude ** 2 / (2 * resistance) / 1e-3)
+def _watts(amplitude, resistance=50):
+    return amplitude ** 2 / (2 * resistance)
 
 
 def post_function(folder, arguments):

@@ -7,8 +7,15 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
 
-def db(value):
+def db(value, power=False):
+    """Decibels of a magnitude, or of a power ratio with power=True."""
+    if power:
+        return 10 * np.log10(value)
     return 20 * np.log10(np.abs(value))
+
+
+def dbm(watts):
+    return 10 * np.log10(watts / 1e-3)
 
 
 def delta(s):
@@ -146,4 +153,4 @@ def noise_figure_db(inoise, rs=50.0, noiseless_source=False):
     """
     source = 4 * BOLTZMANN * T0 * rs
     added = inoise ** 2 if noiseless_source else inoise ** 2 - source
-    return 10 * np.log10(1 + added / source)
+    return db(1 + added / source, power=True)

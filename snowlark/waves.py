@@ -4,6 +4,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from snowlark.files import DataError
+from snowlark.rf import db
 
 POINTS_PER_PERIOD = 64
 
@@ -38,7 +39,7 @@ def transducer_gain_db(time, emf, out, f0, start, stop):
     source = tone_amplitude(time, emf, f0, start, stop)
     if source == 0:
         raise DataError("the source voltage has no component at the tone frequency")
-    return 20 * np.log10(tone_amplitude(time, out, f0, start, stop) / (source / 2))
+    return db(tone_amplitude(time, out, f0, start, stop) / (source / 2))
 
 
 def window_note(start, stop, f0):
