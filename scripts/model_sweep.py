@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from record import heading, table  # noqa: E402
 from snowlark.model import Amplifier  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot"]
@@ -57,52 +58,36 @@ def main():
     arguments.curves.write_text(json.dumps({"temperatures": TEMPERATURES.tolist(), "curves": curves,
                                             "points": points}, indent=1))
 
-    title = "Model sweep over temperature and collector rail"
-    print(title)
-    print("=" * len(title))
-    print()
+    print(heading("Model sweep over temperature and collector rail"))
     print("Made by ``make model-sweep`` (scripts/model_sweep.py) from the model fitted at each corner's own point")
     print(f"from the extracted stages. Runs: {arguments.run}.")
     print()
     print("Extremes of the model over -40 to 125 C and a collector rail of 0.45 to 0.65 V, at each corner's")
     print("process (model).")
     print()
-    print(".. list-table::")
-    print("   :header-rows: 1")
-    print()
-    print("   * - corner")
-    print("     - S21 at 10 GHz, lowest / highest (dB)")
-    print("     - noise figure, highest (dB)")
-    print("     - IIP3, lowest (dBm)")
+    rows = []
     for corner, by_rail in curves.items():
         values = [point for series in by_rail.values() for point in series]
         gains = [point["s21_db"] for point in values]
-        print(f"   * - {corner}")
-        print(f"     - {min(gains):.2f} / {max(gains):.2f}")
-        print(f"     - {max(point['nf_db'] for point in values):.2f}")
-        print(f"     - {min(point['iip3_dbm'] for point in values):.1f}")
+        rows.append([corner, f"{min(gains):.2f} / {max(gains):.2f}", f"{max(point['nf_db'] for point in values):.2f}",
+                     f"{min(point['iip3_dbm'] for point in values):.1f}"])
+    print(table(["corner", "S21 at 10 GHz, lowest / highest (dB)", "noise figure, highest (dB)", "IIP3, lowest (dBm)"],
+                rows))
     print()
     print("The model fitted at tt against transistor points at tt. The transistor S21 is the whole extracted")
     print("circuit's at 10 GHz from the model bench at that point. The block column is the model fitted at the")
     print("point itself, so its noise figure and IIP3 come from block simulations there, not from the whole")
     print("circuit.")
     print()
-    print(".. list-table::")
-    print("   :header-rows: 1")
-    print()
-    print("   * - temperature (C), rail (V)")
-    print("     - S21 model / transistors (dB)")
-    print("     - error (dB)")
-    print("     - noise figure model / block (dB)")
-    print("     - IIP3 model / block (dBm)")
+    rows = []
     for point in points:
         model, block = point["model"], point["block"]
         whole = point["whole_s21_db"]
-        print(f"   * - {point['celsius']:g}, {point['rail']:g}")
-        print(f"     - {model['s21_db']:.2f} / {whole:.2f}")
-        print(f"     - {model['s21_db'] - whole:+.2f}")
-        print(f"     - {model['nf_db']:.2f} / {block['nf_db']:.2f}")
-        print(f"     - {model['iip3_dbm']:.1f} / {block['iip3_dbm']:.1f}")
+        rows.append([f"{point['celsius']:g}, {point['rail']:g}", f"{model['s21_db']:.2f} / {whole:.2f}",
+                     f"{model['s21_db'] - whole:+.2f}", f"{model['nf_db']:.2f} / {block['nf_db']:.2f}",
+                     f"{model['iip3_dbm']:.1f} / {block['iip3_dbm']:.1f}"])
+    print(table(["temperature (C), rail (V)", "S21 model / transistors (dB)", "error (dB)",
+                 "noise figure model / block (dB)", "IIP3 model / block (dBm)"], rows))
     return 0
 
 

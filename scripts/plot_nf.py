@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from record import heading, table
 from snowlark import rf
 from snowlark.files import DataError
 from snowlark.post import read_noise
@@ -53,10 +54,7 @@ def main():
     figure.tight_layout()
     figure.savefig(arguments.output, dpi=80)
 
-    title = "Noise figure against frequency"
-    print(title)
-    print("=" * len(title))
-    print()
+    print(heading("Noise figure against frequency"))
     print("Made by ``make nf-curve``, which runs this command and draws the plot with scripts/plot_nf.py:")
     print()
     print(f"- ``{arguments.run}``")
@@ -68,20 +66,12 @@ def main():
     print()
     print(f".. image:: ../plots/{Path(arguments.output).name}")
     print()
-    print(".. list-table:: Noise figure (dB)")
-    print("   :header-rows: 1")
-    print()
-    print("   * - frequency (GHz)")
-    for corner in curves:
-        print(f"     - {corner}")
-    for index, target in enumerate(TABLED_GHZ):
-        print(f"   * - {target:.1f}")
-        for corner in curves:
-            print(f"     - {curves[corner][2][index]:.2f}")
+    rows = [[f"{target:.1f}"] + [f"{values[index]:.2f}" for _, _, values in curves.values()]
+            for index, target in enumerate(TABLED_GHZ)]
     for low, high in ((9.5e9, 10.5e9), (8e9, 12e9)):
-        print(f"   * - highest, {low / 1e9:g} to {high / 1e9:g}")
-        for frequency, nf, _ in curves.values():
-            print(f"     - {nf[rf.band(frequency, low, high)].max():.2f}")
+        rows.append([f"highest, {low / 1e9:g} to {high / 1e9:g}"]
+                    + [f"{nf[rf.band(frequency, low, high)].max():.2f}" for frequency, nf, _ in curves.values()])
+    print(table(["frequency (GHz)"] + list(curves), rows, caption="Noise figure (dB)"))
     print()
     if failures:
         print("No curve was drawn for these corners:")

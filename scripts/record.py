@@ -26,6 +26,22 @@ def parse(text, bench, drop=()):
     return rows
 
 
+def heading(title, underline="="):
+    """Section title, its underline and the blank line after them."""
+    return f"{title}\n{underline * len(title)}\n"
+
+
+def row(cells):
+    """One row of a list-table. Trailing blanks are stripped, so an empty cell prints as a bare dash."""
+    return "\n".join([f"   * - {cells[0]}"] + [f"     - {cell}".rstrip() for cell in cells[1:]])
+
+
+def table(headings, rows=(), caption=""):
+    """List-table with the headings as its header row."""
+    directive = f".. list-table:: {caption}" if caption else ".. list-table::"
+    return "\n".join([directive, "   :header-rows: 1", "", row(headings)] + [row(cells) for cells in rows])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench")
@@ -45,21 +61,11 @@ def main():
     if missing:
         sys.exit(f"record.py: {missing[0][1]} missing at {missing[0][0]}")
 
-    print(arguments.title)
-    print("=" * len(arguments.title))
-    print()
+    print(heading(arguments.title))
     print(f"Made by ``{arguments.run}`` on {arguments.source}.")
     print()
-    print(".. list-table::")
-    print("   :header-rows: 1")
-    print()
-    print("   * - where")
-    for name in arguments.figures:
-        print(f"     - {name}")
-    for where, figures in rows:
-        print(f"   * - {where}")
-        for name in arguments.figures:
-            print(f"     - {figures.get(name, 'failed')}")
+    print(table(["where"] + arguments.figures,
+                [[where] + [figures.get(name, "failed") for name in arguments.figures] for where, figures in rows]))
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from record import heading, table
+
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = re.compile(r"^(x\S+)\s.*\b(npn13G2|rppd|rsil|cap_cmim|sg13_lv_nmos|sg13_hv_nmos|sg13_hv_pmos)\b")
 CELLS = ["lna_stage1", "lna_stage2", "bias"]
@@ -71,28 +73,15 @@ def main():
         figures = sigmas(folder, arguments.corner, arguments.samples)
         rows.append((source, figures["err1_pct"][2], figures["err2_pct"][2]))
 
-    title = f"Test-pin error by source at {arguments.corner}"
-    print(title)
-    print("=" * len(title))
-    print()
+    print(heading(f"Test-pin error by source at {arguments.corner}"))
     print(f"Made by ``make testpin-budget`` (scripts/testpin_budget.py), schematic. Each row is the testpin")
     print(f"bench at {arguments.corner} with {arguments.samples} mismatch samples in a copy of the project in which only that")
     print("source's devices keep their mismatch. Figures are the sigma of each stage's error in percent.")
     print()
-    print(".. list-table::")
-    print("   :header-rows: 1")
-    print()
-    print("   * - source")
-    print("     - stage 1 sigma (%)")
-    print("     - stage 2 sigma (%)")
-    for source, first, second in rows:
-        print(f"   * - {source}")
-        print(f"     - {first:.2f}")
-        print(f"     - {second:.2f}")
     total = [sum(row[index] ** 2 for row in rows) ** 0.5 for index in (1, 2)]
-    print("   * - root sum of squares")
-    print(f"     - {total[0]:.2f}")
-    print(f"     - {total[1]:.2f}")
+    print(table(["source", "stage 1 sigma (%)", "stage 2 sigma (%)"],
+                [[source, f"{first:.2f}", f"{second:.2f}"] for source, first, second in rows]
+                + [["root sum of squares", f"{total[0]:.2f}", f"{total[1]:.2f}"]]))
 
 
 if __name__ == "__main__":

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from record import heading, table
+
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 NEEDED = ["s21_off_db", "s21_open1_db", "s21_open2_db", "s21_shift_db"]
 for stage in (1, 2):
@@ -30,13 +32,6 @@ def figures(folder):
     return None, f"no {missing[0]}" if folder.exists() else "the run folder is missing"
 
 
-def table(headings, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [headings] + rows:
-        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run_folder", type=Path, help="--out folder of the openpin run")
@@ -52,9 +47,7 @@ def main():
         else:
             results[corner] = found
 
-    print("Test pin left open")
-    print("==================")
-    print()
+    print(heading("Test pin left open"))
     print("Made by ``make testpin-open``, which runs this command:")
     print()
     print(f"- ``{arguments.run}``")
@@ -68,10 +61,7 @@ def main():
     print()
 
     for stage in (1, 2):
-        heading = f"Stage {stage} selected"
-        print(heading)
-        print("-" * len(heading))
-        print()
+        print(heading(f"Stage {stage} selected", "-"))
         rows = []
         for corner, found in results.items():
             rows.append([corner, f"{found[f'open_out{stage}_v']:.3f}",
@@ -85,9 +75,7 @@ def main():
                      f"stage {stage} current, forced / open (mA)", f"stage {stage} VCE, forced / open (V)"], rows))
         print()
 
-    print("S21 at 10 GHz")
-    print("-------------")
-    print()
+    print(heading("S21 at 10 GHz", "-"))
     print("The mux is off with test_out forced in the reference case. The change is the largest of the two")
     print("selected cases against it.")
     print()
@@ -98,9 +86,7 @@ def main():
     print()
 
     if failures:
-        print("Failed runs")
-        print("-----------")
-        print()
+        print(heading("Failed runs", "-"))
         print(table(["corner", "message"], [list(failure) for failure in failures]))
         print()
         sys.exit(1)

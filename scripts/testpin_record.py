@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from record import heading, row, table
+
 FIGURE = re.compile(r"^\s*(err1_pct|err2_pct)\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -44,31 +46,20 @@ def main():
     parser.add_argument("--run", required=True, help="the command that made the samples")
     arguments = parser.parse_args()
 
-    title = "Test-pin error over 300 samples"
-    print(title)
-    print("=" * len(title))
-    print()
+    print(heading("Test-pin error over 300 samples"))
     print(f"Made by ``{arguments.run}`` on the extracted core. The error is 20 times the test_out current over the")
     print("selected stage's current, less one. The limit of the specification is 10% at every sample.")
     print()
-    print(".. list-table::")
-    print("   :header-rows: 1")
-    print()
-    for heading in ["corner", "samples", "stage 1 mean / sigma (%)", "stage 2 mean / sigma (%)", "worst (%)", "beyond 8%", "beyond 10%", "failed"]:
-        print(f"   {'*' if heading == 'corner' else ' '} - {heading}")
+    print(table(["corner", "samples", "stage 1 mean / sigma (%)", "stage 2 mean / sigma (%)", "worst (%)", "beyond 8%",
+                 "beyond 10%", "failed"]))
     failures = []
     for corner in arguments.corners:
         values, failed = read_samples(arguments.folder, corner)
         failures += failed
-        worst = np.abs(values).max()
-        print(f"   * - {corner}")
-        print(f"     - {len(values)}")
-        for column in range(2):
-            print(f"     - {values[:, column].mean():+.2f} / {values[:, column].std(ddof=1):.2f}")
-        print(f"     - {worst:.2f}")
-        print(f"     - {int((np.abs(values) > 8).any(axis=1).sum())}")
-        print(f"     - {int((np.abs(values) > 10).any(axis=1).sum())}")
-        print(f"     - {len(failed)}")
+        spreads = [f"{values[:, column].mean():+.2f} / {values[:, column].std(ddof=1):.2f}" for column in range(2)]
+        print(row([corner, len(values), *spreads, f"{np.abs(values).max():.2f}",
+                   int((np.abs(values) > 8).any(axis=1).sum()), int((np.abs(values) > 10).any(axis=1).sum()),
+                   len(failed)]))
     if failures:
         print()
         print("Samples that printed no error, with the first error line of their log:")

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from record import heading, table
+
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 CODES = ["00", "01", "10", "11"]
 SELECTED = {"01": "1", "10": "2"}
@@ -24,13 +26,6 @@ def figures(folder):
             if lines:
                 return None, lines[-1].strip()
     return None, "no figures and no error message" if folder.exists() else "the run folder is missing"
-
-
-def table(headings, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [headings] + rows:
-        lines += [f"   * - {row[0]}"] + [f"     - {cell}".rstrip() for cell in row[1:]]
-    return "\n".join(lines)
 
 
 def main():
@@ -52,9 +47,7 @@ def main():
         if reason:
             failures.append((corner, reason))
 
-    print("Test pin by select code")
-    print("=======================")
-    print()
+    print(heading("Test pin by select code"))
     print("Made by ``make testpin-table``, which runs these commands:")
     print()
     for command in arguments.run:
@@ -67,9 +60,7 @@ def main():
     print("its code, and the current into test_out is positive.")
     print()
 
-    print("Readings")
-    print("--------")
-    print()
+    print(heading("Readings", "-"))
     rows = []
     for corner in arguments.corners:
         found = nominal[corner]
@@ -89,9 +80,7 @@ def main():
         print(f"A stage current moves with the select code by at most {moves[corner]:.3f}% ({corner}).")
     print()
 
-    print("Mismatch")
-    print("--------")
-    print()
+    print(heading("Mismatch", "-"))
     print(f"{arguments.samples} mismatch samples with the fixed seeds of ``signoff sim``. Typical is the run without")
     print("mismatch. The lowest and highest sample are given beside the mean and three sigma of the samples.")
     print()
@@ -136,9 +125,7 @@ def main():
         print(f"code 10 from {low['10']:.1f} to {high['10']:.1f} uA, and the error stays within {worst:.2f}%.")
         print()
 
-    print("Settling")
-    print("--------")
-    print()
+    print(heading("Settling", "-"))
     print("Time from the select edge until the test_out current stays within 1% (and 0.1%) of its final")
     print("reading. For the change to 00 the band is 1% (and 0.1%) of the reading that it leaves, because the")
     print("final current is leakage.")
@@ -170,9 +157,7 @@ def main():
         print()
 
     if failures:
-        print("Failed runs")
-        print("-----------")
-        print()
+        print(heading("Failed runs", "-"))
         print(table(["run", "message"], [[where, reason] for where, reason in failures]))
         print()
         sys.exit(1)

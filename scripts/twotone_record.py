@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from record import heading, table
+
 LINE = re.compile(r"^twotone tt ptone=(-?[\d.]+): (.*)$", re.M)
 FIGURES = ("pin_dbm", "pout_dbm", "im3_dbm", "iip3_dbm")
 
@@ -41,26 +43,14 @@ def main():
     offset = np.mean(im3 - 3 * pin)
     intercept = (gain - offset) / 2
 
-    title = "Two-tone intercept"
-    print(title)
-    print("=" * len(title))
-    print()
+    print(heading("Two-tone intercept"))
     print(f"Made by ``make twotone`` (scripts/twotone_record.py). Runs: {arguments.run}. Tones at 10.0 and 10.1 GHz")
     print("into the whole circuit at tt (extracted stages and bias block), 12 ns transient at 2.5 ps steps, the")
     print("last 10 ns read by a DFT. The model's IIP3 takes the emitter feedback at a 10 MHz spacing.")
     print()
-    print(".. list-table::")
-    print("   :header-rows: 1")
-    print()
-    print("   * - tone in (dBm)")
-    print("     - tone out (dBm)")
-    print("     - larger third-order product (dBm)")
-    print("     - IIP3 from this point (dBm)")
-    for row in rows:
-        print(f"   * - {row['pin_dbm']:.1f}")
-        print(f"     - {row['pout_dbm']:.2f}")
-        print(f"     - {row['im3_dbm']:.2f}")
-        print(f"     - {row['iip3_dbm']:.2f}")
+    print(table(["tone in (dBm)", "tone out (dBm)", "larger third-order product (dBm)", "IIP3 from this point (dBm)"],
+                [[f"{row['pin_dbm']:.1f}", f"{row['pout_dbm']:.2f}", f"{row['im3_dbm']:.2f}", f"{row['iip3_dbm']:.2f}"]
+                 for row in rows]))
     print()
     print(f"The fitted slopes are {fundamental_slope:.2f} for the tone and {product_slope:.2f} for the product.")
     print(f"Lines of slope 1 and 3 through the points meet at an IIP3 of {intercept:.1f} dBm (transistors),")
