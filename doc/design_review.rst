@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the specification and the plan.
-Every finding below was worked by hand from the kit's model cards and then confirmed or cleared by the
-run named in its row. A second reading of the plan (cases C1 to C4) was taken into the first circuit.
+Every finding below was worked from the kit's model cards by hand calculation, and no simulation was
+run for it. The runs named in the table confirmed or cleared the findings later. A second reading of
+the plan (cases C1 to C4) was taken into the first circuit.
 
 Findings
 --------
