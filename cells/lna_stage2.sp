@@ -85,26 +85,7 @@ xrd3 vcc sup gnd rppd w=20u l=0.5u
 * each emitter gets two ballasts and rx = 2 vt ln 2 / 150 uA (239 ohm)
 xqra rep_c rep_base rep_emita gnd npn13G2 Nx=1
 xqrb rep_c rep_base rep_emitb gnd npn13G2 Nx=1
-xrbr1 bias rep_b1 gnd rppd w=0.5u l=3.8u
-xrbr2 rep_b1 rep_b2 gnd rppd w=0.5u l=3.8u
-xrbr3 rep_b2 rep_b3 gnd rppd w=0.5u l=3.8u
-xrbr4 rep_b3 rep_b4 gnd rppd w=0.5u l=3.8u
-xrbr5 rep_b4 rep_b5 gnd rppd w=0.5u l=3.8u
-xrbr6 rep_b5 rep_b6 gnd rppd w=0.5u l=3.8u
-xrbr7 rep_b6 rep_b7 gnd rppd w=0.5u l=3.8u
-xrbr8 rep_b7 rep_b8 gnd rppd w=0.5u l=3.8u
-xrbr9 rep_b8 rep_b9 gnd rppd w=0.5u l=3.8u
-xrbr10 rep_b9 rep_b10 gnd rppd w=0.5u l=3.8u
-xrbr11 rep_b10 rep_b11 gnd rppd w=0.5u l=3.8u
-xrbr12 rep_b11 rep_b12 gnd rppd w=0.5u l=3.8u
-xrbr13 rep_b12 rep_b13 gnd rppd w=0.5u l=3.8u
-xrbr14 rep_b13 rep_b14 gnd rppd w=0.5u l=3.8u
-xrbr15 rep_b14 rep_b15 gnd rppd w=0.5u l=3.8u
-xrbr16 rep_b15 rep_b16 gnd rppd w=0.5u l=3.8u
-xrbr17 rep_b16 rep_b17 gnd rppd w=0.5u l=3.8u
-xrbr18 rep_b17 rep_b18 gnd rppd w=0.5u l=3.8u
-xrbr19 rep_b18 rep_b19 gnd rppd w=0.5u l=3.8u
-xrbr20 rep_b19 rep_base gnd rppd w=0.5u l=3.8u
+xrbr bias rep_base gnd lna_stage2_feed
 xrera1 rep_emita rep_mida gnd lna_stage2_ballast
 xrera2 rep_mida rep_enda gnd lna_stage2_ballast
 xrxa rep_enda rep_sw gnd rppd w=4u l=3.86u
@@ -123,4 +104,28 @@ xr1 top n1 sub rppd w=4u l=2.14u
 xr2 n1 n2 sub rppd w=4u l=2.14u
 xr3 n2 n3 sub rppd w=4u l=2.14u
 xr4 n3 bottom sub rppd w=4u l=2.14u
+.ends
+
+.subckt lna_stage2_feed top bottom sub
+* 20 segments of the base feed in series
+xr1 top n1 sub rppd w=0.5u l=3.8u
+xr2 n1 n2 sub rppd w=0.5u l=3.8u
+xr3 n2 n3 sub rppd w=0.5u l=3.8u
+xr4 n3 n4 sub rppd w=0.5u l=3.8u
+xr5 n4 n5 sub rppd w=0.5u l=3.8u
+xr6 n5 n6 sub rppd w=0.5u l=3.8u
+xr7 n6 n7 sub rppd w=0.5u l=3.8u
+xr8 n7 n8 sub rppd w=0.5u l=3.8u
+xr9 n8 n9 sub rppd w=0.5u l=3.8u
+xr10 n9 n10 sub rppd w=0.5u l=3.8u
+xr11 n10 n11 sub rppd w=0.5u l=3.8u
+xr12 n11 n12 sub rppd w=0.5u l=3.8u
+xr13 n12 n13 sub rppd w=0.5u l=3.8u
+xr14 n13 n14 sub rppd w=0.5u l=3.8u
+xr15 n14 n15 sub rppd w=0.5u l=3.8u
+xr16 n15 n16 sub rppd w=0.5u l=3.8u
+xr17 n16 n17 sub rppd w=0.5u l=3.8u
+xr18 n17 n18 sub rppd w=0.5u l=3.8u
+xr19 n18 n19 sub rppd w=0.5u l=3.8u
+xr20 n19 bottom sub rppd w=0.5u l=3.8u
 .ends
