@@ -20,7 +20,7 @@ xstage1 rf_in gate base col1 emit1 sup1 vcc bias1 test_out en1 0 lna_stage1
 xlg gate base ind_q10 l=1.42n law={law}
 xle emit1 0 ind_q10 l=0.187n law={law}
 xlc1 col1 sup1 ind_q10 l=0.5n law={law}
-xstage2 col1 col2 out2 sup2 vcc bias2 test_out en2 0 lna_stage2
+xstage2 col1 col2 0 out2 sup2 vcc bias2 test_out en2 0 lna_stage2
 xlc2 col2 sup2 ind_q10 l=0.66n law={law}
 xlo out2 rf_out ind_q10 l=0.59n law={law}
 xcsh rf_out 0 cap_cmim w=6.7u l=6.7u

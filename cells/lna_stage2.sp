@@ -1,4 +1,4 @@
-.subckt lna_stage2 in col out sup vcc bias rep_c rep_en gnd
+.subckt lna_stage2 in col emit out sup vcc bias rep_c rep_en gnd
 
 * interstage match, series and shunt arms
 xcc in base_rf cap_cmim w=27.4u l=27.4u
@@ -34,33 +34,33 @@ xq18 col base emit_dc gnd npn13G2 Nx=1
 xq19 col base emit_dc gnd npn13G2 Nx=1
 xq20 col base emit_dc gnd npn13G2 Nx=1
 
-* emitter ballast, one string per unit
-xre1 emit_dc gnd gnd lna_stage2_ballast
-xre2 emit_dc gnd gnd lna_stage2_ballast
-xre3 emit_dc gnd gnd lna_stage2_ballast
-xre4 emit_dc gnd gnd lna_stage2_ballast
-xre5 emit_dc gnd gnd lna_stage2_ballast
-xre6 emit_dc gnd gnd lna_stage2_ballast
-xre7 emit_dc gnd gnd lna_stage2_ballast
-xre8 emit_dc gnd gnd lna_stage2_ballast
-xre9 emit_dc gnd gnd lna_stage2_ballast
-xre10 emit_dc gnd gnd lna_stage2_ballast
-xre11 emit_dc gnd gnd lna_stage2_ballast
-xre12 emit_dc gnd gnd lna_stage2_ballast
-xre13 emit_dc gnd gnd lna_stage2_ballast
-xre14 emit_dc gnd gnd lna_stage2_ballast
-xre15 emit_dc gnd gnd lna_stage2_ballast
-xre16 emit_dc gnd gnd lna_stage2_ballast
-xre17 emit_dc gnd gnd lna_stage2_ballast
-xre18 emit_dc gnd gnd lna_stage2_ballast
-xre19 emit_dc gnd gnd lna_stage2_ballast
-xre20 emit_dc gnd gnd lna_stage2_ballast
+* emitter ballast, one string per unit, returning through emit
+xre1 emit_dc emit gnd lna_stage2_ballast
+xre2 emit_dc emit gnd lna_stage2_ballast
+xre3 emit_dc emit gnd lna_stage2_ballast
+xre4 emit_dc emit gnd lna_stage2_ballast
+xre5 emit_dc emit gnd lna_stage2_ballast
+xre6 emit_dc emit gnd lna_stage2_ballast
+xre7 emit_dc emit gnd lna_stage2_ballast
+xre8 emit_dc emit gnd lna_stage2_ballast
+xre9 emit_dc emit gnd lna_stage2_ballast
+xre10 emit_dc emit gnd lna_stage2_ballast
+xre11 emit_dc emit gnd lna_stage2_ballast
+xre12 emit_dc emit gnd lna_stage2_ballast
+xre13 emit_dc emit gnd lna_stage2_ballast
+xre14 emit_dc emit gnd lna_stage2_ballast
+xre15 emit_dc emit gnd lna_stage2_ballast
+xre16 emit_dc emit gnd lna_stage2_ballast
+xre17 emit_dc emit gnd lna_stage2_ballast
+xre18 emit_dc emit gnd lna_stage2_ballast
+xre19 emit_dc emit gnd lna_stage2_ballast
+xre20 emit_dc emit gnd lna_stage2_ballast
 
 * emitter bypass
-xce1 emit_dc gnd cap_cmim w=58u l=58u
-xce2 emit_dc gnd cap_cmim w=58u l=58u
-xce3 emit_dc gnd cap_cmim w=58u l=58u
-xce4 emit_dc gnd cap_cmim w=58u l=58u
+xce1 emit_dc emit cap_cmim w=58u l=58u
+xce2 emit_dc emit cap_cmim w=58u l=58u
+xce3 emit_dc emit cap_cmim w=58u l=58u
+xce4 emit_dc emit cap_cmim w=58u l=58u
 
 * output tank damping
 * rsil for the same temperature and corner tracking as in stage 1

@@ -1,6 +1,6 @@
 .subckt snowlark rf_in rf_out vcc vbias vdig test_sel0 test_sel1 test_out gnd
 
-xcore rf_in gate base col1 emit1 sup1 col2 out2 rf_out sup2 vcc vbias test_out en1 en2 gnd snowlark_core
+xcore rf_in gate base col1 emit1 sup1 col2 gnd out2 rf_out sup2 vcc vbias test_out en1 en2 gnd snowlark_core
 
 * lumped inductors, outside the drawn core
 xlg gate base ind_q10 l=1.42n law={law}

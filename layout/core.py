@@ -1,70 +1,14 @@
 import os
+import sys
 
 import pya
 
-# device sizes as w and l (caps: side) and counts, the same values as the cells' netlists
-sizes = {
-    "lna_stage1": {
-        "ballast": ("4u", "2.76u"),
-        "compensation": ("4u", "4.8u"),
-        "replica_le": ("10u", "0.64u"),
-        "base_feed": ("0.5u", "9.6u"),
-        "stopper": ("40u", "0.5u"),
-        "damping": ("1u", "11.9u"),
-        "supply_feed": ("20u", "0.5u"),
-        "supply_feeds": 2,
-        "switch": ("100u", "0.13u", 10),
-        "input_cap": "19u",
-        "bypass_cap": "58u",
-        "damping_cap": "58u",
-        "supply_cap": "58u",
-    },
-    "lna_stage2": {
-        "ballast": ("4u", "2.14u"),
-        "compensation": ("4u", "3.86u"),
-        "base_feed": ("0.5u", "3.8u"),
-        "stopper": ("13.5u", "0.5u"),
-        "damping": ("1u", "30.3u"),
-        "supply_feed": ("20u", "0.5u"),
-        "supply_feeds": 3,
-        "switch": ("100u", "0.13u", 10),
-        "input_cap": "27.4u",
-        "shunt_cap": "8.6u",
-        "output_cap": "14.5u",
-        "bypass_cap": "58u",
-        "damping_cap": "58u",
-        "supply_cap": "58u",
-    },
-    "bias": {
-        "small_places": [(1, 1), (4, 1), (1, 4), (4, 4)],
-        "core_array": 6,
-        "ptat": ("2u", "10u"),
-        "ndiode": ("4u", "1u"),
-        "ncasc": ("4u", "1u"),
-        "casc_n": ("1u", "1u"),
-        "mirror": ("8u", "4u"),
-        "mirror_cascode": ("8u", "1u"),
-        "cascode_diode": ("2u", "4u"),
-        "core_order": ["left", "right", "right", "left"],
-        "outputs": {"out1": 3, "out2": 3},
-        "ref_cascode": ("4u", "1u"),
-        "ref_follower": ("4u", "1u"),
-        "ref_sink": 3,
-        # the stage's own segments: ballast places in series, segments in parallel in the last, base feed
-        "ref_ballast": {1: (23, 2), 2: (29, 1)},
-        "ref_feed": {1: 80, 2: 100},
-        "decoupling_cap": "36.5u",
-        # two 58 um plates for each 10 pF, because MIM.g allows at most 5625 um2 a device
-        "ref_cap": ("58u", 2),
-        # (kind, (w, l), drain, gate, source[, bulk])
-        "startup": [
-            ("pmos", ("1u", "2u"), "start_top", "start_top", "vbias", "vbias"),
-            ("pmos", ("1u", "20u"), "kick", "ngate", "start_top", "start_top"),
-            ("nmos", ("4u", "1u"), "kick", "ngate", "base"),
-            ("nmos", ("1u", "5u"), "pcasc", "kick", "base"),
-        ],
-    },
-}
+# the floorplan module is plain Python, so scripts outside KLayout read the same geometry
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from floorplan import (  # noqa: E402
+    ballast_top, bank, bypass_sheet, cap_slots, column_x, columns, drop_columns, drop_width, emit_port, emitter_bus,
+    emitter_y, feed_pitch, feeds, pitch, replicas, riser_top, riser_width, segment_gap, sizes, spine, stage_levels,
+    strap_width, string_bodies, tap_bar, um, unit_columns)
 
 layers = {"GatPoly": 5, "Cont": 6, "pSD": 14, "NWell": 31, "ThickGateOx": 44, "Metal1": 8, "Metal2": 10,
           "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
@@ -73,10 +17,6 @@ metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
-
-
-def um(value):
-    return float(value.rstrip("u"))
 
 
 def place(cell, name, x, y, rotation=0, mirror=False, **params):
@@ -102,39 +42,15 @@ def port(cell, layer, name, x, y):
     cell.shapes(layout.layer(layers[layer], 25)).insert(pya.DText(name, x, y))
 
 
-# floorplan of a stage
-pitch = 7.5                       # unit columns
-columns = 24                      # dummy, 10 units, two replica units, 10 units, dummy
-replicas = (11, 12)
-first_column = 67.5
-cap_pitch = 60.6                  # 58 um plates, TopMetal1 apart by more than 1.64 um
-cap_slots = [cap_pitch * k for k in range(5)]
-spine = (-8.0, -4.0)              # ground spine, Metal1 and Metal5
-feeds = 26.0                      # base feeds, left of the unit row
-feed_pitch = 1.4                  # base feed segments, also in the bias block's references
-bank = [4.0 + pitch * k for k in range(4)]   # replica resistor bank: dummy, replica b, replica a, dummy
-segment_gap = 1.6                 # between the bodies of a resistor string
-
-
-def column_x(i):
-    return first_column + pitch * i
-
-
 def draw_string(cell, x, y_top, width, lengths):
     """rppd segments in series, centred on x, the top of the first head at y_top. Returns the y of
     every head, top of the string first."""
     half = um(width) / 2 - 0.02
-    heads = []
-    y = y_top - 0.43
-    for k, length in enumerate(lengths):
-        length = um(length)
-        y -= length
+    bodies, heads = string_bodies(y_top, lengths)
+    for k, (y, length) in enumerate(bodies):
         place(cell, "rppd", x - um(width) / 2, y, w=width, l=f"{length:g}u")
-        heads.append((y + length + 0.13, y + length + 0.43))
-        heads.append((y - 0.43, y - 0.13))
         if k > 0:
-            box(cell, "Metal1", x - half, y + length + 0.13, x + half, heads[-3][1])
-        y -= segment_gap
+            box(cell, "Metal1", x - half, y + length + 0.13, x + half, heads[2 * k - 1][1])
     return heads
 
 
@@ -162,18 +78,16 @@ def ground_straps(cell, y1, y2, x2):
         y += 20.0
 
 
-def draw_units(cell, size):
+def draw_units(cell, name):
     """The unit row: npn13G2, its base strap and its ballast string a column."""
-    width, length = size["ballast"]
+    width, length = sizes[name]["ballast"]
     half = um(width) / 2 - 0.02
     base_y = -4.2
-    emitter_y = -7.1
-    levels = {}
 
     for i in range(columns):
         x = column_x(i)
         place(cell, "npn13G2", x, 0, Nx=1)
-        heads = draw_ballast(cell, x, -7.5, width, length)
+        heads = draw_ballast(cell, x, ballast_top, width, length)
         bottom = heads[-1]
         top = heads[0]
 
@@ -188,7 +102,7 @@ def draw_units(cell, size):
 
         box(cell, "Metal1", x - 1.3, -4.6, x - 0.8, -1.02)
         via_stack(cell, "Metal2", "Metal3", x, 0)
-        box(cell, "Metal3", x - 0.4, emitter_y, x + 0.4, 0.3)
+        box(cell, "Metal3", x - riser_width / 2, emitter_y, x + riser_width / 2, riser_top)
         box(cell, "Metal1", x - half, top[0], x + half, -6.7)
         if i in replicas:
             # named, so that the operating-point testbench finds the replica emitters after extraction
@@ -207,23 +121,14 @@ def draw_units(cell, size):
             via_stack(cell, "Metal1", "Metal4", x, emitter_y)
             box(cell, "Metal1", x - 0.5, bottom[0] - 2.9, x + 0.5, bottom[1])
 
-    # the feet of the ballast strings reach down to a return level (emit in stage 1, gnd in stage 2)
-    # above the ground rail that carries the substrate taps
-    bottom = heads[-1][0]
-    levels["return"] = (bottom - 3.3, bottom - 1.8)
-    levels["rail"] = (bottom - 5.3, bottom - 3.8)
-    levels["replica_mid"] = bottom - 0.77
-    return levels
-
 
 def draw_stage(name):
     size = sizes[name]
     cell = layout.create_cell(name)
-    levels = draw_units(cell, size)
+    draw_units(cell, name)
+    levels = stage_levels(name)
     rail_bottom, rail_top = levels["rail"]
-    return_bottom, return_top = levels["return"]
     right = column_x(columns - 1) + 3.75
-    units = [i for i in range(1, columns - 1) if i not in replicas]
     middle = (column_x(replicas[0]) + column_x(replicas[1])) / 2
 
     # buses over the unit row
@@ -233,43 +138,37 @@ def draw_stage(name):
     # base adds to the noise figure and the extraction carries no wire resistance
     bus_left = 24.45 if name == "lna_stage1" else 26.4
     box(cell, "TopMetal1", bus_left, -5.25, column_x(columns - 2) + 0.5, -3.15)
-    box(cell, "Metal4", column_x(1) - 3.0, -7.7, column_x(columns - 2) + 3.0, -6.5)
+    box(cell, "Metal4", column_x(1) - 3.0, emitter_bus[0], column_x(columns - 2) + 3.0, emitter_bus[1])
     port(cell, "Metal4", "col", middle, 5.3)
-
-    return_mid = (return_bottom + return_top) / 2
 
     # emitter bypass row below the units
     # the emitter bus comes down between the columns to a Metal4 bar, whose TopMetal1 stacks reach
     # the top plates
-    tap_y = rail_bottom - 1.5
-    for i in range(1, columns - 2):
+    tap_y = levels["tap"]
+    for i in drop_columns:
         x = column_x(i) + pitch / 2
-        box(cell, "Metal4", x - 0.6, tap_y, x + 0.6, -6.5)
+        box(cell, "Metal4", x - drop_width / 2, tap_y, x + drop_width / 2, emitter_bus[1])
         if i % 2:
             via_stack(cell, "Metal4", "TopMetal1", x, tap_y, 3, 3)
-    box(cell, "Metal4", column_x(1) + pitch / 2 - 1.2, tap_y - 1.1, column_x(columns - 3) + pitch / 2 + 1.2,
-        tap_y + 1.1)
-    bypass_top = tap_y - 2.5
+    box(cell, "Metal4", column_x(drop_columns[0]) + pitch / 2 - 1.2, tap_y - tap_bar / 2,
+        column_x(drop_columns[-1]) + pitch / 2 + 1.2, tap_y + tap_bar / 2)
+    bypass_top = levels["bypass_top"]
     side = um(size["bypass_cap"])
     for x in cap_slots[1:]:
         draw_cap(cell, x, bypass_top - side, size["bypass_cap"])
     box(cell, "TopMetal1", cap_slots[1], bypass_top - 3.0, cap_slots[-1] + side, tap_y + 1.47)
-    box(cell, "Metal5", cap_slots[1] - 0.6, bypass_top - side - 0.6, cap_slots[-1] + side + 0.6,
-        bypass_top + 0.6)
-    if name == "lna_stage1":
-        # the bottom plates are the emit port, and every string's foot reaches them on its own Metal5
-        # strap, since a Metal1 rail along the row would add about 20 fF across le
-        for i in units:
-            x = column_x(i)
-            via_stack(cell, "Metal1", "Metal5", x, return_mid)
-            box(cell, "Metal5", x - 0.5, bypass_top, x + 0.5, return_mid + 0.3)
-        port(cell, "Metal5", "emit", cap_slots[1] - 0.3, bypass_top - side / 2)
-    else:
-        box(cell, "Metal1", column_x(1) - 3.2, return_bottom, column_x(columns - 2) + 3.2, return_top)
-        for i in units:
-            x = column_x(i)
-            box(cell, "Metal1", x - 0.5, rail_top, x + 0.5, return_bottom)
-        ground_straps(cell, bypass_top - side, bypass_top - 10.0, cap_slots[1])
+
+    # return: the bottom plates and the ballast feet on one Metal5 sheet, which leaves the stage at the
+    # middle of its lower edge, so each half of the row returns over its own half of the sheet
+    # every foot has its own Metal5 strap to the sheet, since a Metal1 rail along the row would add
+    # about 20 fF across the return
+    box(cell, "Metal5", *bypass_sheet(name))
+    return_mid = sum(levels["return"]) / 2
+    for i in unit_columns:
+        x = column_x(i)
+        via_stack(cell, "Metal1", "Metal5", x, return_mid)
+        box(cell, "Metal5", x - strap_width / 2, bypass_top, x + strap_width / 2, return_mid + 0.3)
+    port(cell, "Metal5", "emit", *emit_port(name))
     bottom = bypass_top - side - 1.0
 
     # collector side: damping resistor into its dc-block, supply bank

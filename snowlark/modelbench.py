@@ -190,7 +190,7 @@ cblock_a col1_a out_a 10n
 rload_a out_a 0 50 noisy=0
 
 * stage 2 from port 1 at its input to its output match
-xstage2 in_b col2_b out2_b sup2_b vcc_b bias2_b test_out_b en2_b 0 lna_stage2
+xstage2 in_b col2_b 0 out2_b sup2_b vcc_b bias2_b test_out_b en2_b 0 lna_stage2
 xlc2_b col2_b sup2_b ind_q10 l={values['lc2']}
 xlo_b out2_b out_b ind_q10 l={values['lo']}
 xcsh_b out_b 0 cap_cmim {values['csh']}
