@@ -2,7 +2,7 @@ CONFIG := signoff/snowlark.toml
 JOBS ?= 2
 SIM := signoff sim -j $(JOBS) $(CONFIG)
 
-.PHONY: sim test pytest logic flow signoff bursts review r1 r2 r3 r5 r6 plots touchstone layout layout-plot crossings testpin-budget gain-split \
+.PHONY: sim test pytest logic flow signoff bursts review r1 r2 r3 r5 r6 plots touchstone layout layout-plot returns crossings testpin-budget gain-split \
 	characteristics model-sweep twotone testpin-table testpin-open nf-curve
 
 sim:
@@ -39,6 +39,10 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	$(KLAYOUT) -r layout/core.py
 	test -s build/gds/lna_stage1.gds && test -s build/gds/lna_stage2.gds && test -s build/gds/bias.gds
+
+# partial inductance of each stage's emitter return, from the floorplan that the layout script draws
+returns:
+	PDK_ROOT=$(PDK_ROOT) python3 scripts/return_inductance.py
 
 layout-plot: layout
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -r scripts/plot_layout.py

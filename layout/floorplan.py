@@ -137,3 +137,22 @@ def emit_port(name):
     the unit row."""
     return column_x(sum(replicas) / 2), bypass_sheet(name)[1] + 0.3
 
+
+def return_segments(name):
+    """The stage's rf return from the unit emitters to the emit port as segments in series. Each segment
+    is a list of straps in parallel, as metal, count, length and width in um."""
+    # every strap is taken to carry its whole share over its whole length, which overstates the sheet, as
+    # it collects its current along the row. Via stacks, a few um high, are left out, and so are the
+    # ballast strings, because the bypass capacitors carry nearly all of the rf current
+    levels = stage_levels(name)
+    side = um(sizes[name]["bypass_cap"])
+    x1, y1, x2, y2 = bypass_sheet(name)
+    port = emit_port(name)[0]
+    units = len(unit_columns)
+    return [
+        ("emitter risers", [("Metal3", units, riser_top - emitter_y, riser_width)]),
+        ("emitter bus to the drops", [("Metal4", 2 * units, pitch / 2, emitter_bus[1] - emitter_bus[0])]),
+        ("bus drops", [("Metal4", len(drop_columns), sum(emitter_bus) / 2 - levels["tap"], drop_width)]),
+        ("bypass plates", [("Metal5", len(cap_slots) - 1, side, side)]),
+        ("sheet to emit", [("Metal5", 1, port - x1, y2 - y1), ("Metal5", 1, x2 - port, y2 - y1)]),
+    ]
