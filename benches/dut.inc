@@ -1,4 +1,4 @@
-.param ramp=1u lgrid=0.3n mux=0 ramped=0 step=0 tstep=1 law=0
+.param ramp=1u lgrid=0.3n mux=0 ramped=0 step=0 tstep=1 law=0 lret=1
 .param start={1-ramped}
 .param sel0={mux == 1 ? 1 : 0} sel1={mux == 2 ? 1 : 0}
 

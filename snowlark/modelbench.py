@@ -85,13 +85,18 @@ def read_sweep_values(path, names):
 
 
 def circuit_values(root):
-    """Inductor and output shunt values of the whole circuit, as the cells give them."""
+    """Inductor, return and output shunt values of the whole circuit, as the cells give them."""
     text = (root / "cells/snowlark.sp").read_text()
     inductors = {}
     for name in ("lg", "le", "lc1", "lc2", "lo"):
         match = re.search(rf"^x{name} \S+ \S+ ind_q10 l=(\S+)( law=\S+)?\s*$", text, re.M)
         if not match:
             raise DataError(f"cells/snowlark.sp: no inductor x{name}")
+        inductors[name] = match[1]
+    for name in ("lret1", "lret2"):
+        match = re.search(rf"^{name} \S+ \S+ (\S+)\s*$", text, re.M)
+        if not match:
+            raise DataError(f"cells/snowlark.sp: no return inductance {name}")
         inductors[name] = match[1]
     core = (root / "cells/snowlark_core.sp").read_text()
     match = re.search(r"^xcsh rf_out gnd cap_cmim (w=\S+ l=\S+)\s*$", core, re.M)
@@ -110,12 +115,25 @@ def run(deck, folder, log):
 
 
 def header(title):
+    # lret's default comes first, so that the header's value from --at wins
     return "\n".join([
         title,
+        ".param lret=1",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         "",
     ])
+
+
+def header_params():
+    """The header's .param lines, to be stated again after an include that sets defaults of its own, since
+    ngspice keeps the last value of a parameter."""
+    path = Path(os.environ["SIGNOFF_HEADER"])
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DataError(f"{path}: {error.strerror}") from None
+    return "\n".join(line for line in text.splitlines() if line.lower().startswith(".param "))
 
 
 def whole_deck(root):
@@ -123,6 +141,7 @@ def whole_deck(root):
 .include {root}/cells/snowlark_core.sp
 .include {root}/cells/snowlark.sp
 .include {root}/benches/dut.inc
+{header_params()}
 
 vsel0 sel0_drv 0 dc 0
 rsel0 sel0_drv test_sel0 100
@@ -180,7 +199,8 @@ rforce_{copy} force_pad_{copy} test_out_{copy} 1""")
 * stage 1 with its input match, port 2 at its collector
 xstage1 rf_in_a gate_a base_a col1_a emit1_a sup1_a vcc_a bias1_a test_out_a en1_a 0 lna_stage1
 xlg_a gate_a base_a ind_q10 l={values['lg']}
-xle_a emit1_a 0 ind_q10 l={values['le']}
+lret1_a emit1_a le_top_a {values['lret1']}
+xle_a le_top_a 0 ind_q10 l={values['le']}
 xlc1_a col1_a sup1_a ind_q10 l={values['lc1']}
 vin_a src_a 0 dc 0 ac 0
 rsource_a src_a srcr_a 50 noisy=0
@@ -190,7 +210,8 @@ cblock_a col1_a out_a 10n
 rload_a out_a 0 50 noisy=0
 
 * stage 2 from port 1 at its input to its output match
-xstage2 in_b col2_b 0 out2_b sup2_b vcc_b bias2_b test_out_b en2_b 0 lna_stage2
+xstage2 in_b col2_b emit2_b out2_b sup2_b vcc_b bias2_b test_out_b en2_b 0 lna_stage2
+lret2_b emit2_b 0 {values['lret2']}
 xlc2_b col2_b sup2_b ind_q10 l={values['lc2']}
 xlo_b out2_b out_b ind_q10 l={values['lo']}
 xcsh_b out_b 0 cap_cmim {values['csh']}

@@ -20,6 +20,28 @@ def test_interstage_cut_copies_the_inductors():
     assert cut == top
 
 
+def returns(text, name):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(rf"^{name}([12]) \S+ \S+ (\S+)$", line.strip())
+        if match:
+            found[match[1]] = match[2]
+    return found
+
+
+def test_interstage_cut_copies_the_returns():
+    top = returns((ROOT / "cells/snowlark.sp").read_text(), "lret")
+    assert set(top) == {"1", "2"}
+    assert returns((ROOT / "benches/sp.sp").read_text(), "lcut_ret") == top
+
+
+def test_stage_benches_copy_the_inductors_and_returns():
+    top = (ROOT / "cells/snowlark.sp").read_text()
+    stages = (ROOT / "benches/stages.inc").read_text()
+    assert inductors(stages, "") == inductors(top, "")
+    assert returns(stages, "lret") == returns(top, "lret")
+
+
 def test_interstage_cut_copies_the_output_shunt():
     core = re.search(r"^xcsh rf_out gnd cap_cmim (.*)$", (ROOT / "cells/snowlark_core.sp").read_text(), re.M)
     cut = re.search(r"^xcut_csh cut_out 0 cap_cmim (.*)$", (ROOT / "benches/sp.sp").read_text(), re.M)

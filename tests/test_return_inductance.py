@@ -1,3 +1,6 @@
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -36,3 +39,14 @@ def test_missing_stack_fails(tmp_path, capsys):
     assert return_inductance.main(["--stack", str(tmp_path / "none.itf")]) == 1
     assert "none.itf" in capsys.readouterr().err
 
+
+def test_netlist_holds_the_estimates():
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/return_inductance.py")], capture_output=True,
+                            text=True, env=os.environ)
+    assert result.returncode == 0, result.stderr
+    totals = dict(re.findall(r"^lna_stage([12])\s+total\s+([\d.]+)$", result.stdout, re.M))
+    netlist = dict(re.findall(r"^lret([12]) \S+ \S+ \{lret\*([\d.]+)p\}$", (ROOT / "cells/snowlark.sp").read_text(), re.M))
+    assert set(totals) == {"1", "2"}
+    assert netlist == totals
+    le = re.search(r"^xle \S+ \S+ ind_q10 l=\{[\d.]+n-([\d.]+)p\}", (ROOT / "cells/snowlark.sp").read_text(), re.M)
+    assert le and le[1] == totals["1"]
