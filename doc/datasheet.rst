@@ -24,9 +24,9 @@ Block diagram
 
    rf_in - Cin - Lg - Rstop -+- stage 1 -+- Lc1 - sup1        sup2 - Lc2 -+- Co - Lo -+- rf_out
                              |  20 units |                                |           Csh
-               bias1 - RB ---+  ballast strings || Ce, then Le to gnd      |
+               bias1 - RB ---+  ballast strings || Ce, Lret1, Le to gnd    |
                                          +- Cc -+- Rs - stage 2 ----------+
-                                                Ci     20 units, ballast strings || Ce to gnd
+                                                Ci     20 units, ballast strings || Ce, Lret2 to gnd
                                            bias2 - RB --+
 
    sup1, sup2     own 20 pF decoupling, fed from vcc through 5 ohm and 3.3 ohm
@@ -484,4 +484,6 @@ signoff/snowlark_core.toml``).
      - 155,407
 
 The five inductors are not part of the drawn core. Their values are Lg 1.42 nH, Le 0.187 nH, Lc1 0.5 nH,
-Lc2 0.66 nH and Lo 0.59 nH, each with a Q of 10 at 10 GHz.
+Lc2 0.66 nH and Lo 0.59 nH, each with a Q of 10 at 10 GHz. Le's value includes the 27.3 pH of stage 1's
+drawn emitter return, and stage 2's drawn return adds 27.2 pH from its emitters to gnd (design notes,
+Return inductance).

@@ -444,7 +444,9 @@ stage's DC current to gnd, as the plan's block diagram shows. With the first cut
 part rose to 33 to 51 ohm and S11 at tt from -8.9 to -13.8 dB, and after retuning the match stays
 below -10 dB at every corner. The 20 pF keeps the strings' corner near 0.2 GHz, so Le alone
 degenerates the stage in the band. Replica 1 carries 20 times Le's DC resistance in its emitter, because
-Le now carries the stage's current (see Replica and test pin).
+Le now carries the stage's current (see Replica and test pin). Le's 0.187 nH is the whole inductance of
+stage 1's emitter return to gnd. 27.3 pH of it is the drawn return (lret1, see Return inductance under
+Layout), so the lumped inductor is 0.160 nH.
 
 S11 was the row left open by the first circuit. Its three recorded attempts are: Lg and Le re-tuned
 (first circuit, failed at ff_cold and ss_hot), a base-emitter capacitor (made K negative), and the
@@ -717,9 +719,11 @@ Layout
 
 The drawn core is three blocks, lna_stage1, lna_stage2 and bias. All three are drawn by one klayout.db
 script (``make layout``) from the PDK's own PCells, with every wire placed explicitly. The device sizes
-and counts sit in one table at the top of the script and follow the netlists, so a retuned capacitor or
-resistor changes one entry. Each block is one cell, written to build/gds/NAME.gds from one table of
-blocks. The inductors stay lumped outside the core and meet it at the labelled ports.
+and counts sit in one table in layout/floorplan.py and follow the netlists, so a retuned capacitor or
+resistor changes one entry. The same plain Python module holds the floorplan of the stages, which
+``make returns`` reads as well (see Return inductance). Each block is one cell, written to
+build/gds/NAME.gds from one table of blocks. The inductors stay lumped outside the core and meet it at
+the labelled ports.
 
 .. image:: plots/layout.png
 
@@ -756,10 +760,11 @@ The collector bus runs above the row on Metal4, with the col port between the re
 bus runs below the row on TopMetal1, whose sheet resistance is a fifth of Metal4's (see Base bus
 resistance under Layout failures). The emitter bus lies on Metal4 over the tops of the ballast strings
 and comes down between the columns to a row of TopMetal1 stacks over the emitter bypass capacitors. In
-stage 1 the foot of every ballast string goes by its own stack and Metal5 strap to the bottom plates
-of the bypass capacitors, which carry the emit port. In stage 2 the feet end on a Metal1 return rail
-tied to gnd at every unit. Below them a Metal1 ground rail carries a substrate tap under every column
-and the dummies' ties.
+both stages the foot of every ballast string goes by its own stack and Metal5 strap to the bottom plates
+of the bypass capacitors, which lie on one Metal5 sheet. The sheet is the stage's emitter return and is
+not tied to gnd inside the block. It leaves the stage at one point, the emit port on its lower edge
+under the middle of the unit row. Above the bypass capacitors a Metal1 ground rail carries a substrate
+tap under every column and the dummies' ties.
 
 Stage 1's base stopper (40 um by 0.5 um) lies along the left end of the base bus with its lower head on
 the bus's centre line, strapped into it by eight stacks, so base_q is the bus itself. Its upper head,
@@ -831,9 +836,12 @@ References
    * - rf_in, in
      - TopMetal1 (input capacitor top plate)
      - stage 1, stage 2
-   * - gate, emit
-     - Metal5 (capacitor bottom plates)
+   * - gate
+     - Metal5 (input capacitor bottom plate)
      - stage 1
+   * - emit
+     - Metal5 (bypass capacitor bottom plates, lower edge under the middle of the unit row)
+     - both stages
    * - out
      - Metal5 (output capacitor bottom plate)
      - stage 2
@@ -919,16 +927,17 @@ is coupling to other nets.
      - 37.6 (29.1 to gnd)
    * - emit_dc
      - 184.5 (81.5 to gnd, 60.9 to emit)
-     - 168.6 (127.6 to gnd)
+     - 182.1 (80.3 to gnd, 60.9 to emit)
    * - emit
      - 206.1 (139.4 to gnd)
-     -
+     - 206.2 (139.4 to gnd)
 
 About 12 fF of each unit base's capacitance couples to the emitter and so adds to the units'
 base-emitter capacitance. Stage 2's base_rf capacitance lies in parallel with ci. The emitter is
 bypassed by 20 pF, so emit_dc and emit are one node at 10 GHz, and their 221 fF to gnd lies in parallel
-with le. Most of it is the bottom plates of the bypass capacitors, which face emit as the netlist
-orders their plates, and the straps of the ballast strings, which return to emit.
+with lret1 and le in stage 1 and with lret2 in stage 2. Most of it is the bottom plates of the bypass
+capacitors, which face emit as the netlist orders their plates, and the straps of the ballast strings,
+which return to emit.
 
 .. list-table::
    :header-rows: 1
@@ -964,6 +973,130 @@ and ref2_top is 1% of their 10 pF. On bias1 and bias2 it is 2% of the 2 pF decou
 second pole of the reference loop with the follower, and about 10 fF of it couples to ref1_top and
 ref2_top, the follower gates.
 
+Return inductance
+^^^^^^^^^^^^^^^^^
+
+The extraction holds capacitance only, so no inductance of the drawn wiring reaches a simulation.
+Stage 1's input resistance is about wT (Le + lret1), so a few tens of pH in its emitter return move S11
+and K. Each stage's return is therefore drawn short and wide, estimated from the floorplan, and placed
+in the netlist as an inductor of its own.
+
+Both stages return the same way. Each unit's emitter comes down a Metal3 riser to the Metal4 emitter
+bus, which drops between the columns to a Metal4 bar and on through TopMetal1 stacks to the top plates
+of the four bypass capacitors. The bottom plates and the ballast feet share one Metal5 sheet of 241 by
+59.2 um, which leaves the stage at the emit port on its lower edge, under the middle of the unit row.
+Stage 1's emit port meets Le, and stage 2's (emit2 of snowlark_core) goes to gnd outside the core. With
+the port at the left end of the sheet, where stage 1 first had it, the sheet alone comes to about
+127 pH by the same formula, against 22 pH for its two parts either side of the middle.
+
+``make returns`` (scripts/return_inductance.py) reads the lengths and widths from layout/floorplan.py
+and the metal thicknesses from the kit's typical interconnect stack (sg13g2_typ.itf). Each strap is a
+straight bar of rectangular section with the partial self-inductance
+
+   L = 2e-7 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l) H, for l, w and t in metres
+
+of Grover, "Inductance Calculations: Working Formulas and Tables" (straight conductors). The straps of
+a segment are combined in parallel with their mutual inductance neglected. Every strap is taken to
+carry its share over its whole length, which overstates the sheet, because the sheet collects its
+current along the row. The via stacks are left out, and so are the ballast strings, because the
+20 pF bypass carries nearly all of the RF current.
+
+.. list-table:: Return inductance (``make returns``, drawn layout)
+   :header-rows: 1
+
+   * - segment
+     - straps
+     - stage 1 (pH)
+     - stage 2 (pH)
+   * - emitter risers, Metal3, 7.4 by 0.8 um
+     - 20
+     - 0.22
+     - 0.22
+   * - emitter bus to the drops, Metal4, 3.75 by 1.2 um
+     - 40
+     - 0.04
+     - 0.04
+   * - bus drops, Metal4, 23.9 (stage 2 21.4) by 1.2 um
+     - 21
+     - 0.88
+     - 0.77
+   * - bypass plates, 58 by 58 um
+     - 4
+     - 4.09
+     - 4.09
+   * - sheet to emit, Metal5, 93.75 and 147.25 by 59.2 um
+     - 2
+     - 22.04
+     - 22.04
+   * - total
+     -
+     - 27.3
+     - 27.2
+
+In cells/snowlark.sp the estimates are lret1, in series between emit1 and Le, and lret2, from emit2 to
+gnd. Each is the global parameter lret times its estimate, and lret is 1 in benches/dut.inc and
+benches/stages.inc, so a testbench can scale both returns or remove them. Le's lumped value is its
+total of 0.187 nH less lret1, so lret = 1 keeps stage 1's emitter inductance and adds stage 2's
+return. The benches copy the elements where they build the circuit from the stages (the interstage cut
+of benches/sp.sp, benches/stages.inc and the model testbench). ngspice takes lret = 0 as a short.
+
+The table gives the whole circuit at tt with the test mux off, from ``signoff sim signoff/snowlark.toml
+sp noise --corner tt --samples 0 --at mux=0 --at lret=0,1,2``, on the extracted core and with
+--schematic. The column without returns is the netlist before lret1 and lret2 were added, run by the
+same command. The whole-circuit noise testbench does not reach an operating point on the schematic at
+tt, with or without the returns, so the schematic has no noise figure.
+
+.. list-table:: Whole circuit at tt against lret
+   :header-rows: 1
+
+   * - figure
+     - extracted, without returns
+     - extracted, lret 0 / 1 / 2
+     - schematic, without returns
+     - schematic, lret 0 / 1 / 2
+   * - S21, 9.5 to 10.5 GHz, lowest (dB)
+     - 18.16
+     - 18.82 / 17.56 / 16.08
+     - 20.91
+     - 21.49 / 20.24 / 18.91
+   * - S21 at 10 GHz (dB)
+     - 18.88
+     - 19.58 / 18.28 / 16.80
+     - 21.51
+     - 22.17 / 20.83 / 19.44
+   * - S11, 9.5 to 10.5 GHz, highest (dB)
+     - -15.56
+     - -13.45 / -15.95 / -15.38
+     - -9.89
+     - -8.73 / -10.38 / -10.78
+   * - S22, 9.5 to 10.5 GHz, highest (dB)
+     - -13.36
+     - -13.82 / -15.60 / -16.89
+     - -12.83
+     - -13.43 / -14.91 / -15.52
+   * - Rollett K, 0.1 to 40 GHz, lowest
+     - 3.74
+     - 3.58 / 3.68 / 2.35
+     - 2.43
+     - 0.66 / 2.87 / 3.75
+   * - noise figure at 10 GHz (dB)
+     - 2.75
+     - 2.58 / 2.73 / 2.92
+     -
+     -
+
+At lret = 1 stage 1's emitter inductance is as before and stage 2 gains 27 pH in its emitter, and the
+band's lowest S21 is 0.6 dB below the netlist without returns. Each step of lret costs 1.3 to 1.5 dB of
+S21 and 0.15 to 0.19 dB of noise figure. On the extracted core K stays above 2.3 up to lret = 2. On
+the bare schematic K falls to 0.66 at lret = 0, where the stages have no return inductance and stage 1
+has only the lumped 0.160 nH of Le.
+
+Le's model resistance follows its inductance, so the lumped Le has 1.00 ohm at DC instead of 1.17 ohm,
+while replica 1 still copies the 1.17 ohm (23.5 ohm). Stage 1 then runs 2.445 mA instead of 2.438 mA
+at tt, and the test-pin error of code 01 moves from -0.25% to -0.54% (``signoff sim
+signoff/snowlark.toml testpin --corner tt --samples 0``, extracted core, against the netlist without
+returns).
+
 Block rows
 ^^^^^^^^^^
 
@@ -987,25 +1120,27 @@ with both stages as the load and their collectors held where they sit at tt.
      - extracted tt / ss_hot / ff_cold
    * - stage 1 noise figure at its collector, 10 GHz
      - at most 3.7 dB
-     - 2.17 / 2.90 / 1.71 dB
-     - 2.27 / 3.08 / 1.79 dB
+     - 2.16 / 2.88 / 1.69 dB
+     - 2.25 / 3.05 / 1.77 dB
    * - stage 2 lowest voltage gain from col1 to rf_out, 9.5 to 10.5 GHz
      - at least 5.0 dB
-     - 7.23 / 6.16 / 7.90 dB
-     - 7.02 / 5.97 / 7.65 dB
+     - 7.04 / 5.98 / 7.71 dB
+     - 6.83 / 5.78 / 7.46 dB
    * - spread of either stage current over vbias 3.0 to 3.6 V
      - at most 2%
      - 0.39 / 0.53 / 0.47%
      - 0.39 / 0.53 / 0.47%
    * - S21 of the stage 2 testbench, lowest from 9.5 to 10.5 GHz (no row)
      -
-     - 20.91 / 17.19 / 21.68 dB
-     - 18.16 / 14.95 / 18.92 dB
+     - 20.24 / 16.69 / 20.97 dB
+     - 17.56 / 14.49 / 18.28 dB
 
 The schematic figures come from ``signoff sim signoff/snowlark_core.toml BENCH --corner
-tt,ss_hot,ff_cold --schematic --samples 0`` (stage1, stage2 and bias_spread testbenches), the extracted
-ones from ``signoff run signoff/snowlark_core.toml``, in which all three blocks are extracted. The
-extraction holds capacitance only, so these figures leave out the wire resistance, and the bias row,
+tt,ss_hot,ff_cold --schematic --samples 0`` (stage1, stage2 and bias_spread testbenches). The extracted
+ones come from the same command without --schematic for the stage rows and from ``signoff run
+signoff/snowlark_core.toml`` for the bias row, and in both all three blocks are extracted. The stage
+testbenches hold the return inductances at lret = 1 (see Return inductance). The extraction holds
+capacitance only, so these figures leave out the wire resistance, and the bias row,
 a dc one, gives the same figures on both. At vbias 3.3 V the stage currents are 2.48 and 3.03 mA at tt,
 2.95 and 3.60 mA at ss_hot and 2.15 and 2.63 mA at ff_cold.
 

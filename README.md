@@ -10,9 +10,9 @@ currents at DC.
 ```
  rf_in - Cin - Lg - Rstop -+- stage 1 -+- Lc1 - sup1        sup2 - Lc2 -+- Co - Lo -+- rf_out
                            |  20 units |                                |           Csh
-             bias1 - RB ---+  ballast strings || Ce, then Le to gnd      |
+             bias1 - RB ---+  ballast strings || Ce, Lret1, Le to gnd    |
                                        +- Cc -+- Rs - stage 2 ----------+
-                                              Ci     20 units, ballast strings || Ce to gnd
+                                              Ci     20 units, ballast strings || Ce, Lret2 to gnd
                                          bias2 - RB --+
  sup1, sup2     own 20 pF decoupling, fed from vcc through 5 ohm and 3.3 ohm
  bias (vbias)   PTAT core of 4 and 32 units with an rppd reference, hv nMOS cascodes, cascoded hv
@@ -23,7 +23,9 @@ currents at DC.
 ```
 
 The inductors (Lg, Le, Lc1, Lc2, Lo) are lumped models with a q of 10 at 10 GHz and sit outside the
-drawn core. Everything else is the core.
+drawn core. Everything else is the core. The extraction gives capacitance only, so the inductance of
+each stage's drawn emitter return is estimated from the layout (`make returns`) and stands in the
+netlist as Lret1 and Lret2, scaled by the parameter lret. Le's lumped value is its total less Lret1.
 
 ## Pins
 
@@ -105,7 +107,8 @@ The flow took 37 to 50 s of wall time on this machine with two cores.
 
 ## Use
 
-`make sim` prints the typical S-parameters, noise figure and power. `make logic` and `make flow` run the
+`make sim` prints the typical S-parameters, noise figure and power. `make returns` prints the estimated
+inductance of each stage's emitter return, segment by segment. `make logic` and `make flow` run the
 decoder's testbench and its flow outside signoff. `make test` is what CI runs: the pytest tests of the
 measurement code, then `signoff run` on every configuration in signoff/, then the open items in
 signoff/pending. `make review` writes the review records in doc/records (outside CI, about
