@@ -1,4 +1,4 @@
-.subckt lna_stage2 in col out sup vcc bias rep_c rep_en gnd
+.subckt lna_stage2 in col emit out sup vcc bias rep_c rep_en gnd
 
 * interstage match, series and shunt arms
 xcc in base_rf cap_cmim w=27.4u l=27.4u
@@ -34,33 +34,33 @@ xq18 col base emit_dc gnd npn13G2 Nx=1
 xq19 col base emit_dc gnd npn13G2 Nx=1
 xq20 col base emit_dc gnd npn13G2 Nx=1
 
-* emitter ballast, one string per unit
-xre1 emit_dc gnd gnd lna_stage2_ballast
-xre2 emit_dc gnd gnd lna_stage2_ballast
-xre3 emit_dc gnd gnd lna_stage2_ballast
-xre4 emit_dc gnd gnd lna_stage2_ballast
-xre5 emit_dc gnd gnd lna_stage2_ballast
-xre6 emit_dc gnd gnd lna_stage2_ballast
-xre7 emit_dc gnd gnd lna_stage2_ballast
-xre8 emit_dc gnd gnd lna_stage2_ballast
-xre9 emit_dc gnd gnd lna_stage2_ballast
-xre10 emit_dc gnd gnd lna_stage2_ballast
-xre11 emit_dc gnd gnd lna_stage2_ballast
-xre12 emit_dc gnd gnd lna_stage2_ballast
-xre13 emit_dc gnd gnd lna_stage2_ballast
-xre14 emit_dc gnd gnd lna_stage2_ballast
-xre15 emit_dc gnd gnd lna_stage2_ballast
-xre16 emit_dc gnd gnd lna_stage2_ballast
-xre17 emit_dc gnd gnd lna_stage2_ballast
-xre18 emit_dc gnd gnd lna_stage2_ballast
-xre19 emit_dc gnd gnd lna_stage2_ballast
-xre20 emit_dc gnd gnd lna_stage2_ballast
+* emitter ballast, one string per unit, returning through emit
+xre1 emit_dc emit gnd lna_stage2_ballast
+xre2 emit_dc emit gnd lna_stage2_ballast
+xre3 emit_dc emit gnd lna_stage2_ballast
+xre4 emit_dc emit gnd lna_stage2_ballast
+xre5 emit_dc emit gnd lna_stage2_ballast
+xre6 emit_dc emit gnd lna_stage2_ballast
+xre7 emit_dc emit gnd lna_stage2_ballast
+xre8 emit_dc emit gnd lna_stage2_ballast
+xre9 emit_dc emit gnd lna_stage2_ballast
+xre10 emit_dc emit gnd lna_stage2_ballast
+xre11 emit_dc emit gnd lna_stage2_ballast
+xre12 emit_dc emit gnd lna_stage2_ballast
+xre13 emit_dc emit gnd lna_stage2_ballast
+xre14 emit_dc emit gnd lna_stage2_ballast
+xre15 emit_dc emit gnd lna_stage2_ballast
+xre16 emit_dc emit gnd lna_stage2_ballast
+xre17 emit_dc emit gnd lna_stage2_ballast
+xre18 emit_dc emit gnd lna_stage2_ballast
+xre19 emit_dc emit gnd lna_stage2_ballast
+xre20 emit_dc emit gnd lna_stage2_ballast
 
 * emitter bypass
-xce1 emit_dc gnd cap_cmim w=58u l=58u
-xce2 emit_dc gnd cap_cmim w=58u l=58u
-xce3 emit_dc gnd cap_cmim w=58u l=58u
-xce4 emit_dc gnd cap_cmim w=58u l=58u
+xce1 emit_dc emit cap_cmim w=58u l=58u
+xce2 emit_dc emit cap_cmim w=58u l=58u
+xce3 emit_dc emit cap_cmim w=58u l=58u
+xce4 emit_dc emit cap_cmim w=58u l=58u
 
 * output tank damping
 * rsil for the same temperature and corner tracking as in stage 1
@@ -85,26 +85,7 @@ xrd3 vcc sup gnd rppd w=20u l=0.5u
 * each emitter gets two ballasts and rx = 2 vt ln 2 / 150 uA (239 ohm)
 xqra rep_c rep_base rep_emita gnd npn13G2 Nx=1
 xqrb rep_c rep_base rep_emitb gnd npn13G2 Nx=1
-xrbr1 bias rep_b1 gnd rppd w=0.5u l=3.8u
-xrbr2 rep_b1 rep_b2 gnd rppd w=0.5u l=3.8u
-xrbr3 rep_b2 rep_b3 gnd rppd w=0.5u l=3.8u
-xrbr4 rep_b3 rep_b4 gnd rppd w=0.5u l=3.8u
-xrbr5 rep_b4 rep_b5 gnd rppd w=0.5u l=3.8u
-xrbr6 rep_b5 rep_b6 gnd rppd w=0.5u l=3.8u
-xrbr7 rep_b6 rep_b7 gnd rppd w=0.5u l=3.8u
-xrbr8 rep_b7 rep_b8 gnd rppd w=0.5u l=3.8u
-xrbr9 rep_b8 rep_b9 gnd rppd w=0.5u l=3.8u
-xrbr10 rep_b9 rep_b10 gnd rppd w=0.5u l=3.8u
-xrbr11 rep_b10 rep_b11 gnd rppd w=0.5u l=3.8u
-xrbr12 rep_b11 rep_b12 gnd rppd w=0.5u l=3.8u
-xrbr13 rep_b12 rep_b13 gnd rppd w=0.5u l=3.8u
-xrbr14 rep_b13 rep_b14 gnd rppd w=0.5u l=3.8u
-xrbr15 rep_b14 rep_b15 gnd rppd w=0.5u l=3.8u
-xrbr16 rep_b15 rep_b16 gnd rppd w=0.5u l=3.8u
-xrbr17 rep_b16 rep_b17 gnd rppd w=0.5u l=3.8u
-xrbr18 rep_b17 rep_b18 gnd rppd w=0.5u l=3.8u
-xrbr19 rep_b18 rep_b19 gnd rppd w=0.5u l=3.8u
-xrbr20 rep_b19 rep_base gnd rppd w=0.5u l=3.8u
+xrbr bias rep_base gnd lna_stage2_feed
 xrera1 rep_emita rep_mida gnd lna_stage2_ballast
 xrera2 rep_mida rep_enda gnd lna_stage2_ballast
 xrxa rep_enda rep_sw gnd rppd w=4u l=3.86u
@@ -123,4 +104,28 @@ xr1 top n1 sub rppd w=4u l=2.14u
 xr2 n1 n2 sub rppd w=4u l=2.14u
 xr3 n2 n3 sub rppd w=4u l=2.14u
 xr4 n3 bottom sub rppd w=4u l=2.14u
+.ends
+
+.subckt lna_stage2_feed top bottom sub
+* 20 segments of the base feed in series
+xr1 top n1 sub rppd w=0.5u l=3.8u
+xr2 n1 n2 sub rppd w=0.5u l=3.8u
+xr3 n2 n3 sub rppd w=0.5u l=3.8u
+xr4 n3 n4 sub rppd w=0.5u l=3.8u
+xr5 n4 n5 sub rppd w=0.5u l=3.8u
+xr6 n5 n6 sub rppd w=0.5u l=3.8u
+xr7 n6 n7 sub rppd w=0.5u l=3.8u
+xr8 n7 n8 sub rppd w=0.5u l=3.8u
+xr9 n8 n9 sub rppd w=0.5u l=3.8u
+xr10 n9 n10 sub rppd w=0.5u l=3.8u
+xr11 n10 n11 sub rppd w=0.5u l=3.8u
+xr12 n11 n12 sub rppd w=0.5u l=3.8u
+xr13 n12 n13 sub rppd w=0.5u l=3.8u
+xr14 n13 n14 sub rppd w=0.5u l=3.8u
+xr15 n14 n15 sub rppd w=0.5u l=3.8u
+xr16 n15 n16 sub rppd w=0.5u l=3.8u
+xr17 n16 n17 sub rppd w=0.5u l=3.8u
+xr18 n17 n18 sub rppd w=0.5u l=3.8u
+xr19 n18 n19 sub rppd w=0.5u l=3.8u
+xr20 n19 bottom sub rppd w=0.5u l=3.8u
 .ends
