@@ -17,10 +17,10 @@ rforce force_pad test_out 1
 
 xbias vbias bias1 bias2 0 bias
 xstage1 rf_in gate base col1 emit1 sup1 vcc bias1 test_out en1 0 lna_stage1
-xlg gate base ind_q10 l=1.42n law={law}
+xlg gate base ind_q10 l=1.62n law={law}
 xle le_top 0 ind_q10 l={0.187n-27.3p} law={law}
 lret1 emit1 le_top {lret*27.3p}
-xlc1 col1 sup1 ind_q10 l=0.5n law={law}
+xlc1 col1 sup1 ind_q10 l=0.3n law={law}
 xstage2 col1 col2 emit2 out2 sup2 vcc bias2 test_out en2 0 lna_stage2
 lret2 emit2 0 {lret*27.2p}
 xlc2 col2 sup2 ind_q10 l=0.66n law={law}

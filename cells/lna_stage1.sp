@@ -70,6 +70,11 @@ xrp col damp gnd rsil w=1u l=11.9u
 * dc block, so the whole collector current flows in the inductor
 xcp damp gnd cap_cmim w=58u l=58u
 
+* tank capacitor
+* with lc1 at 0.3 nH instead of 0.5 nH it holds the interstage resonance, and the smaller inductive load
+* below the band leaves the miller capacitance too little to turn the input's real part negative near 4 GHz
+xct col gnd cap_cmim w=15u l=15u
+
 * supply node, own decoupling
 * 5 ohm isolates the node from stage 2's through vcc
 xcs1 sup gnd cap_cmim w=58u l=58u

@@ -3,9 +3,9 @@
 xcore rf_in gate base col1 emit1 sup1 col2 emit2 out2 rf_out sup2 vcc vbias test_out en1 en2 gnd snowlark_core
 
 * lumped inductors, outside the drawn core
-xlg gate base ind_q10 l=1.42n law={law}
+xlg gate base ind_q10 l=1.62n law={law}
 xle le_top gnd ind_q10 l={0.187n-27.3p} law={law}
-xlc1 col1 sup1 ind_q10 l=0.5n law={law}
+xlc1 col1 sup1 ind_q10 l=0.3n law={law}
 xlc2 col2 sup2 ind_q10 l=0.66n law={law}
 xlo out2 rf_out ind_q10 l=0.59n law={law}
 
