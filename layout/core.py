@@ -212,6 +212,7 @@ def draw_stage(name):
     draw_replica(cell, name, size, levels)
     if name == "lna_stage1":
         draw_input_stage1(cell, size)
+        draw_tank(cell, size, middle, plate_bottom)
     else:
         draw_input_stage2(cell, size)
         draw_output_stage2(cell, size)
@@ -231,6 +232,20 @@ def draw_damping(cell, size, plate_bottom):
     via_stack(cell, "Metal1", "TopMetal1", left - 0.85, y + 0.5)
     box(cell, "TopMetal1", min(50.0, left - 1.9), y - 0.55, max(56.0, left + 0.2), y + 1.55)
     box(cell, "TopMetal1", 50.0, y - 0.55, 56.0, plate_bottom + 1.0)
+
+
+def draw_tank(cell, size, middle, plate_bottom):
+    """The tank capacitor over the units right of the replicas, its top plate strapped on TopMetal1 to a
+    stack in the middle of the collector bus and its bottom plate joined to the ground sheet of the supply
+    row."""
+    side = um(size["tank_cap"])
+    # the top plate must keep the 1.64 um TopMetal1 space to the supply plates above and the base bus below
+    x, y = column_x(replicas[1]) + 1.7, plate_bottom - 2.0 - side
+    assert y - 0.06 > -3.15 + 1.64, "tank capacitor reaches the base bus"
+    draw_cap(cell, x, y, size["tank_cap"])
+    via_stack(cell, "Metal4", "TopMetal1", middle, 5.3, 6, 2)
+    box(cell, "TopMetal1", middle - 2.73, 3.8, x + 1.0, 6.8)
+    box(cell, "Metal5", x - 0.6, y + side, x + side + 0.6, plate_bottom)
 
 
 def draw_replica(cell, name, size, levels):

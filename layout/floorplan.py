@@ -17,6 +17,7 @@ sizes = {
         "input_cap": "19u",
         "bypass_cap": "58u",
         "damping_cap": "58u",
+        "tank_cap": "15u",
         "supply_cap": "58u",
     },
     "lna_stage2": {
