@@ -778,8 +778,11 @@ The capacitors are 58 um plates in two rows. Above the unit row are the damping 
 supply capacitors, with the supply feed resistors (two in stage 1, three in stage 2) along their top
 edge. Below it are the four emitter bypass capacitors. The tank damping rsil lies along the row between
 the collector bus and the supply row, its right head on the first unit's collector strap and its left
-head taken up on TopMetal1 to the dc block. Stage 2's output capacitor lies right of the unit row at
-the end of the collector bus. A ground spine on Metal1 and Metal5 at the left edge carries substrate
+head taken up on TopMetal1 to the dc block. Stage 1's tank capacitor (15 um) lies over the units just
+right of the replica columns, between the base bus and the supply row. Its top plate is strapped on
+TopMetal1 to a stack in the middle of the collector bus, beside the col port, and its bottom plate joins
+the ground plate of the supply row. Stage 2's output capacitor lies right of the unit row at the end of
+the collector bus. A ground spine on Metal1 and Metal5 at the left edge carries substrate
 taps and the ground plates.
 
 Bias block
@@ -891,7 +894,7 @@ CELL.wiring_fF of that run (extracted layout).
    * - lna_stage1
      - 309.0 by 171.4
      - 52,963
-     - 830
+     - 840
    * - lna_stage2
      - 309.0 by 168.9
      - 52,196
@@ -917,16 +920,16 @@ is coupling to other nets.
      - stage 1 (fF)
      - stage 2 (fF)
    * - unit bases (base_q in stage 1, base in stage 2)
-     - 54.4 (34.0 to gnd, 12.1 to emit_dc)
+     - 55.2 (33.6 to gnd, 12.1 to emit_dc)
      - 48.5 (30.3 to gnd, 12.1 to emit_dc)
    * - ahead of the stopper (base in stage 1, base_rf in stage 2)
      - 9.6 (6.4 to gnd, 2.4 to base_q)
      - 19.1 (14.6 to gnd)
    * - col
-     - 32.8 (25.6 to gnd)
+     - 42.8 (32.8 to gnd)
      - 37.6 (29.1 to gnd)
    * - emit_dc
-     - 184.5 (81.5 to gnd, 60.9 to emit)
+     - 185.0 (82.0 to gnd, 60.9 to emit)
      - 182.1 (80.3 to gnd, 60.9 to emit)
    * - emit
      - 206.1 (139.4 to gnd)
