@@ -2,4 +2,4 @@
 * newton's first step from zero finds every npn13G2 at zero current, where the kit's self-heating model
 * gives nan, and the stepping that follows fails for some netlists. coreop still proves the start without it
 .nodeset v(xdut.xcore.xbias.base)=0.7 v(xdut.xcore.bias1)=0.9 v(xdut.xcore.bias2)=0.9 v(xdut.base)=0.88
-.nodeset v(xdut.col1)=0.48 v(xdut.col2)=0.48 v(xdut.xcore.xstage1.rep_sw)=0.4 v(xdut.xcore.xstage2.rep_sw)=0.4
+.nodeset v(xdut.col1)={vdd-0.02} v(xdut.col2)={vdd-0.02}
