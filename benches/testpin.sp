@@ -1,53 +1,69 @@
-snowlark test pin against the selected stage
+snowlark test pin against the selected stage, from the operating point
 .include cells/snowlark_core.sp
 .include cells/snowlark.sp
 .include benches/dut.inc
-.param ramped=1
 
 .param pick0=1 pick1=0
-vsel0 sel0_drv 0 dc 0 pwl(0 0 {ramp} {vdig*pick0})
+vsel0 sel0_drv 0 dc {vdig*pick0}
 rsel0 sel0_drv test_sel0 100
-vsel1 sel1_drv 0 dc 0 pwl(0 0 {ramp} {vdig*pick1})
+vsel1 sel1_drv 0 dc {vdig*pick1}
 rsel1 sel1_drv test_sel1 100
 rsource rf_in 0 50
 rload rf_out 0 50
 
-.option method=gear reltol=1e-4
-.save i(vforce) l.xdut.xlc1.l1#branch l.xdut.xlc2.l1#branch
+* copy of the ptat resistor on its own, for the intended current at this corner
+vptat ptat_top 0 dc 0.1
+xr_ptat1 ptat_top ptat_mid 0 rppd w=2u l=10u
+xr_ptat2 ptat_mid 0 0 rppd w=2u l=10u
+btemp temp_c 0 v=temper
+
 .control
-let pin1 = 1e99
-let stage1 = 1e99
-let pin2 = 1e99
-let stage2 = 1e99
+* readings pass between plots as variables, at 12 digits
+set csnumprec=12
 
 * stage 1 selected
-* read 3 us after the ramp, because at ss_cold the core can start up to 1.3 us after the rails are up
-tran 10n 4.5u
-meas tran pin1 avg i(vforce) from=4u to=4.5u
-meas tran stage1 avg l.xdut.xlc1.l1#branch from=4u to=4.5u
+op
+let vt = 1.380649e-23 * (v(temp_c) + 273.15) / 1.602177e-19
+let iptat = vt * ln(8) * (-i(vptat)) / 0.1
+let err1_pct = 100*(20*i(vforce)/l.xdut.xlc1.l1#branch - 1)
+let stage1_ma = -1e3*l.xdut.xlc1.l1#branch
+let ratio11 = -l.xdut.xlc1.l1#branch / (20 * 6 * iptat)
+let ratio12 = -l.xdut.xlc2.l1#branch / (20 * 7.5 * iptat)
+set iptat = $&iptat
+set err1_pct = $&err1_pct
+set stage1_ma = $&stage1_ma
+set ratio11 = $&ratio11
+set ratio12 = $&ratio12
 
 * stage 2 selected
 alterparam pick0=0
 alterparam pick1=1
 reset
-tran 10n 4.5u
-meas tran pin2 avg i(vforce) from=4u to=4.5u
-meas tran stage2 avg l.xdut.xlc2.l1#branch from=4u to=4.5u
+op
+let err1_pct = $err1_pct
+let stage1_ma = $stage1_ma
+let err2_pct = 100*(20*i(vforce)/l.xdut.xlc2.l1#branch - 1)
+let stage2_ma = -1e3*l.xdut.xlc2.l1#branch
 
-if pin1 gt 1e98 or stage1 gt 1e98 or pin2 gt 1e98 or stage2 gt 1e98
-  echo "Error: a test-pin measure failed"
+* a failed operating point becomes a transient one, which can leave the self-biased core off, so both
+* stages must sit within 25% of 20 units of their intended ptat share in both select states
+let ratios = vector(4)
+let ratios[0] = $ratio11
+let ratios[1] = $ratio12
+let ratios[2] = -l.xdut.xlc1.l1#branch / (20 * 6 * $iptat)
+let ratios[3] = -l.xdut.xlc2.l1#branch / (20 * 7.5 * $iptat)
+let ratio_min = vecmin(ratios)
+let ratio_max = vecmax(ratios)
+if ratio_min lt 0.75 or ratio_max gt 1.25
+  echo "Error: the operating point is not the conducting state, stage currents at $&ratio_min to $&ratio_max of intended"
   quit 1
 end
 
 * both currents flow into the chip, so their ratio is positive
-let err1_pct = 100*(20*pin1/stage1 - 1)
-let err2_pct = 100*(20*pin2/stage2 - 1)
 let err_pct = abs(err1_pct)
 if abs(err2_pct) gt err_pct
   let err_pct = abs(err2_pct)
 end
-let stage1_ma = -1e3*stage1
-let stage2_ma = -1e3*stage2
-print err_pct err1_pct err2_pct stage1_ma stage2_ma
+print err_pct err1_pct err2_pct stage1_ma stage2_ma ratio_min ratio_max
 .endc
 .end

@@ -495,8 +495,18 @@ Stability of the bare schematic
    bare schematic: a base stopper of 8 ohm (w = 25 um) gave 0.21, stage 1 damping of l = 8 um gave
    0.52, and both, with the stopper at 10 ohm (w = 20 um), 1.45, at a cost of 1.7 dB of S21 at 10 GHz
    and about 0.3 dB of noise figure. These runs used ``signoff sim`` on a copy of the configuration with
-   one K row and the edited sizes. The drawn core is stable with margin, so the sizes stay, and the
-   specification's stability row on the schematic is held open in signoff/pending with this figure.
+   one K row and the edited sizes. The drawn core is stable with margin, so the sizes stay. The
+   specification's stability row on the schematic (stability_k in signoff/snowlark_schematic.toml) is
+   held open in signoff/pending with this figure.
+
+Operating point of the bare schematic
+   Without wire loads the whole circuit finds no operating point in two testbenches, although every
+   other testbench converges at the same corners. In the noise testbench at tt and in the mux testbench
+   at tt (mux off) and ff_cold (stage 2 selected), gmin stepping, source stepping and the transient
+   operating point all fail, the last with "timestep too small" after the self-heating node of an
+   npn13G2 went to NaN (``signoff sim signoff/snowlark_schematic.toml noise mux --corner tt,ff_cold``).
+   The rows nf_10g and mux_s21_shift of signoff/snowlark_schematic.toml therefore have no figure at
+   those corners and are held open in signoff/pending. The extracted core converges in both.
 
 Replica and test pin
 --------------------
@@ -531,6 +541,36 @@ With a stage selected and test_out left open, the selected replica saturates. te
 base-feed segments pass. The stage current changes by at most 0.05% and its VCE by at most 1 mV, and S21
 at 10 GHz moves by at most 0.004 dB against the mux off. An open test_out with a stage selected
 therefore leaves the amplifier working.
+
+The row test_pin_nominal holds the error without mismatch to 2% at every corner, which is the budget
+of the snowlark architecture for the systematic part, on the extracted core (signoff/snowlark.toml) and
+on the schematic (signoff/snowlark_schematic.toml). Its worst corner is ff_cold, at 0.79% on both. A
+compensation resistor rx a third short in stage 1 (l = 3.2 um for 4.8 um, netlist and layout alike)
+passes LVS and moves stage 1's error to between 3.59% (ss_hot) and 4.14% (ff_hot), extracted. The
+nominal row fails on it at every corner, while the 10% row with mismatch still passes (7.36% at worst,
+ff_hot sample 14, from ``signoff sim signoff/snowlark.toml testpin --samples 30`` at every corner in a
+patched copy), so it is kept as the planted fault replica_rx_short.
+
+Test-pin readings from the operating point
+   On the extracted core the test-pin rows read each sample from an operating point in each select
+   state (benches/testpin.sp), which takes about 6 s against about 25 s for the two transients of
+   benches/testpin_tran.sp. A failed operating point in ngspice falls back to a transient one, which
+   can leave the self-biased core off. The testbench therefore compares both stage currents in both
+   select states with 20 units of the intended PTAT share, from a copy of the PTAT resistor as in the
+   coreop testbench, and stops with an error outside 0.75 to 1.25. Over the 150 mismatch samples of
+   the test_pin row the ratios lie between 0.926 and 1.096. The row test_pin_op runs both transients
+   and both operating points at every corner without mismatch (benches/testpin_check.sp) and holds
+   the largest difference of the four currents to 1000 ppm. It was at most 28 ppm (ss_cold). On the
+   155 runs of the test_pin and test_pin_nominal rows the operating point gave every error within
+   0.0024 percentage points of the transient's (``signoff sim signoff/snowlark.toml testpin --corner C
+   --samples 30``, extracted, against the transient samples of ``signoff run signoff/snowlark.toml``
+   before the change).
+
+   The schematic keeps the transients. Its operating point failed in 9 of 150 samples (ss_hot 11, 12
+   and 23, ss_cold 3 and 4, ff_hot 4, 5, 21 and 23) with "timestep too small" in the transient
+   operating point, and gear integration with reltol = 1e-4 left two of them failing (ss_cold 3 and
+   ff_hot 23), while every transient of the same samples ran through (``signoff sim
+   signoff/snowlark_schematic.toml testpin --corner C --samples 30``).
 
 Model
 -----

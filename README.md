@@ -44,7 +44,8 @@ The datasheet (doc/datasheet.rst) gives the electrical characteristics over the 
 the test-pin readings with their limits and the tester procedure. The stages and the bias block are
 drawn by layout/core.py and signed off in signoff/snowlark_core.toml (kind analog: DRC, LVS, extraction
 and one row per block at tt, ss_hot and ff_cold). Every whole-circuit row in signoff/snowlark.toml runs
-on the extracted core. The figures below come from ``make characteristics`` (``signoff sim
+on the extracted core, and signoff/snowlark_schematic.toml holds the binding transistor rows of the
+specification on the schematic as well. The figures below come from ``make characteristics`` (``signoff sim
 signoff/snowlark.toml sp noise power mux --corner C --samples 0`` at each corner, extracted core), from
 the model testbench (``signoff sim signoff/snowlark.toml model --corner C``, model fitted to the
 extracted stages), from ``make r3`` and from the logic and flow testbenches. The run of ``make test`` on
@@ -59,6 +60,7 @@ a clean clone prints the figures of the committed state.
 | Rollett K, 0.1 to 40 GHz | above 1 | 3.74 | 2.63 (ff_cold) | extracted |
 | S21 shift with the test mux on | at most 0.2 dB | 0.002 dB | 0.002 dB (ff_cold) | extracted |
 | test-pin error, 300 samples | within 10% | mean -0.3%, sigma 1.4% | 4.73% (tt) | extracted, tt and ss_hot |
+| test-pin error without mismatch | within 2% (architecture budget) | 0.25% | 0.79% (ff_cold) | extracted |
 | total power, mux off | at most 5 mW | 3.22 mW | | extracted |
 | model S21 at 10 GHz against the transistors | within 1 dB | 0.09 dB | 0.14 dB (ff_hot) | model and extracted |
 | IIP3 | at least -12 dBm (stretch) | -18.7 dBm | -21.5 dBm (ff_cold) | model |
@@ -70,8 +72,11 @@ signoff prints these rows as met "on the schematic", because the inductors and t
 no layout; the stages and the bias block in the same netlist are the extracted ones. The spread of
 band-minimum S21 over the five corners is 3.97 dB. The stretch IIP3 is not met, and
 Rollett K on the schematic without wire loads falls below 1 at ff_hot, while the extracted core holds
-2.79 there. Both stand in signoff/pending with their figures, which CI prints after the verdict. The
-design notes and the design review (doc/) give the runs behind each change.
+2.79 there. On the schematic, the noise and mux testbenches also find no operating point at tt (and
+the mux testbench at ff_cold), so signoff/snowlark_schematic.toml ends SIGNOFF OPEN. These misses
+stand in signoff/pending with their figures, which CI prints after the verdict. The design notes and
+the design review (doc/) give the runs behind each change. The test-pin error without mismatch is the
+test_pin_nominal row of ``signoff run signoff/snowlark.toml``.
 
 ## Test-mux logic
 
@@ -136,7 +141,7 @@ is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/p
 | flow/ | the decoder's OpenROAD flow script, its settings and constraints, and its routed netlist |
 | benches/ | ngspice testbenches of the sign-off configuration and the decoder's Icarus testbench (benches/logic); benches/blocks holds block testbenches run outside it |
 | snowlark/ | measurement code (S-parameters, K, noise figure, tone gain, settling, flow figures) run as the benches' post scripts, and the netlist generator |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configurations (extracted core, schematic, drawn blocks), the locked limits and the open items |
 | tests/ | pytest tests, their inputs (tests/cases) and the planted faults (tests/faults) |
 | scripts/ | generators and review-record helpers |
 | doc/ | design notes, design review, review records, plots and Touchstone files |
