@@ -14,8 +14,9 @@ currents at DC without RF probing.
 
 Stage 1 has inductive emitter degeneration (Le) and a series L-C input match (Cin, Lg) for noise
 figure and S11. A cap_cmim series arm and shunt arm couple it to stage 2, whose output match (Co, Lo,
-Csh) sets S22. The five inductors are lumped models with a Q of 10 at 10 GHz and lie outside the drawn
-core, which they meet at labelled pins.
+Csh) sets S22. Stage 1's tank is Lc1 with a 0.34 pF capacitor, sized so that the amplifier stays
+stable below the band whatever the inductors' loss there. The five inductors are lumped models with a
+Q of 10 at 10 GHz and lie outside the drawn core, which they meet at labelled pins.
 
 Block diagram
 ^^^^^^^^^^^^^
@@ -179,51 +180,51 @@ what was simulated and the run, and the runs are listed below the table.
      - specification
      - source
    * - S21, lowest from 9.5 to 10.5 GHz
-     - 14.95 (ss_hot)
-     - 18.16
-     - 18.92 (ff_cold)
+     - 13.12 (ss_hot)
+     - 16.43
+     - 17.48 (ff_cold)
      - dB
      - at least 10
      - extracted, characteristics
    * - S21 at 10 GHz
-     - 15.87 (ss_hot)
-     - 18.88
-     - 19.73 (ff_hot)
+     - 14.13 (ss_hot)
+     - 17.21
+     - 18.00 (ff_hot)
      - dB
      -
      - extracted, characteristics
    * - S11, highest from 9.5 to 10.5 GHz
      -
-     - -15.56
-     - -10.45 (ss_hot)
+     - -13.83
+     - -8.92 (ss_hot)
      - dB
      - at most -7
      - extracted, characteristics
    * - S22, highest from 9.5 to 10.5 GHz
      -
-     - -13.36
-     - -13.36 (tt)
+     - -15.88
+     - -14.93 (ss_cold)
      - dB
      -
      - extracted, characteristics
    * - noise figure at 10 GHz, 50 ohm source
-     - 2.23 (ff_cold)
-     - 2.75
-     - 3.76 (ss_hot)
+     - 2.34 (ff_cold)
+     - 2.92
+     - 4.09 (ss_hot)
      - dB
      - at most 5.0 (3.5 at tt, stretch)
      - extracted, characteristics
    * - Rollett K, lowest from 0.1 to 40 GHz
-     - 2.63 (ff_cold)
-     - 3.74
+     - 4.10 (ff_hot)
+     - 5.46
      -
      -
      - above 1
      - extracted, characteristics
    * - \|delta\|, highest from 0.1 to 40 GHz
      -
-     - 0.992
-     - 0.993 (ff_cold)
+     - 0.991
+     - 0.992 (ff_cold)
      -
      - below 1
      - extracted, characteristics
@@ -483,7 +484,9 @@ signoff/snowlark_core.toml``).
      -
      - 155,407
 
-The five inductors are not part of the drawn core. Their values are Lg 1.42 nH, Le 0.187 nH, Lc1 0.5 nH,
-Lc2 0.66 nH and Lo 0.59 nH, each with a Q of 10 at 10 GHz. Le's value includes the 27.3 pH of stage 1's
+The five inductors are not part of the drawn core. Their values are Lg 1.62 nH, Le 0.187 nH, Lc1 0.3 nH,
+Lc2 0.66 nH and Lo 0.59 nH, each with a Q of 10 at 10 GHz. The amplifier is stable with a fixed series
+loss, with a spiral's loss and with Q held near 10 from 2 to 40 GHz (the three laws of cells/ind_q10.sp),
+so the inductors need only meet Q of 10 at 10 GHz. Le's value includes the 27.3 pH of stage 1's
 drawn emitter return, and stage 2's drawn return adds 27.2 pH from its emitters to gnd (design notes,
 Return inductance).

@@ -485,30 +485,120 @@ and a 5 ohm supply feed, while stage 2 keeps 3.3 ohm for its VCE. K at ff_hot is
 schematic and 1.82 over 10 mismatch samples, and the stopper costs 0.3 dB of noise figure at tt.
 The row k_supply_feed holds K with the rails fed through 0, 1 and 2 nH, since K depends on the feed.
 
-Stability of the bare schematic
-   The netlists lost their estimated wire loads when the core was drawn, and the match was then retuned
-   against the extracted stages. Run without any wiring capacitance, the schematic has K of -0.32 at
-   ff_hot near 4 GHz, where \|S11\| reaches 1.004 (``make crossings``, schematic), while the extracted
-   core gives 2.79 at the same corner (``signoff sim`` of the sp testbench at ff_hot, extracted). The
-   input is nearly lossless at 4 GHz, so the small negative resistance that the Miller feedback of an
-   inductive collector load gives decides K, and the extracted base bus damps it. Added to the bare
-   schematic, 34 fF from base_q to gnd (the extracted figure) gave K of 1.33, 12 fF from base_q to
-   emit_dc 1.06, and 221 fF from emit to gnd 0.03. Three design changes were simulated at ff_hot on the
-   bare schematic: a base stopper of 8 ohm (w = 25 um) gave 0.21, stage 1 damping of l = 8 um gave
-   0.52, and both, with the stopper at 10 ohm (w = 20 um), 1.45, at a cost of 1.7 dB of S21 at 10 GHz
-   and about 0.3 dB of noise figure. These runs used ``signoff sim`` on a copy of the configuration with
-   one K row and the edited sizes. The drawn core is stable with margin, so the sizes stay. The
-   specification's stability row on the schematic (stability_k in signoff/snowlark_schematic.toml) is
-   held open in signoff/pending with this figure.
+Stability by design
+   The drawn core first held K above 1 only through its simulation. At ff_hot near 4 GHz the input was
+   nearly lossless, and the Miller capacitance of stage 1 against an inductive collector load gave its
+   input a negative real part. The series loss of the inductor model (q of 4 at 4 GHz) and about
+   34 fF of extracted base bus hid it. With the inductors at q held near 10 (law 2 of cells/ind_q10.sp)
+   the landed circuit gave K of -0.80 on the extracted core and -1.79 on the schematic at ff_hot, and
+   at lret = 0 the schematic reached -0.32 even with the fixed series loss.
 
-Operating point of the bare schematic
-   Without wire loads the whole circuit finds no operating point in two testbenches, although every
-   other testbench converges at the same corners. In the noise testbench at tt and in the mux testbench
-   at tt (mux off) and ff_cold (stage 2 selected), gmin stepping, source stepping and the transient
-   operating point all fail, the last with "timestep too small" after the self-heating node of an
-   npn13G2 went to NaN (``signoff sim signoff/snowlark_schematic.toml noise mux --corner tt,ff_cold``).
-   The rows nf_10g and mux_s21_shift of signoff/snowlark_schematic.toml therefore have no figure at
-   those corners and are held open in signoff/pending. The extracted core converges in both.
+   Stage 1's tank is now Lc1 of 0.3 nH instead of 0.5 nH, with a 0.34 pF cap_cmim (xct, 15 um square)
+   from its collector to gnd that holds the interstage resonance. Below the band the inductive load, and
+   with it the negative resistance that the Miller capacitance reflects to the base, falls by the ratio
+   of the inductances. Lg went from 1.42 to 1.62 nH to centre the input match between the schematic and
+   the extracted core, since the smaller Lc1 makes the input more capacitive at ff_cold. The damping is
+   sized with law 2 and lret = 0, where the input has the least loss and the least degeneration.
+
+   Five designs were tried at ff_hot with law 2, each in a copy of the configuration with one K row,
+   through ``signoff sim CONFIG sp noise --corner C --samples 0 --at law=0,1,2``:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - K at ff_hot, law 2
+        - cost, or reason for refusal
+      * - base stopper 10 ohm (w = 20 um)
+        - -1.38 at 3.6 GHz (schematic)
+        - 0.3 dB of noise figure at tt
+      * - emitter bypass 40 pF (eight plates)
+        - -0.08 at 4.4 GHz (schematic)
+        - twice the bypass area, and twice the bottom-plate capacitance on emit
+      * - 5 ohm rppd in series with the bypass
+        - -1.96 at 4.6 GHz (schematic)
+        - S11 -6.1 dB at tt
+      * - Le of 0.25 and 0.31 nH (degeneration step)
+        - 0.57 and 2.15 (schematic); with law 0, 0.83 and 0.03 at ff_cold (extracted)
+        - On the extracted core Le resonates near 18 to 20 GHz with the 0.2 pF that the bypass plates put
+          from emit to the substrate, so a larger Le raises a second mode there. S21 at tt fell by 1.8 and 3.7 dB.
+      * - Lc1 0.4, 0.35, 0.3 nH with 0.13, 0.22, 0.34 pF of tank capacitance
+        - 1.73, 3.02, 3.87 (extracted); 0.02 and 1.37 at lret = 0 for 0.35 and 0.3 nH (schematic)
+        - 0.28, 0.48 and 0.75 dB of S21 at tt (extracted); 0.3 nH was drawn
+
+   With 0.27 and 0.25 nH the schematic at lret = 0 reached 1.76 and 1.97 at ff_hot, but S11 on the
+   schematic at ff_cold went above -7 dB, so 0.3 nH was kept.
+
+   K with each law and return scale is held by the rows k_law_return, delta_law_return and
+   loop_law_return in both configurations, at tt, ff_hot and ff_cold with the test mux off, and by the
+   locked stability rows with the mux on at the default law. The lowest K over the five corners, from
+   ``signoff sim signoff/snowlark.toml sp noise --corner tt,ff_hot,ff_cold,ss_hot,ss_cold --samples 0``
+   with and without --schematic, is:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - law
+        - extracted, lret 0 / 1 / 2
+        - schematic, lret 0 / 1 / 2
+      * - 0, fixed series r
+        - 3.25 / 4.10 / 4.93 (ff_hot, 9.8 to 10.7 GHz)
+        - 1.94 / 2.78 / 3.54 (ff_hot, 8.9 to 10.1 GHz)
+      * - 1, spiral
+        - 3.03 (ff_hot) / 3.96 / 4.82 (ss_hot), 8.8 to 9.1 GHz
+        - 1.47 / 2.53 (ff_hot) / 3.33 (ss_hot), 7.6 to 8.8 GHz
+      * - 2, q held near 10
+        - 2.75 / 3.51 / 4.30 (ff_cold, 1.5 GHz)
+        - 1.42 / 2.54 (ff_hot) / 3.34 (ss_hot), 7.2 to 8.7 GHz
+
+   The 4 GHz mode is gone in both views. The lowest K now lies near the band, where the reverse
+   isolation of the two stages sets it, or at 1.5 GHz on the extracted core with law 2. At the range
+   crossing of wcs passives and bcs transistors hot the schematic gives 0.61 at lret = 0 with law 2
+   (copy of the configuration with Lg at 1.55 nH), and 1.87 at lret = 1 with law 0. Crossings are not
+   rows, and ``make crossings`` has not been rerun on this circuit.
+
+   The cost, from the same runs (law 0, lret = 1), against the circuit before the change with its
+   return elements (extracted at tt only, from ``signoff sim ... sp noise --corner tt --at lret=0,1,2``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - extracted, tt before / after
+        - extracted, worst corner after
+        - schematic, worst corner after
+      * - S21, band minimum
+        - 17.56 / 16.43 dB
+        - 13.12 dB (ss_hot)
+        - 15.31 dB (ss_hot)
+      * - S11, band maximum
+        - -15.95 / -13.83 dB
+        - -8.92 dB (ss_hot)
+        - -7.33 dB (ff_cold)
+      * - noise figure, 10 GHz
+        - 2.73 / 2.92 dB
+        - 4.09 dB (ss_hot)
+        - 3.56 dB (ss_hot)
+
+   Against the plan's targets S11 misses -9 dB at ss_hot on the extracted core by 0.08 dB, and S21 at
+   ss_hot keeps 0.12 dB over 13 dB before mismatch. The noise figure meets 3.0 dB at tt and 4.2 dB at
+   the worst corner.
+
+Operating point
+   ngspice's first Newton step from zero finds every npn13G2 at zero current, where the kit's
+   self-heating model reports that its temperature limit received NaN (one unit at VBE = 0 shows it).
+   ngspice then turns to gmin stepping, which usually converges, and for some netlists fails, as do
+   source stepping and the transient operating point ("timestep too small"). Which netlists fail changes
+   with sub-ohm changes of the DC path. Writing the unused sections of the inductor model with 1 Gohm
+   instead of 1 Mohm, or changing Lg by 0.07 nH, moved the failures between corners. Of 90 decks of a
+   sweep of Lg and Le, 7 failed with the landed testbenches. This is why the cold crossing's oppoint
+   testbench found no solution. The RF and DC testbenches now include benches/nodeset.inc, a starting
+   guess for the PTAT core, the bias lines, the stage bases and the collectors. Its first form (the same
+   nodes, collectors at 0.48 V) let 88 of the same 90 converge, and the failures that remained in the first full runs of this circuit (mux on at
+   ff_hot, extracted, and vcc at 0.1 V at ff_hot, schematic) converged too. The coreop testbench finds
+   the conducting state without it, and the ramped testbenches start from dead rails. A bleed of
+   1 Gohm from each replica emitter to gnd cleared the rest in that sweep, but it cannot be drawn and
+   was not kept.
 
 Replica and test pin
 --------------------

@@ -280,18 +280,80 @@ crossings were run (``make crossings``, on the schematic and on the extracted co
        and bcs transistors hot, near 4 GHz, where \|S11\| reaches 1. The extracted core gives 2.79
        and 2.26.
      - serious
-     - None yet. Stability rests on about 30 fF of base bus capacitance. A 10 ohm stopper with stage 1
-       damping of l = 8 um holds the bare schematic above 1 at 1.7 dB of gain, and has not been drawn.
-     - stability rows on the extracted core; signoff/pending holds the schematic figure.
+     - Closed by F1 below, with stage 1's tank rebuilt around Lc1 of 0.3 nH and a drawn tank capacitor.
+     - rows k_law_return, delta_law_return and loop_law_return on both views.
    * - X3
      - With wcs passives and bcs transistors cold the bare schematic misses S11 (-6.57 dB) and its
        operating point fails, while the extracted core gives -12.05 dB and converges.
      - minor
-     - None yet, held open in signoff/pending.
-     - ``make crossings``.
+     - The operating point failed because ngspice's stepping fails for some netlists after its first
+       Newton step meets the npn13G2 self-heating model at zero current (design notes, Operating point).
+       The RF testbenches start from a guess near the conducting state. With Lg at 1.62 nH the bare
+       schematic gives -8.94 dB there, in a copy of the configuration with the new tank values.
+     - ``make crossings``, not rerun on this circuit.
    * - X4
      - The stretch IIP3 is -21.5 dBm at ff_cold from the model, against -12 dBm.
      - minor (stretch)
      - None. Stage 1 alone gives -11.2 dBm there, so stage 2 would need +2.7 dBm at its input. Three
        stage 2 and interstage changes reached -21.0 dBm on the schematic (design notes, Model).
      - stretch row iip3 (printed by ``signoff run``).
+
+Review of the stability plan
+----------------------------
+
+The changed plan (stability by design on both views, the output detector and the production test) was
+read by one reviewer who had the specification and the plan only. Its findings D1 to D5 were worked by
+hand from the plan and the kit's model cards, with no simulation. F1 and F2 came from a review of the
+landed core by simulation. D1 and D2 belong to the output detector and the production test, which are
+not built yet, and are listed here once they are closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - K above 1 rested on the inductor model's fixed series loss (q of 4 at 4 GHz) and about 34 fF of
+       extracted base bus. With q held near 10 the landed core gave K of -0.80 at ff_hot extracted and
+       -1.79 on the schematic, near 4 GHz.
+     - serious
+     - Stage 1's tank is Lc1 of 0.3 nH with a 0.34 pF tank capacitor (xct) in place of 0.5 nH, and Lg
+       is 1.62 nH. K is at least 2.75 extracted and 1.42 on the schematic with every law and return
+       scale at the five corners (design notes, Stability by design).
+     - rows k_law_return, delta_law_return and loop_law_return in signoff/snowlark.toml and
+       signoff/snowlark_schematic.toml; locked stability rows.
+   * - F2
+     - Stage 1's replica rx a third short, in the netlist and the layout, adds about 4% of systematic
+       test-pin error at every corner, and the 30-sample row still passes at 7.4%.
+     - serious
+     - A row without mismatch holds the systematic error to 2% at every corner.
+     - row test_pin_nominal in both configurations; planted fault tests/faults/replica_rx_short.patch.
+   * - D3
+     - Return inductance of a third of a unit row, swept 0 to 2 times, moves stage 1's input resistance
+       from 34 to 66 ohm and S11 at a band edge to about -7 dB.
+     - serious
+     - Both stages return through wide Metal5 sheets to an emit port under the middle of the unit row,
+       27.3 and 27.2 pH by the bar formula (``make returns``). The estimates are lret1 and lret2 in
+       cells/snowlark.sp, scaled by lret, and stage 1's is folded into Le.
+     - rows s21_return, s11_return, nf_return (lret 0 and 2, extracted) and the law rows (lret 0, 1, 2,
+       both views). Worst S11 over the scale -7.89 dB (ss_hot, lret 0), S21 12.21 dB and noise figure
+       4.25 dB (ss_hot, lret 2), extracted.
+   * - D4
+     - Neither the fixed series loss nor a spiral's law bounds the inductor loss at 4 GHz from below.
+     - serious
+     - cells/ind_q10.sp takes law 0 (fixed series r), 1 (spiral ladder) and 2 (q held near 10 from 2 to
+       40 GHz), and the damping is sized with law 2.
+     - tests/test_inductor.py prints each law's q at 1, 4, 10, 20 and 40 GHz against the model's
+       comments; the law rows above.
+   * - D5
+     - The plan held the schematic to the limits in the same configuration as the extracted core, and
+       two views double the transient load of CI.
+     - serious
+     - signoff/snowlark_schematic.toml holds the schematic to the specification's binding rows as
+       project rows and does not include the locked file. The extracted core's test-pin samples come
+       from an operating point in each select state, checked against the transient by the row
+       test_pin_op.
+     - both configurations in CI; the time of the whole run is in the README.

@@ -23,7 +23,9 @@ currents at DC.
 ```
 
 The inductors (Lg, Le, Lc1, Lc2, Lo) are lumped models with a q of 10 at 10 GHz and sit outside the
-drawn core. Everything else is the core. The extraction gives capacitance only, so the inductance of
+drawn core. The parameter law selects their loss below and above 10 GHz: a fixed series r (law 0, the
+default of every locked row), a spiral's ladder (1) or q held near 10 from 2 to 40 GHz (2). Stage 1's
+tank (Lc1 of 0.3 nH with a 0.34 pF capacitor xct) keeps the amplifier stable with each law. Everything else is the core. The extraction gives capacitance only, so the inductance of
 each stage's drawn emitter return is estimated from the layout (`make returns`) and stands in the
 netlist as Lret1 and Lret2, scaled by the parameter lret. Le's lumped value is its total less Lret1.
 
