@@ -123,7 +123,11 @@ model over temperature and rail, and its IIP3 against a two-tone transient), `ma
 crossings on the schematic and the extracted core), `make r3`, `make testpin-budget` and `make
 gain-split`. Each writes its record in doc/records, its plot in doc/plots or both. `JOBS` sets how many
 simulations a target runs at once (2 by default). The plots need matplotlib, which CI does not install.
-On a clean clone with an empty HOME, `.ci/run` took 22 minutes on 8 cores.
+With both views, `make test` used 8,560 s of CPU time (signoff/snowlark.toml 5,840 s,
+signoff/snowlark_schematic.toml 2,580 s, signoff/snowlark_core.toml 117 s, pytest and layout 18 s),
+so it needs at least 18 minutes on 8 cores. The brown-out testbench and the faults lg_value and lc1_value
+failed early in that run and add about 540 s when they run. On this machine, shared with other
+simulations at a load average of 12 to 16, the same run took 37 minutes of wall time.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT
 (its OSDI models are loaded by the sign-off tool), Python 3 with numpy, scipy, scikit-rf and pytest
