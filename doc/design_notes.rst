@@ -598,7 +598,11 @@ Operating point
    ff_hot, extracted, and vcc at 0.1 V at ff_hot, schematic) converged too. The coreop testbench finds
    the conducting state without it, and the ramped testbenches start from dead rails. A bleed of
    1 Gohm from each replica emitter to gnd cleared the rest in that sweep, but it cannot be drawn and
-   was not kept.
+   was not kept. The first clean-clone run of this circuit still lost three operating points (the
+   start-up at ff_cold with 125 C and 0.45 V, test-pin sample 17 at ss_cold, the supply step at
+   ff_hot). With ``noopiter`` in the configurations' spice options, which starts ngspice at gmin
+   stepping instead of the Newton step from zero, all three converged, and so did 70 other decks of
+   that run (sp, noise, mux, supply step, oppoint, tone, reference loop and test pin) taken at random.
 
 Replica and test pin
 --------------------
