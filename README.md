@@ -49,19 +49,23 @@ the test-pin readings with their limits and the tester procedure. The stages and
 drawn by layout/core.py and signed off in signoff/snowlark_core.toml (kind analog: DRC, LVS, extraction
 and one row per block at tt, ss_hot and ff_cold). Every whole-circuit row in signoff/snowlark.toml runs
 on the extracted core, and signoff/snowlark_schematic.toml holds the binding transistor rows of the
-specification on the schematic as well. The figures below come from ``make characteristics`` (``signoff sim
-signoff/snowlark.toml sp noise power mux --corner C --samples 0`` at each corner, extracted core), from
+specification on the schematic as well. The S-parameter and noise rows below come from ``signoff sim signoff/snowlark.toml sp noise --corner
+tt,ff_hot,ff_cold,ss_hot,ss_cold --samples 0`` (extracted core) and the same with --schematic, run on
+the committed circuit. The other rows come from ``make characteristics`` (``signoff sim
+signoff/snowlark.toml sp noise power mux --corner C --samples 0`` at each corner, extracted core) on the
+circuit before stage 1's tank was rebuilt, from
 the model testbench (``signoff sim signoff/snowlark.toml model --corner C``, model fitted to the
 extracted stages), from ``make r3`` and from the logic and flow testbenches. The run of ``make test`` on
 a clean clone prints the figures of the committed state.
 
 | figure | specification | typical (tt) | worst (corner) | source |
 | --- | --- | --- | --- | --- |
-| S21, 9.5 to 10.5 GHz, lowest | at least 10 dB | 18.16 dB | 14.95 dB (ss_hot) | extracted |
-| noise figure at 10 GHz | at most 5.0 dB, 3.5 dB at tt (stretch) | 2.75 dB | 3.76 dB (ss_hot) | extracted |
-| S11, 9.5 to 10.5 GHz, highest | at most -7 dB | -15.6 dB | -10.5 dB (ss_hot) | extracted |
-| S22, 9.5 to 10.5 GHz, highest | (none) | -13.4 dB | -13.4 dB (tt) | extracted |
-| Rollett K, 0.1 to 40 GHz | above 1 | 3.74 | 2.63 (ff_cold) | extracted |
+| S21, 9.5 to 10.5 GHz, lowest | at least 10 dB | 16.43 dB | 13.12 dB (ss_hot) | extracted |
+| noise figure at 10 GHz | at most 5.0 dB, 3.5 dB at tt (stretch) | 2.92 dB | 4.09 dB (ss_hot) | extracted |
+| S11, 9.5 to 10.5 GHz, highest | at most -7 dB | -13.8 dB | -8.9 dB (ss_hot) | extracted |
+| S22, 9.5 to 10.5 GHz, highest | (none) | -15.9 dB | -14.9 dB (ss_cold) | extracted |
+| Rollett K, 0.1 to 40 GHz, test mux off | above 1 | 5.46 | 4.10 (ff_hot) | extracted |
+| Rollett K, every loss law and return scale 0 to 2 | above 1 (1.2 designed) | | 2.75 (ff_cold, law 2, lret 0); 1.42 schematic (ff_hot, law 2, lret 0) | extracted and schematic |
 | S21 shift with the test mux on | at most 0.2 dB | 0.002 dB | 0.002 dB (ff_cold) | extracted |
 | test-pin error, 300 samples | within 10% | mean -0.3%, sigma 1.4% | 4.73% (tt) | extracted, tt and ss_hot |
 | test-pin error without mismatch | within 2% (architecture budget) | 0.25% | 0.79% (ff_cold) | extracted |
@@ -74,13 +78,15 @@ a clean clone prints the figures of the committed state.
 
 signoff prints these rows as met "on the schematic", because the inductors and the select cells have
 no layout; the stages and the bias block in the same netlist are the extracted ones. The spread of
-band-minimum S21 over the five corners is 3.97 dB. The stretch IIP3 is not met, and
-Rollett K on the schematic without wire loads falls below 1 at ff_hot, while the extracted core holds
-2.79 there. On the schematic, the noise and mux testbenches also find no operating point at tt (and
-the mux testbench at ff_cold), so signoff/snowlark_schematic.toml ends SIGNOFF OPEN. These misses
-stand in signoff/pending with their figures, which CI prints after the verdict. The design notes and
-the design review (doc/) give the runs behind each change. The test-pin error without mismatch is the
-test_pin_nominal row of ``signoff run signoff/snowlark.toml``.
+band-minimum S21 over the five corners is 4.36 dB, above the plan's 4 dB. Stability no longer rests on
+the inductor model's loss or on wiring capacitance: stage 1's tank (Lc1 of 0.3 nH with a 0.34 pF
+capacitor) holds K above 1.2 on the schematic and on the extracted core with each inductor loss law
+and with the return inductance at 0, 1 and 2 times its estimate (design notes, Stability by design).
+Against the plan's targets S11 at ss_hot misses -9 dB by 0.08 dB on the extracted core. The stretch
+IIP3 is not met and stands in signoff/pending with its figure, which CI prints after the verdict. The
+design notes and the design review (doc/) give the runs behind each change. The test-pin error without
+mismatch is the test_pin_nominal row of ``signoff run signoff/snowlark.toml``. The datasheet's curves,
+the Touchstone files and the test-pin records predate the rebuilt tank and have not been made again.
 
 ## Test-mux logic
 
