@@ -185,49 +185,49 @@ what was simulated and the run, and the runs are listed below the table.
      - 17.48 (ff_cold)
      - dB
      - at least 10
-     - extracted, characteristics
+     - extracted, rf sweep
    * - S21 at 10 GHz
      - 14.13 (ss_hot)
      - 17.21
      - 18.00 (ff_hot)
      - dB
      -
-     - extracted, characteristics
+     - extracted, rf sweep
    * - S11, highest from 9.5 to 10.5 GHz
      -
      - -13.83
      - -8.92 (ss_hot)
      - dB
      - at most -7
-     - extracted, characteristics
+     - extracted, rf sweep
    * - S22, highest from 9.5 to 10.5 GHz
      -
      - -15.88
      - -14.93 (ss_cold)
      - dB
      -
-     - extracted, characteristics
+     - extracted, rf sweep
    * - noise figure at 10 GHz, 50 ohm source
      - 2.34 (ff_cold)
      - 2.92
      - 4.09 (ss_hot)
      - dB
      - at most 5.0 (3.5 at tt, stretch)
-     - extracted, characteristics
+     - extracted, rf sweep
    * - Rollett K, lowest from 0.1 to 40 GHz
      - 4.10 (ff_hot)
      - 5.46
      -
      -
      - above 1
-     - extracted, characteristics
+     - extracted, rf sweep
    * - \|delta\|, highest from 0.1 to 40 GHz
      -
      - 0.991
      - 0.992 (ff_cold)
      -
      - below 1
-     - extracted, characteristics
+     - extracted, rf sweep
    * - IIP3 at 10 GHz
      - -21.5 (ff_cold)
      - -18.7
@@ -297,8 +297,11 @@ what was simulated and the run, and the runs are listed below the table.
 
    * - run
      - command
+   * - rf sweep
+     - ``signoff sim signoff/snowlark.toml sp noise --corner tt,ff_hot,ff_cold,ss_hot,ss_cold --samples 0``
+       on the committed circuit, test mux off (K and \|delta\| with the mux off)
    * - characteristics
-     - ``make characteristics``: ``signoff sim signoff/snowlark.toml sp noise power mux --corner C
+     - ``make characteristics``, on the circuit before stage 1's tank was rebuilt (Lc1 0.5 nH, Lg 1.42 nH):: ``signoff sim signoff/snowlark.toml sp noise power mux --corner C
        --samples 0`` at each corner, recorded under Characteristics
    * - r5
      - ``make r5``: ``signoff sim signoff/snowlark.toml oppoint --corner C`` at each corner, recorded under Operating points
