@@ -301,7 +301,7 @@ what was simulated and the run, and the runs are listed below the table.
      - ``signoff sim signoff/snowlark.toml sp noise --corner tt,ff_hot,ff_cold,ss_hot,ss_cold --samples 0``
        on the committed circuit, test mux off (K and \|delta\| with the mux off)
    * - characteristics
-     - ``make characteristics``, on the circuit before stage 1's tank was rebuilt (Lc1 0.5 nH, Lg 1.42 nH):: ``signoff sim signoff/snowlark.toml sp noise power mux --corner C
+     - ``make characteristics``, on the circuit before stage 1's tank was rebuilt (Lc1 0.5 nH, Lg 1.42 nH), ``signoff sim signoff/snowlark.toml sp noise power mux --corner C
        --samples 0`` at each corner, recorded under Characteristics
    * - r5
      - ``make r5``: ``signoff sim signoff/snowlark.toml oppoint --corner C`` at each corner, recorded under Operating points
