@@ -603,6 +603,11 @@ Operating point
    ff_hot). With ``noopiter`` in the configurations' spice options, which starts ngspice at gmin
    stepping instead of the Newton step from zero, all three converged, and so did 70 other decks of
    that run (sp, noise, mux, supply step, oppoint, tone, reference loop and test pin) taken at random.
+   The next clean-clone run, with ``noopiter``, lost five others (sp at ff_hot with stage 1 selected,
+   with the grid at 0.3, 0, 1 and 2 nH, and oppoint at ff_hot), and each of the five converged when its
+   deck was run again by hand unchanged. The failure is therefore not a property of the netlist alone,
+   and it is not solved. It stays the open item of this circuit, with the nan of the self-heating
+   model at zero current as its suspected cause.
 
 Replica and test pin
 --------------------
