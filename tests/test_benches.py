@@ -4,13 +4,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def inductors(text, prefix):
+def values(text, pattern):
+    """Element name against value, for every line that the pattern matches."""
     found = {}
     for line in text.splitlines():
-        match = re.match(rf"^x{prefix}(lg|le|lc1|lc2|lo) .* ind_q10 l=(\S+)( law=\S+)?$", line.strip())
+        match = re.match(pattern, line.strip())
         if match:
             found[match[1]] = match[2]
     return found
+
+
+def inductors(text, prefix):
+    return values(text, rf"^x{prefix}(lg|le|lc1|lc2|lo) .* ind_q10 l=(\S+)( law=\S+)?$")
 
 
 def test_interstage_cut_copies_the_inductors():
@@ -21,12 +26,7 @@ def test_interstage_cut_copies_the_inductors():
 
 
 def returns(text, name):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(rf"^{name}([12]) \S+ \S+ (\S+)$", line.strip())
-        if match:
-            found[match[1]] = match[2]
-    return found
+    return values(text, rf"^{name}([12]) \S+ \S+ (\S+)$")
 
 
 def test_interstage_cut_copies_the_returns():
