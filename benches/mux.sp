@@ -2,7 +2,6 @@ snowlark s21 shift from the test mux
 .include cells/snowlark_core.sp
 .include cells/snowlark.sp
 .include benches/dut.inc
-.include benches/nodeset.inc
 
 .param pick0=0 pick1=0
 vsel0 sel0_drv 0 dc {vdig*pick0}

@@ -2,7 +2,6 @@ snowlark noise figure from 8 to 12 GHz
 .include cells/snowlark_core.sp
 .include cells/snowlark.sp
 .include benches/dut.inc
-.include benches/nodeset.inc
 
 vsel0 sel0_drv 0 dc 0
 rsel0 sel0_drv test_sel0 100

@@ -2,7 +2,6 @@ snowlark operating point of every stage and replica unit
 .include cells/snowlark_core.sp
 .include cells/snowlark.sp
 .include benches/dut.inc
-.include benches/nodeset.inc
 
 .param pick0=0 pick1=0
 vsel0 sel0_drv 0 dc {vdig*pick0}

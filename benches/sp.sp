@@ -2,7 +2,6 @@ snowlark s-parameters, 0.1 to 40 GHz
 .include cells/snowlark_core.sp
 .include cells/snowlark.sp
 .include benches/dut.inc
-.include benches/nodeset.inc
 
 * static select from a vdig-level driver
 vsel0 sel0_drv 0 dc {vdig*sel0}

@@ -2,7 +2,6 @@ snowlark 1 mV step on vcc with rf_in terminated
 .include cells/snowlark_core.sp
 .include cells/snowlark.sp
 .include benches/dut.inc
-.include benches/nodeset.inc
 .param step=1m tstep=5n
 
 vsel0 sel0_drv 0 dc 0

@@ -2,7 +2,6 @@ snowlark test pin against the selected stage, from the operating point
 .include cells/snowlark_core.sp
 .include cells/snowlark.sp
 .include benches/dut.inc
-.include benches/nodeset.inc
 
 .param pick0=1 pick1=0
 vsel0 sel0_drv 0 dc {vdig*pick0}

@@ -12,7 +12,9 @@ rsel1 sel1_drv test_sel1 100
 rsource rf_in 0 50
 rload rf_out 0 50
 
-.option method=gear reltol=1e-4
+* from dead rails ngspice finds the all-zero state by gmin stepping (noopiter): its newton step from
+* critical junction voltages walks every npn13G2 through zero current, where self-heating gives nan
+.option method=gear reltol=1e-4 noopiter
 .save i(vforce) l.xdut.xlc1.l1#branch l.xdut.xlc2.l1#branch
 .control
 let pin1 = 1e99
