@@ -585,29 +585,43 @@ Stability by design
    the worst corner.
 
 Operating point
-   ngspice's first Newton step from zero finds every npn13G2 at zero current, where the kit's
-   self-heating model reports that its temperature limit received NaN (one unit at VBE = 0 shows it).
-   ngspice then turns to gmin stepping, which usually converges, and for some netlists fails, as do
-   source stepping and the transient operating point ("timestep too small"). Which netlists fail changes
-   with sub-ohm changes of the DC path. Writing the unused sections of the inductor model with 1 Gohm
-   instead of 1 Mohm, or changing Lg by 0.07 nH, moved the failures between corners. Of 90 decks of a
-   sweep of Lg and Le, 7 failed with the landed testbenches. This is why the cold crossing's oppoint
-   testbench found no solution. The RF and DC testbenches now include benches/nodeset.inc, a starting
-   guess for the PTAT core, the bias lines, the stage bases and the collectors. Its first form (the same
-   nodes, collectors at 0.48 V) let 88 of the same 90 converge, and the failures that remained in the first full runs of this circuit (mux on at
-   ff_hot, extracted, and vcc at 0.1 V at ff_hot, schematic) converged too. The coreop testbench finds
-   the conducting state without it, and the ramped testbenches start from dead rails. A bleed of
-   1 Gohm from each replica emitter to gnd cleared the rest in that sweep, but it cannot be drawn and
-   was not kept. The first clean-clone run of this circuit still lost three operating points (the
-   start-up at ff_cold with 125 C and 0.45 V, test-pin sample 17 at ss_cold, the supply step at
-   ff_hot). With ``noopiter`` in the configurations' spice options, which starts ngspice at gmin
-   stepping instead of the Newton step from zero, all three converged, and so did 70 other decks of
-   that run (sp, noise, mux, supply step, oppoint, tone, reference loop and test pin) taken at random.
-   The next clean-clone run, with ``noopiter``, lost five others (sp at ff_hot with stage 1 selected,
-   with the grid at 0.3, 0, 1 and 2 nH, and oppoint at ff_hot), and each of the five converged when its
-   deck was run again by hand unchanged. The failure is therefore not a property of the netlist alone,
-   and it is not solved. It stays the open item of this circuit, with the nan of the self-heating
-   model at zero current as its suspected cause.
+   Cause. An npn13G2 with the kit's self-heating returns nan to ngspice's temperature limiting
+   function when its VBE is near zero: one unit at VCE 0.5 V (op, hbt_typ, 27 C) prints the message at
+   VBE 0, 0.05 V and -0.1 V and not at 0.1 V or above. That function replaces the first nan of an ngspice
+   process with zero and prints its message once; any later nan passes into the solution, every node
+   turns nan and each fallback that follows (gmin stepping, source stepping, the transient operating
+   point) ends in "timestep too small". Whether a run meets a second nan depends on the path of its
+   iterations, so which netlists fail moved with sub-ohm changes of the DC path, while a given deck
+   with given options fails every time (the deck of the mux testbench at ss_hot, schematic, failed
+   three runs of three). The earlier note that five failed decks converged when rerun by hand does
+   not hold: the op-only copy of sp at ff_hot with stage 1 selected, run with the configuration's
+   options, failed again, and the earlier hand runs are not recorded well enough to say what differed.
+
+   gmin stepping (``noopiter``) starts with a large conductance from every node to ground, which pulls
+   the bases fed through the long base feeds below 0.1 V, so many units reach the nan at once. Newton's
+   step from the kit's critical junction voltage (about 0.9 V) starts every junction conducting, near
+   the answer at live rails. From dead rails the answer is the all-zero state, which that Newton step
+   reaches only through zero current in every unit, and there gmin stepping is the path that works.
+
+   Runs. Each deck of the clean-clone run of 7fcd9f8 (687 whole-circuit decks of both configurations)
+   was copied with every analysis replaced by ``op``, keeping its parameter changes and resets, and run
+   under each choice: Newton with the nodesets of that commit, 5 failed (three start-ups from dead rails,
+   test-pin sample 17 at ss_cold, the supply step at ff_hot); Newton with 1e-13 gmin, 1 of the first
+   150 failed and eight sp decks at ff_hot were still iterating after six minutes when the run was
+   stopped; the transient operating point alone (10 ns steps to 10 us, nodesets
+   in place), 8 of the first 201 failed; Newton without nodesets and 200 iterations, 3 failed, all start-ups from
+   dead rails; and the 213 decks that start from dead rails with ``noopiter``, none failed. The
+   nodesets had been added for gmin stepping, and with Newton they cost test-pin sample 17 at ss_cold.
+   Turning off self-heating (``selft=0``) in either stage's amplifier units, in stage 1's replica or
+   in the bias block let the failing mux deck converge (in stage 2's replica it did not), but an
+   extracted netlist has no such parameter, and it was not kept.
+
+   Fix. Both whole-circuit configurations run ngspice's Newton step with 200 iterations and no
+   nodesets; the testbenches that start from dead rails (start-up, ramp, power, function and the
+   test-pin transients) set ``noopiter`` in their own options. The coreop testbench still proves that
+   the bias core finds its conducting state without help. The choice rests on these runs and not on a
+   proof: a change of the netlist can bring an operating point back into the failing set, and signoff
+   then reports it as an error, never as a pass.
 
 Replica and test pin
 --------------------
