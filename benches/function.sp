@@ -14,9 +14,7 @@ rsel1 sel1_drv test_sel1 100
 rsource emf rf_in 50
 rload rf_out 0 50
 
-* from dead rails ngspice finds the all-zero state by gmin stepping (noopiter): its newton step from
-* critical junction voltages walks every npn13G2 through zero current, where self-heating gives nan
-.option method=gear reltol=1e-4 noopiter
+.option method=gear reltol=1e-4
 .save v(emf) v(rf_out)
 .control
 tran 1n 2.51u 0 1n

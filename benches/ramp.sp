@@ -18,9 +18,7 @@ rtick tick 0 1k
 
 * gear: on the extracted core at ss_cold, trap stopped with "timestep too small" at 0.71 ms in a stage 1
 * unit as the core came on
-* from dead rails ngspice finds the all-zero state by gmin stepping (noopiter): its newton step from
-* critical junction voltages walks every npn13G2 through zero current, where self-heating gives nan
-.option method=gear maxord=2 reltol=1e-4 noopiter
+.option method=gear maxord=2 reltol=1e-4
 .save l.xdut.xlc1.l1#branch l.xdut.xlc2.l1#branch
 .control
 set wr_singlescale

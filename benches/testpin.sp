@@ -17,6 +17,9 @@ xr_ptat1 ptat_top ptat_mid 0 rppd w=2u l=10u
 xr_ptat2 ptat_mid 0 0 rppd w=2u l=10u
 btemp temp_c 0 v=temper
 
+* newton's step first (noopiter=0), where gmin stepping fails for one mismatch sample at ff_hot with
+* stage 1 selected; 200 iterations give it room (design notes, Operating point)
+.option noopiter=0 itl1=200
 .control
 * readings pass between plots as variables, at 12 digits
 set csnumprec=12

@@ -13,9 +13,7 @@ rsel1 sel1_drv test_sel1 100
 rsource rf_in 0 50
 rload rf_out 0 50
 
-* from dead rails ngspice finds the all-zero state by gmin stepping (noopiter): its newton step from
-* critical junction voltages walks every npn13G2 through zero current, where self-heating gives nan
-.option method=gear reltol=1e-4 noopiter
+.option method=gear reltol=1e-4
 .save i(vforce) l.xdut.xlc1.l1#branch l.xdut.xlc2.l1#branch
 .control
 * readings pass between plots as variables, at 12 digits

@@ -12,9 +12,7 @@ rsel1 sel1_drv test_sel1 100
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
-* from dead rails ngspice finds the all-zero state by gmin stepping (noopiter): its newton step from
-* critical junction voltages walks every npn13G2 through zero current, where self-heating gives nan
-.option method=gear reltol=1e-4 noopiter
+.option method=gear reltol=1e-4
 .control
 let Rbase = 50
 

@@ -585,43 +585,55 @@ Stability by design
    the worst corner.
 
 Operating point
-   Cause. An npn13G2 with the kit's self-heating returns nan to ngspice's temperature limiting
-   function when its VBE is near zero: one unit at VCE 0.5 V (op, hbt_typ, 27 C) prints the message at
-   VBE 0, 0.05 V and -0.1 V and not at 0.1 V or above. That function replaces the first nan of an ngspice
-   process with zero and prints its message once; any later nan passes into the solution, every node
-   turns nan and each fallback that follows (gmin stepping, source stepping, the transient operating
-   point) ends in "timestep too small". Whether a run meets a second nan depends on the path of its
-   iterations, so which netlists fail moved with sub-ohm changes of the DC path, while a given deck
-   with given options fails every time (the deck of the mux testbench at ss_hot, schematic, failed
-   three runs of three). The earlier note that five failed decks converged when rerun by hand does
-   not hold: the op-only copy of sp at ff_hot with stage 1 selected, run with the configuration's
-   options, failed again, and the earlier hand runs are not recorded well enough to say what differed.
-
-   gmin stepping (``noopiter``) starts with a large conductance from every node to ground, which pulls
-   the bases fed through the long base feeds below 0.1 V, so many units reach the nan at once. Newton's
-   step from the kit's critical junction voltage (about 0.9 V) starts every junction conducting, near
-   the answer at live rails. From dead rails the answer is the all-zero state, which that Newton step
-   reaches only through zero current in every unit, and there gmin stepping is the path that works.
+   Cause. An npn13G2 with the kit's self-heating can return nan to ngspice's temperature limiting
+   function near zero bias: one unit at VCE 0.5 V (op, hbt_typ, 27 C) prints the message at VBE 0,
+   0.05 V and -0.1 V and not at 0.1 V or above. With floating-point traps on, ngspice stopped there in
+   a power with exponent 0.5 of -0.53, a negative base, inside the self-heating model's evaluation.
+   The limiting function replaces the first nan of an ngspice process with zero and prints its message
+   once; any later nan passes into the solution, every node turns nan, and each fallback that follows
+   (gmin stepping, source stepping, the transient operating point) ends in "timestep too small". Nearly
+   every deck of this circuit meets one nan on its way to the operating point; a run fails when it meets
+   a second. Whether it does depends on the path of the iterations, so it moves with sub-ohm changes of
+   the DC path, but a given deck with given options fails or converges every time (the mux testbench at
+   ss_hot, schematic, failed three runs of three). The earlier note that five failed decks converged
+   when rerun by hand does not hold: the op-only copy of sp at ff_hot with stage 1 selected, run with the
+   configuration's options, failed again; the earlier hand runs are not recorded well enough to say what
+   differed.
 
    Runs. Each deck of the clean-clone run of 7fcd9f8 (687 whole-circuit decks of both configurations)
    was copied with every analysis replaced by ``op``, keeping its parameter changes and resets, and run
-   under each choice: Newton with the nodesets of that commit, 5 failed (three start-ups from dead rails,
-   test-pin sample 17 at ss_cold, the supply step at ff_hot); Newton with 1e-13 gmin, 1 of the first
-   150 failed and eight sp decks at ff_hot were still iterating after six minutes when the run was
-   stopped; the transient operating point alone (10 ns steps to 10 us, nodesets
-   in place), 8 of the first 201 failed; Newton without nodesets and 200 iterations, 3 failed, all start-ups from
-   dead rails; and the 213 decks that start from dead rails with ``noopiter``, none failed. The
-   nodesets had been added for gmin stepping, and with Newton they cost test-pin sample 17 at ss_cold.
-   Turning off self-heating (``selft=0``) in either stage's amplifier units, in stage 1's replica or
-   in the bias block let the failing mux deck converge (in stage 2's replica it did not), but an
-   extracted netlist has no such parameter, and it was not kept.
+   under each path. Failures out of 687:
 
-   Fix. Both whole-circuit configurations run ngspice's Newton step with 200 iterations and no
-   nodesets; the testbenches that start from dead rails (start-up, ramp, power, function and the
-   test-pin transients) set ``noopiter`` in their own options. The coreop testbench still proves that
-   the bias core finds its conducting state without help. The choice rests on these runs and not on a
-   proof: a change of the netlist can bring an operating point back into the failing set, and signoff
-   then reports it as an error, never as a pass.
+   - gmin stepping first (``noopiter``) with the nodesets of that commit: 5 in that CI run (sp at ff_hot
+     with stage 1 selected at four grid inductances, oppoint at ff_hot) and 3 others in the run before;
+   - Newton's step first with those nodesets: 5 (three start-ups from dead rails, test-pin sample 17 at
+     ss_cold, the supply step at ff_hot);
+   - Newton first, no nodesets, 200 iterations: 6 (three start-ups from dead rails, the schematic sp
+     testbench at tt with the spiral loss law at each return scale); with ``noopiter`` in the dead-rail
+     testbenches only, the clean-clone CI run of 89674a6 lost exactly those three sp decks;
+   - gmin stepping first, no nodesets: 1 (test-pin sample 30 at ff_hot with stage 1 selected, in either
+     order of the two select states);
+   - the same with 1e-11 gmin, or Newton first with 1e-11 gmin: 2 each in the first 474 (noise at ff_hot
+     and mux at tt, schematic), stopped there;
+   - Newton first with 1e-13 gmin and the nodesets: 1 in the first 150, and eight sp decks at ff_hot
+     still iterating after six minutes, stopped there;
+   - the transient operating point alone (10 ns steps to 10 us): 8 of the first 201 with the nodesets,
+     2 of the first 59 without;
+   - the fixed gmin ladder (``gminsteps=6``): the brownout decks took over four minutes each, stopped.
+
+   A 1 Gohm bleed from each replica's emitter node to gnd let 6 of 8 failing decks converge, and turning
+   off self-heating (``selft=0``) in either stage's amplifier units, in stage 1's replica or in the bias
+   block let the failing mux deck converge (in stage 2's replica it did not). Neither was kept: the
+   bleed cannot be drawn, and an extracted netlist has no selft.
+
+   Fix. Both whole-circuit configurations start at gmin stepping (``noopiter``) without nodesets, and
+   the extracted test-pin testbench, whose sample 30 at ff_hot converges only by Newton's step, sets
+   ``noopiter=0`` and 200 iterations in its own deck. In the op-only runs every deck converged under the
+   path that its testbench now takes. The coreop testbench still proves that the bias core finds its
+   conducting state without help. The choice rests on these runs and not on a proof: a change of the
+   netlist can bring an operating point into the failing set again, and signoff then reports it as an
+   error, never as a pass. The lasting fixes are outside this project: the limiting function's guard
+   should hold for every nan, and the model should not take a power of a negative number.
 
 Replica and test pin
 --------------------
