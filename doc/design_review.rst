@@ -286,10 +286,11 @@ crossings were run (``make crossings``, on the schematic and on the extracted co
      - With wcs passives and bcs transistors cold the bare schematic misses S11 (-6.57 dB) and its
        operating point fails, while the extracted core gives -12.05 dB and converges.
      - minor
-     - The operating point failed because ngspice's stepping fails for some netlists after its first
-       Newton step meets the npn13G2 self-heating model at zero current (design notes, Operating point).
-       The RF testbenches start from a guess near the conducting state. With Lg at 1.62 nH the bare
-       schematic gives -8.94 dB there, in a copy of the configuration with the new tank values.
+     - The operating point failed because the npn13G2 self-heating model returns nan near zero bias and
+       ngspice's limiting function clears only the first nan of a run (design notes, Operating point).
+       The testbenches take the solver path under which all of their decks converged. With Lg at
+       1.62 nH the bare schematic gives -8.94 dB there, in a copy of the configuration with the new tank
+       values.
      - ``make crossings``, not rerun on this circuit.
    * - X4
      - The stretch IIP3 is -21.5 dBm at ff_cold from the model, against -12 dBm.
