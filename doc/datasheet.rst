@@ -244,8 +244,8 @@ what was simulated and the run, and the runs are listed below the table.
      - extracted, characteristics
    * - stage 1 collector current
      - 1.72 (ss_cold)
-     - 2.44
-     - 3.59 (ff_hot)
+     - 2.45
+     - 3.60 (ff_hot)
      - mA
      -
      - extracted, r5
@@ -258,22 +258,22 @@ what was simulated and the run, and the runs are listed below the table.
      - extracted, r5
    * - lowest stage VCE
      - 0.285 (ff_hot)
-     - 0.379
+     - 0.380
      -
      - V
      -
      - extracted, r5
    * - total power, test mux off
-     - 1.85 (ss_cold)
-     - 3.22
-     - 4.41 (ff_hot)
+     - 1.86 (ss_cold)
+     - 3.23
+     - 4.42 (ff_hot)
      - mW
      - at most 5 at tt
      - extracted, characteristics
    * - power on vcc
-     - 1.53 (ss_cold)
+     - 1.55 (ss_cold)
      - 2.74
-     - 3.63 (ff_hot)
+     - 3.64 (ff_hot)
      - mW
      -
      - extracted, characteristics
@@ -301,7 +301,7 @@ what was simulated and the run, and the runs are listed below the table.
      - ``signoff sim signoff/snowlark.toml sp noise --corner tt,ff_hot,ff_cold,ss_hot,ss_cold --samples 0``
        on the committed circuit, test mux off (K and \|delta\| with the mux off)
    * - characteristics
-     - ``make characteristics``, on the circuit before stage 1's tank was rebuilt (Lc1 0.5 nH, Lg 1.42 nH), ``signoff sim signoff/snowlark.toml sp noise power mux --corner C
+     - ``make characteristics`` on the committed circuit, ``signoff sim signoff/snowlark.toml sp noise power mux --corner C
        --samples 0`` at each corner, recorded under Characteristics
    * - r5
      - ``make r5``: ``signoff sim signoff/snowlark.toml oppoint --corner C`` at each corner, recorded under Operating points

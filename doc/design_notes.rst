@@ -100,7 +100,8 @@ must be confirmed by measurement, as the dissertation found for its own saturate
 Operating points
 ----------------
 
-Made by ``make r5`` (``signoff sim signoff/snowlark.toml oppoint`` at each corner, extracted core). VBC
+Made by ``make r5`` (``signoff sim signoff/snowlark.toml oppoint`` at each corner, extracted core, with
+stage 1's rebuilt tank). VBC
 is positive when the base-collector junction is forward. Replica figures are taken with that replica
 selected and test_out held at vcc.
 
@@ -114,35 +115,35 @@ selected and test_out held at vcc.
      - replica 2 VCE / VBC (V)
      - stage 1 / stage 2 current (mA)
    * - tt
-     - 0.379 / 0.418
+     - 0.382 / 0.415
      - 0.380 / 0.424
      - 0.381 / 0.396
      - 0.384 / 0.399
-     - 2.44 / 3.04
+     - 2.45 / 3.04
    * - ss_hot
-     - 0.293 / 0.424
+     - 0.297 / 0.420
      - 0.295 / 0.431
      - 0.292 / 0.397
      - 0.297 / 0.400
-     - 2.90 / 3.60
+     - 2.91 / 3.60
    * - ff_cold
-     - 0.553 / 0.296
+     - 0.556 / 0.294
      - 0.553 / 0.302
      - 0.557 / 0.277
      - 0.559 / 0.280
-     - 2.11 / 2.65
+     - 2.12 / 2.65
    * - ss_cold
-     - 0.358 / 0.499
+     - 0.360 / 0.497
      - 0.359 / 0.504
      - 0.359 / 0.483
      - 0.361 / 0.485
      - 1.72 / 2.13
    * - ff_hot
-     - 0.285 / 0.420
+     - 0.289 / 0.415
      - 0.285 / 0.429
      - 0.288 / 0.388
      - 0.293 / 0.393
-     - 3.59 / 4.49
+     - 3.60 / 4.49
 
 Design failures
 ---------------
@@ -552,10 +553,39 @@ Stability by design
         - 1.42 / 2.54 (ff_hot) / 3.34 (ss_hot), 7.2 to 8.7 GHz
 
    The 4 GHz mode is gone in both views. The lowest K now lies near the band, where the reverse
-   isolation of the two stages sets it, or at 1.5 GHz on the extracted core with law 2. At the range
-   crossing of wcs passives and bcs transistors hot the schematic gives 0.61 at lret = 0 with law 2
-   (copy of the configuration with Lg at 1.55 nH), and 1.87 at lret = 1 with law 0. Crossings are not
-   rows, and ``make crossings`` has not been rerun on this circuit.
+   isolation of the two stages sets it, or at 1.5 GHz on the extracted core with law 2. ``make crossings``
+   on the committed circuit (record Range crossings) gives the lowest K over the three laws and
+   the three return scales at each crossing:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - crossing
+        - schematic
+        - extracted
+      * - wcs passives, bcs transistors, hot
+        - 0.66 (law 2, lret 0; law 1 gives 0.74)
+        - 2.34 (law 2, lret 0)
+      * - wcs passives, bcs transistors, cold
+        - 2.53 (law 2, lret 0)
+        - 4.82 (law 1, lret 0)
+      * - bcs passives, wcs transistors, hot
+        - 2.46 (law 2, lret 0)
+        - 3.85 (law 1, lret 0)
+      * - bcs passives, wcs transistors, cold
+        - 4.60 (law 1, lret 0)
+        - 4.00 (law 2, lret 0)
+
+   So the schematic misses the plan's 1.2, and K of 1, at the hot crossing of wcs passives and bcs
+   transistors when the return inductance is left out and the inductors keep their q below 4 GHz (laws 1
+   and 2): there K falls to 0.66, and with the grid inductance at 0 its minimum, 0.71, lies at 7.1 GHz
+   with \|S11\| at 0.98 (``signoff sim benches/crossings.toml sp --schematic --corner xpass_wcs_hot
+   --samples 0 --at law=2 --at lret=0``). With the estimated return inductance
+   (lret = 1) it is at least 1.69 there with every law, and the extracted core holds at least 2.34 at
+   every crossing. Crossings are not rows of the configurations. This miss stays open: closing it needs
+   more damping below the band on the bare schematic, such as a smaller Lc1 with a larger tank
+   capacitor, which costs S21 at ss_hot, where the margin over the plan's 13 dB with mismatch is already
+   gone.
 
    The cost, from the same runs (law 0, lret = 1), against the circuit before the change with its
    return elements (extracted at tt only, from ``signoff sim ... sp noise --corner tt --at lret=0,1,2``):

@@ -289,9 +289,11 @@ crossings were run (``make crossings``, on the schematic and on the extracted co
      - The operating point failed because the npn13G2 self-heating model returns nan near zero bias and
        ngspice's limiting function clears only the first nan of a run (design notes, Operating point).
        The testbenches take the solver path under which all of their decks converged. With Lg at
-       1.62 nH the bare schematic gives -8.94 dB there, in a copy of the configuration with the new tank
-       values.
-     - ``make crossings``, not rerun on this circuit.
+       1.62 nH the bare schematic gives S11 of -8.94 dB there, and its operating point converges.
+     - ``make crossings`` on the committed circuit (record Range crossings). On the schematic the
+       oppoint testbench at ss_cold and ff_hot, the test-pin testbench at ss_cold and one sp deck at
+       the hot crossing (vcc at 0.15 V) still found no operating point there; those testbenches are
+       not in the schematic configuration.
    * - X4
      - The stretch IIP3 is -21.5 dBm at ff_cold from the model, against -12 dBm.
      - minor (stretch)

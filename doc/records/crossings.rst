@@ -14,46 +14,46 @@ Made by ``signoff sim benches/crossings.toml BENCH --schematic --corner CORNER -
      - delta_max
      - encirclements
    * - ss_cold
-     - 18.507
-     - -11.773
-     - -12.892
-     - 3.2146
-     - 0.99053
+     - 16.781
+     - -13.647
+     - -14.01
+     - 4.6847
+     - 0.99004
      - 0
    * - ff_hot
-     - 21.595
-     - -10.461
-     - -14.493
-     - -0.31531
-     - 0.99075
+     - 19.925
+     - -11.777
+     - -20.303
+     - 2.7821
+     - 0.98992
      - 0
    * - xpass_wcs_hot
-     - 21.356
-     - -8.4347
-     - -10.435
-     - -0.49514
-     - 0.99014
+     - 19.155
+     - -10.13
+     - -13.157
+     - 2.1565
+     - 0.98954
      - 0
    * - xpass_wcs_cold
-     - 21.928
-     - -6.5721
-     - -9.7306
-     - 2.6303
-     - 0.99057
+     - 20.186
+     - -8.9425
+     - -11.234
+     - 4.0268
+     - 0.99001
      - 0
    * - xpass_bcs_hot
-     - 17.499
-     - -11.065
-     - -17.159
-     - 2.3381
-     - 0.98995
+     - 16.026
+     - -9.8715
+     - -23.678
+     - 3.6369
+     - 0.98991
      - 0
    * - xpass_bcs_cold
-     - 18.412
-     - -11.804
-     - -20.214
-     - 4.3975
-     - 0.99081
+     - 17.086
+     - -12.91
+     - -21.085
+     - 5.9628
+     - 0.98991
      - 0
 
 Range crossings, noise figure, schematic
@@ -67,17 +67,17 @@ Made by ``signoff sim benches/crossings.toml BENCH --schematic --corner CORNER -
    * - where
      - nf_db
    * - ss_cold
-     - 2.2627
+     - 2.3654
    * - ff_hot
-     - 2.825
+     - 2.9783
    * - xpass_wcs_hot
-     - 2.8045
+     - 2.9392
    * - xpass_wcs_cold
-     - 1.9533
+     - 2.0178
    * - xpass_bcs_hot
-     - 3.3699
+     - 3.5991
    * - xpass_bcs_cold
-     - 2.327
+     - failed
 
 Range crossings, operating points, schematic
 ============================================
@@ -92,28 +92,28 @@ Made by ``signoff sim benches/crossings.toml BENCH --schematic --corner CORNER -
      - stage1_ma
      - stage2_ma
    * - ss_cold
-     - 0.35796
-     - 1.7177
-     - 2.1311
+     - failed
+     - failed
+     - failed
    * - ff_hot
-     - 0.28474
-     - 3.5859
-     - 4.4877
+     - failed
+     - failed
+     - failed
    * - xpass_wcs_hot
-     - 0.28958
-     - 2.9678
+     - 0.29018
+     - 2.976
      - 3.6971
    * - xpass_wcs_cold
-     - failed
-     - failed
-     - failed
+     - 0.55713
+     - 1.7503
+     - 2.1801
    * - xpass_bcs_hot
-     - 0.28933
-     - 3.4792
+     - 0.29053
+     - 3.4884
      - 4.327
    * - xpass_bcs_cold
-     - 0.35482
-     - 2.076
+     - 0.35507
+     - 2.0826
      - 2.5866
 
 Range crossings, test pin, schematic
@@ -128,23 +128,23 @@ Made by ``signoff sim benches/crossings.toml BENCH --schematic --corner CORNER -
      - err1_pct
      - err2_pct
    * - ss_cold
-     - -0.27586
-     - 0.10642
+     - failed
+     - failed
    * - ff_hot
-     - 0.075072
+     - -0.25598
      - -0.3117
    * - xpass_wcs_hot
-     - -0.28857
+     - -0.56372
      - -0.3615
    * - xpass_wcs_cold
-     - -0.93234
-     - -0.85668
+     - -1.2252
+     - -0.85749
    * - xpass_bcs_hot
-     - 0.7553
-     - 0.70891
+     - failed
+     - failed
    * - xpass_bcs_cold
-     - 0.22158
-     - 0.33225
+     - -0.10038
+     - 0.33162
 
 Range crossings, open select pins, schematic
 ============================================
@@ -172,17 +172,13 @@ Made by ``signoff sim benches/crossings.toml BENCH --schematic --corner CORNER -
 Rows missed on the schematic
 -----------------------------------
 
-- row stability_k, missed on the schematic: -0.315312 (at least 1) at ff_hot mux=0; 3 values from -0.31531 to -0.31529, 3 outside
-- row k_supply_feed, missed on the schematic: -0.3015989 (at least 1) at ff_hot lgrid=1n mux=2; 9 values from -0.3016 to 0.35425, 9 outside
-- row sequence_k, missed on the schematic: -0.1425941 (at least 1) at ff_hot vdd=0.3; 5 values from -0.14259 to 120.29, 1 outside
+- signoff sim exited with 1 at ss_cold (schematic)
 - signoff sim exited with 1 at ff_hot (schematic)
-- row stability_k, missed on the schematic: -0.4951426 (at least 1) at xpass_wcs_hot mux=2; 3 values from -0.49514 to -0.49513, 3 outside
-- row k_supply_feed, missed on the schematic: -0.5151743 (at least 1) at xpass_wcs_hot lgrid=0 mux=2; 9 values from -0.51517 to -0.4572, 9 outside
-- row sequence_k, missed on the schematic: -0.8170529 (at least 1) at xpass_wcs_hot vdd=0.3; 5 values from -0.81705 to 107.02, 1 outside
+- row k_law_return, missed on the schematic: 0.6566425 (at least 1.2) at xpass_wcs_hot law=2 lret=0; 9 values from 0.65664 to 2.8563, 2 outside
 - signoff sim exited with 1 at xpass_wcs_hot (schematic)
-- row s11_band, missed on the schematic: -6.572092 dB (at most -7) at xpass_wcs_cold
-- row sequence_k, missed on the schematic: 0.3664886 (at least 1) at xpass_wcs_cold vdd=0.2; 5 values from 0.36649 to 186.66, 2 outside
-- signoff sim exited with 1 at xpass_wcs_cold (schematic)
+- row nf_typical, missed on the schematic: 3.599131 dB (at most 3.5) at xpass_bcs_hot
+- signoff sim exited with 1 at xpass_bcs_hot (schematic)
+- signoff sim exited with 1 at xpass_bcs_cold (schematic)
 
 Range crossings, S-parameters, extracted
 ========================================
@@ -200,46 +196,46 @@ Made by ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0``
      - delta_max
      - encirclements
    * - ss_cold
-     - 15.872
-     - -17.267
-     - -13.423
-     - 4.9194
-     - 0.99228
+     - 14.169
+     - -12.677
+     - -14.926
+     - 6.9077
+     - 0.99189
      - 0
    * - ff_hot
-     - 18.916
-     - -15.552
-     - -13.829
-     - 2.7853
-     - 0.99254
+     - 17.198
+     - -12.836
+     - -18.802
+     - 4.0997
+     - 0.99174
      - 0
    * - xpass_wcs_hot
-     - 18.537
-     - -12.153
-     - -11.598
-     - 2.257
-     - 0.99198
+     - 16.469
+     - -10.389
+     - -13.963
+     - 3.5556
+     - 0.99149
      - 0
    * - xpass_wcs_cold
-     - 18.98
-     - -12.045
-     - -11.345
-     - 3.2815
-     - 0.99243
+     - 17.218
+     - -17.139
+     - -12.911
+     - 6.2695
+     - 0.99203
      - 0
    * - xpass_bcs_hot
-     - 15.302
-     - -12.579
-     - -15.16
-     - 3.5366
-     - 0.99093
+     - 13.771
+     - -10.218
+     - -19.715
+     - 4.9834
+     - 0.99091
      - 0
    * - xpass_bcs_cold
-     - 15.874
-     - -16.087
-     - -19.517
-     - 4.3145
-     - 0.99255
+     - 14.491
+     - -16.979
+     - -25.157
+     - 8.332
+     - 0.99193
      - 0
 
 Range crossings, noise figure, extracted
@@ -253,17 +249,17 @@ Made by ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0``
    * - where
      - nf_db
    * - ss_cold
-     - 2.5721
+     - 2.7443
    * - ff_hot
-     - 3.1411
+     - 3.3613
    * - xpass_wcs_hot
-     - 3.1026
+     - 3.3115
    * - xpass_wcs_cold
-     - 2.153
+     - 2.2496
    * - xpass_bcs_hot
-     - 3.8015
+     - 4.1362
    * - xpass_bcs_cold
-     - 2.6642
+     - 2.843
 
 Range crossings, operating points, extracted
 ============================================
@@ -278,28 +274,28 @@ Made by ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0``
      - stage1_ma
      - stage2_ma
    * - ss_cold
-     - 0.35796
-     - 1.7177
+     - 0.3586
+     - 1.7223
      - 2.1311
    * - ff_hot
-     - 0.28474
-     - 3.5859
+     - 0.28496
+     - 3.5978
      - 4.4877
    * - xpass_wcs_hot
-     - 0.28958
-     - 2.9678
+     - 0.29018
+     - 2.976
      - 3.6971
    * - xpass_wcs_cold
-     - 0.55654
-     - 1.7452
+     - 0.55713
+     - 1.7503
      - 2.1801
    * - xpass_bcs_hot
-     - 0.28933
-     - 3.4792
+     - 0.29053
+     - 3.4884
      - 4.327
    * - xpass_bcs_cold
-     - 0.35482
-     - 2.076
+     - 0.35507
+     - 2.0826
      - 2.5866
 
 Range crossings, test pin, extracted
@@ -314,23 +310,23 @@ Made by ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0``
      - err1_pct
      - err2_pct
    * - ss_cold
-     - -0.27483
-     - 0.10722
+     - -0.5454
+     - 0.10544
    * - ff_hot
-     - 0.075072
-     - -0.31168
+     - -0.25599
+     - -0.3117
    * - xpass_wcs_hot
-     - -0.2886
-     - -0.36147
+     - -0.56372
+     - -0.36151
    * - xpass_wcs_cold
-     - -0.93168
-     - -0.85622
+     - -1.2252
+     - -0.85749
    * - xpass_bcs_hot
-     - 0.7553
-     - 0.70886
+     - 0.48585
+     - 0.70887
    * - xpass_bcs_cold
-     - 0.22216
-     - 0.33275
+     - -0.10038
+     - 0.33162
 
 Range crossings, open select pins, extracted
 ============================================
@@ -358,5 +354,5 @@ Made by ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0``
 Rows missed on the extracted core
 -----------------------------------
 
-- row nf_typical, missed on the schematic: 3.801522 dB (at most 3.5) at xpass_bcs_hot
+- row nf_typical, missed on the schematic: 4.136208 dB (at most 3.5) at xpass_bcs_hot
 

@@ -22,69 +22,69 @@ added in the measurement, as in the noise testbench.
      - ss_cold
      - ff_hot
    * - 8.0
-     - 2.92
-     - 3.79
-     - 2.36
+     - 3.31
+     - 4.27
      - 2.69
-     - 3.32
+     - 3.03
+     - 3.77
    * - 8.5
-     - 2.82
-     - 3.69
-     - 2.29
-     - 2.60
-     - 3.21
+     - 3.10
+     - 4.05
+     - 2.53
+     - 2.83
+     - 3.55
    * - 9.0
-     - 2.76
-     - 3.65
-     - 2.24
-     - 2.55
-     - 3.15
-   * - 9.5
+     - 2.97
+     - 3.96
+     - 2.42
      - 2.73
-     - 3.68
-     - 2.22
-     - 2.54
-     - 3.12
+     - 3.42
+   * - 9.5
+     - 2.91
+     - 3.98
+     - 2.36
+     - 2.70
+     - 3.35
    * - 10.0
-     - 2.75
-     - 3.76
-     - 2.23
-     - 2.57
-     - 3.14
+     - 2.92
+     - 4.09
+     - 2.34
+     - 2.74
+     - 3.36
    * - 10.5
-     - 2.80
-     - 3.90
-     - 2.26
-     - 2.64
-     - 3.20
-   * - 11.0
-     - 2.89
-     - 4.08
-     - 2.32
-     - 2.75
-     - 3.29
-   * - 11.5
-     - 3.01
-     - 4.31
-     - 2.41
-     - 2.90
+     - 2.99
+     - 4.29
+     - 2.37
+     - 2.85
      - 3.43
+   * - 11.0
+     - 3.12
+     - 4.55
+     - 2.45
+     - 3.03
+     - 3.56
+   * - 11.5
+     - 3.31
+     - 4.87
+     - 2.56
+     - 3.25
+     - 3.75
    * - 12.0
-     - 3.18
-     - 4.57
-     - 2.53
-     - 3.09
-     - 3.61
+     - 3.54
+     - 5.23
+     - 2.72
+     - 3.53
+     - 3.98
    * - highest, 9.5 to 10.5
-     - 2.80
-     - 3.90
-     - 2.26
-     - 2.64
-     - 3.20
+     - 2.99
+     - 4.29
+     - 2.37
+     - 2.85
+     - 3.43
    * - highest, 8 to 12
-     - 3.18
-     - 4.57
-     - 2.53
-     - 3.09
-     - 3.61
+     - 3.54
+     - 5.23
+     - 2.72
+     - 3.53
+     - 3.98
 

@@ -53,10 +53,11 @@ specification on the schematic as well. The S-parameter and noise rows below com
 tt,ff_hot,ff_cold,ss_hot,ss_cold --samples 0`` (extracted core) and the same with --schematic, run on
 the committed circuit. The other rows come from ``make characteristics`` (``signoff sim
 signoff/snowlark.toml sp noise power mux --corner C --samples 0`` at each corner, extracted core) on the
-circuit before stage 1's tank was rebuilt, from
-the model testbench (``signoff sim signoff/snowlark.toml model --corner C``, model fitted to the
-extracted stages), from ``make r3`` and from the logic and flow testbenches. The run of ``make test`` on
-a clean clone prints the figures of the committed state.
+committed circuit, from the model testbench (``signoff sim signoff/snowlark.toml model --corner C``, model fitted to the
+extracted stages), from ``make r3`` (before the tank was rebuilt) and from the logic and flow
+testbenches. The test-pin row without mismatch, the power and the model's agreement come from the
+clean-clone run of ``make test`` on the committed circuit, which prints the figures of the committed
+state.
 
 | figure | specification | typical (tt) | worst (corner) | source |
 | --- | --- | --- | --- | --- |
@@ -68,9 +69,9 @@ a clean clone prints the figures of the committed state.
 | Rollett K, every loss law and return scale 0 to 2 | above 1 (1.2 designed) | | 2.75 (ff_cold, law 2, lret 0); 1.42 schematic (ff_hot, law 2, lret 0) | extracted and schematic |
 | S21 shift with the test mux on | at most 0.2 dB | 0.002 dB | 0.002 dB (ff_cold) | extracted |
 | test-pin error, 300 samples | within 10% | mean -0.3%, sigma 1.4% | 4.73% (tt) | extracted, tt and ss_hot |
-| test-pin error without mismatch | within 2% (architecture budget) | 0.25% | 0.79% (ff_cold) | extracted |
-| total power, mux off | at most 5 mW | 3.22 mW | | extracted |
-| model S21 at 10 GHz against the transistors | within 1 dB | 0.09 dB | 0.14 dB (ff_hot) | model and extracted |
+| test-pin error without mismatch | within 2% (architecture budget) | 0.55% | 0.89% (ff_cold) | extracted |
+| total power, mux off | at most 5 mW | 3.23 mW | | extracted |
+| model S21 at 10 GHz against the transistors | within 1 dB | 0.13 dB | 0.19 dB (ff_hot) | model and extracted |
 | IIP3 | at least -12 dBm (stretch) | -18.7 dBm | -21.5 dBm (ff_cold) | model |
 | logic testbench failures and unknown outputs | 0 | 0 | | Icarus, RTL and routed netlist |
 | worst slack, slow and fast corners | at least 0 | 0.154 ns (hold, fast) | | OpenROAD flow |
@@ -81,12 +82,18 @@ no layout; the stages and the bias block in the same netlist are the extracted o
 band-minimum S21 over the five corners is 4.36 dB, above the plan's 4 dB. Stability no longer rests on
 the inductor model's loss or on wiring capacitance: stage 1's tank (Lc1 of 0.3 nH with a 0.34 pF
 capacitor) holds K above 1.2 on the schematic and on the extracted core with each inductor loss law
-and with the return inductance at 0, 1 and 2 times its estimate (design notes, Stability by design).
+and with the return inductance at 0, 1 and 2 times its estimate, at the five corners. At the range
+crossing of wcs passives and bcs transistors hot, the bare schematic without return inductance falls to
+K of 0.66 with the spiral and flat-q laws, while the extracted core keeps 2.34 (design notes, Stability
+by design); this stays open.
 Against the plan's targets S11 at ss_hot misses -9 dB by 0.08 dB on the extracted core. The stretch
 IIP3 is not met and stands in signoff/pending with its figure, which CI prints after the verdict. The
 design notes and the design review (doc/) give the runs behind each change. The test-pin error without
-mismatch is the test_pin_nominal row of ``signoff run signoff/snowlark.toml``. The datasheet's curves,
-the Touchstone files and the test-pin records predate the rebuilt tank and have not been made again.
+mismatch is the test_pin_nominal row of ``signoff run signoff/snowlark.toml``. The Touchstone files, the
+S-parameter and noise-figure curves, the characteristics, the operating points and the range crossings
+were made again on the committed circuit (``make plots nf-curve characteristics r5 crossings``); the
+model sweep, the two-tone record and the test-pin records (``make r3``, ``make testpin-table``,
+``make testpin-budget``, ``make testpin-open``) predate the rebuilt tank and have not been made again.
 
 ## Test-mux logic
 
