@@ -657,7 +657,7 @@ Operating point
    bleed cannot be drawn, and an extracted netlist has no selft.
 
    Fix. Both whole-circuit configurations start at gmin stepping (``noopiter``) without nodesets, and
-   the extracted test-pin testbench, whose sample 30 at ff_hot converges only by Newton's step, sets
+   the extracted test-pin testbench, whose sample 30 at ff_hot converges by Newton's step and not by gmin stepping, sets
    ``noopiter=0`` and 200 iterations in its own deck. In the op-only runs every deck converged under the
    path that its testbench now takes. The coreop testbench still proves that the bias core finds its
    conducting state without help. The choice rests on these runs and not on a proof: a change of the
