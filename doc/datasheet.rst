@@ -84,9 +84,43 @@ estimate by the rows with pad. rf_out without a pad (pad 0) is its on-chip use.
 The pins are DC-blocked behind the diodes, so the source and load must hold each pin inside its DC
 window. From the model cards the diodes conduct 1 uA near 0.64 to 0.67 V forward at 27 C and 0.44 to
 0.48 V at 125 C, so with vcc at 0.45 V a pin must stay between -0.44 V and +0.93 V at 125 C. A
-DC-grounded antenna path or a DC-blocked source and load (0 V) are inside the window. The window was
-worked from the model cards; its operating-point row is not built yet. The vcc-to-gnd rail clamp and
-the HBM qualification belong to the chip.
+DC-grounded antenna path or a DC-blocked source and load (0 V) are inside the window. The vcc-to-gnd
+rail clamp and the HBM qualification belong to the chip.
+
+The rows rf_pin_window and rf_pin_window_bias hold one pin at a time at the window's ends through a
+source, with the other pin on 50 ohm, at ss_hot and ff_hot. The table gives the extracted view from
+``signoff sim signoff/snowlark.toml rf_window --corner ss_hot,ff_hot --samples 0``. The same command
+on signoff/snowlark_schematic.toml gives the same pin currents on the schematic. rf_in and rf_out draw
+the same currents. The current is counted into the pin, and the changes are taken against the same
+pin at 0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_hot
+     - ff_hot
+     - limit
+   * - pin current at -0.44 V
+     - -0.913 uA
+     - -0.913 uA
+     -
+   * - pin current at +0.93 V
+     - 1.032 uA
+     - 1.055 uA
+     -
+   * - largest pin current at either end
+     - 1.032 uA
+     - 1.055 uA
+     - at most 2 uA
+   * - largest change of either stage current
+     - below 1e-5 %
+     - below 1e-5 %
+     - at most 1 %
+   * - largest change of either stage's VCE
+     - 0.51 uV
+     - 0.53 uV
+     -
 
 Operating ranges
 ----------------

@@ -504,6 +504,25 @@ the minimum. Which of the new elements damps it (the smaller Le, the base-emitte
 pair and pad loading the input) was not separated, and K there was not swept against Le's q alone.
 The fixed-r law at qs 2 is not held, since no spiral keeps its q above 20 GHz.
 
+The DC window of each pin is held by the rows rf_pin_window and rf_pin_window_bias at ss_hot and
+ff_hot. Their testbench (benches/rf_window.sp) holds one pin at a time at 0, -0.44 and +0.93 V through
+a source, with the other pin on 50 ohm, and reads the pin current and both stages' collector currents
+and VCE. In ``signoff sim signoff/snowlark.toml rf_window --corner ss_hot,ff_hot --samples 0``
+(extracted) and the same command on signoff/snowlark_schematic.toml (schematic), a pin draws
+-0.913 uA at -0.44 V at both corners and 1.032 uA (ss_hot) or 1.055 uA (ff_hot) at +0.93 V, on both
+views and at both pins. The kit's ESD models carry no process corner, so the low end does not move.
+The high end moves with vcc at the diode, which is lower at ff_hot by the larger stage current's drop
+across the 0.5 ohm vcc grid. Neither stage current changes by as much as 1e-5 %, and the largest VCE
+change is 0.53 uV, which is the diode current through that grid. The ends therefore hold at the
+window's 1 uA definition, and the bias does not see the pins.
+
+The testbench turns ngspice's transient fallback off (``optran`` with a zero step), because a failed
+operating point would otherwise be replaced silently by a transient state. An operating point that
+gmin and source stepping can't reach is tried again from Newton's step, and one that still fails ends
+the run with an error. Each run also holds both stage currents within 25% of their PTAT share, so a
+core that settled off can't pass as an unchanged one. All 24 operating points of the runs above
+converged at the first attempt.
+
 Gain over temperature and process
 ---------------------------------
 
