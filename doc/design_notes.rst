@@ -504,6 +504,88 @@ the minimum. Which of the new elements damps it (the smaller Le, the base-emitte
 pair and pad loading the input) was not separated, and K there was not swept against Le's q alone.
 The fixed-r law at qs 2 is not held, since no spiral keeps its q above 20 GHz.
 
+On the bare schematic the same inductors are not held. With law 2, qs 2 and lret 0 the lowest K is
+0.53 at 7.6 GHz at ff_hot (law 1 gives 0.55), against 1.69 with lret 1 and 1.36 on the extracted core
+at lret 0. Just below the band the input is nearly lossless (\|S11\| 0.98 at 7.5 GHz), because
+stage 1's collector load is still inductive there and its Miller feedback cancels most of the real
+part that Le gives, and S21 has risen to 17 dB. From qs 1 (K 1.86 there), halving the loss of one
+inductor alone gives K of 1.21 (Lg), 1.23 (Lc1), 1.57 (Lc2), 1.76 (Lo) and 1.96 (Le). Every designed remedy that was tried buys K with stage 1's gain, and so
+with S21 and noise figure at ss_hot, where the plan's 13 dB with mismatch holds by 0.17 dB and its
+4.2 dB noise figure is already missed by 0.05 dB on the extracted core. The attempts were scanned outside the make
+targets by rewriting element values in copies of the decks of ``signoff sim -j 4
+signoff/snowlark_schematic.toml sp noise --corner tt,ss_hot,ff_cold,ff_hot,ss_cold --samples 0 --at
+law=0 --at qs=1 --at lret=1 --at pad=1 --at mux=0``. K is the lowest over tt, ff_hot and ff_cold with
+laws 1 and 2, qs 2 and lret 0, S11 the highest over every corner with pad 0 to 2, the rest at the
+defaults (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - K
+     - S21 at ss_hot
+     - S21 spread
+     - worst S11
+     - noise figure, tt / ss_hot
+   * - committed circuit
+     - 0.53
+     - 15.58 dB
+     - 4.48 dB
+     - -7.22 dB
+     - 2.69 / 3.69 dB
+   * - 0.7, 1 and 1.5 ohm in series with Lc1 (between sup1 and its decoupling)
+     - 1.01, 1.22, 1.57
+     - 15.08, 14.88, 14.55 dB
+     - 4.43, 4.41, 4.39 dB
+     - -7.53, -7.65, -7.83 dB
+     - 2.77 to 2.86 / 3.82 to 3.96 dB
+   * - Le 0.17 and 0.18 nH
+     - 1.12, 1.33
+     - 15.31, 15.18 dB
+     - 4.29, 4.20 dB
+     - -7.19, -7.10 dB
+     - 2.79, 2.85 / 3.79, 3.84 dB
+   * - Le 0.165 nH with 0.5 and 0.7 ohm in series with Lc1
+     - 1.33, 1.47
+     - 15.01, 14.87 dB
+     - 4.31, 4.30 dB
+     - -7.40, -7.47 dB
+     - 2.83, 2.85 / 3.86, 3.90 dB
+   * - stage 1 tank damping rsil 15, 9 and 7 um (11.9 um committed)
+     - 0.30, 0.88, 1.26
+     - 15.96, 15.04, 14.48 dB
+     - 4.63, 4.28, 4.11 dB
+     - -6.80, -7.59, -7.77 dB
+     - 2.60, 2.82, 2.96 / 3.60, 3.83, 3.99 dB
+   * - stage 2 tank damping rsil 22 um (30.3 um committed)
+     - 0.68
+     - 15.28 dB
+     - 4.34 dB
+     - -7.15 dB
+     - 2.69 / 3.70 dB
+   * - base-emitter shunt 30, 50 and 60 fF (40 fF committed)
+     - 0.20, 0.80, 1.01
+     - 15.78, 15.39, 15.19 dB
+     - 4.48, 4.46, 4.46 dB
+     - -6.51, -7.15, -6.89 dB
+     - 2.68, 2.70, 2.72 / 3.66, 3.73, 3.78 dB
+   * - base stopper 3.8 ohm (w = 53 um)
+     - 0.45
+     - 15.64 dB
+     - 4.47 dB
+     - -7.18 dB
+     - 2.62 / 3.61 dB (ss_cold's operating point failed)
+
+The extracted core sits about 2.1 dB below the schematic in S21 at ss_hot, so the remedies that reach
+K of 1.2 (0.5 to 0.9 dB of S21 there) would take the extracted worst corner with mismatch from 13.17
+to about 12.4 dB and its noise figure from 4.25 to about 4.4 dB. The circuit is kept, and the
+schematic's K with inductors better than specified at lret 0 stays in signoff/pending. The same table
+is the record for the plan's noise-figure and spread targets. A 30 fF base-emitter shunt gave 4.19 dB
+at ss_hot on the extracted core (from the same scan on ``signoff/snowlark.toml``), but K there fell to
+1.14 and the schematic's S11 to -6.51 dB. The smaller stopper gains 0.08 dB at ss_hot and loses K. The
+spread falls below 4.2 dB only with 1 to 1.7 dB less S21 at every corner. On this circuit the base-emitter
+shunt raises K, although it bypasses part of the stopper.
+
 The DC window of each pin is held by the rows rf_pin_window and rf_pin_window_bias at ss_hot and
 ff_hot. Their testbench (benches/rf_window.sp) holds one pin at a time at 0, -0.44 and +0.93 V through
 a source, with the other pin on 50 ohm, and reads the pin current and both stages' collector currents

@@ -367,8 +367,8 @@ Review of the RF pins and better inductors
 A fresh reviewer read the specification and the plan's sections on RF input protection, better
 inductors and integration, with the kit's ESD and bondpad model cards and the layer stack. Its
 figures were worked analytically from the model cards, and no simulation was run for it. The base-emitter
-shunt and the pin shunt that the input match took afterwards (design notes, RF pins) have not been
-put to a fresh reviewer. Rows E1, E2 and E5 are that review's findings; E6 and E7 were measured on the
+shunt and the pin shunt that the input match took afterwards went to a further reviewer (next section).
+Rows E1, E2 and E5 are that review's findings; E6 and E7 were measured on the
 circuit before the RF pins were built (extracted and bare schematic, ``make crossings`` and the law rows).
 
 .. list-table::
@@ -394,8 +394,9 @@ circuit before the RF pins were built (extracted and bare schematic, ``make cros
        collector rail at 125 C.
      - serious
      - The datasheet gives each RF pin's DC window.
-     - the operating-point row at both ends of the window is not built yet and stands in
-       signoff/pending (rf_pin_window).
+     - rows rf_pin_window and rf_pin_window_bias at ss_hot and ff_hot on both views: at most 1.055 uA
+       at the window's ends, and no stage current moves by 1e-5 % (``signoff sim signoff/snowlark.toml
+       rf_window --corner ss_hot,ff_hot --samples 0``).
    * - E5
      - The noise budget did not close with the ESD pair and the pad, and a lossless pad would hide the
        substrate's loss.
@@ -417,3 +418,84 @@ circuit before the RF pins were built (extracted and bare schematic, ``make cros
      - none yet
      - ``make crossings`` was not run again on the present circuit; listed in signoff/pending
        (hot_crossing_k).
+
+Review of the input and output match
+------------------------------------
+
+A fresh reviewer read the specification and the plan with the match as built: the ESD pair, the pad
+and a 21 fF pin shunt as the shunt arm at rf_in, a 40 fF base-emitter shunt from the base node
+(ahead of the stopper) to stage 1's emitter with Le cut to 0.15 nH, a 67 fF shunt at rf_out and the
+retuned interstage tank. The findings were worked analytically, and no simulation was run for them.
+The runs in the last column were made afterwards. Those marked scan rewrote element values in copies
+of the decks of ``signoff sim -j 4 CONFIG sp noise --corner tt,ss_hot,ff_cold,ff_hot,ss_cold --samples 0
+--at law=0 --at qs=1 --at lret=1 --at pad=1 --at mux=0`` (design notes, RF pins).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - The real part that the device presents falls with both the smaller Le and the added base-emitter
+       capacitance (about 63 to 41 ohm by estimate), so the reason given for cutting Le, to hold the
+       real part near 50 ohm, is backwards. The L-section wants about 44 ohm at pad 1.
+     - minor
+     - The design notes give the L-section as the reason. Le is not to be raised towards 50 ohm.
+     - rows s11_band and s11_pad on both views at lret 0, 1 and 2.
+   * - M2
+     - The base-emitter shunt sits ahead of the stopper and bypasses about a third of its damping, so
+       the 4 GHz mode and the emitter node's mode near 22 to 26 GHz may lose margin.
+     - serious
+     - none. On this circuit the shunt raises K: 30, 40, 50 and 60 fF gave 0.20, 0.53, 0.80 and 1.01
+       on the bare schematic with law 2, qs 2 and lret 0 (scan). The sp testbench steps 0.1 GHz from
+       0.1 to 40 GHz.
+     - the law, better-inductor and pad rows on both views. Extracted, K is at least 11.7 from 18 to
+       26 GHz with qs 2 (design notes, RF pins).
+   * - M3
+     - A 2 kV HBM zap at rf_in holds the pin near -4 V, and Cin's division against the base node can put
+       about -3 V of reverse bias across stage 1's base-emitter junction (and across the detector's, at
+       rf_out). Reverse base-emitter stress lowers beta.
+     - serious
+     - An HBM transient testbench at each RF pin that reads the lowest VBE of stage 1 and the voltage on
+       each MIM capacitor. Not built.
+     - listed in signoff/pending (esd_internal_stress).
+   * - M4
+     - The base-emitter shunt narrows the spread of the base-emitter reactance, but stage 1's Miller
+       charge in weak saturation moves with vcc and temperature and is not narrowed.
+     - minor
+     - none. The S11 rows hold the specification's -7 dB at every corner, which spans vcc 0.45 to
+       0.65 V and -40 to 125 C. The input admittance was not split into its two parts.
+     - rows s11_band and s11_pad on both views; the plan's -9 dB stays in signoff/pending
+       (target_s11_9db).
+   * - M5
+     - Behind a DC-blocked source a pin floats where the two diodes' leakages balance, not at 0 V. With
+       vcc off, a DC-coupled source above about 0.5 V feeds vcc through the upper diode.
+     - minor
+     - The datasheet says both. The diodes' capacitance moves by a few fF between 0 V and half of vcc,
+       inside the pad's range of 0 to 2.
+     - the testbenches hold each pin at 0 V through its port; the floating state was not simulated.
+   * - M6
+     - The base-emitter shunt lowers the effective fT, so it is part of the noise match and not outside
+       it, and the noise budget did not count it.
+     - minor
+     - none. The shunt costs 0.01 to 0.04 dB for each 10 fF (scan: 2.68, 2.69 and 2.70 dB at tt and 3.66,
+       3.69 and 3.73 dB at ss_hot for 30, 40 and 50 fF, schematic).
+     - row nf_pad; the plan's 4.2 dB at the worst corner stays in signoff/pending (target_nf_worst).
+   * - M7
+     - The 21 fF pin shunt hardly changes the shunt arm's spread and may be superfluous.
+     - minor
+     - Kept. Without it the schematic's S11 rose to -6.90 dB at ss_hot with pad 0, over the
+       specification's -7 dB, and the extracted core's to -7.77 dB. It costs 0.05 dB of noise figure at
+       tt (scan).
+     - rows s11_band and s11_pad.
+   * - M8
+     - The test pin, S21, linearity, the shunts' bottom plates and the coupling from rf_out to rf_in
+       through vcc were found to hold, within a few hundredths of a dB or a percent. The stretch IIP3
+       row looked about 8 dB out of reach.
+     - none
+     - none
+     - IIP3 stays in signoff/pending (iip3).
