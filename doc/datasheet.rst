@@ -85,7 +85,7 @@ The pins are DC-blocked behind the diodes, so the source and load must hold each
 window. From the model cards the diodes conduct 1 uA near 0.64 to 0.67 V forward at 27 C and 0.44 to
 0.48 V at 125 C, so with vcc at 0.45 V a pin must stay between -0.44 V and +0.93 V at 125 C. A
 DC-grounded antenna path is inside the window. Behind a DC-blocked source or load a pin floats where
-the two diodes' leakage currents balance, near half of vcc, which moves the diodes' capacitance by a
+the two diodes' leakage currents balance (near half of vcc by estimate), which moves their capacitance by a
 few fF and was not simulated. With vcc off, a DC-coupled source above about 0.5 V feeds vcc through
 the upper diode. The vcc-to-gnd rail clamp and the HBM qualification belong to the chip.
 
