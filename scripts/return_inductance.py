@@ -4,9 +4,10 @@ import argparse
 import importlib.util
 import math
 import os
-import re
 import sys
 from pathlib import Path
+
+from layer_stack import StackError, read_stack
 
 ROOT = Path(__file__).resolve().parent.parent
 STAGES = ["lna_stage1", "lna_stage2"]
@@ -34,16 +35,11 @@ def parallel(inductances):
 
 
 def thicknesses(path):
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise GeometryError(f"{path}: {error.strerror}") from None
-    found = {name: float(value) for name, value in
-             re.findall(r"^\s*CONDUCTOR\s+(\w+)\s*\{[^}]*\bTHICKNESS=([\d.]+)", text, re.M)}
-    if not found:
-        raise GeometryError(f"{path}: no CONDUCTOR with a THICKNESS")
-    return found
+        layers = read_stack(path)
+    except StackError as error:
+        raise GeometryError(str(error)) from None
+    return {name: thickness for kind, name, thickness, _ in layers if kind == "CONDUCTOR"}
 
 
 def read_floorplan(path):
