@@ -1,4 +1,5 @@
-.param ramp=1u lgrid=0.3n mux=0 ramped=0 step=0 tstep=1 law=0 qs=1 lret=1 pad=1
+.param ramp=1u lgrid=0.3n mux=0 ramped=0 step=0 tstep=1 law=0 qs=1 lret=1 pad=1 dip=-1
+.param vlow={dip < 0 ? vbias : dip}
 .param start={1-ramped}
 .param sel0={mux == 1 ? 1 : 0} sel1={mux == 2 ? 1 : 0}
 
@@ -8,7 +9,8 @@ vvcc vcc_src 0 dc {vdd*start} pwl(0 {vdd*start} {ramp} {vdd})
 vstep vcc_pad vcc_src dc 0 pwl(0 0 {tstep} 0 {tstep+20p} {step})
 rgrid_vcc vcc_pad vcc_grid 0.5
 lgrid_vcc vcc_grid vcc {lgrid}
-vvbias vbias_pad 0 dc {vbias*start} pwl(0 {vbias*start} {ramp} {vbias})
+* dip takes vbias down for 30 us with 1 us edges, from 1 us after the ramp; below 0 it leaves vbias alone
+vvbias vbias_pad 0 dc {vbias*start} pwl(0 {vbias*start} {ramp} {vbias} {ramp+1u} {vlow} {ramp+31u} {vlow} {ramp+32u} {vbias})
 rgrid_vbias vbias_pad vbias_grid 0.5
 lgrid_vbias vbias_grid vbias {lgrid}
 vvdig vdig_pad 0 dc {vdig*start} pwl(0 {vdig*start} {ramp} {vdig})
