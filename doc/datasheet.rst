@@ -539,8 +539,8 @@ signoff/snowlark_core.toml``).
      -
      - 155,407
 
-The five inductors are not part of the drawn core. Their values are Lg 1.62 nH, Le 0.187 nH, Lc1 0.3 nH,
-Lc2 0.66 nH and Lo 0.59 nH, each with a Q of 10 at 10 GHz. The amplifier is stable with a fixed series
+The five inductors are not part of the drawn core. Their values are Lg 1.52 nH, Le 0.15 nH, Lc1 0.3 nH,
+Lc2 0.58 nH and Lo 0.59 nH (cells/snowlark.sp), each with a Q of 10 at 10 GHz. The amplifier is stable with a fixed series
 loss, with a spiral's loss and with Q held near 10 from 2 to 40 GHz (the three laws of cells/ind_q10.sp),
 so the inductors need only meet Q of 10 at 10 GHz. Le's value includes the 27.3 pH of stage 1's
 drawn emitter return, and stage 2's drawn return adds 27.2 pH from its emitters to gnd (design notes,
