@@ -5,6 +5,9 @@
 * an l-section
 xcin rf_in gate cap_cmim w=23u l=27u
 
+* input shunt arm, with the esd pair and the pad the shunt side of the input l-section
+xcpin rf_in gnd cap_cmim w=3.74u l=3.74u
+
 * base feed
 * 5 kohm keeps its noise current small against the 50 ohm source seen through the match
 xrb base_q bias gnd rppd w=0.5u l=9.6u
@@ -13,6 +16,11 @@ xrb base_q bias gnd rppd w=0.5u l=9.6u
 * about 5 ohm of loss ahead of the bases holds K above 1.8 at ff_hot near 3.6 GHz, where the
 * collector load is inductive and the miller feedback cancels the input's real part; it costs 0.3 dB of noise figure
 xrstop base base_q gnd rppd w=40u l=0.5u
+
+* base-emitter shunt
+* 40 fF beside the base charge halves the input reactance's spread over the corners, so s11 holds
+* with the esd pair and pad; it costs about 0.1 dB of noise figure at tt
+xcex base emit cap_cmim w=5.16u l=5.16u
 
 * amplifier, 20 units of 120 uA
 xq1 col base_q emit_dc gnd npn13G2 Nx=1

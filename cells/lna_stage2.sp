@@ -1,4 +1,4 @@
-.subckt lna_stage2 in col emit out sup vcc bias rep_c rep_en gnd
+.subckt lna_stage2 in col emit out rf_out sup vcc bias rep_c rep_en gnd
 
 * interstage match, series and shunt arms
 xcc in base_rf cap_cmim w=27.4u l=27.4u
@@ -70,6 +70,9 @@ xcp damp gnd cap_cmim w=58u l=58u
 
 * output match, series arm
 xco col out cap_cmim w=14.5u l=14.5u
+
+* output match, shunt arm after lo
+xcsh rf_out gnd cap_cmim w=6.7u l=6.7u
 
 * supply node, own decoupling
 * 3.3 ohm damps the node against the grid inductance and leaves 0.28 V of vce at ff_hot

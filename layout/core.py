@@ -211,11 +211,11 @@ def draw_stage(name):
 
     draw_replica(cell, name, size, levels)
     if name == "lna_stage1":
-        draw_input_stage1(cell, size)
+        draw_input_stage1(cell, name, size, plate_bottom)
         draw_tank(cell, size, middle, plate_bottom)
     else:
         draw_input_stage2(cell, size)
-        draw_output_stage2(cell, size)
+        draw_output_stage2(cell, size, plate_bottom)
     return cell
 
 
@@ -360,7 +360,7 @@ def draw_stopper(cell, size, x):
     return left, right, y + um(length) + 0.13
 
 
-def draw_input_stage1(cell, size):
+def draw_input_stage1(cell, name, size, plate_bottom):
     # the plate fills the space left of the stopper, between the ground sheet and the supply strap
     width, length = size["input_cap"]
     left = 21.0 - um(width)
@@ -368,10 +368,31 @@ def draw_input_stage1(cell, size):
     port(cell, "TopMetal1", "rf_in", left + um(width) / 2, 0)
     port(cell, "Metal5", "gate", 1.7, 0)
 
+    # pin shunt beside cin's upper corner, its bottom plate joined to the ground sheet of the supply row
+    side = um(size["pin_cap"])
+    x, y = 23.2, plate_bottom - 2.0 - side
+    draw_cap(cell, x, y, size["pin_cap"])
+    box(cell, "TopMetal1", 20.0, y + 0.3, x + 1.0, y + side - 0.3)
+    box(cell, "Metal5", x - 0.6, y + side, x + side + 0.6, plate_bottom)
+
     # base stopper between the base port and the base bus (base_q)
     left, right, head = draw_stopper(cell, size, 22.5)
     box(cell, "Metal1", left, head, right, head + 1.27)
     port(cell, "Metal1", "base", (left + right) / 2, head + 0.6)
+
+    # base-emitter shunt, its bottom plate merged into the emit sheet
+    # the base bus is base_q, so the top plate's TopMetal1 stops short of it and Metal5 crosses it between
+    # the stopper stacks at 51 and 55 um to the base strap
+    side = um(size["base_emitter_cap"])
+    sheet = bypass_sheet(name)
+    x, y = cap_slots[1] - 2.0 - side, sheet[3] - 0.6 - side
+    draw_cap(cell, x, y, size["base_emitter_cap"])
+    box(cell, "Metal5", x + side, y, sheet[0] + 1.0, y + side)
+    bridge = 53.0
+    via_stack(cell, "Metal5", "TopMetal1", bridge, -8.2)
+    box(cell, "TopMetal1", bridge - 1.0, y + side - 1.0, x + 2.5, -7.2)
+    box(cell, "Metal5", bridge - 0.8, -8.2, bridge + 0.8, -2.5)
+    via_stack(cell, "Metal1", "Metal5", bridge, -2.5)
 
 
 def draw_input_stage2(cell, size):
@@ -392,13 +413,21 @@ def draw_input_stage2(cell, size):
     box(cell, "TopMetal1", 29.45, -0.65, 31.55, 7.5)
 
 
-def draw_output_stage2(cell, size):
+def draw_output_stage2(cell, size, plate_bottom):
     side = um(size["output_cap"])
     x, y = 247.0, 5.6 - side
     draw_cap(cell, x, y, size["output_cap"])
     via_stack(cell, "Metal4", "TopMetal1", column_x(columns - 1), 5.3, 3, 3)
     box(cell, "TopMetal1", column_x(columns - 1) - 1.5, 3.83, x + side / 2, 6.77)
     port(cell, "Metal5", "out", x - 0.3, y + side / 2)
+
+    # shunt arm at rf_out, beyond lo, its bottom plate joined to the ground sheet of the supply row
+    x += side + 4.5
+    side = um(size["output_shunt_cap"])
+    y = plate_bottom - 2.0 - side
+    draw_cap(cell, x, y, size["output_shunt_cap"])
+    box(cell, "Metal5", x - 0.6, y + side, x + side + 0.6, plate_bottom)
+    port(cell, "TopMetal1", "rf_out", x + side / 2, y + side / 2)
 
 
 # floorplan of the bias block: start-up, mirror row and decoupling above the channel, the rest below it

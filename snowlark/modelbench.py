@@ -85,7 +85,7 @@ def read_sweep_values(path, names):
 
 
 def circuit_values(root):
-    """Inductor, return and output shunt values of the whole circuit, as the cells give them."""
+    """Inductor and return values of the whole circuit, as the cells give them."""
     text = (root / "cells/snowlark.sp").read_text()
     inductors = {}
     for name in ("lg", "le", "lc1", "lc2", "lo"):
@@ -97,13 +97,6 @@ def circuit_values(root):
         match = re.search(rf"^{name} \S+ \S+ (\S+)\s*$", text, re.M)
         if not match:
             raise DataError(f"cells/snowlark.sp: no return inductance {name}")
-        inductors[name] = match[1]
-    core = (root / "cells/snowlark_core.sp").read_text()
-    for name, nodes, what in (("csh", "rf_out gnd", "output shunt"), ("cpin", "rf_in gnd", "input shunt"),
-                              ("cex", "base emit1", "base-emitter shunt")):
-        match = re.search(rf"^x{name} {nodes} cap_cmim (w=\S+ l=\S+)\s*$", core, re.M)
-        if not match:
-            raise DataError(f"cells/snowlark_core.sp: no {what} x{name}")
         inductors[name] = match[1]
     return inductors
 
@@ -205,8 +198,6 @@ lret1_a emit1_a le_top_a {values['lret1']}
 xle_a le_top_a 0 ind_q10 l={values['le']}
 xlc1_a col1_a sup1_a ind_q10 l={values['lc1']}
 xesd_a rf_in_a vcc_a 0 rf_esd
-xcpin_a rf_in_a 0 cap_cmim {values['cpin']}
-xcex_a base_a emit1_a cap_cmim {values['cex']}
 xpad_a rf_in_a 0 rf_pad
 vin_a src_a 0 dc 0 ac 0
 rsource_a src_a srcr_a 50 noisy=0
@@ -216,11 +207,10 @@ cblock_a col1_a out_a 10n
 rload_a out_a 0 50 noisy=0
 
 * stage 2 from port 1 at its input to its output match
-xstage2 in_b col2_b emit2_b out2_b sup2_b vcc_b bias2_b test_out_b en2_b 0 lna_stage2
+xstage2 in_b col2_b emit2_b out2_b out_b sup2_b vcc_b bias2_b test_out_b en2_b 0 lna_stage2
 lret2_b emit2_b 0 {values['lret2']}
 xlc2_b col2_b sup2_b ind_q10 l={values['lc2']}
 xlo_b out2_b out_b ind_q10 l={values['lo']}
-xcsh_b out_b 0 cap_cmim {values['csh']}
 xesd_b out_b vcc_b 0 rf_esd
 xpad_b out_b 0 rf_pad
 vin_b src_b 0 dc 0 ac 0

@@ -232,6 +232,5 @@ def test_bench_without_environment_fails(monkeypatch, capsys):
 def test_circuit_values_need_every_inductor(tmp_path):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells/snowlark.sp").write_text("xlg gate base ind_q10 l=1.42n\n")
-    (tmp_path / "cells/snowlark_core.sp").write_text("xcsh rf_out gnd cap_cmim w=6.7u l=6.7u\nxcpin rf_in gnd cap_cmim w=3.74u l=3.74u\nxcex base emit1 cap_cmim w=5.16u l=5.16u\n")
     with pytest.raises(DataError):
         modelbench.circuit_values(tmp_path)

@@ -10,7 +10,7 @@ vcol2 col2 0 0.38
 vrep rep 0 0.5
 
 xstage1 0 base1 base1 col1 0 supply supply bias1 rep 0 0 lna_stage1
-xstage2 0 col2 0 0 supply supply bias2 rep 0 0 lna_stage2
+xstage2 0 col2 0 0 0 supply supply bias2 rep 0 0 lna_stage2
 
 * names the ground node in the bulk lists
 vground ground 0 0
