@@ -482,10 +482,49 @@ stages, law 0, lret 1):
    ESD pair and pad 1 and 2.85 dB without them, 4.2 dB at ss_hot.
 
 The plan's -9 dB for S11 is therefore not met, and stands in signoff/pending. The specification's -7 dB
-holds on both views. The base-emitter shunt (xcex) and the pin shunt (xcpin) sit at the core level
-beside the output shunt xcsh and are not drawn yet, so the extracted view simulates them from the
-schematic. A base-emitter capacitor had made K negative in the first circuit, before stage 1's tank was
-designed for stability; with the tank it holds (Stability).
+holds on both views. A base-emitter capacitor had made K negative in the first circuit, before stage
+1's tank was designed for stability; with the tank it holds (Stability).
+
+The pin shunt (xcpin) and the base-emitter shunt (xcex) belong to lna_stage1, and the output shunt
+(xcsh) to lna_stage2, which has an rf_out port for it. All three are drawn (Stages under Layout), so
+the extracted view simulates them from the layout with their wiring. Up to 2c130b3 they sat at the core
+level and the extracted view took them from the schematic. The table compares ``signoff sim -j 2
+signoff/snowlark.toml sp noise --corner tt,ss_hot,ff_cold --samples 0`` on the extracted core with the
+shunts drawn against the same command on 2c130b3 (pad 1, law 0, lret 1, test mux off). The schematic
+figures of the same command on signoff/snowlark_schematic.toml did not change, because the schematic
+holds the same capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (extracted)
+     - tt, before / drawn
+     - ss_hot, before / drawn
+     - ff_cold, before / drawn
+   * - S21, 9.5 to 10.5 GHz, lowest (dB)
+     - 16.78 / 16.71
+     - 13.44 / 13.38
+     - 17.74 / 17.68
+   * - S11, 9.5 to 10.5 GHz, highest (dB)
+     - -14.35 / -13.94
+     - -9.05 / -8.92
+     - -12.41 / -12.75
+   * - S22, 9.5 to 10.5 GHz, highest (dB)
+     - -16.98 / -16.80
+     - -13.74 / -13.55
+     - -16.43 / -16.39
+   * - Rollett K, lowest
+     - 7.09 / 7.19
+     - 5.35 / 5.42
+     - 7.10 / 7.17
+   * - noise figure at 10 GHz (dB)
+     - 3.08 / 3.10
+     - 4.25 / 4.27
+     - 2.45 / 2.45
+
+The straps of the base-emitter shunt raise the wiring on stage 1's base, ahead of the stopper, from
+9.6 to 16.8 fF in the extraction of each run (Extracted capacitance). How much of the change in S11 and
+noise figure this wiring causes was not separated.
 
 The interstage tank capacitor went from 15 to 13.4 um and Lc2 from 0.66 to 0.58 nH, which moves the
 peak of S21 from 9.2 GHz to about 9.5 GHz at tt on the extracted core and 9.8 GHz on the schematic.
@@ -795,11 +834,11 @@ Block data
 
 The stages are cut at the interstage. Stage 1 runs with its input match and lumped inductors into 50 ohm
 at its collector, stage 2 from 50 ohm at its input through its output match into 50 ohm, each on its own
-rails, and the bias block feeds both as in the circuit. The inductor and output shunt values are read
-from cells/snowlark.sp and cells/snowlark_core.sp, so the model sees the circuit's own values. The
-operating point of this deck gives the bias-line voltages, and a second deck holds the bias lines at
-them, because every new operating point of the self-biased block costs 2.5 s of gmin stepping. The
-second deck gives:
+rails, and the bias block feeds both as in the circuit. The inductor values are read from
+cells/snowlark.sp, and the three shunt capacitors come with the stage cells, so the model sees the
+circuit's own values. The operating point of this deck gives the bias-line voltages, and a second deck
+holds the bias lines at them, because every new operating point of the self-biased block costs 2.5 s of
+gmin stepping. The second deck gives:
 
 .. list-table::
    :header-rows: 1
@@ -1020,6 +1059,15 @@ bottom plate joins the ground plate of the supply row. The base feeds are one ro
 segments left of the unit row: a dummy, the stage's base resistor, the replica's 20 in series and a
 second dummy, so the stage's and the replica's base resistors match by construction.
 
+The shunt arms of the matches are drawn in the stages. Stage 1's pin shunt (xcpin, 3.74 um) sits beside
+the upper right corner of cin, with its top plate strapped on TopMetal1 into cin's and its bottom plate
+joined to the ground plate of the supply row. Its base-emitter shunt (xcex, 5.16 um) sits at the upper
+left corner of the bypass sheet, into which its bottom plate merges. The top plate rises on TopMetal1
+to just below the base bus, and a Metal5 strap crosses the bus between two stopper stacks to the base
+port. The crossing is needed because the bus itself is base_q. Stage 2's output shunt (xcsh, 6.7 um)
+lies right of the output capacitor. Its bottom plate joins the ground plate of the supply row, and its
+top plate is the rf_out port, which Lo reaches from out.
+
 The capacitors are 58 um plates in two rows. Above the unit row are the damping dc block and the four
 supply capacitors, with the supply feed resistors (two in stage 1, three in stage 2) along their top
 edge. Below it are the four emitter bypass capacitors. The tank damping rsil lies along the row between
@@ -1094,6 +1142,9 @@ References
    * - out
      - Metal5 (output capacitor bottom plate)
      - stage 2
+   * - rf_out
+     - TopMetal1 (output shunt top plate)
+     - stage 2
    * - base
      - Metal1 (upper head of the base stopper)
      - stage 1
@@ -1140,11 +1191,11 @@ CELL.wiring_fF of that run (extracted layout).
    * - lna_stage1
      - 309.0 by 171.4
      - 52,963
-     - 840
+     - 853
    * - lna_stage2
      - 309.0 by 168.9
      - 52,196
-     - 641
+     - 797
    * - bias
      - 248.6 by 202.1
      - 50,248
@@ -1166,19 +1217,19 @@ is coupling to other nets.
      - stage 1 (fF)
      - stage 2 (fF)
    * - unit bases (base_q in stage 1, base in stage 2)
-     - 55.2 (33.6 to gnd, 12.1 to emit_dc)
+     - 55.4 (33.4 to gnd, 12.1 to emit_dc)
      - 48.5 (30.3 to gnd, 12.1 to emit_dc)
    * - ahead of the stopper (base in stage 1, base_rf in stage 2)
-     - 9.6 (6.4 to gnd, 2.4 to base_q)
+     - 16.8 (9.6 to gnd, 3.4 to base_q)
      - 19.1 (14.6 to gnd)
    * - col
-     - 42.8 (32.8 to gnd)
+     - 40.8 (31.7 to gnd)
      - 37.6 (29.1 to gnd)
    * - emit_dc
-     - 185.0 (82.0 to gnd, 60.9 to emit)
+     - 185.0 (81.5 to gnd, 61.1 to emit)
      - 182.1 (80.3 to gnd, 60.9 to emit)
    * - emit
-     - 206.1 (139.4 to gnd)
+     - 207.7 (140.1 to gnd)
      - 206.2 (139.4 to gnd)
 
 About 12 fF of each unit base's capacitance couples to the emitter and so adds to the units'

@@ -85,8 +85,10 @@ bench at tt.
 | detailed-route violations | 0 | 0 | | OpenROAD flow |
 
 signoff prints these rows as met "on the schematic", because the inductors and the select cells have
-no layout; the stages, the bias block and the ESD pairs in the same netlist are the extracted ones. The
-base-emitter shunt, the input shunt and the output shunt sit at the core level and are not drawn yet.
+no layout; the stages, the bias block and the ESD pairs in the same netlist are the extracted ones. In
+that run the base-emitter shunt, the input shunt and the output shunt were simulated from the
+schematic. They are now drawn in the stages, and the design notes (RF pins) give the extracted figures
+with them drawn.
 The RF rows are referred to the chip's pads (pad 1, the estimate) unless a pad is named. Against the
 plan's targets, S11 misses -9 dB (schematic -7.2 dB at ff_cold with pad 2, extracted -8.2 dB at
 ss_hot with pad 0), the worst-corner noise figure misses 4.2 dB by 0.05 dB, the spread of
