@@ -124,7 +124,7 @@ testpin-open: layout
 # each block's shortest bench at the range crossings, outside ci
 CROSSINGS := ss_cold ff_hot xpass_wcs_hot xpass_wcs_cold xpass_bcs_hot xpass_bcs_cold
 crossings:
-	bash scripts/crossings.sh build/review/crossings doc/records/crossings.rst $(CROSSINGS)
+	JOBS=$(JOBS) bash scripts/crossings.sh build/review/crossings doc/records/crossings.rst $(CROSSINGS)
 
 # datasheet characteristics at every corner, extracted core, outside ci
 characteristics:

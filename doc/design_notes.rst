@@ -481,6 +481,11 @@ stages, law 0, lret 1):
    scan (schematic, ff_cold with pad 2 and ss_hot with pad 0), 3.05 dB of noise figure at tt with the
    ESD pair and pad 1 and 2.85 dB without them, 4.2 dB at ss_hot.
 
+Behind the pin's shunt arm (the ESD pair, the pad and the pin shunt, about 0.12 pF at pad 1) the
+series branch must present about 44 ohm, not 50 ohm, so Le was cut with the base-emitter shunt in
+place rather than raised towards 50 ohm. Both the shunt and the smaller Le lower the real part that
+the device presents (about wT Le, divided down by the shunt).
+
 The plan's -9 dB for S11 is therefore not met, and stands in signoff/pending. The specification's -7 dB
 holds on both views. A base-emitter capacitor had made K negative in the first circuit, before stage
 1's tank was designed for stability; with the tank it holds (Stability).
@@ -1173,7 +1178,7 @@ The capacitors are 58 um plates in two rows. Above the unit row are the damping 
 supply capacitors, with the supply feed resistors (two in stage 1, three in stage 2) along their top
 edge. Below it are the four emitter bypass capacitors. The tank damping rsil lies along the row between
 the collector bus and the supply row, its right head on the first unit's collector strap and its left
-head taken up on TopMetal1 to the dc block. Stage 1's tank capacitor (15 um) lies over the units just
+head taken up on TopMetal1 to the dc block. Stage 1's tank capacitor (13.4 um) lies over the units just
 right of the replica columns, between the base bus and the supply row. Its top plate is strapped on
 TopMetal1 to a stack in the middle of the collector bus, beside the col port, and its bottom plate joins
 the ground plate of the supply row. Stage 2's output capacitor lies right of the unit row at the end of

@@ -14,7 +14,7 @@ for view in schematic extracted; do
   flag=""
   [ "$view" = schematic ] && flag="--schematic"
   for corner in "${corners[@]}"; do
-    signoff sim benches/crossings.toml $benches $flag --corner "$corner" --samples 0 --out "$folder/${view}_$corner"
+    signoff sim -j "${JOBS:-2}" benches/crossings.toml $benches $flag --corner "$corner" --samples 0 --out "$folder/${view}_$corner"
     status=$?
     [ $status -eq 0 ] || echo "signoff sim exited with $status at $corner ($view)"
   done > "$folder/$view.txt" 2>&1
