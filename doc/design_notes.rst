@@ -481,8 +481,8 @@ stages, law 0, lret 1):
    scan (schematic, ff_cold with pad 2 and ss_hot with pad 0), 3.05 dB of noise figure at tt with the
    ESD pair and pad 1 and 2.85 dB without them, 4.2 dB at ss_hot.
 
-Behind the pin's shunt arm (the ESD pair, the pad and the pin shunt, about 0.12 pF at pad 1) the
-series branch must present about 44 ohm, not 50 ohm, so Le was cut with the base-emitter shunt in
+Behind the pin's shunt arm (the ESD pair, the pad and the pin shunt, 0.12 to 0.15 pF at pad 1) the
+series branch must present 50 / (1 + (w C 50)^2), about 41 to 44 ohm at 10 GHz, not 50 ohm, so Le was cut with the base-emitter shunt in
 place rather than raised towards 50 ohm. Both the shunt and the smaller Le lower the real part that
 the device presents (about wT Le, divided down by the shunt).
 
