@@ -34,12 +34,12 @@ signoff: layout
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# drawn core, from the klayout.db script
+# drawn core, one klayout.db script a block, run together by layout/blocks.py
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
-	$(KLAYOUT) -r layout/core.py
+	$(KLAYOUT) -r layout/blocks.py
 	test -s build/gds/lna_stage1.gds && test -s build/gds/lna_stage2.gds && test -s build/gds/bias.gds \
 	  && test -s build/gds/rf_esd.gds
 

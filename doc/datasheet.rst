@@ -516,9 +516,9 @@ Layout
 
 .. image:: plots/layout.png
 
-Stage 1, stage 2 and the bias block, drawn by layout/core.py (``make layout-plot``). Each block passes
-the kit's DRC deck with no error and matches its netlist in LVS (``signoff run
-signoff/snowlark_core.toml``).
+Stage 1, stage 2 and the bias block, drawn by layout/stage.py and layout/bias.py
+(``make layout-plot``). Each block passes the kit's DRC deck with no error and matches its netlist in
+LVS (``signoff run signoff/snowlark_core.toml``).
 
 .. list-table::
    :header-rows: 1

@@ -1108,13 +1108,16 @@ raised S21 at 10 GHz at tt and ss_hot and was not caught.
 Layout
 ------
 
-The drawn core is three blocks, lna_stage1, lna_stage2 and bias. All three are drawn by one klayout.db
-script (``make layout``) from the PDK's own PCells, with every wire placed explicitly. The device sizes
-and counts sit in one table in layout/floorplan.py and follow the netlists, so a retuned capacitor or
-resistor changes one entry. The same plain Python module holds the floorplan of the stages, which
-``make returns`` reads as well (see Return inductance). Each block is one cell, written to
-build/gds/NAME.gds from one table of blocks. The inductors stay lumped outside the core and meet it at
-the labelled ports.
+The drawn core is three blocks, lna_stage1, lna_stage2 and bias. They are drawn from the PDK's own
+PCells by one klayout.db script a block, with every wire placed explicitly. Both stages come from
+layout/stage.py, the bias block from layout/bias.py and the ESD pair of the RF pins from
+layout/rf_esd.py. The scripts share the primitives in layout/draw.py (PCell instances, boxes, via stacks,
+port labels and resistor strings), and ``make layout`` runs them all in one layout through
+layout/blocks.py. The device sizes and counts sit in one table in layout/floorplan.py and follow the
+netlists, so a retuned capacitor or resistor changes one entry. The same plain Python module holds the
+floorplan of the stages, which ``make returns`` reads as well (see Return inductance). Each block is one
+cell, written to build/gds/NAME.gds. The inductors stay lumped outside the core and meet it at the
+labelled ports.
 
 .. image:: plots/layout.png
 

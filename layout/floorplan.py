@@ -13,6 +13,9 @@ sizes = {
         "damping": ("1u", "11.9u"),
         "supply_feed": ("20u", "0.5u"),
         "supply_feeds": 2,
+        "unit_nx": 1,
+        "ballast_segments": 4,
+        "replica_feed_segments": 20,
         "switch": ("100u", "0.13u", 10),
         "input_cap": ("23u", "27u"),
         "pin_cap": "3.74u",
@@ -30,6 +33,9 @@ sizes = {
         "damping": ("1u", "30.3u"),
         "supply_feed": ("20u", "0.5u"),
         "supply_feeds": 3,
+        "unit_nx": 1,
+        "ballast_segments": 4,
+        "replica_feed_segments": 20,
         "switch": ("100u", "0.13u", 10),
         "input_cap": "27.4u",
         "shunt_cap": "8.6u",
@@ -40,6 +46,7 @@ sizes = {
         "supply_cap": "58u",
     },
     "bias": {
+        "unit_nx": 1,
         "small_places": [(1, 1), (4, 1), (1, 4), (4, 4)],
         "core_array": 6,
         "ptat": ("2u", "10u"),
@@ -120,7 +127,7 @@ def string_bodies(y_top, lengths):
 def stage_levels(name):
     """Heights below the unit row: the ballast feet reach down to the return level, above the ground rail
     that carries the substrate taps, and the tap bar and the bypass capacitors lie below the rail."""
-    _, heads = string_bodies(ballast_top, [sizes[name]["ballast"][1]] * 4)
+    _, heads = string_bodies(ballast_top, [sizes[name]["ballast"][1]] * sizes[name]["ballast_segments"])
     bottom = heads[-1][0]
     rail = (bottom - 5.3, bottom - 3.8)
     tap = rail[0] - 1.5

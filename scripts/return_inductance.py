@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Partial inductance of each stage's emitter return, from the geometry that layout/core.py draws."""
+"""Partial inductance of each stage's emitter return, from the geometry that layout/stage.py draws."""
 import argparse
 import importlib.util
 import math

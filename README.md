@@ -57,10 +57,11 @@ netlist as Lret1 and Lret2, scaled by the parameter lret. Le's lumped value is i
 
 The datasheet (doc/datasheet.rst) gives the electrical characteristics over the corners, the curves,
 the test-pin readings with their limits and the tester procedure. The stages and the bias block are
-drawn by layout/core.py and signed off in signoff/snowlark_core.toml (kind analog: DRC, LVS, extraction
-and one row per block at tt, ss_hot and ff_cold). Every whole-circuit row in signoff/snowlark.toml runs
-on the extracted core, and signoff/snowlark_schematic.toml holds the binding transistor rows of the
-specification on the schematic as well. Every figure in the table below comes from the clean-clone
+drawn by one klayout.db script a block in layout/ (``make layout``) and signed off in
+signoff/snowlark_core.toml (kind analog: DRC, LVS, extraction and one row per block at tt, ss_hot and
+ff_cold). Every whole-circuit row in signoff/snowlark.toml runs on the extracted core, and
+signoff/snowlark_schematic.toml holds the binding transistor rows of the specification on the schematic
+as well. Every figure in the table below comes from the clean-clone
 run of ``make test`` (.ci/run with an empty HOME) on the committed circuit, read from the
 spec/values.csv that each configuration leaves; the peak frequency comes from the same run's sp
 bench at tt.
