@@ -9,7 +9,7 @@ lgrid vdig_grid vdig 0.3n
 
 * both select pins left open
 xpull test_sel0 test_sel1 vdig 0 selpull
-xsel test_sel0 test_sel1 en1 en2 vdig 0 testsel
+xsel test_sel0 test_sel1 en1 en2 en3 vdig 0 testsel
 
 * emitter switch gates as load
 xsw1 0 en1 0 0 sg13_lv_nmos w=10u l=0.13u ng=1

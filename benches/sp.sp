@@ -33,7 +33,7 @@ rcut_sel1 cut_sel1_drv cut_sel1 100
 xcut cut_in cut_out cut_col1 cut_col2_in cut_vcc cut_vbias cut_test_out cut_en1 cut_en2 0 snowlark_rf
 xcut_pad_in cut_in 0 rf_pad
 xcut_pad_out cut_out 0 rf_pad
-xcut_select cut_sel0 cut_sel1 cut_en1 cut_en2 cut_vdig 0 testsel
+xcut_select cut_sel0 cut_sel1 cut_en1 cut_en2 cut_en3 cut_vdig 0 testsel
 rcut_in cut_in 0 50
 rcut_out cut_out 0 50
 * the bench's own dc block keeps port 3 off the collector bias

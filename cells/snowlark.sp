@@ -4,7 +4,8 @@
 xrf rf_in rf_out col1 col1 vcc vbias test_out en1 en2 gnd snowlark_rf
 
 * test mux select
-xselect test_sel0 test_sel1 en1 en2 vdig gnd testsel
+* en3 stays open until the output detector is built
+xselect test_sel0 test_sel1 en1 en2 en3 vdig gnd testsel
 xpull test_sel0 test_sel1 vdig gnd selpull
 
 .ends

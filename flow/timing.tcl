@@ -17,7 +17,7 @@ set_timing_derate -late 1.05
 puts "time_unit [format %.3g [sta::unit_scale time]]"
 foreach corner {slow fast} {
   foreach delay {max min} {
-    foreach port [get_ports -quiet {en1 en2}] {
+    foreach port [get_ports -quiet {en1 en2 en3}] {
       set name [get_full_name $port]
       set paths [find_timing_paths -to $port -path_delay $delay -corner $corner]
       if { [llength $paths] != 1 } {

@@ -8,7 +8,7 @@ from snowlark.files import DataError
 
 CORNERS = ("slow", "fast")
 CHECKS = ("max", "min")
-OUTPUTS = ("en1", "en2")
+OUTPUTS = ("en1", "en2", "en3")
 
 
 def read_slacks(path):

@@ -135,7 +135,7 @@ def subcircuit(text, ports, cells, name="testsel"):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="snowlark.netlist")
     parser.add_argument("netlist", help="flat gate-level Verilog written by the flow")
-    parser.add_argument("--ports", nargs="+", default=["test_sel0", "test_sel1", "en1", "en2"])
+    parser.add_argument("--ports", nargs="+", default=["test_sel0", "test_sel1", "en1", "en2", "en3"])
     parser.add_argument("--kit", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_SPICE))
     arguments = parser.parse_args(argv)
     try:

@@ -16,9 +16,9 @@ vsel0 test_sel0 0 pwl(0 0 200n 0 200.1n {vdig} 400n {vdig} 400.1n 0 600n 0 600.1
 vsel1 test_sel1 0 pwl(0 0 400n 0 400.1n {vdig} 800n {vdig})
 
 xpull test_sel0 test_sel1 vdig 0 selpull
-xsel test_sel0 test_sel1 en1 en2 vdig 0 testsel
+xsel test_sel0 test_sel1 en1 en2 en3 vdig 0 testsel
 
-* emitter switch gates as load
+* emitter switch gates as load, en3 open until the output detector is built
 xsw1 0 en1 0 0 sg13_lv_nmos w=10u l=0.13u ng=1
 xsw2 0 en2 0 0 sg13_lv_nmos w=10u l=0.13u ng=1
 
@@ -37,22 +37,24 @@ foreach state 00 01 10 11
   let t_start = t_end - 100n
   let e1 = 1e99
   let e2 = 1e99
+  let e3 = 1e99
   let isup = 1e99
   let isel0 = 1e99
   let isel1 = 1e99
   meas tran e1 find v(en1) at=$&t_end
   meas tran e2 find v(en2) at=$&t_end
+  meas tran e3 find v(en3) at=$&t_end
   meas tran isup avg i(vsupply) from=$&t_start to=$&t_end
   meas tran isel0 avg i(vsel0) from=$&t_start to=$&t_end
   meas tran isel1 avg i(vsel1) from=$&t_start to=$&t_end
-  let failed = (e1 gt 1e98) + (e2 gt 1e98) + (isup gt 1e98) + (isel0 gt 1e98) + (isel1 gt 1e98)
+  let failed = (e1 gt 1e98) + (e2 gt 1e98) + (e3 gt 1e98) + (isup gt 1e98) + (isel0 gt 1e98) + (isel1 gt 1e98)
   if failed gt 0
     echo "Error: a measure of state $state failed"
     quit 1
   end
   let vdig_na = -isup * 1e9
   let pins_na = -(isel0 + isel1) * 1e9
-  echo "state $state: en1 = $&e1 V, en2 = $&e2 V, vdig current = $&vdig_na nA, select drivers = $&pins_na nA"
+  echo "state $state: en1 = $&e1 V, en2 = $&e2 V, en3 = $&e3 V, vdig current = $&vdig_na nA, select drivers = $&pins_na nA"
   let k = k + 1
 end
 

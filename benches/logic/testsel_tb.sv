@@ -5,7 +5,7 @@ module testsel_tb;
   logic [1:0] code;
   logic driven = 0;
   wire [1:0] test_sel;
-  wire en1, en2;
+  wire en1, en2, en3;
   int failures = 0;
   int unknown_outputs = 0;
   int checks = 0;
@@ -15,29 +15,30 @@ module testsel_tb;
   pulldown (test_sel[0]);
   pulldown (test_sel[1]);
 
-  testsel dut (.test_sel(test_sel), .en1(en1), .en2(en2));
+  testsel dut (.test_sel(test_sel), .en1(en1), .en2(en2), .en3(en3));
 
-  function automatic logic [1:0] decode(logic [1:0] select);
+  function automatic logic [2:0] decode(logic [1:0] select);
     case (select)
-      2'b01: return 2'b01;
-      2'b10: return 2'b10;
-      default: return 2'b00;
+      2'b01: return 3'b001;
+      2'b10: return 3'b010;
+      2'b11: return 3'b100;
+      default: return 3'b000;
     endcase
   endfunction
 
   task automatic check(logic [1:0] select);
-    logic [1:0] expected;
+    logic [2:0] expected;
     expected = decode(select);
     #5;
     checks++;
-    if (^{en2, en1} === 1'bx) begin
+    if (^{en3, en2, en1} === 1'bx) begin
       unknown_outputs++;
-      $display("unknown: test_sel=%b en1=%b en2=%b at %0d ns", test_sel, en1, en2, $time);
+      $display("unknown: test_sel=%b en1=%b en2=%b en3=%b at %0d ns", test_sel, en1, en2, en3, $time);
     end
-    if ({en2, en1} !== expected) begin
+    if ({en3, en2, en1} !== expected) begin
       failures++;
-      $display("fail: test_sel=%b en1=%b en2=%b, expected en1=%b en2=%b", test_sel, en1, en2,
-               expected[0], expected[1]);
+      $display("fail: test_sel=%b en1=%b en2=%b en3=%b, expected en1=%b en2=%b en3=%b", test_sel, en1,
+               en2, en3, expected[0], expected[1], expected[2]);
     end
   endtask
 

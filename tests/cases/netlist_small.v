@@ -1,9 +1,11 @@
 // a flat netlist in the form that OpenROAD writes, with filler, decap, antenna and tie cells
 module testsel (en1,
     en2,
+    en3,
     test_sel);
  output en1;
  output en2;
+ output en3;
  input [1:0] test_sel;
 
  wire net1;
@@ -23,4 +25,7 @@ module testsel (en1,
     .X(en1));
  /* pins out of the cell's order */
  sg13g2_nor2b_1 _2_ (.Y(en2), .B_N(test_sel[1]), .A(test_sel[0]));
+ sg13g2_and2_1 _3_ (.A(test_sel[0]),
+    .B(test_sel[1]),
+    .X(en3));
 endmodule
