@@ -36,7 +36,7 @@ Block diagram
                   for each stage
    replica k      two half-current units inside stage k's row, bases through 20 RB, emitters
                   through their ballast strings to an sg13_lv switch, collectors to test_out
-   testsel        test_sel[1:0] to en1 and en2 (vdig), with pull-downs outside the decoder
+   testsel        test_sel[1:0] to en1, en2 and en3 (vdig), with pull-downs outside the decoder
 
 Pins
 ----

@@ -28,7 +28,7 @@ currents at DC.
                 PMOS mirror, start-up path, one 30 uA reference unit and hv nMOS follower a stage
  replica k      two half-current units inside stage k's row, bases through 20 RB, emitters through
                 their ballast strings to an sg13_lv switch, collectors to test_out
- testsel        test_sel[1:0] to en1 and en2 (vdig), with pull-downs outside the decoder
+ testsel        test_sel[1:0] to en1, en2 and en3 (vdig), with pull-downs outside the decoder
 ```
 
 Each RF pin carries the kit's 2 kV ESD pair (rf_esd), and the testbenches place the chip's 80 um pad at
@@ -100,33 +100,36 @@ doc/records and doc/plots predate the RF pins and have not been made again.
 
 ## Test-mux logic
 
-The select decoder is rtl/testsel.sv. It asserts en1 for test_sel 01 and en2 for 10, and neither for 00
-and 11. The pull-downs that read open pins as 00 are the transistor cell selpull, outside the
-synthesised logic.
+The select decoder is rtl/testsel.sv. It asserts en1 for test_sel 01, en2 for 10 and en3 for 11, and
+none of them for 00. en3 is meant to enable an output detector whose collector goes to test_out. The
+detector is not built yet, so en3 is left open in cells/snowlark.sp and 11 still turns the mux off. The
+pull-downs that read open pins as 00 are the transistor cell selpull, outside the synthesised logic.
 
 flow/flow.sh runs the stock OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2) on the decoder in
 build/flow, or in the sign-off run's own folder. It repairs at the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners and times the routed design with its extracted wires at both, setup
-and hold, with a 5% derate. The decoder has no clock, so flow/constraint.sdc bounds test_sel to en1
-and en2 with a 10 ns virtual clock. The flow puts a buffer on every port, so the routed netlist has
-two nor2b cells and four buffers. `make flow` copies that netlist to flow/testsel_final.v and generates
-cells/testsel.sp from it (snowlark/netlist.py), which every whole-circuit bench then simulates. Run
-by signoff, the flow fails if either committed file differs from its own result.
+and hold, with a 5% derate. The decoder has no clock, so flow/constraint.sdc bounds test_sel to every
+enable with a 10 ns virtual clock. The flow puts a buffer on every port, so the routed netlist has
+two nor2b cells, an and2 cell and five buffers. `make flow` copies that netlist to
+flow/testsel_final.v and generates cells/testsel.sp from it (snowlark/netlist.py), which every
+whole-circuit bench then simulates. Run by signoff, the flow fails if either committed file differs
+from its own result.
 
 benches/logic.sh runs the testbench benches/logic/testsel_tb.sv in Icarus Verilog on the RTL and on
 flow/testsel_final.v with the kit's cell models. It checks every code and every change between two
-codes in both orders against a reference decode, and counts unknown outputs from power-up, with both
-pins left to the pull-downs, onward. `make logic` runs it.
+codes in both orders against a reference decode of the three enables, and counts unknown outputs from
+power-up, with both pins left to the pull-downs, onward. `make logic` runs it.
 
 | figure | specification | result | command |
 | --- | --- | --- | --- |
 | testbench failures, RTL and netlist | 0 | 0 | `signoff sim signoff/snowlark.toml logic` |
 | unknown outputs, RTL and netlist | 0 | 0 | `signoff sim signoff/snowlark.toml logic` |
-| worst slack, slow corner | at least 0 | 0.342 ns (hold) | `signoff sim signoff/snowlark.toml flow` |
-| worst slack, fast corner | at least 0 | 0.154 ns (hold) | `signoff sim signoff/snowlark.toml flow` |
+| worst slack, slow corner | at least 0 | 0.360 ns (hold, en1) | `signoff sim signoff/snowlark.toml flow` |
+| worst slack, fast corner | at least 0 | 0.160 ns (hold, en1) | `signoff sim signoff/snowlark.toml flow` |
 | detailed-route violations | 0 | 0 | `signoff sim signoff/snowlark.toml flow` |
 
-The flow took 37 to 50 s of wall time on this machine with two cores.
+`make logic` and `make flow` give the same figures. The flow took 41 to 43 s of wall time on this
+machine with two cores.
 
 ## Use
 
