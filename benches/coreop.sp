@@ -17,7 +17,29 @@ xr_ptat2 ptat_mid 0 0 rppd w=2u l=10u
 btemp temp_c 0 v=temper
 
 .control
+* the transient fallback is off (optran step 0), because a failed operating point would otherwise
+* become a transient state in which the core can sit off
+optran 0 1 1 0 1u 0
+
+destroy all
 op
+let done = 0
+let done = length(v(test_out))
+
+* gmin and source stepping failed, so newton's step goes first
+if done eq 0
+  echo "coreop, core start, select 00: operating point failed, retried from newton's step"
+  optran 1 1 1 0 1u 0
+  destroy all
+  op
+  let done = 0
+  let done = length(v(test_out))
+  optran 0 1 1 0 1u 0
+end
+if done eq 0
+  echo "Error: coreop, core start, select 00: no operating point from gmin stepping or newton's step"
+  quit 1
+end
 
 * a unit is 12 (stage 1) or 15 (stage 2) mirror units of half the ptat current, and a stage is 20 units
 let vt = 1.380649e-23 * (v(temp_c) + 273.15) / 1.602177e-19

@@ -12,49 +12,92 @@ rsource rf_in 0 50
 rload rf_out 0 50
 
 .control
-op
-let vce_stage1 = v(xdut.col1) - v(xdut.xrf.xcore.xstage1.emit_dc)
-let vbc_stage1 = v(xdut.xrf.base) - v(xdut.col1)
-let vce_stage2 = v(xdut.xrf.col2) - v(xdut.xrf.xcore.xstage2.emit_dc)
-let vbc_stage2 = v(xdut.xrf.xcore.xstage2.base) - v(xdut.xrf.col2)
-let ic_stage1_ma = -1e3*l.xdut.xrf.xlc1.l1#branch
-let ic_stage2_ma = -1e3*l.xdut.xrf.xlc2.l1#branch
+* readings pass between plots as variables, at 12 digits
+set csnumprec=12
 
-alterparam pick0=1
-reset
-op
-let vce_replica1 = v(test_out) - v(xdut.xrf.xcore.xstage1.rep_emita)
-let vbc_replica1 = v(xdut.xrf.xcore.xstage1.rep_base) - v(test_out)
+* the transient fallback is off (optran step 0), because a failed operating point would otherwise
+* become a transient state in which the core can sit off
+optran 0 1 1 0 1u 0
 
-alterparam pick0=0
-alterparam pick1=1
-reset
-op
-let vce_replica2 = v(test_out) - v(xdut.xrf.xcore.xstage2.rep_emita)
-let vbc_replica2 = v(xdut.xrf.xcore.xstage2.rep_base) - v(test_out)
+* the stages with the mux off, then each replica with test_out at vcc
+foreach code 00 01 10
+  set step = "stage readings"
+  alterparam pick0 = 0
+  alterparam pick1 = 0
+  if $code eq 01
+    set step = "replica 1 readings"
+    alterparam pick0 = 1
+  end
+  if $code eq 10
+    set step = "replica 2 readings"
+    alterparam pick1 = 1
+  end
+  reset
 
-* each op opened a plot of its own, so the figures are gathered here
-let stage1_vce = op1.vce_stage1
-let stage1_vbc = op1.vbc_stage1
-let stage2_vce = op1.vce_stage2
-let stage2_vbc = op1.vbc_stage2
-let stage1_ma = op1.ic_stage1_ma
-let stage2_ma = op1.ic_stage2_ma
-let replica1_vce = op2.vce_replica1
-let replica1_vbc = op2.vbc_replica1
-let replica2_vce = vce_replica2
-let replica2_vbc = vbc_replica2
+  destroy all
+  op
+  let done = 0
+  let done = length(v(test_out))
 
-let vce_min = stage1_vce
-if stage2_vce lt vce_min
-  let vce_min = stage2_vce
+  * gmin and source stepping failed, so newton's step goes first
+  if done eq 0
+    echo "oppoint, $step, select $code: operating point failed, retried from newton's step"
+    optran 1 1 1 0 1u 0
+    destroy all
+    op
+    let done = 0
+    let done = length(v(test_out))
+    optran 0 1 1 0 1u 0
+  end
+  if done eq 0
+    echo "Error: oppoint, $step, select $code: no operating point from gmin stepping or newton's step"
+    quit 1
+  end
+
+  if $code eq 00
+    let vce = v(xdut.col1) - v(xdut.xrf.xcore.xstage1.emit_dc)
+    set stage1_vce = $&vce
+    let vbc = v(xdut.xrf.base) - v(xdut.col1)
+    set stage1_vbc = $&vbc
+    let vce = v(xdut.xrf.col2) - v(xdut.xrf.xcore.xstage2.emit_dc)
+    set stage2_vce = $&vce
+    let vbc = v(xdut.xrf.xcore.xstage2.base) - v(xdut.xrf.col2)
+    set stage2_vbc = $&vbc
+    let ic = -1e3*l.xdut.xrf.xlc1.l1#branch
+    set stage1_ma = $&ic
+    let ic = -1e3*l.xdut.xrf.xlc2.l1#branch
+    set stage2_ma = $&ic
+  end
+  if $code eq 01
+    let vce = v(test_out) - v(xdut.xrf.xcore.xstage1.rep_emita)
+    set replica1_vce = $&vce
+    let vbc = v(xdut.xrf.xcore.xstage1.rep_base) - v(test_out)
+    set replica1_vbc = $&vbc
+  end
+  if $code eq 10
+    let vce = v(test_out) - v(xdut.xrf.xcore.xstage2.rep_emita)
+    set replica2_vce = $&vce
+    let vbc = v(xdut.xrf.xcore.xstage2.rep_base) - v(test_out)
+    set replica2_vbc = $&vbc
+  end
 end
-if replica1_vce lt vce_min
-  let vce_min = replica1_vce
-end
-if replica2_vce lt vce_min
-  let vce_min = replica2_vce
-end
+
+let stage1_vce = $stage1_vce
+let stage1_vbc = $stage1_vbc
+let stage2_vce = $stage2_vce
+let stage2_vbc = $stage2_vbc
+let stage1_ma = $stage1_ma
+let stage2_ma = $stage2_ma
+let replica1_vce = $replica1_vce
+let replica1_vbc = $replica1_vbc
+let replica2_vce = $replica2_vce
+let replica2_vbc = $replica2_vbc
+let vces = vector(4)
+let vces[0] = stage1_vce
+let vces[1] = stage2_vce
+let vces[2] = replica1_vce
+let vces[3] = replica2_vce
+let vce_min = vecmin(vces)
 print vce_min stage1_vce stage1_vbc stage2_vce stage2_vbc replica1_vce replica1_vbc replica2_vce replica2_vbc stage1_ma stage2_ma
 .endc
 .end

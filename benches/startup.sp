@@ -17,10 +17,33 @@ rload rf_out 0 50
 set wr_singlescale
 set wr_vecnames
 
+* the transient fallback is off (optran step 0), because a failed operating point would otherwise
+* become a transient state in which the core can sit off
+optran 0 1 1 0 1u 0
+
 * intended currents, from the conducting operating point at the final rails
 alterparam ramped=0
 reset
+destroy all
 op
+let done = 0
+let done = length(l.xdut.xrf.xlc1.l1#branch)
+
+* gmin and source stepping failed, so newton's step goes first
+if done eq 0
+  echo "startup, intended currents at the final rails, select 00: operating point failed, retried from newton's step"
+  optran 1 1 1 0 1u 0
+  destroy all
+  op
+  let done = 0
+  let done = length(l.xdut.xrf.xlc1.l1#branch)
+  optran 0 1 1 0 1u 0
+end
+if done eq 0
+  echo "Error: startup, intended currents at the final rails, select 00: no operating point from gmin stepping or newton's step"
+  quit 1
+end
+
 let i1op = l.xdut.xrf.xlc1.l1#branch
 let i2op = l.xdut.xrf.xlc2.l1#branch
 wrdata startup_op.txt i1op i2op

@@ -18,6 +18,11 @@ rload rf_out 0 50
 .control
 * readings pass between plots as variables, at 12 digits
 set csnumprec=12
+
+* the transient fallback is off (optran step 0), because a failed operating point would otherwise
+* become a transient state in which the core can sit off
+optran 0 1 1 0 1u 0
+
 let pin1 = 1e99
 let stage1 = 1e99
 let pin2 = 1e99
@@ -51,16 +56,44 @@ set stage2_tran = $&stage2
 
 * both states again, from the operating point at the final rails
 alterparam ramped=0
-reset
-op
-let pin2_op = i(vforce)
-let stage2_op = l.xdut.xrf.xlc2.l1#branch
-set pin2_op = $&pin2_op
-set stage2_op = $&stage2_op
-alterparam pick0=1
-alterparam pick1=0
-reset
-op
+foreach code 10 01
+  alterparam pick0 = 0
+  alterparam pick1 = 1
+  if $code eq 01
+    alterparam pick0 = 1
+    alterparam pick1 = 0
+  end
+  reset
+
+  destroy all
+  op
+  let done = 0
+  let done = length(i(vforce))
+
+  * gmin and source stepping failed, so newton's step goes first
+  if done eq 0
+    echo "testpin_check, final rails, select $code: operating point failed, retried from newton's step"
+    optran 1 1 1 0 1u 0
+    destroy all
+    op
+    let done = 0
+    let done = length(i(vforce))
+    optran 0 1 1 0 1u 0
+  end
+  if done eq 0
+    echo "Error: testpin_check, final rails, select $code: no operating point from gmin stepping or newton's step"
+    quit 1
+  end
+
+  if $code eq 10
+    let pin2_op = i(vforce)
+    let stage2_op = l.xdut.xrf.xlc2.l1#branch
+    set pin2_op = $&pin2_op
+    set stage2_op = $&stage2_op
+  end
+end
+
+* select 01 ran last, so its currents are read from the plot in hand
 let pin1_op = i(vforce)
 let stage1_op = l.xdut.xrf.xlc1.l1#branch
 

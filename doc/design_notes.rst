@@ -817,6 +817,87 @@ Operating point
    error, never as a pass. The lasting fixes are outside this project: the limiting function's guard
    should hold for every nan, and the model should not take a power of a negative number.
 
+   Retry. Every DC testbench reads its operating points as benches/rf_window.sp does: oppoint,
+   coreop, testpin_check, bias_spread and esd_load, and the operating points ahead of the transients
+   of startup, ramp and brownout. ``optran 0 1 1 0 1u 0`` at the start of the control section keeps
+   gmin stepping first and turns the transient operating point off (a zero step), which would
+   otherwise replace a failed operating point without a word. It stays off through ``reset``, so the
+   operating point at the start of each transient is covered too, while ``reset`` restores the deck's
+   own noopiter. Every plot is destroyed before an ``op`` and a vector of that op is read after it,
+   so a failed op leaves nothing for a later line to read. A failed op is run once more after ``optran
+   1 1 1 0 1u 0``, which changes only the first step to Newton's step from the starting values, with
+   gmin and source stepping behind it as before. If that fails too, the testbench prints a line that
+   begins with "Error:" and names the testbench, the step and the test_sel code (for example "Error:
+   oppoint, replica 1 readings, select 01: no operating point from gmin stepping or newton's step")
+   and quits with status 1. ``option noopiter=0`` inside a control section switches the path as well,
+   but ``unset noopiter`` ends ngspice 45 in a segmentation fault. The block is written out in each
+   testbench, because a file that ``source`` reads is loaded as a circuit of its own.
+
+   The runs below were made before and after the change with ``signoff sim -j 2
+   signoff/snowlark.toml BENCH --corner tt,ss_hot,ff_hot --samples 0`` (extracted), the same command
+   on signoff/snowlark_schematic.toml for startup (schematic), and ``signoff sim -j 2
+   signoff/snowlark_core.toml BENCH --corner tt,ss_hot --samples 0`` with and without
+   ``--schematic`` for the block testbenches, whose configuration has no ff_hot corner. Every
+   operating point converged at the first attempt, no log showed a failed stepping or a transient
+   operating point, and every printed figure and every startup_op.txt equals the run before the
+   change to the last printed digit.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - testbench
+        - view
+        - runs
+        - operating points
+      * - oppoint
+        - extracted
+        - 3
+        - 9
+      * - coreop
+        - extracted
+        - 3
+        - 3
+      * - testpin_check
+        - extracted
+        - 3
+        - 6
+      * - startup
+        - extracted, schematic
+        - 24, 24
+        - 24, 24
+      * - ramp
+        - extracted
+        - 3
+        - 3
+      * - brownout
+        - extracted
+        - 9
+        - 9
+      * - bias_spread
+        - extracted, schematic
+        - 2, 2
+        - 14, 14
+      * - esd_load
+        - extracted, schematic
+        - 2, 2
+        - 2, 2
+
+   Copies of oppoint, coreop, startup, ramp, brownout, bias_spread and esd_load were made in which vcc
+   (vbias in bias_spread, the pin in esd_load) is forced two ways through 0 ohm sources. In ``signoff
+   sim -j 2 CONFIG BENCH --corner tt --samples 0`` in that copy (extracted, one point of each swept
+   row), each testbench printed its named error after the retry, signoff reported the row as not
+   measured, and ngspice, run again on the deck that signoff wrote, exited with status 1.
+
+   signoff voids a run whose first op failed, even where the retry converged. In a copy of coreop
+   whose first attempt had neither gmin nor source stepping, the retry reached the usual operating
+   point and the testbench printed ratio_min = 0.99957, as at tt without the change, but ``signoff
+   sim -j 2 signoff/snowlark.toml coreop --corner tt --samples 0`` (extracted) reported the core_op
+   row as not measured and cited ngspice's "Error: The operating point could not be simulated
+   successfully". This is the rule of signoff's help on the specification table that any ngspice
+   error voids a run. A retried operating point therefore never gives a sign-off figure. Its figures
+   stand in run.log beside the error, so a miss of the circuit can still be told from a solver
+   failure there, and the row stays not measured until the first attempt converges.
+
 Replica and test pin
 --------------------
 

@@ -50,3 +50,18 @@ def test_no_multiplier_on_own_subcircuits():
             if words and words[0].lower().startswith("x"):
                 names = [word for word in words[1:] if "=" not in word]
                 assert not (names[-1] in own and any(word.lower().startswith("m=") for word in words)), line
+
+
+def test_operating_points_fail_by_name():
+    # a failed op would otherwise become a transient state, or leave a plot that a later line reads
+    for name in ("oppoint", "coreop", "testpin_check", "bias_spread", "esd_load", "startup", "ramp", "brownout",
+                 "rf_window"):
+        lines = [line.strip() for line in (ROOT / f"benches/{name}.sp").read_text().splitlines()]
+        control = lines[lines.index(".control"):]
+        assert "optran 0 1 1 0 1u 0" in control, name
+        assert "optran 1 1 1 0 1u 0" in control, name
+        assert "quit 1" in control, name
+        for index, line in enumerate(control):
+            if line == "op":
+                assert control[index - 1] == "destroy all", name
+                assert control[index + 2].startswith("let done = length("), name
