@@ -749,39 +749,43 @@ Stability by design
         - 1.42 / 2.54 (ff_hot) / 3.34 (ss_hot), 7.2 to 8.7 GHz
 
    The 4 GHz mode is gone in both views. The lowest K now lies near the band, where the reverse
-   isolation of the two stages sets it, or at 1.5 GHz on the extracted core with law 2. ``make crossings``
-   on the committed circuit (record Range crossings) gives the lowest K over the three laws and
-   the three return scales at each crossing:
+   isolation of the two stages sets it, or at 1.5 GHz on the extracted core with law 2.
+
+   Range crossings. ``make crossings`` on the circuit with the RF pins built (main after the shunt
+   capacitors were drawn; the schematic's ss_cold point again after the decoder gained en3, whose
+   first run failed its operating point in every sp deck) gives the lowest K over the laws, the return
+   scales and the pads at each crossing, from the raw output of the record Range crossings (the record
+   itself lists the default point of each corner). On the circuit before the RF pins the schematic
+   gave 0.66 at the hot crossing of wcs passives and bcs transistors with law 2 and lret 0.
 
    .. list-table::
       :header-rows: 1
 
       * - crossing
-        - schematic
-        - extracted
+        - schematic, qs 1 / qs 2
+        - extracted, qs 1 / qs 2
       * - wcs passives, bcs transistors, hot
-        - 0.66 (law 2, lret 0; law 1 gives 0.74)
-        - 2.34 (law 2, lret 0)
+        - 1.45 (law 1) / 0.25 (law 2)
+        - 3.02 (law 1) / 1.21 (law 2)
       * - wcs passives, bcs transistors, cold
-        - 2.53 (law 2, lret 0)
-        - 4.82 (law 1, lret 0)
+        - 3.75 (law 1) / 1.82 (law 1)
+        - 5.21 / 3.56 (law 1)
       * - bcs passives, wcs transistors, hot
-        - 2.46 (law 2, lret 0)
-        - 3.85 (law 1, lret 0)
+        - 2.77 (law 1) / 1.16 (law 2)
+        - 4.57 (law 1) / 2.30 (law 2)
       * - bcs passives, wcs transistors, cold
-        - 4.60 (law 1, lret 0)
-        - 4.00 (law 2, lret 0)
+        - 4.06 (law 2) / 3.07 (law 1)
+        - 2.32 (law 2) / 1.90 (law 2)
 
-   So the schematic misses the plan's 1.2, and K of 1, at the hot crossing of wcs passives and bcs
-   transistors when the return inductance is left out and the inductors keep their q below 4 GHz (laws 1
-   and 2): there K falls to 0.66, and with the grid inductance at 0 its minimum, 0.71, lies at 7.1 GHz
-   with \|S11\| at 0.98 (``signoff sim benches/crossings.toml sp --schematic --corner xpass_wcs_hot
-   --samples 0 --at law=2 --at lret=0``). With the estimated return inductance
-   (lret = 1) it is at least 1.69 there with every law, and the extracted core holds at least 2.34 at
-   every crossing. Crossings are not rows of the configurations. This miss stays open: closing it needs
-   more damping below the band on the bare schematic, such as a smaller Lc1 with a larger tank
-   capacitor, which costs S21 at ss_hot, where the margin over the plan's 13 dB with mismatch is already
-   gone.
+   Every minimum is at lret 0. With the specified inductors (qs 1) every crossing now holds the plan's
+   1.2 on both views. Which of the RF-pin changes raised the hot crossing was not separated.
+   With inductors at twice the specified q the bare schematic falls to 0.25 at the hot crossing and
+   1.16 at the crossing of bcs passives with wcs transistors when hot, against 1.21 and 2.30 extracted.
+   This is the same near-band mode as the schematic's 0.53 at ff_hot (RF pins), and the remedies
+   recorded there (a series resistance with Lc1, a larger Le, heavier tank damping) were scanned at
+   ff_hot only, not at the crossings. It stays in signoff/pending (hot_crossing_k). Two decks of the
+   schematic's record failed their operating point (oppoint at the hot wcs crossing, testpin at the hot
+   bcs crossing) and stand in the record as failed.
 
    The cost, from the same runs (law 0, lret = 1), against the circuit before the change with its
    return elements (extracted at tt only, from ``signoff sim ... sp noise --corner tt --at lret=0,1,2``):

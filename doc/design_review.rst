@@ -415,9 +415,10 @@ circuit before the RF pins were built (extracted and bare schematic, ``make cros
      - At the crossing of wcs passives and bcs transistors at 125 C, the bare schematic with law 2 and
        lret 0 gave K of 0.66 near 7 GHz.
      - serious
-     - none yet
-     - ``make crossings`` was not run again on the present circuit; listed in signoff/pending
-       (hot_crossing_k).
+     - none by design. After the RF pins were built the crossing holds 1.45 on the schematic with
+       the specified inductors.
+     - ``make crossings`` (record Range crossings): 1.45 schematic and 3.02 extracted at qs 1; 0.25
+       schematic at qs 2 (law 2, lret 0), listed in signoff/pending (hot_crossing_k).
 
 Review of the input and output match
 ------------------------------------

@@ -15,45 +15,45 @@ Made by ``signoff sim -j 2 signoff/snowlark.toml sp --corner CORNER --samples 0,
      - k_min
      - delta_max
    * - tt
-     - 16.428
-     - 17.211
-     - 9.2
-     - -13.832
-     - -15.882
-     - 5.4608
-     - 0.99128
-   * - ss_hot
-     - 13.119
-     - 14.131
-     - 8.7
-     - -8.9189
-     - -15.772
-     - 4.3671
-     - 0.98981
-   * - ff_cold
-     - 17.478
-     - 17.964
+     - 16.707
+     - 17.345
      - 9.5
-     - -12.546
-     - -19.82
-     - 7.6086
-     - 0.99189
-   * - ss_cold
-     - 14.169
-     - 15.025
+     - -13.937
+     - -16.797
+     - 7.1856
+     - 0.99029
+   * - ss_hot
+     - 13.382
+     - 14.392
      - 9
-     - -12.677
-     - -14.926
-     - 6.9077
-     - 0.99189
+     - -8.923
+     - -13.549
+     - 5.4186
+     - 0.98668
+   * - ff_cold
+     - 17.68
+     - 17.975
+     - 9.9
+     - -12.75
+     - -16.385
+     - 7.1744
+     - 0.99101
+   * - ss_cold
+     - 14.4
+     - 15.138
+     - 9.3
+     - -12.43
+     - -16.172
+     - 9.1147
+     - 0.99097
    * - ff_hot
-     - 17.198
-     - 17.996
-     - 9.2
-     - -12.836
-     - -18.802
-     - 4.0997
-     - 0.99174
+     - 17.508
+     - 18.212
+     - 9.4
+     - -13.095
+     - -14.871
+     - 5.1917
+     - 0.99084
 
 Characteristics, noise figure at 10 GHz
 =======================================
@@ -66,35 +66,55 @@ Made by ``signoff sim -j 2 signoff/snowlark.toml noise --corner CORNER --samples
    * - where
      - nf_db
    * - tt
-     - 2.9216
+     - 3.0959
+   * - tt pad=0
+     - 2.9547
+   * - tt pad=2
+     - 3.265
    * - tt lret=0
-     - 2.759
+     - 2.9315
    * - tt lret=2
-     - 3.1189
+     - 3.2961
    * - ss_hot
-     - 4.093
+     - 4.2735
+   * - ss_hot pad=0
+     - 4.1625
+   * - ss_hot pad=2
+     - 4.4242
    * - ss_hot lret=0
-     - 3.9586
+     - 4.1328
    * - ss_hot lret=2
-     - 4.2521
+     - 4.44
    * - ff_cold
-     - 2.344
+     - 2.4507
+   * - ff_cold pad=0
+     - 2.303
+   * - ff_cold pad=2
+     - 2.6213
    * - ff_cold lret=0
-     - 2.1634
+     - 2.2754
    * - ff_cold lret=2
-     - 2.568
+     - 2.669
    * - ss_cold
-     - 2.7443
+     - 2.9111
+   * - ss_cold pad=0
+     - 2.8058
+   * - ss_cold pad=2
+     - 3.0438
    * - ss_cold lret=0
-     - 2.5958
+     - 2.7578
    * - ss_cold lret=2
-     - 2.9226
+     - 3.0951
    * - ff_hot
-     - 3.3613
+     - 3.5299
+   * - ff_hot pad=0
+     - 3.3617
+   * - ff_hot pad=2
+     - 3.7283
    * - ff_hot lret=0
-     - 3.1847
+     - 3.3571
    * - ff_hot lret=2
-     - 3.5754
+     - 3.7412
 
 Characteristics, power with the test mux off
 ============================================
@@ -110,30 +130,30 @@ Made by ``signoff sim -j 2 signoff/snowlark.toml power --corner CORNER --samples
      - vbias_mw
      - vdig_mw
    * - tt
-     - 3.2256
-     - 2.7415
-     - 0.48412
-     - 7.256e-06
+     - 3.2305
+     - 2.7463
+     - 0.48416
+     - 7.5094e-06
    * - ss_hot
-     - 3.5019
-     - 2.926
-     - 0.57583
-     - 5.4069e-06
+     - 3.5059
+     - 2.9299
+     - 0.57592
+     - 6.4955e-06
    * - ff_cold
-     - 3.5403
-     - 3.0991
-     - 0.44122
-     - 2.474e-05
+     - 3.5469
+     - 3.1057
+     - 0.44124
+     - 2.5219e-05
    * - ss_cold
-     - 1.8647
-     - 1.5525
-     - 0.31221
-     - 5.7415e-07
+     - 1.8479
+     - 1.5351
+     - 0.31285
+     - 5.9121e-07
    * - ff_hot
-     - 4.4179
-     - 3.6385
-     - 0.77928
-     - 0.00013334
+     - 4.4251
+     - 3.6456
+     - 0.77934
+     - 0.00016844
 
 Characteristics, S21 shift with the test mux on
 ===============================================
@@ -146,12 +166,12 @@ Made by ``signoff sim -j 2 signoff/snowlark.toml mux --corner CORNER --samples 0
    * - where
      - s21_shift_db
    * - tt
-     - 0.0016415
+     - 0.002105
    * - ss_hot
-     - 0.0010535
+     - 0.0013145
    * - ff_cold
-     - 0.0022525
+     - 0.0025748
    * - ss_cold
-     - 0.0014641
+     - 0.0018857
    * - ff_hot
-     - 0.0016329
+     - 0.0020605

@@ -14,46 +14,46 @@ Made by ``signoff sim benches/crossings.toml BENCH --schematic --corner CORNER -
      - delta_max
      - encirclements
    * - ss_cold
-     - 16.781
-     - -13.647
-     - -14.01
-     - 4.6847
-     - 0.99004
+     - 16.786
+     - -12.968
+     - -17.112
+     - 5.894
+     - 0.98916
      - 0
    * - ff_hot
-     - 19.925
-     - -11.777
-     - -20.303
-     - 2.7821
-     - 0.98992
+     - 20.055
+     - -9.7868
+     - -18.954
+     - 3.3171
+     - 0.9886
      - 0
    * - xpass_wcs_hot
-     - 19.155
-     - -10.13
-     - -13.157
-     - 2.1565
-     - 0.98954
+     - 19.472
+     - -9.7665
+     - -14.865
+     - 2.7288
+     - 0.98867
      - 0
    * - xpass_wcs_cold
-     - 20.186
-     - -8.9425
-     - -11.234
-     - 4.0268
-     - 0.99001
+     - 19.912
+     - -8.9978
+     - -13.166
+     - 5.3074
+     - 0.98933
      - 0
    * - xpass_bcs_hot
-     - 16.026
-     - -9.8715
-     - -23.678
-     - 3.6369
-     - 0.98991
+     - 16.143
+     - -10.326
+     - -17.842
+     - 4.2553
+     - 0.98531
      - 0
    * - xpass_bcs_cold
-     - 17.086
-     - -12.91
-     - -21.085
-     - 5.9628
-     - 0.98991
+     - 17.001
+     - -12.204
+     - -15.854
+     - 7.3725
+     - 0.98881
      - 0
 
 Range crossings, noise figure, schematic
@@ -67,17 +67,17 @@ Made by ``signoff sim benches/crossings.toml BENCH --schematic --corner CORNER -
    * - where
      - nf_db
    * - ss_cold
-     - 2.3654
+     - 2.4658
    * - ff_hot
-     - 2.9783
+     - 3.0936
    * - xpass_wcs_hot
-     - 2.9392
+     - 3.0771
    * - xpass_wcs_cold
-     - 2.0178
+     - 2.0944
    * - xpass_bcs_hot
-     - 3.5991
+     - 3.7064
    * - xpass_bcs_cold
-     - failed
+     - 2.5109
 
 Range crossings, operating points, schematic
 ============================================
@@ -92,28 +92,28 @@ Made by ``signoff sim benches/crossings.toml BENCH --schematic --corner CORNER -
      - stage1_ma
      - stage2_ma
    * - ss_cold
-     - failed
-     - failed
-     - failed
+     - 0.3586
+     - 1.7286
+     - 2.1312
    * - ff_hot
-     - failed
-     - failed
-     - failed
+     - 0.28719
+     - 3.6134
+     - 4.488
    * - xpass_wcs_hot
-     - 0.29018
-     - 2.976
-     - 3.6971
+     - failed
+     - failed
+     - failed
    * - xpass_wcs_cold
-     - 0.55713
-     - 1.7503
+     - 0.55799
+     - 1.7573
      - 2.1801
    * - xpass_bcs_hot
-     - 0.29053
-     - 3.4884
-     - 4.327
+     - 0.29128
+     - 3.5004
+     - 4.3272
    * - xpass_bcs_cold
-     - 0.35507
-     - 2.0826
+     - 0.35637
+     - 2.0917
      - 2.5866
 
 Range crossings, test pin, schematic
@@ -128,23 +128,23 @@ Made by ``signoff sim benches/crossings.toml BENCH --schematic --corner CORNER -
      - err1_pct
      - err2_pct
    * - ss_cold
-     - failed
-     - failed
+     - -0.90675
+     - 0.10421
    * - ff_hot
-     - -0.25598
-     - -0.3117
+     - -0.687
+     - -0.31791
    * - xpass_wcs_hot
-     - -0.56372
-     - -0.3615
+     - -0.92359
+     - -0.36584
    * - xpass_wcs_cold
-     - -1.2252
-     - -0.85749
+     - -1.6177
+     - -0.85868
    * - xpass_bcs_hot
      - failed
      - failed
    * - xpass_bcs_cold
-     - -0.10038
-     - 0.33162
+     - -0.53233
+     - 0.32991
 
 Range crossings, open select pins, schematic
 ============================================
@@ -172,13 +172,15 @@ Made by ``signoff sim benches/crossings.toml BENCH --schematic --corner CORNER -
 Rows missed on the schematic
 -----------------------------------
 
-- signoff sim exited with 1 at ss_cold (schematic)
+- row k_better_return, missed on the schematic: 0.53268 (at least 1.2) at ff_hot law=2 lret=0 qs=2; 6 values from 0.53268 to 2.7304, 2 outside
+- row s11_return, missed on the schematic: -6.939685 dB (at most -7) at ff_hot lret=0; 2 values from -11.632 to -6.9397, 1 outside
 - signoff sim exited with 1 at ff_hot (schematic)
-- row k_law_return, missed on the schematic: 0.6566425 (at least 1.2) at xpass_wcs_hot law=2 lret=0; 9 values from 0.65664 to 2.8563, 2 outside
+- row k_better_return, missed on the schematic: 0.2460126 (at least 1.2) at xpass_wcs_hot law=2 lret=0 qs=2; 6 values from 0.24601 to 1.9703, 4 outside
+- row s11_return, missed on the schematic: -6.775709 dB (at most -7) at xpass_wcs_hot lret=0; 2 values from -12.488 to -6.7757, 1 outside
 - signoff sim exited with 1 at xpass_wcs_hot (schematic)
-- row nf_typical, missed on the schematic: 3.599131 dB (at most 3.5) at xpass_bcs_hot
+- row nf_typical, missed on the schematic: 3.706395 dB (at most 3.5) at xpass_bcs_hot
+- row k_better_return, missed on the schematic: 1.155059 (at least 1.2) at xpass_bcs_hot law=2 lret=0 qs=2; 6 values from 1.1551 to 3.2995, 2 outside
 - signoff sim exited with 1 at xpass_bcs_hot (schematic)
-- signoff sim exited with 1 at xpass_bcs_cold (schematic)
 
 Range crossings, S-parameters, extracted
 ========================================
@@ -196,46 +198,46 @@ Made by ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0``
      - delta_max
      - encirclements
    * - ss_cold
-     - 14.169
-     - -12.677
-     - -14.926
-     - 6.9077
-     - 0.99189
+     - 14.4
+     - -12.43
+     - -16.172
+     - 9.1147
+     - 0.99097
      - 0
    * - ff_hot
-     - 17.198
-     - -12.836
-     - -18.802
-     - 4.0997
-     - 0.99174
+     - 17.508
+     - -13.095
+     - -14.871
+     - 5.1917
+     - 0.99084
      - 0
    * - xpass_wcs_hot
-     - 16.469
-     - -10.389
-     - -13.963
-     - 3.5556
-     - 0.99149
+     - 16.857
+     - -10.628
+     - -13.226
+     - 4.5049
+     - 0.99059
      - 0
    * - xpass_wcs_cold
-     - 17.218
-     - -17.139
-     - -12.911
-     - 6.2695
-     - 0.99203
+     - 17.462
+     - -15.435
+     - -15.432
+     - 8.6047
+     - 0.99126
      - 0
    * - xpass_bcs_hot
-     - 13.771
-     - -10.218
-     - -19.715
-     - 4.9834
-     - 0.99091
+     - 13.975
+     - -10.307
+     - -13.696
+     - 6.1989
+     - 0.98667
      - 0
    * - xpass_bcs_cold
-     - 14.491
-     - -16.979
-     - -25.157
-     - 8.332
-     - 0.99193
+     - 14.675
+     - -16.218
+     - -16.36
+     - 9.1323
+     - 0.99094
      - 0
 
 Range crossings, noise figure, extracted
@@ -249,17 +251,17 @@ Made by ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0``
    * - where
      - nf_db
    * - ss_cold
-     - 2.7443
+     - 2.9111
    * - ff_hot
-     - 3.3613
+     - 3.5299
    * - xpass_wcs_hot
-     - 3.3115
+     - 3.5397
    * - xpass_wcs_cold
-     - 2.2496
+     - 2.4215
    * - xpass_bcs_hot
-     - 4.1362
+     - 4.2566
    * - xpass_bcs_cold
-     - 2.843
+     - 2.939
 
 Range crossings, operating points, extracted
 ============================================
@@ -275,27 +277,27 @@ Made by ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0``
      - stage2_ma
    * - ss_cold
      - 0.3586
-     - 1.7223
-     - 2.1311
+     - 1.7286
+     - 2.1312
    * - ff_hot
-     - 0.28496
-     - 3.5978
-     - 4.4877
+     - 0.28719
+     - 3.6134
+     - 4.488
    * - xpass_wcs_hot
      - 0.29018
-     - 2.976
-     - 3.6971
+     - 2.9868
+     - 3.6973
    * - xpass_wcs_cold
-     - 0.55713
-     - 1.7503
+     - 0.55799
+     - 1.7573
      - 2.1801
    * - xpass_bcs_hot
-     - 0.29053
-     - 3.4884
-     - 4.327
+     - 0.29128
+     - 3.5004
+     - 4.3272
    * - xpass_bcs_cold
-     - 0.35507
-     - 2.0826
+     - 0.35637
+     - 2.0917
      - 2.5866
 
 Range crossings, test pin, extracted
@@ -310,23 +312,23 @@ Made by ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0``
      - err1_pct
      - err2_pct
    * - ss_cold
-     - -0.5454
-     - 0.10544
+     - -0.90675
+     - 0.10421
    * - ff_hot
-     - -0.25599
-     - -0.3117
+     - -0.687
+     - -0.31791
    * - xpass_wcs_hot
-     - -0.56372
-     - -0.36151
+     - -0.9236
+     - -0.36584
    * - xpass_wcs_cold
-     - -1.2252
-     - -0.85749
+     - -1.6177
+     - -0.85868
    * - xpass_bcs_hot
-     - 0.48585
-     - 0.70887
+     - 0.13936
+     - 0.70249
    * - xpass_bcs_cold
-     - -0.10038
-     - 0.33162
+     - -0.53233
+     - 0.32991
 
 Range crossings, open select pins, extracted
 ============================================
@@ -354,5 +356,7 @@ Made by ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0``
 Rows missed on the extracted core
 -----------------------------------
 
-- row nf_typical, missed on the schematic: 4.136208 dB (at most 3.5) at xpass_bcs_hot
+- row nf_typical, missed on the schematic: 3.529938 dB (at most 3.5) at ff_hot
+- row nf_typical, missed on the schematic: 3.539691 dB (at most 3.5) at xpass_wcs_hot
+- row nf_typical, missed on the schematic: 4.256608 dB (at most 3.5) at xpass_bcs_hot
 

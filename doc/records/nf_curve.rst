@@ -22,69 +22,69 @@ added in the measurement, as in the noise testbench.
      - ss_cold
      - ff_hot
    * - 8.0
-     - 3.31
-     - 4.27
-     - 2.69
-     - 3.03
-     - 3.77
+     - 3.53
+     - 4.62
+     - 2.79
+     - 3.28
+     - 3.95
    * - 8.5
-     - 3.10
-     - 4.05
-     - 2.53
-     - 2.83
-     - 3.55
-   * - 9.0
-     - 2.97
-     - 3.96
-     - 2.42
-     - 2.73
-     - 3.42
-   * - 9.5
-     - 2.91
-     - 3.98
-     - 2.36
-     - 2.70
-     - 3.35
-   * - 10.0
-     - 2.92
-     - 4.09
-     - 2.34
-     - 2.74
-     - 3.36
-   * - 10.5
-     - 2.99
-     - 4.29
-     - 2.37
-     - 2.85
-     - 3.43
-   * - 11.0
-     - 3.12
-     - 4.55
-     - 2.45
-     - 3.03
-     - 3.56
-   * - 11.5
-     - 3.31
-     - 4.87
-     - 2.56
-     - 3.25
+     - 3.32
+     - 4.37
+     - 2.64
+     - 3.08
      - 3.75
+   * - 9.0
+     - 3.18
+     - 4.24
+     - 2.53
+     - 2.95
+     - 3.61
+   * - 9.5
+     - 3.11
+     - 4.21
+     - 2.47
+     - 2.90
+     - 3.54
+   * - 10.0
+     - 3.10
+     - 4.27
+     - 2.45
+     - 2.91
+     - 3.53
+   * - 10.5
+     - 3.15
+     - 4.44
+     - 2.47
+     - 3.00
+     - 3.59
+   * - 11.0
+     - 3.26
+     - 4.69
+     - 2.54
+     - 3.15
+     - 3.71
+   * - 11.5
+     - 3.44
+     - 5.02
+     - 2.65
+     - 3.37
+     - 3.89
    * - 12.0
-     - 3.54
-     - 5.23
-     - 2.72
-     - 3.53
-     - 3.98
+     - 3.69
+     - 5.42
+     - 2.80
+     - 3.66
+     - 4.13
    * - highest, 9.5 to 10.5
-     - 2.99
-     - 4.29
-     - 2.37
-     - 2.85
-     - 3.43
+     - 3.15
+     - 4.44
+     - 2.47
+     - 3.00
+     - 3.59
    * - highest, 8 to 12
-     - 3.54
-     - 5.23
-     - 2.72
-     - 3.53
-     - 3.98
+     - 3.69
+     - 5.42
+     - 2.80
+     - 3.66
+     - 4.13
 
