@@ -2,7 +2,7 @@ Model sweep over temperature and collector rail
 ===============================================
 
 Made by ``make model-sweep`` (scripts/model_sweep.py) from the model fitted at each corner's own point
-from the extracted stages. Runs: signoff sim -j 2 signoff/snowlark.toml model --corner CORNER at each corner, and signoff sim -j 2 signoff/snowlark.toml model --corner tt --at temp=-40,27,125 --at vdd=0.45,0.65.
+from the extracted stages. Runs: signoff sim -j 3 signoff/snowlark.toml model --corner CORNER at each corner, and signoff sim -j 3 signoff/snowlark.toml model --corner tt --at temp=-40,27,125 --at vdd=0.45,0.65.
 
 Extremes of the model over -40 to 125 C and a collector rail of 0.45 to 0.65 V, at each corner's
 process (model).
@@ -15,25 +15,25 @@ process (model).
      - noise figure, highest (dB)
      - IIP3, lowest (dBm)
    * - tt
-     - 18.06 / 19.97
-     - 3.32
-     - -21.0
+     - 16.81 / 18.45
+     - 3.72
+     - -19.9
    * - ss_hot
-     - 15.95 / 18.59
-     - 3.75
-     - -20.5
+     - 14.56 / 17.14
+     - 4.26
+     - -19.1
    * - ff_cold
-     - 19.25 / 21.64
-     - 3.14
-     - -21.5
+     - 18.04 / 20.06
+     - 3.46
+     - -20.7
    * - ss_cold
-     - 16.65 / 18.05
-     - 3.62
-     - -20.3
+     - 15.30 / 16.52
+     - 4.06
+     - -19.1
    * - ff_hot
-     - 19.35 / 21.85
-     - 3.13
-     - -21.9
+     - 18.18 / 20.34
+     - 3.52
+     - -20.6
 
 The model fitted at tt against transistor points at tt. The transistor S21 is the whole extracted
 circuit's at 10 GHz from the model bench at that point. The block column is the model fitted at the
@@ -49,32 +49,32 @@ circuit.
      - noise figure model / block (dB)
      - IIP3 model / block (dBm)
    * - -40, 0.45
-     - 18.06 / 17.96
-     - +0.10
-     - 2.34 / 2.38
-     - -20.3 / -20.6
+     - 16.81 / 16.55
+     - +0.26
+     - 2.63 / 2.65
+     - -19.3 / -19.5
    * - -40, 0.65
-     - 18.88 / 18.27
-     - +0.60
-     - 2.30 / 2.36
-     - -21.0 / -21.0
+     - 17.57 / 16.84
+     - +0.73
+     - 2.59 / 2.63
+     - -19.9 / -20.0
    * - 125, 0.45
-     - 19.03 / 17.87
-     - +1.16
-     - 3.32 / 3.40
-     - -16.1 / -15.0
+     - 17.63 / 16.41
+     - +1.22
+     - 3.72 / 3.83
+     - -14.8 / -13.7
    * - 125, 0.65
-     - 19.97 / 19.69
-     - +0.28
-     - 3.27 / 3.26
-     - -17.0 / -16.6
+     - 18.45 / 18.02
+     - +0.43
+     - 3.67 / 3.69
+     - -15.5 / -15.1
    * - 27, 0.45
-     - 18.74 / 18.63
-     - +0.11
-     - 2.76 / 2.76
-     - -18.5 / -18.4
+     - 17.40 / 17.13
+     - +0.27
+     - 3.10 / 3.10
+     - -17.3 / -17.2
    * - 27, 0.65
-     - 19.61 / 19.28
-     - +0.34
-     - 2.71 / 2.72
-     - -19.3 / -19.2
+     - 18.18 / 17.70
+     - +0.48
+     - 3.05 / 3.06
+     - -17.9 / -17.9
