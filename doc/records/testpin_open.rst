@@ -3,7 +3,7 @@ Test pin left open
 
 Made by ``make testpin-open``, which runs this command:
 
-- ``signoff sim -j 2 signoff/snowlark.toml openpin --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 0``
+- ``signoff sim -j 3 signoff/snowlark.toml openpin --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 0``
 
 Every figure comes from the extracted core (stages and bias block), with the inductors and the
 select logic as schematic. Forced means test_out held at vcc through the tester's 1 ohm, and open
@@ -30,36 +30,36 @@ Stage 1 selected
      - 0.381 / 0.007
      - 0.776 / 0.806
      - 121.6 / 2.46
-     - 2.4379 / 2.4379
-     - 0.379 / 0.379
+     - 2.4547 / 2.4547
+     - 0.382 / 0.382
    * - ss_hot
      - 0.011
      - 0.292 / 0.006
      - 0.689 / 0.699
      - 145.3 / 4.33
-     - 2.9014 / 2.9007
-     - 0.293 / 0.293
+     - 2.9163 / 2.9156
+     - 0.297 / 0.297
    * - ff_cold
      - 0.008
      - 0.557 / 0.007
      - 0.834 / 0.877
      - 104.9 / 1.38
-     - 2.1103 / 2.1103
-     - 0.553 / 0.553
+     - 2.1278 / 2.1278
+     - 0.556 / 0.556
    * - ss_cold
      - 0.009
      - 0.359 / 0.007
      - 0.841 / 0.871
      - 85.6 / 1.67
-     - 1.7177 / 1.7177
-     - 0.358 / 0.358
+     - 1.7286 / 1.7286
+     - 0.360 / 0.360
    * - ff_hot
      - 0.009
      - 0.288 / 0.006
      - 0.677 / 0.703
      - 179.4 / 3.80
-     - 3.5859 / 3.5859
-     - 0.285 / 0.285
+     - 3.6134 / 3.6134
+     - 0.289 / 0.289
 
 Stage 2 selected
 ----------------
@@ -80,35 +80,35 @@ Stage 2 selected
      - 0.783 / 0.824
      - 151.6 / 2.47
      - 3.0379 / 3.0379
-     - 0.380 / 0.380
+     - 0.381 / 0.381
    * - ss_hot
      - 0.010
      - 0.297 / 0.006
      - 0.698 / 0.722
      - 180.4 / 4.36
-     - 3.5954 / 3.5936
-     - 0.295 / 0.296
+     - 3.5956 / 3.5938
+     - 0.297 / 0.297
    * - ff_cold
      - 0.008
      - 0.559 / 0.007
      - 0.839 / 0.891
      - 131.5 / 1.39
      - 2.6501 / 2.6501
-     - 0.553 / 0.553
+     - 0.554 / 0.554
    * - ss_cold
      - 0.008
      - 0.361 / 0.007
      - 0.846 / 0.885
      - 106.7 / 1.67
-     - 2.1311 / 2.1311
-     - 0.359 / 0.359
+     - 2.1312 / 2.1311
+     - 0.360 / 0.360
    * - ff_hot
      - 0.009
      - 0.293 / 0.006
      - 0.685 / 0.729
      - 223.7 / 3.82
-     - 4.4877 / 4.4876
-     - 0.285 / 0.285
+     - 4.4880 / 4.4879
+     - 0.287 / 0.287
 
 S21 at 10 GHz
 -------------
@@ -125,28 +125,28 @@ selected cases against it.
      - stage 2 selected, open (dB)
      - largest change (dB)
    * - tt
-     - 18.876
-     - 18.879
-     - 18.879
-     - 0.003
+     - 17.345
+     - 17.347
+     - 17.347
+     - 0.002
    * - ss_hot
-     - 15.873
-     - 15.873
-     - 15.873
-     - 0.000
+     - 14.392
+     - 14.391
+     - 14.391
+     - 0.001
    * - ff_cold
-     - 19.406
-     - 19.408
-     - 19.408
+     - 17.975
+     - 17.977
+     - 17.977
      - 0.002
    * - ss_cold
-     - 16.596
-     - 16.597
-     - 16.597
+     - 15.138
+     - 15.139
+     - 15.139
      - 0.001
    * - ff_hot
-     - 19.734
-     - 19.738
-     - 19.738
-     - 0.004
+     - 18.212
+     - 18.215
+     - 18.215
+     - 0.003
 

@@ -3,8 +3,8 @@ Test pin by select code
 
 Made by ``make testpin-table``, which runs these commands:
 
-- ``signoff sim -j 2 signoff/snowlark.toml select --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 0``
-- ``signoff sim -j 2 signoff/snowlark.toml select --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 30``
+- ``signoff sim -j 3 signoff/snowlark.toml select --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 0``
+- ``signoff sim -j 3 signoff/snowlark.toml select --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 30``
 
 Every figure comes from the extracted core (stages and bias block), with the inductors and the
 select logic as schematic. test_out is forced to vcc through 1 ohm, as the tester does.
@@ -30,8 +30,8 @@ Readings
    * - tt
      - 5.96
      - 121.58
-     - 2.4379
-     - -0.25
+     - 2.4547
+     - -0.94
      - 151.62
      - 3.0379
      - -0.18
@@ -39,17 +39,17 @@ Readings
    * - ss_hot
      - 39.1
      - 145.31
-     - 2.9014
-     - +0.17
+     - 2.9163
+     - -0.35
      - 180.41
-     - 3.5954
-     - +0.36
+     - 3.5956
+     - +0.35
      - 39.1
    * - ff_cold
-     - 1.57
+     - 1.58
      - 104.95
-     - 2.1103
-     - -0.54
+     - 2.1278
+     - -1.36
      - 131.45
      - 2.6501
      - -0.79
@@ -57,20 +57,20 @@ Readings
    * - ss_cold
      - 1.02
      - 85.65
-     - 1.7177
-     - -0.28
+     - 1.7286
+     - -0.91
      - 106.67
-     - 2.1311
-     - +0.11
-     - 0.562
+     - 2.1312
+     - +0.10
+     - 0.564
    * - ff_hot
      - 1.22e+03
      - 179.43
-     - 3.5859
-     - +0.07
+     - 3.6134
+     - -0.69
      - 223.68
-     - 4.4877
-     - -0.31
+     - 4.4880
+     - -0.32
      - 1.22e+03
 
 The error is 20 times the test_out current over the selected stage's current, less one.
@@ -100,71 +100,71 @@ mismatch. The lowest and highest sample are given beside the mean and three sigm
      - 0.0057
      - 0.0060
      - 0.0062
-     - 0.0057 to 0.0063
+     - 0.0056 to 0.0063
      - 0.0001
      -
    * - tt
      - 01
      - 30 of 30
-     - 114.09
+     - 113.88
      - 121.58
-     - 128.29
-     - 110.59 to 132.41
-     - 3.64
-     - -2.19 to +2.84
+     - 128.54
+     - 108.56 to 132.76
+     - 4.03
+     - -2.65 to +1.34
    * - tt
      - 10
      - 30 of 30
-     - 142.05
+     - 138.78
      - 151.62
-     - 160.90
-     - 137.21 to 165.10
-     - 4.65
-     - -2.92 to +1.64
+     - 160.06
+     - 134.15 to 166.08
+     - 5.32
+     - -4.03 to +3.21
    * - tt
      - 11
      - 30 of 30
      - 0.0056
      - 0.0059
      - 0.0061
-     - 0.0056 to 0.0063
+     - 0.0055 to 0.0062
      - 0.0001
      -
    * - ss_hot
      - 00
      - 30 of 30
-     - 0.0353
+     - 0.0355
      - 0.0391
-     - 0.0414
-     - 0.0343 to 0.0439
-     - 0.0016
+     - 0.0419
+     - 0.0335 to 0.0444
+     - 0.0018
      -
    * - ss_hot
      - 01
      - 30 of 30
-     - 137.15
+     - 136.99
      - 145.31
-     - 152.69
-     - 133.17 to 157.21
-     - 4.01
-     - -1.65 to +2.86
+     - 152.60
+     - 130.96 to 157.55
+     - 4.43
+     - -2.11 to +1.67
    * - ss_hot
      - 10
      - 30 of 30
-     - 169.38
+     - 165.50
      - 180.41
-     - 190.97
-     - 164.03 to 195.76
-     - 5.29
-     - -2.29 to +2.16
+     - 189.85
+     - 160.38 to 196.92
+     - 6.09
+     - -2.97 to +3.72
    * - ss_hot
      - 11
      - 30 of 30
-     - 0.0353
+     - 0.0355
      - 0.0391
-     - 0.0414
-     - 0.0343 to 0.0439
-     - 0.0016
+     - 0.0419
+     - 0.0335 to 0.0444
+     - 0.0018
      -
    * - ff_cold
      - 00
@@ -178,28 +178,28 @@ mismatch. The lowest and highest sample are given beside the mean and three sigm
    * - ff_cold
      - 01
      - 30 of 30
-     - 98.34
+     - 98.01
      - 104.95
-     - 110.89
-     - 95.29 to 114.48
-     - 3.20
-     - -2.62 to +2.70
+     - 111.22
+     - 93.39 to 114.87
+     - 3.58
+     - -3.22 to +0.99
    * - ff_cold
      - 10
      - 30 of 30
-     - 123.14
+     - 120.40
      - 131.45
-     - 139.43
-     - 118.92 to 143.19
-     - 4.05
-     - -3.48 to +1.00
+     - 138.87
+     - 116.32 to 144.02
+     - 4.62
+     - -4.75 to +2.51
    * - ff_cold
      - 11
      - 30 of 30
-     - 0.0011
      - 0.0012
      - 0.0012
-     - 0.0011 to 0.0013
+     - 0.0012
+     - 0.0011 to 0.0012
      - 0.0000
      -
    * - ss_cold
@@ -214,21 +214,21 @@ mismatch. The lowest and highest sample are given beside the mean and three sigm
    * - ss_cold
      - 01
      - 30 of 30
-     - 80.41
+     - 80.07
      - 85.65
-     - 90.41
-     - 77.89 to 93.32
-     - 2.57
-     - -2.22 to +2.86
+     - 90.64
+     - 76.29 to 93.67
+     - 2.90
+     - -2.63 to +1.34
    * - ss_cold
      - 10
      - 30 of 30
-     - 99.82
+     - 97.48
      - 106.67
-     - 113.06
-     - 96.44 to 116.26
-     - 3.30
-     - -2.66 to +1.94
+     - 112.72
+     - 94.21 to 117.01
+     - 3.80
+     - -3.83 to +3.55
    * - ss_cold
      - 11
      - 30 of 30
@@ -241,42 +241,42 @@ mismatch. The lowest and highest sample are given beside the mean and three sigm
    * - ff_hot
      - 00
      - 30 of 30
-     - 1.1769
+     - 1.1796
      - 1.2237
-     - 1.2598
-     - 1.1740 to 1.2849
-     - 0.0185
+     - 1.2571
+     - 1.1505 to 1.2852
+     - 0.0224
      -
    * - ff_hot
      - 01
      - 30 of 30
-     - 168.31
+     - 168.28
      - 179.43
-     - 189.24
-     - 163.24 to 195.34
-     - 5.35
-     - -1.87 to +3.21
+     - 189.87
+     - 160.54 to 195.63
+     - 5.85
+     - -2.42 to +1.67
    * - ff_hot
      - 10
      - 30 of 30
-     - 209.83
+     - 205.05
      - 223.68
-     - 237.58
-     - 202.68 to 243.30
-     - 6.77
-     - -3.05 to +1.52
+     - 235.90
+     - 198.27 to 244.65
+     - 7.73
+     - -4.16 to +3.09
    * - ff_hot
      - 11
      - 30 of 30
-     - 1.1770
+     - 1.1796
      - 1.2237
-     - 1.2599
-     - 1.1740 to 1.2849
-     - 0.0185
+     - 1.2571
+     - 1.1505 to 1.2852
+     - 0.0224
      -
 
-Over these corners and their samples, code 01 reads from 80.4 to 189.2 uA and
-code 10 from 99.8 to 237.6 uA, and the error stays within 3.48%.
+Over these corners and their samples, code 01 reads from 80.1 to 189.9 uA and
+code 10 from 97.5 to 235.9 uA, and the error stays within 4.75%.
 
 Settling
 --------
@@ -293,28 +293,28 @@ final current is leakage.
      - 01 to 10 (ns)
      - 10 to 00 (ns)
    * - tt
-     - 11.2 / 138
-     - 4.7 / 144
-     - 4.0 / 25
+     - 10.9 / 140
+     - 4.3 / 144
+     - 4.1 / 25
    * - ss_hot
-     - 2.4 / 284
-     - 62.4 / 325
-     - 5.0 / 22
+     - 3.2 / 283
+     - 62.1 / 324
+     - 5.2 / 22
    * - ff_cold
-     - 10.5 / 62
-     - 4.4 / 53
-     - 3.4 / 21
+     - 9.2 / 64
+     - 4.0 / 53
+     - 3.5 / 22
    * - ss_cold
-     - 14.1 / 162
-     - 6.3 / 168
-     - 4.7 / 27
+     - 12.1 / 164
+     - 5.7 / 168
+     - 4.9 / 28
    * - ff_hot
-     - 7.5 / 119
-     - 3.2 / 127
-     - 3.6 / 10
+     - 7.7 / 121
+     - 2.1 / 127
+     - 3.7 / 11
 
-The slowest corner is ss_hot, where the reading is within 1% after 62.4 ns and within 0.1% after 325 ns.
+The slowest corner is ss_hot, where the reading is within 1% after 62.1 ns and within 0.1% after 324 ns.
 
-Over the 150 mismatch samples the reading is within 1% after at most 73.2 ns (ss_hot sample 30)
-and within 0.1% after at most 341 ns (ss_hot sample 30).
+Over the 150 mismatch samples the reading is within 1% after at most 73.2 ns (ss_hot sample 11)
+and within 0.1% after at most 341 ns (ss_hot sample 11).
 
