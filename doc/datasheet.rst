@@ -427,10 +427,11 @@ Expected readings
 Readings are the current into test_out with the pin forced to vcc, at each corner's rails and
 temperature (``make testpin-table``, extracted core, recorded under Test pin by select code). Typical
 is the run without mismatch. The limits are typical plus and minus 10%. At every corner all 30
-mismatch samples lie within -6.4% and +6.2% of typical, and the three-sigma band of the samples within
--9.6% and +9.1%. The limits bound the stage current itself, of which the reading is 1/20. The reading's
-own error against its stage is at most 3.5% in those 150 samples, and at most 4.7% over 300 samples at
-tt and ss_hot (``make r3``, extracted core).
+mismatch samples lie within -8.6% and +6.0% of typical, but the three-sigma band of the samples reaches
+-11.7% (stage 2 at ss_cold) and +9.7%, so these limits carry no guard band for mismatch. The limits
+bound the stage current itself, of which the reading is 1/20. The reading's own error against its
+stage is at most 4.75% in those 150 samples. The 300-sample record (``make r3``, 4.7% at most at tt
+and ss_hot) was made on the circuit before the RF pins and not made again.
 
 .. list-table::
    :header-rows: 1
@@ -479,7 +480,7 @@ Tester procedure
 ^^^^^^^^^^^^^^^^
 
 1. Power vcc, vbias and vdig inside their operating ranges, and wait 5 us for the bias to start.
-2. Force test_out to vcc with a source that sinks at least 300 uA, and measure its current.
+2. Force test_out to vcc with a source that can source at least 300 uA, and measure its current.
 3. Set test_sel to 00 and read the leakage reading.
 4. Set test_sel to 01, wait at least 1 us, and read stage 1's reading.
 5. Set test_sel to 10, wait at least 1 us, and read stage 2's reading.
