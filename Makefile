@@ -28,7 +28,7 @@ flow:
 signoff: layout
 	@status=0; \
 	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	  case $$config in *.limits.toml|*.rows.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
