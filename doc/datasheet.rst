@@ -430,8 +430,8 @@ is the run without mismatch. The limits are typical plus and minus 10%. At every
 mismatch samples lie within -8.6% and +6.0% of typical, but the three-sigma band of the samples reaches
 -11.7% (stage 2 at ss_cold) and +9.7%, so these limits carry no guard band for mismatch. The limits
 bound the stage current itself, of which the reading is 1/20. The reading's own error against its
-stage is at most 4.75% in those 150 samples. The 300-sample record (``make r3``, 4.7% at most at tt
-and ss_hot) was made on the circuit before the RF pins and not made again.
+stage is at most 4.75% in those 150 samples, and at most 5.15% over 300 samples at tt and ss_hot
+(``make r3``, extracted core).
 
 .. list-table::
    :header-rows: 1
