@@ -17,8 +17,8 @@ puts a 1:20 replica of either stage's collector current on one pin, so a tester 
 currents at DC.
 
 ```
- rf_in - Cin - Lg - Rstop -+- stage 1 -+- Lc1 - sup1        sup2 - Lc2 -+- Co - Lo -+- rf_out
-                           |  20 units |                                |           Csh
+ rf_in -+- Cin - Lg -+- Rstop -+- stage 1 -+- Lc1 - sup1     sup2 - Lc2 -+- Co - Lo -+- rf_out
+  ESD, Cpin          Cex to stage 1's emitter                             |           ESD, Csh
              bias1 - RB ---+  ballast strings || Ce, Lret1, Le to gnd    |
                                        +- Cc -+- Rs - stage 2 ----------+
                                               Ci     20 units, ballast strings || Ce, Lret2 to gnd
@@ -97,9 +97,9 @@ band-minimum S21 over the five corners is 4.30 dB against 4 dB, and the bare sch
 spiral and flat-q laws at twice the specified q falls to K of 0.53 at ff_hot without return
 inductance. Each stands in signoff/pending with its figure, which CI prints after the verdict, as does
 the stretch IIP3. The design notes and the design review (doc/) give the runs behind each change.
-The Touchstone files, the S-parameter and noise-figure curves, the characteristics, the operating
-points, the range crossings, the model sweep, the two-tone record and the test-pin records in
-doc/records and doc/plots predate the RF pins and have not been made again.
+The Touchstone files, the S-parameter and noise-figure curves and every record in doc/records were
+made again on the present circuit with the shunts drawn, except the supply and bias-sweep records
+(r1, r2), the function-cost record (r6) and the gain split, which predate the RF pins.
 
 ## Test-mux logic
 
