@@ -99,7 +99,8 @@ inductance. Each stands in signoff/pending with its figure, which CI prints afte
 the stretch IIP3. The design notes and the design review (doc/) give the runs behind each change.
 The Touchstone files, the S-parameter and noise-figure curves and every record in doc/records were
 made again on the present circuit with the shunts drawn, except the supply and bias-sweep records
-(r1, r2), the function-cost record (r6) and the gain split, which predate the RF pins.
+(r1, r2), the function-cost record (r6), the gain split and the test-pin budget, which predate the
+RF pins.
 
 ## Test-mux logic
 
