@@ -12,23 +12,27 @@ sets both stage currents, so gm, and with it the gain, stays flat over temperatu
 1:20 replica of either stage's collector current on the test_out pin, so a tester reads both bias
 currents at DC without RF probing.
 
-Stage 1 has inductive emitter degeneration (Le) and a series L-C input match (Cin, Lg) for noise
-figure and S11. A cap_cmim series arm and shunt arm couple it to stage 2, whose output match (Co, Lo,
-Csh) sets S22. Stage 1's tank is Lc1 with a 0.27 pF capacitor, sized so that the amplifier stays
-stable below the band whatever the inductors' loss there. The five inductors are lumped models with a
-Q of 10 at 10 GHz and lie outside the drawn core, which they meet at labelled pins.
+Stage 1 has inductive emitter degeneration (Le) and a series input match (Cin, Lg). At rf_in the ESD
+pair, the pad and a 21 fF pin shunt (Cpin) form the shunt arm of an L-section with it, and a 40 fF
+base-emitter shunt (Cex) halves the spread of the input reactance over the corners, so S11 holds with
+the pins built. A cap_cmim series arm and shunt arm couple stage 1 to stage 2, whose output match (Co,
+Lo and a 6.7 um output shunt Csh at rf_out) sets S22. Stage 1's tank is Lc1 with a 0.27 pF capacitor
+(Ct), sized so that the amplifier stays stable below the band whatever the inductors' loss there.
+Cpin, Cex and Ct are drawn in lna_stage1 and Csh in lna_stage2. The five inductors are lumped models
+with a Q of 10 at 10 GHz and lie outside the drawn core, which they meet at labelled pins.
 
 Block diagram
 ^^^^^^^^^^^^^
 
 ::
 
-   rf_in - Cin - Lg - Rstop -+- stage 1 -+- Lc1 - sup1        sup2 - Lc2 -+- Co - Lo -+- rf_out
-                             |  20 units |                                |           Csh
-               bias1 - RB ---+  ballast strings || Ce, Lret1, Le to gnd    |
-                                         +- Cc -+- Rs - stage 2 ----------+
-                                                Ci     20 units, ballast strings || Ce, Lret2 to gnd
-                                           bias2 - RB --+
+   rf_in -+- Cin - Lg -+- Rstop -+- stage 1 -+- Lc1 - sup1        sup2 - Lc2 -+- Co - Lo -+- rf_out
+          |            |         |  20 units |                                |           |
+     ESD pair, Cpin    Cex to emit1          Ct to gnd                        |           Csh, ESD pair
+                bias1 - RB ------+  ballast strings || Ce, Lret1, Le to gnd   |
+                                             +- Cc -+- Rs - stage 2 ----------+
+                                                    Ci     20 units, ballast strings || Ce, Lret2 to gnd
+                                               bias2 - RB --+
 
    sup1, sup2     own 20 pF decoupling, fed from vcc through 5 ohm and 3.3 ohm
    bias (vbias)   PTAT core of 4 and 32 units with an rppd reference, hv nMOS cascodes, cascoded
@@ -219,7 +223,8 @@ Electrical characteristics
 --------------------------
 
 Figures are the lowest and highest over the five corners, and typical is tt. The source column names
-what was simulated and the run, and the runs are listed below the table.
+the view that was simulated and the run, and the runs and their records are listed below the table.
+The RF figures are at the default point of each corner (pad 1, lret 1, law 0, qs 1, test mux off).
 
 .. list-table::
    :header-rows: 1
@@ -232,72 +237,72 @@ what was simulated and the run, and the runs are listed below the table.
      - specification
      - source
    * - S21, lowest from 9.5 to 10.5 GHz
-     - 13.12 (ss_hot)
-     - 16.43
-     - 17.48 (ff_cold)
+     - 13.38 (ss_hot)
+     - 16.71
+     - 17.68 (ff_cold)
      - dB
      - at least 10
-     - extracted, rf sweep
+     - extracted, characteristics
    * - S21 at 10 GHz
-     - 14.13 (ss_hot)
-     - 17.21
-     - 18.00 (ff_hot)
+     - 14.39 (ss_hot)
+     - 17.34
+     - 18.21 (ff_hot)
      - dB
      -
-     - extracted, rf sweep
+     - extracted, characteristics
    * - S11, highest from 9.5 to 10.5 GHz
      -
-     - -13.83
+     - -13.94
      - -8.92 (ss_hot)
      - dB
      - at most -7
-     - extracted, rf sweep
+     - extracted, characteristics
    * - S22, highest from 9.5 to 10.5 GHz
      -
-     - -15.88
-     - -14.93 (ss_cold)
+     - -16.80
+     - -13.55 (ss_hot)
      - dB
      -
-     - extracted, rf sweep
+     - extracted, characteristics
    * - noise figure at 10 GHz, 50 ohm source
-     - 2.34 (ff_cold)
-     - 2.92
-     - 4.09 (ss_hot)
+     - 2.45 (ff_cold)
+     - 3.10
+     - 4.27 (ss_hot)
      - dB
      - at most 5.0 (3.5 at tt, stretch)
-     - extracted, rf sweep
+     - extracted, characteristics
    * - Rollett K, lowest from 0.1 to 40 GHz
-     - 4.10 (ff_hot)
-     - 5.46
+     - 5.19 (ff_hot)
+     - 7.19
      -
      -
      - above 1
-     - extracted, rf sweep
+     - extracted, characteristics
    * - \|delta\|, highest from 0.1 to 40 GHz
      -
-     - 0.991
-     - 0.992 (ff_cold)
+     - 0.990
+     - 0.991 (ff_cold)
      -
      - below 1
-     - extracted, rf sweep
+     - extracted, characteristics
    * - IIP3 at 10 GHz
-     - -21.5 (ff_cold)
-     - -18.7
-     - -13.6 (ss_hot)
+     - -20.7 (ff_cold)
+     - -17.1
+     -
      - dBm
      - at least -12 (stretch)
-     - model, model bench; -18.7 dBm from the two-tone transient at tt
+     - minimum: model, model sweep; typical: extracted, two-tone transient
    * - S21 change at 10 GHz with the test mux on
      -
-     - 0.002
-     - 0.002 (ff_cold)
+     - 0.0021
+     - 0.0026 (ff_cold)
      - dB
      - at most 0.2
      - extracted, characteristics
    * - stage 1 collector current
-     - 1.72 (ss_cold)
+     - 1.73 (ss_cold)
      - 2.45
-     - 3.60 (ff_hot)
+     - 3.61 (ff_hot)
      - mA
      -
      - extracted, r5
@@ -309,23 +314,23 @@ what was simulated and the run, and the runs are listed below the table.
      -
      - extracted, r5
    * - lowest stage VCE
-     - 0.285 (ff_hot)
-     - 0.380
+     - 0.287 (ff_hot)
+     - 0.381
      -
      - V
      -
      - extracted, r5
    * - total power, test mux off
-     - 1.86 (ss_cold)
+     - 1.85 (ss_cold)
      - 3.23
-     - 4.42 (ff_hot)
+     - 4.43 (ff_hot)
      - mW
      - at most 5 at tt
      - extracted, characteristics
    * - power on vcc
-     - 1.55 (ss_cold)
-     - 2.74
-     - 3.64 (ff_hot)
+     - 1.54 (ss_cold)
+     - 2.75
+     - 3.65 (ff_hot)
      - mW
      -
      - extracted, characteristics
@@ -349,24 +354,57 @@ what was simulated and the run, and the runs are listed below the table.
 
    * - run
      - command
-   * - rf sweep
-     - ``signoff sim signoff/snowlark.toml sp noise --corner tt,ff_hot,ff_cold,ss_hot,ss_cold --samples 0``
-       on the committed circuit, test mux off (K and \|delta\| with the mux off)
+     - record
    * - characteristics
-     - ``make characteristics`` on the committed circuit, ``signoff sim signoff/snowlark.toml sp noise power mux --corner C
-       --samples 0`` at each corner, recorded under Characteristics
+     - ``make characteristics``: ``signoff sim signoff/snowlark.toml sp noise power mux --corner C --samples 0``
+       at each corner
+     - doc/records/characteristics.rst
    * - r5
-     - ``make r5``: ``signoff sim signoff/snowlark.toml oppoint --corner C`` at each corner, recorded under Operating points
-   * - model bench
-     - ``signoff sim signoff/snowlark.toml model --corner C`` at each corner (design notes, Model)
+     - ``make r5``: ``signoff sim signoff/snowlark.toml oppoint --corner C`` at each corner
+     - doc/records/r5_operating_points.rst
+   * - model sweep
+     - ``make model-sweep``: ``signoff sim signoff/snowlark.toml model --corner C`` at each corner and
+       at tt over temperature and rail
+     - doc/records/model_sweep.rst
    * - two-tone transient
-     - ``make twotone``, recorded under Two-tone intercept
+     - ``make twotone``
+     - doc/records/twotone.rst
    * - r3
-     - ``make r3``: ``signoff sim signoff/snowlark.toml testpin --corner tt,ss_hot --samples 300``, recorded under Test-pin error over 300 samples
+     - ``make r3``: ``signoff sim signoff/snowlark.toml testpin --corner tt,ss_hot --samples 300``, made
+       on an earlier circuit (before the emitter returns and the RF pins) and not yet made again
+     - doc/records/r3_testpin.rst
 
-The stretch IIP3 of -12 dBm is not met at any corner, and the worst corner gives -21.5 dBm (design
-notes, Model). The extracted core holds capacitance only, so these figures leave out the resistance of
-the wiring.
+The pads and the drawn emitter return move the noise figure at 10 GHz as follows (characteristics,
+extracted). The S-parameters at these points are not in the record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pad 0 / 1 / 2 (dB)
+     - lret 0 / 1 / 2 (dB)
+   * - tt
+     - 2.95 / 3.10 / 3.27
+     - 2.93 / 3.10 / 3.30
+   * - ss_hot
+     - 4.16 / 4.27 / 4.42
+     - 4.13 / 4.27 / 4.44
+   * - ff_cold
+     - 2.30 / 2.45 / 2.62
+     - 2.28 / 2.45 / 2.67
+   * - ss_cold
+     - 2.81 / 2.91 / 3.04
+     - 2.76 / 2.91 / 3.10
+   * - ff_hot
+     - 3.36 / 3.53 / 3.73
+     - 3.36 / 3.53 / 3.74
+
+The stretch IIP3 of -12 dBm is not met at tt, where the two-tone transient of the whole circuit gives
+-17.1 dBm and the model -17.5 dBm (two-tone transient). Over the operating range the model's lowest
+IIP3 is -20.7 dBm, at the ff_cold corner's process (model sweep). The model sweep record holds the
+lowest figure of each process only, and the model bench's IIP3 at each corner's own point was not made
+again on the present circuit, so the table gives no maximum. The extracted core holds capacitance only,
+so these figures leave out the resistance of the wiring.
 
 Typical curves
 --------------
@@ -376,7 +414,9 @@ files of ``make touchstone``):
 
 .. image:: plots/sparameters.png
 
-Noise figure from 8 to 12 GHz at the five corners (extracted core, ``make nf-curve``):
+Noise figure from 8 to 12 GHz at the five corners (extracted core, ``make nf-curve``, recorded in
+doc/records/nf_curve.rst). Its highest figure from 9.5 to 10.5 GHz is 3.15 dB at tt and 4.44 dB at
+ss_hot.
 
 .. image:: plots/noise_figure.png
 
@@ -385,11 +425,12 @@ at each corner, with transistor points of the extracted core at tt (``make model
 
 .. image:: plots/model_sweep.png
 
-Over -40 to 125 C and a collector rail of 0.45 to 0.65 V the model gives S21 at 10 GHz from 15.95 dB
-(ss process) to 21.85 dB (ff process), a noise figure of at most 3.75 dB and an IIP3 of at least
--21.9 dBm (``make model-sweep``, model). Against the extracted transistors at tt the model's S21 is
-within 0.34 dB, except at -40 C and 0.65 V (+0.60 dB) and 125 C and 0.45 V (+1.16 dB), where it is
-optimistic.
+Over -40 to 125 C and a collector rail of 0.45 to 0.65 V the model gives S21 at 10 GHz from 14.56 dB
+(ss_hot process) to 20.34 dB (ff_hot process), a noise figure of at most 4.26 dB (ss_hot process) and
+an IIP3 of at least -20.7 dBm (ff_cold process) (``make model-sweep``, model). Against the whole
+extracted circuit at tt the model's S21 is 0.26 to 0.48 dB high, and 0.73 dB at -40 C and 0.65 V and
+1.22 dB at 125 C and 0.45 V, so it is optimistic at every point. At the same points its noise figure
+is within 0.11 dB and its IIP3 within 1.1 dB of a model fitted at the point itself.
 
 The Touchstone files of ``make touchstone`` (doc/touchstone) hold the S-parameters of the extracted core
 from 0.1 to 40 GHz at each corner, with the test mux off.
@@ -430,7 +471,9 @@ is the run without mismatch. The limits are typical plus and minus 10%. At every
 mismatch samples lie within -6.4% and +6.2% of typical, and the three-sigma band of the samples within
 -9.6% and +9.1%. The limits bound the stage current itself, of which the reading is 1/20. The reading's
 own error against its stage is at most 3.5% in those 150 samples, and at most 4.7% over 300 samples at
-tt and ss_hot (``make r3``, extracted core).
+tt and ss_hot (``make r3``, extracted core). The test-pin records behind this section (Test pin by
+select code, Test pin left open and Test-pin error over 300 samples) were made on an earlier circuit,
+before the emitter returns and the RF pins, and have not yet been made again.
 
 .. list-table::
    :header-rows: 1
@@ -502,8 +545,8 @@ Application
 ^^^^^^^^^^^
 
 In the application test_out is tied to vcc and test_sel is left open or tied to gnd, so the mux is off
-and the amplifier does not depend on vdig. With the mux on, S21 at 10 GHz moves by at most 0.002 dB
-(mux testbench, extracted core).
+and the amplifier does not depend on vdig. With the mux on, S21 at 10 GHz moves by at most 0.0026 dB
+(ff_cold, ``make characteristics``, extracted core).
 
 If a stage is selected while test_out is left open, the replica's collector falls to about 10 mV, so
 the replica saturates and carries 1.4 to 4.4 uA instead of its 86 to 224 uA. The stage itself does not
