@@ -35,7 +35,7 @@ an sg13_lv switch (see Replica and test pin).
 
 Unit currents are 120 uA in stage 1 and 150 uA in stage 2 at 27 C. At 80 and 100 uA (the first plan)
 fT at VCE 0.4 V is near 75 GHz and the gain at ss_hot fell to 8 dB, so the currents were raised. fT is
-then about 110 GHz and vcc carries 5.4 mA.
+then about 110 GHz. On the present circuit the stages draw 2.45 and 3.04 mA at tt (Operating points).
 
 Stage-current spread
 --------------------
@@ -89,21 +89,22 @@ none failed (``make r3``, extracted). The worst of 30 samples at each corner is 
 Model limits
 ------------
 
-The npn13G2 model is fitted for VCE from 0.4 to 2.0 V and VBE from 0.65 to 0.96 V. Every figure at
-vcc 0.45 V (ss_hot, ss_cold, ff_hot) uses the model below its fitted VCE, since the stages sit at 0.28
-to 0.36 V there, and so does tt, where they sit at 0.38 V. Only ff_cold (vcc 0.65 V) keeps the stages
-inside the fitted VCE range. A cold VBE above 0.96 V was expected, but at ss_cold (-40 C) the stage
-units sit at 0.86 V and the core units at 0.79 V (``signoff sim signoff/snowlark.toml oppoint --corner
-ss_cold``, schematic), inside the fitted range. The low-VCE figures are the model's extrapolation and
-must be confirmed by measurement, as the dissertation found for its own saturated LNA (section 4.4).
+The npn13G2 model is fitted for VCE from 0.4 to 2.0 V and VBE from 0.65 to 0.96 V. Every figure at vcc
+0.45 V (ss_hot, ss_cold, ff_hot) uses the model below its fitted VCE, since the stages sit at 0.29 to
+0.36 V there, and so does tt, where they sit at 0.38 V (Operating points). Only ff_cold (vcc 0.65 V)
+keeps the stages inside the fitted VCE range. A cold VBE above 0.96 V was expected, but at ss_cold
+(-40 C) the stage units sat at 0.86 V and the core units at 0.79 V on an earlier circuit, before the emitter
+returns and the RF pins (``signoff sim signoff/snowlark.toml oppoint --corner ss_cold``, schematic),
+inside the fitted range. The VBE figures were not made again on the present circuit. The low-VCE
+figures are the model's extrapolation and must be confirmed by measurement, as the dissertation found
+for its own saturated LNA (section 4.4).
 
 Operating points
 ----------------
 
-Made by ``make r5`` (``signoff sim signoff/snowlark.toml oppoint`` at each corner, extracted core, with
-stage 1's rebuilt tank). VBC
-is positive when the base-collector junction is forward. Replica figures are taken with that replica
-selected and test_out held at vcc.
+Made by ``make r5`` (``signoff sim signoff/snowlark.toml oppoint`` at each corner, extracted core,
+recorded in doc/records/r5_operating_points.rst). VBC is positive when the base-collector junction is
+forward. Replica figures are taken with that replica selected and test_out held at vcc.
 
 .. list-table::
    :header-rows: 1
@@ -116,34 +117,34 @@ selected and test_out held at vcc.
      - stage 1 / stage 2 current (mA)
    * - tt
      - 0.382 / 0.415
-     - 0.380 / 0.424
+     - 0.381 / 0.423
      - 0.381 / 0.396
      - 0.384 / 0.399
      - 2.45 / 3.04
    * - ss_hot
      - 0.297 / 0.420
-     - 0.295 / 0.431
+     - 0.297 / 0.429
      - 0.292 / 0.397
      - 0.297 / 0.400
-     - 2.91 / 3.60
+     - 2.92 / 3.60
    * - ff_cold
      - 0.556 / 0.294
-     - 0.553 / 0.302
+     - 0.554 / 0.301
      - 0.557 / 0.277
      - 0.559 / 0.280
-     - 2.12 / 2.65
+     - 2.13 / 2.65
    * - ss_cold
      - 0.360 / 0.497
-     - 0.359 / 0.504
+     - 0.360 / 0.502
      - 0.359 / 0.483
      - 0.361 / 0.485
-     - 1.72 / 2.13
+     - 1.73 / 2.13
    * - ff_hot
      - 0.289 / 0.415
-     - 0.285 / 0.429
+     - 0.287 / 0.426
      - 0.288 / 0.388
      - 0.293 / 0.393
-     - 3.60 / 4.49
+     - 3.61 / 4.49
 
 Design failures
 ---------------
@@ -162,7 +163,9 @@ Miller feedback with an inductive load
 
 Base-emitter capacitor for a broad match
    A cap_cmim from base to emitter (0.2 to 0.6 pF) was tried to lower the input q and hold S11 over the
-   corners. It made K negative and the noise figure 5 dB at tt, and it was dropped.
+   corners. It made K negative and the noise figure 5 dB at tt, and it was dropped. A 40 fF
+   base-emitter shunt (xcex) is now part of the input match, with stage 1's tank designed for
+   stability (RF pins).
 
 Stage current read in the wrong branch
    The test-pin error at tt read 3.8% for stage 1 with no mismatch, because the damping resistor from
@@ -398,8 +401,8 @@ and are not a sign-off figure.
 Power
 -----
 
-Power with the test mux off is 3.22 mW at tt (``signoff sim signoff/snowlark.toml power --corner tt``,
-schematic).
+Power with the test mux off is 3.23 mW at tt (``make characteristics``, recorded in
+doc/records/characteristics.rst, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -408,24 +411,25 @@ schematic).
      - power (mW)
      - use
    * - vcc
-     - 2.736
-     - both stages, 2.44 and 3.04 mA
+     - 2.746
+     - both stages, 2.45 and 3.04 mA (Operating points)
    * - vbias
      - 0.484
      - PTAT core, cascode bias, two 30 uA reference units, followers and their 15 uA loads
    * - vdig
-     - 0.000007
+     - 0.0000075
      - select leakage
    * - total
-     - 3.220
+     - 3.230
      -
 
-The 120 and 150 uA reference units of the earlier block took 1.08 mW from vbias. Scaling them to
-30 uA moved the stage currents by less than 1.4% at tt, ss_cold, ff_cold and ff_hot. At ss_hot they rose
-by 5.4% (stage 1) and 5.0% (stage 2), because the follower removed the base-current loss that the
-earlier units had there (``signoff sim signoff/snowlark.toml oppoint --corner C``, schematic). At
-ss_hot S21 rose from 11.62 to 11.87 dB, S11 moved from -5.88 to -5.79 dB and the noise figure from 4.06
-to 4.04 dB. The lowest VCE is 0.281 V at ff_hot against the 0.28 V headroom row.
+The bias block first had 120 and 150 uA reference units, which took 1.08 mW from vbias. On that
+circuit, before the emitter returns and the RF pins, scaling them to 30 uA moved the stage currents by
+less than 1.4% at tt, ss_cold, ff_cold and ff_hot. At ss_hot they rose by 5.4% (stage 1) and 5.0%
+(stage 2), because the follower removed the base-current loss that the earlier units had there
+(``signoff sim signoff/snowlark.toml oppoint --corner C``, schematic). At ss_hot S21 rose from 11.62 to
+11.87 dB, S11 moved from -5.88 to -5.79 dB and the noise figure from 4.06 to 4.04 dB. On the present
+circuit the lowest VCE is 0.287 V at ff_hot (Operating points) against the 0.28 V headroom row.
 
 Function testbench over its point budget
    With 2.5 ps points in its PWL bursts the function testbench took 24,811 time points, because ngspice
@@ -439,19 +443,20 @@ Stage 1 is matched by a series resonance of Cin, Lg, the base stopper and the de
 setting the real part. The first circuit returned each unit's ballast string to gnd and took Le into
 the bypass branch only, so at 10 GHz the 20 strings (39 ohm in parallel) stood across Le. The emitter
 then showed 4.7 + j12.7 ohm instead of j15 ohm, the input's real part was 24 to 33 ohm over the band
-and the corners, and its Q near 5.6, so the narrow dip moved out of the band at ff_cold and ss_hot.
-The strings now run from the emitters to the emit pin, bypassed there by 20 pF, and Le carries the
-stage's DC current to gnd, as the plan's block diagram shows. With the first cut's match the real
-part rose to 33 to 51 ohm and S11 at tt from -8.9 to -13.8 dB, and after retuning the match stays
-below -10 dB at every corner. The 20 pF keeps the strings' corner near 0.2 GHz, so Le alone
-degenerates the stage in the band. Replica 1 carries 20 times Le's DC resistance in its emitter, because
-Le now carries the stage's current (see Replica and test pin). Le's 0.187 nH is the whole inductance of
-stage 1's emitter return to gnd. 27.3 pH of it is the drawn return (lret1, see Return inductance under
-Layout), so the lumped inductor is 0.160 nH.
+and the corners, and its Q near 5.6, so the narrow dip moved out of the band at ff_cold and ss_hot. The
+strings now run from the emitters to the emit pin, bypassed there by 20 pF, and Le carries the stage's
+DC current to gnd, as the plan's block diagram shows. With the first cut's match the real part rose to
+33 to 51 ohm and S11 at tt from -8.9 to -13.8 dB, and after retuning the match stayed below -10 dB at
+every corner until the RF pins were built (see RF pins for the present match). The 20 pF keeps the
+strings' corner near 0.2 GHz, so Le alone degenerates the stage in the band. Replica 1 carries 20 times
+Le's DC resistance in its emitter, because Le now carries the stage's current (see Replica and test
+pin). Le's 0.15 nH (0.187 nH before the RF pins) is the whole inductance of stage 1's emitter return to
+gnd. 27.3 pH of it is the drawn return (lret1, see Return inductance under Layout), so the lumped
+inductor is 0.15 nH less 27.3 pH, 0.123 nH (cells/snowlark.sp).
 
 S11 was the row left open by the first circuit. Its three recorded attempts are: Lg and Le re-tuned
 (first circuit, failed at ff_cold and ss_hot), a base-emitter capacitor (made K negative), and the
-strings returned through Le (met).
+strings returned through Le (met on that circuit).
 
 RF pins
 -------
@@ -690,8 +695,9 @@ Stability by design
    the landed circuit gave K of -0.80 on the extracted core and -1.79 on the schematic at ff_hot, and
    at lret = 0 the schematic reached -0.32 even with the fixed series loss.
 
-   Stage 1's tank is now Lc1 of 0.3 nH instead of 0.5 nH, with a 0.34 pF cap_cmim (xct, 15 um square)
-   from its collector to gnd that holds the interstage resonance. Below the band the inductive load, and
+   Stage 1's tank became Lc1 of 0.3 nH instead of 0.5 nH, with a 0.34 pF cap_cmim (xct, 15 um square)
+   from its collector to gnd that holds the interstage resonance. With the RF pins the tank capacitor
+   went to 13.4 um (0.27 pF) and Lg to 1.52 nH (RF pins). Below the band the inductive load, and
    with it the negative resistance that the Miller capacitance reflects to the base, falls by the ratio
    of the inductances. Lg went from 1.42 to 1.62 nH to centre the input match between the schematic and
    the extracted core, since the smaller Lc1 makes the input more capacitive at ff_cold. The damping is
@@ -728,9 +734,11 @@ Stability by design
 
    K with each law and return scale is held by the rows k_law_return, delta_law_return and
    loop_law_return in both configurations, at tt, ff_hot and ff_cold with the test mux off, and by the
-   locked stability rows with the mux on at the default law. The lowest K over the five corners, from
-   ``signoff sim signoff/snowlark.toml sp noise --corner tt,ff_hot,ff_cold,ss_hot,ss_cold --samples 0``
-   with and without --schematic, is:
+   locked stability rows with the mux on at the default law. On the circuit of the tank change, before
+   the RF pins, the lowest K over the five corners, from ``signoff sim signoff/snowlark.toml sp noise
+   --corner tt,ff_hot,ff_cold,ss_hot,ss_cold --samples 0`` with and without --schematic, was as below.
+   This table was not made again on the present circuit, whose lowest K at the default law is 5.19
+   (ff_hot, extracted, doc/records/characteristics.rst).
 
    .. list-table::
       :header-rows: 1
@@ -748,7 +756,7 @@ Stability by design
         - 2.75 / 3.51 / 4.30 (ff_cold, 1.5 GHz)
         - 1.42 / 2.54 (ff_hot) / 3.34 (ss_hot), 7.2 to 8.7 GHz
 
-   The 4 GHz mode is gone in both views. The lowest K now lies near the band, where the reverse
+   The 4 GHz mode was gone in both views. The lowest K lay near the band, where the reverse
    isolation of the two stages sets it, or at 1.5 GHz on the extracted core with law 2.
 
    Range crossings. ``make crossings`` on the circuit with the RF pins built (main after the shunt
@@ -787,8 +795,9 @@ Stability by design
    schematic's record failed their operating point (oppoint at the hot wcs crossing, testpin at the hot
    bcs crossing) and stand in the record as failed.
 
-   The cost, from the same runs (law 0, lret = 1), against the circuit before the change with its
-   return elements (extracted at tt only, from ``signoff sim ... sp noise --corner tt --at lret=0,1,2``):
+   The cost of the tank change, from the runs of the law table above (law 0, lret = 1, before the RF
+   pins), against the circuit before the change with its return elements (extracted at tt only, from
+   ``signoff sim ... sp noise --corner tt --at lret=0,1,2``):
 
    .. list-table::
       :header-rows: 1
@@ -810,9 +819,13 @@ Stability by design
         - 4.09 dB (ss_hot)
         - 3.56 dB (ss_hot)
 
-   Against the plan's targets S11 misses -9 dB at ss_hot on the extracted core by 0.08 dB, and S21 at
-   ss_hot keeps 0.12 dB over 13 dB before mismatch. The noise figure meets 3.0 dB at tt and 4.2 dB at
-   the worst corner.
+   On that circuit S11 missed the plan's -9 dB at ss_hot on the extracted core by 0.08 dB, S21 at
+   ss_hot kept 0.12 dB over 13 dB before mismatch, and the noise figure met 3.0 dB at tt and 4.2 dB at
+   the worst corner. On the present circuit (``make characteristics``, extracted) the band minimum of
+   S21 is 16.71 dB at tt and 13.38 dB at ss_hot, the band maximum of S11 -13.94 dB at tt and -8.92 dB
+   at ss_hot, and the noise figure 3.10 dB at tt and 4.27 dB at ss_hot. S11 still misses -9 dB at
+   ss_hot by 0.08 dB, S21 keeps 0.38 dB over 13 dB there before mismatch, and the noise figure now
+   misses 3.0 dB at tt and 4.2 dB at ss_hot (RF pins).
 
 Operating point
    Cause. An npn13G2 with the kit's self-heating can return nan to ngspice's temperature limiting
@@ -957,18 +970,22 @@ over the PTAT resistor times a mirror ratio, so rx is a fixed multiple of an rpp
 ballast over process and temperature. rx's length was set by simulation to null the error at tt
 (l = 4.8 um and 3.86 um). The two bases join and are fed through 20 base-feed segments, which carry the
 base current of one whole unit, as the stage's base feed carries 20. Replica 1 adds an rppd of 20 times
-Le's DC resistance (23.5 ohm at 0.187 nH) after its two emitters join. The collectors go straight to
+Le's DC resistance after its two emitters join. It is 23.5 ohm, sized for 1.17 ohm at 0.187 nH, and
+was not resized for the present Le (see Return inductance). The collectors go straight to
 test_out, whose forced vcc sits 15 to 20 mV above the stage's collector, while the replica's emitter
 sits VT ln 2 higher, so the replica's VCE is within 5 mV of its stage's.
 
 The readings for the datasheet are in the records Test pin by select code and Test pin left open, both
-on the extracted core. With test_out forced to vcc, test_out carries 121.6 uA for code 01 and 151.6 uA
-for code 10 at tt. Over the five corners the readings run from 85.6 uA (ss_cold, code 01) to 223.7 uA
-(ff_hot, code 10), within 0.8% of 1/20 of the selected stage's current. Over 30 mismatch samples at tt
-they span 114.1 to 128.3 uA and 142.1 to 160.9 uA, and over 30 samples at each of the five corners
-80.4 to 189.2 uA (code 01) and 99.8 to 237.6 uA (code 10). Most of that spread is the stage current's
-own, which the reading follows, and the error against 1/20 of the stage current stays within 3.5% in
-all 150 samples. Codes 00 and 11 leave only leakage on test_out, 6 nA at tt and 1.22 uA at ff_hot.
+on the extracted core. They and the other test-pin records (Test-pin error over 300 samples, Test-pin
+error by source at tt) were made on an earlier circuit, before the emitter returns and the RF pins, and
+have not yet been made again. With test_out forced to vcc, test_out carries 121.6 uA for code 01 and
+151.6 uA for code 10 at tt. Over the five corners the readings run from 85.6 uA (ss_cold, code 01) to
+223.7 uA (ff_hot, code 10), within 0.8% of 1/20 of the selected stage's current. Over 30 mismatch
+samples at tt they span 114.1 to 128.3 uA and 142.1 to 160.9 uA, and over 30 samples at each of the
+five corners 80.4 to 189.2 uA (code 01) and 99.8 to 237.6 uA (code 10). Most of that spread is the
+stage current's own, which the reading follows, and the error against 1/20 of the stage current stays
+within 3.5% in all 150 samples. Codes 00 and 11 leave only leakage on test_out, 6 nA at tt and 1.22 uA
+at ff_hot.
 
 After a change of test_sel the reading is within 1% of its final value after 62 ns and within 0.1%
 after 325 ns at the slowest corner (ss_hot, the change from 01 to 10). The slowest of the 150 mismatch
@@ -1083,112 +1100,158 @@ the nonlinear capacitances are left out.
 Results
 ^^^^^^^
 
-From ``signoff sim -j 2 signoff/snowlark.toml model --corner C`` at each corner (extracted stages and
-bias block, model):
+``make model-sweep`` runs ``signoff sim signoff/snowlark.toml model --corner C`` at each corner and
+evaluates the model fitted there over -40 to 125 C and a collector rail of 0.45 to 0.65 V at that
+corner's process (doc/records/model_sweep.rst and doc/plots/model_sweep.png, extracted stages and bias
+block, model):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - S21 model / whole circuit (dB)
-     - error (dB)
-     - noise figure (dB)
-     - IIP3 (dBm)
-     - lowest S21 over the range (dB)
-     - CPU (s)
+     - S21 at 10 GHz, lowest / highest (dB)
+     - noise figure, highest (dB)
+     - IIP3, lowest (dBm)
    * - tt
-     - 18.96 / 18.88
-     - 0.09
-     - 2.74
-     - -18.7
-     - 18.06
-     - 16
+     - 16.81 / 18.45
+     - 3.72
+     - -19.9
    * - ss_hot
-     - 15.95 / 15.87
-     - 0.08
-     - 3.75
-     - -13.6
-     - 15.95
-     - 27
+     - 14.56 / 17.14
+     - 4.26
+     - -19.1
    * - ff_cold
-     - 19.50 / 19.41
-     - 0.09
-     - 2.23
-     - -21.5
-     - 19.25
-     - 14
+     - 18.04 / 20.06
+     - 3.46
+     - -20.7
    * - ss_cold
-     - 16.65 / 16.60
-     - 0.06
-     - 2.57
-     - -19.8
-     - 16.65
-     - 11
+     - 15.30 / 16.52
+     - 4.06
+     - -19.1
    * - ff_hot
-     - 19.87 / 19.73
-     - 0.14
-     - 3.13
-     - -16.3
-     - 19.35
-     - 20
+     - 18.18 / 20.34
+     - 3.52
+     - -20.6
 
-The noise figure agrees with the noise testbench (2.76 dB at tt and 3.76 dB at ss_hot, extracted). The
-specification's stretch IIP3 of -12 dBm is not met at any corner. Stage 1 alone reaches -8.7 dBm at tt,
-and stage 2, driven through 7.0 dB of stage 1 available gain, sets the cascade.
+The record keeps the extremes over the range only. The model bench's figures at each corner's own
+point (the model's S21 against the whole circuit, the noise figure, IIP3 and the CPU time) were not
+made again on the present circuit, apart from the IIP3 at tt in the two-tone record below. The specification's stretch IIP3 of -12 dBm is not met at tt, and
+the lowest IIP3 over the range is -20.7 dBm at the ff_cold process. The stretch row stays open in
+signoff/pending.
 
-The worst corner is ff_cold, where the model gives -21.5 dBm at 19.4 dB of gain, and stage 1 alone
-reaches -11.2 dBm there (``signoff sim signoff/snowlark.toml model --corner ff_cold``, extracted). With
-1 / IIP3 = 1 / IIP3_1 + G1 / IIP3_2 and stage 1's available gain of about 7 dB, -12 dBm would need
-stage 2 to reach +2.7 dBm at its input, 16.7 dB above its -14.0 dBm. Three changes were simulated on
-the schematic at ff_cold (worst IIP3) and ss_hot (least gain), in copies of the project with the model
-testbench (``signoff sim signoff/snowlark.toml model --corner ff_cold,ss_hot --schematic``, model
-fitted to the schematic stages):
+The model fitted at tt is compared with the whole extracted circuit at tt at -40, 27 and 125 C and
+rails of 0.45 and 0.65 V (``signoff sim signoff/snowlark.toml model --corner tt --at temp=-40,27,125
+--at vdd=0.45,0.65``, in the same record). The model's S21 is 0.26 to 0.48 dB high, and 0.73 dB at
+-40 C and 0.65 V and 1.22 dB at 125 C and 0.45 V, so it is optimistic at every point. Its noise
+figure is within 0.11 dB and its IIP3 within 1.1 dB of the model fitted at each point itself. The
+gain_range row holds the lowest model S21 over the range at the corner's process to at least 10 dB.
+The sweep's lowest, 14.56 dB at the ss_hot process, lies 4.56 dB above it, which covers this error.
 
-.. list-table::
-   :header-rows: 1
+A two-tone transient of the whole circuit at tt (10.0 and 10.1 GHz, -40, -35 and -30 dBm a tone,
+``make twotone``, doc/records/twotone.rst, extracted stages and bias block) gives -17.1 dBm from lines
+of slope 1 and 3 through the points, against -17.5 dBm from the model. The fitted slopes are 0.90 and
+2.69, so the -30 dBm point already compresses, and the -40 dBm point alone gives -17.58 dBm.
 
-   * - change
-     - IIP3 at ff_cold (dBm)
-     - S21 at 10 GHz, ff_cold / ss_hot (dB)
-   * - none (schematic)
-     - -24.5
-     - 22.0 / 18.2
-   * - stage 2 emitter bypass returned through 3.3 ohm of rppd
-     - -21.0
-     - 19.0 / 16.3
-   * - stage 1 tank damping rsil of l = 8 um
-     - -22.7
-     - 20.0 / 17.3
-   * - stage 2 reference from four mirror units instead of three
-     - -24.1
-     - 24.4 / 19.3
+The planted fault tests/faults/lc1_value.patch enters Lc1 as 0.03 nH, a tenth of its value, which
+moves the interstage tank far above the band. Its figures on the present circuit are not recorded.
 
-Degenerating stage 2 bought 3.5 dB for 3 dB of gain, and a stronger stage 2 current raised the gain as
-much as the intercept. On the schematic stage 1 alone gives -13.9 dBm at ff_cold, below the row, so no
-change of stage 2 can meet it there. Stage 1's intercept is set by Le, which also sets the input match
-and the noise figure. The stretch row stays open in signoff/pending with the model's figure.
+History of the model figures
+   On an earlier circuit, before the emitter returns, the rebuilt stage 1 tank and the RF pins, the
+   model bench at each corner's own point gave the figures below (``signoff sim -j 2
+   signoff/snowlark.toml model --corner C``, extracted stages and bias block, model).
 
-The model fitted at tt was compared with the whole circuit at tt at -40, 27 and 125 C and rails of 0.45
-and 0.65 V (``signoff sim -j 2 signoff/snowlark.toml model --corner tt --at temp=-40,27,125 --at
-vdd=0.45,0.65``). The S21 error is within 0.33 dB except at -40 C and 0.65 V (+0.60 dB) and at 125 C and
-0.45 V (+1.16 dB), where the model is optimistic. Put the true unit cmu in the model at 125 C and 0.45 V
-and the error falls to 0.3 dB, so the base-collector capacitance law is the weak part. Linear slopes in
-VCE / VT first gave +2.10 dB there, and with the built-in potential's temperature law for cmu +1.16 dB.
-The gain_range row (lowest model S21 over the range at the corner's process, at least 10 dB) keeps more
-than 5 dB of margin at every corner, which covers this error.
+   .. list-table::
+      :header-rows: 1
 
-A two-tone transient of the whole circuit at tt (10.0 and 10.1 GHz, -40, -35 and -30 dBm a tone, ``make
-twotone``) gives -18.7 dBm from lines of slope 1 and 3 through the points, the same as the model. The
-fitted slopes are 0.86 and 2.55, so the -30 dBm point already compresses, and the -40 dBm point alone
-gives -19.3 dBm. The model's curves over temperature and rail at every corner are in the record of
-``make model-sweep`` and in doc/plots/model_sweep.png.
+      * - corner
+        - S21 model / whole circuit (dB)
+        - error (dB)
+        - noise figure (dB)
+        - IIP3 (dBm)
+        - lowest S21 over the range (dB)
+        - CPU (s)
+      * - tt
+        - 18.96 / 18.88
+        - 0.09
+        - 2.74
+        - -18.7
+        - 18.06
+        - 16
+      * - ss_hot
+        - 15.95 / 15.87
+        - 0.08
+        - 3.75
+        - -13.6
+        - 15.95
+        - 27
+      * - ff_cold
+        - 19.50 / 19.41
+        - 0.09
+        - 2.23
+        - -21.5
+        - 19.25
+        - 14
+      * - ss_cold
+        - 16.65 / 16.60
+        - 0.06
+        - 2.57
+        - -19.8
+        - 16.65
+        - 11
+      * - ff_hot
+        - 19.87 / 19.73
+        - 0.14
+        - 3.13
+        - -16.3
+        - 19.35
+        - 20
 
-The planted fault tests/faults/lc1_value.patch enters Lc1 as 0.05 nH, and the model's S21 at ss_hot
-falls to -6.6 dB (whole circuit -6.5 dB), which fails gain_range. In the patched copy of ``signoff run
-signoff/snowlark.toml --only faults`` the row read -5.1 (tt), -6.6 (ss_hot), -4.2 (ff_cold), -6.3
-(ss_cold) and -4.1 dB (ff_hot). That run was stopped during its clean pass of the whole specification,
-so its verdict was not reached. A tenfold Le was tried first, but it
-raised S21 at 10 GHz at tt and ss_hot and was not caught.
+   The noise figure agreed with the noise testbench (2.76 dB at tt and 3.76 dB at ss_hot, extracted).
+   Stage 1 alone reached -8.7 dBm at tt, and stage 2, driven through 7.0 dB of stage 1 available gain,
+   set the cascade. The worst corner was ff_cold, where the model gave -21.5 dBm at 19.4 dB of gain,
+   and stage 1 alone reached -11.2 dBm there. With 1 / IIP3 = 1 / IIP3_1 + G1 / IIP3_2 and stage 1's
+   available gain of about 7 dB, -12 dBm would have needed stage 2 to reach +2.7 dBm at its input,
+   16.7 dB above its -14.0 dBm. Three changes were simulated on the schematic at ff_cold (worst
+   IIP3) and ss_hot (least gain), in copies of the project with the model testbench (``signoff sim
+   signoff/snowlark.toml model --corner ff_cold,ss_hot --schematic``, model fitted to the schematic
+   stages):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - IIP3 at ff_cold (dBm)
+        - S21 at 10 GHz, ff_cold / ss_hot (dB)
+      * - none (schematic)
+        - -24.5
+        - 22.0 / 18.2
+      * - stage 2 emitter bypass returned through 3.3 ohm of rppd
+        - -21.0
+        - 19.0 / 16.3
+      * - stage 1 tank damping rsil of l = 8 um
+        - -22.7
+        - 20.0 / 17.3
+      * - stage 2 reference from four mirror units instead of three
+        - -24.1
+        - 24.4 / 19.3
+
+   Degenerating stage 2 bought 3.5 dB for 3 dB of gain, and a stronger stage 2 current raised the
+   gain as much as the intercept. On the schematic stage 1 alone gave -13.9 dBm at ff_cold, below the
+   row, so no change of stage 2 could meet it there. Stage 1's intercept is set by Le, which also sets
+   the input match and the noise figure.
+
+   On that circuit the S21 error of the model fitted at tt was within 0.33 dB except at -40 C and
+   0.65 V (+0.60 dB) and at 125 C and 0.45 V (+1.16 dB). With the true unit cmu in the model at 125 C
+   and 0.45 V the error fell to 0.3 dB, so the base-collector capacitance law is the weak part. Linear
+   slopes in VCE / VT first gave +2.10 dB there, and the built-in potential's temperature law for cmu
+   +1.16 dB. The two-tone transient at tt gave -18.7 dBm, the same as the model.
+
+   The lc1_value fault then entered Lc1 as 0.05 nH, a tenth of the 0.5 nH of that time, and the
+   model's S21 at ss_hot fell to -6.6 dB (whole circuit -6.5 dB), which fails gain_range. In the
+   patched copy of ``signoff run signoff/snowlark.toml --only faults`` the row read -5.1 (tt), -6.6
+   (ss_hot), -4.2 (ff_cold), -6.3 (ss_cold) and -4.1 dB (ff_hot). That run was stopped during its
+   clean pass of the whole specification, so its verdict was not reached. A tenfold Le was tried
+   first, but it raised S21 at 10 GHz at tt and ss_hot and was not caught.
 
 Layout
 ------
@@ -1530,15 +1593,21 @@ current along the row. The via stacks are left out, and so are the ballast strin
 In cells/snowlark.sp the estimates are lret1, in series between emit1 and Le, and lret2, from emit2 to
 gnd. Each is the global parameter lret times its estimate, and lret is 1 in benches/dut.inc and
 benches/stages.inc, so a testbench can scale both returns or remove them. Le's lumped value is its
-total of 0.187 nH less lret1, so lret = 1 keeps stage 1's emitter inductance and adds stage 2's
-return. The benches copy the elements where they build the circuit from the stages (the interstage cut
-of benches/sp.sp, benches/stages.inc and the model testbench). ngspice takes lret = 0 as a short.
+total of 0.15 nH (0.187 nH when the returns were added) less lret1, so lret = 1 keeps stage 1's emitter
+inductance and adds stage 2's return. The benches copy the elements where they build the circuit from
+the stages (the interstage cut of benches/sp.sp, benches/stages.inc and the model testbench). ngspice
+takes lret = 0 as a short.
 
-The table gives the whole circuit at tt with the test mux off, from ``signoff sim signoff/snowlark.toml
-sp noise --corner tt --samples 0 --at mux=0 --at lret=0,1,2``, on the extracted core and with
---schematic. The column without returns is the netlist before lret1 and lret2 were added, run by the
-same command. The whole-circuit noise testbench does not reach an operating point on the schematic at
-tt, with or without the returns, so the schematic has no noise figure.
+On the present circuit the noise figure at 10 GHz at tt is 2.93, 3.10 and 3.30 dB at lret 0, 1 and 2
+(``make characteristics``, doc/records/characteristics.rst, extracted core, which gives the same rows at
+every corner). The S-parameters against lret were not made again on the present circuit.
+
+The table below is the circuit of the change, before the rebuilt stage 1 tank and the RF pins. It
+gives the whole circuit at tt with the test mux off, from ``signoff sim signoff/snowlark.toml sp noise
+--corner tt --samples 0 --at mux=0 --at lret=0,1,2``, on the extracted core and with --schematic. The
+column without returns is the netlist before lret1 and lret2 were added, run by the
+same command. The whole-circuit noise testbench did not reach an operating point on the schematic at
+tt then, with or without the returns, so the schematic has no noise figure.
 
 .. list-table:: Whole circuit at tt against lret
    :header-rows: 1
@@ -1579,17 +1648,19 @@ tt, with or without the returns, so the schematic has no noise figure.
      -
      -
 
-At lret = 1 stage 1's emitter inductance is as before and stage 2 gains 27 pH in its emitter, and the
-band's lowest S21 is 0.6 dB below the netlist without returns. Each step of lret costs 1.3 to 1.5 dB of
-S21 and 0.15 to 0.19 dB of noise figure. On the extracted core K stays above 2.3 up to lret = 2. On
-the bare schematic K falls to 0.66 at lret = 0, where the stages have no return inductance and stage 1
-has only the lumped 0.160 nH of Le.
+At lret = 1 stage 1's emitter inductance was as before and stage 2 gained 27 pH in its emitter, and
+the band's lowest S21 was 0.6 dB below the netlist without returns. Each step of lret cost 1.3 to
+1.5 dB of S21 and 0.15 to 0.19 dB of noise figure. On the extracted core K stayed above 2.3 up to
+lret = 2. On the bare schematic K fell to 0.66 at lret = 0, where the stages have no return inductance
+and stage 1 had only the lumped 0.160 nH of Le.
 
-Le's model resistance follows its inductance, so the lumped Le has 1.00 ohm at DC instead of 1.17 ohm,
-while replica 1 still copies the 1.17 ohm (23.5 ohm). Stage 1 then runs 2.445 mA instead of 2.438 mA
-at tt, and the test-pin error of code 01 moves from -0.25% to -0.54% (``signoff sim
-signoff/snowlark.toml testpin --corner tt --samples 0``, extracted core, against the netlist without
-returns).
+Le's model resistance follows its inductance. With the returns added the lumped Le had 1.00 ohm at DC
+instead of 1.17 ohm, while replica 1 still copied the 1.17 ohm (23.5 ohm). Stage 1 then ran 2.445 mA
+instead of 2.438 mA at tt, and the test-pin error of code 01 moved from -0.25% to -0.54% (``signoff
+sim signoff/snowlark.toml testpin --corner tt --samples 0``, extracted core, against the netlist
+without returns). The present lumped Le of 0.123 nH has 0.77 ohm at DC with law 0, from the series
+resistor of 6.2832e9 ohm per henry in cells/ind_q10.sp, and replica 1 still copies 1.17 ohm. The
+test-pin error with this Le was not made again on the present circuit.
 
 Block rows
 ^^^^^^^^^^
@@ -1603,7 +1674,9 @@ for the base feed, the ballast and stage 2, so stage 1 with its input network ha
 planned 3 dB above the specification's 10 dB at the worst corner, and 1 dB of that is allotted to each
 stage's layout, so stage 2 must keep its lowest schematic corner (6.02 dB at ss_hot when the limit was
 set) less 1 dB. The bias row holds the spread of either stage current over vbias 3.0 to 3.6 V to 2%,
-with both stages as the load and their collectors held where they sit at tt.
+with both stages as the load and their collectors held where they sit at tt. The figures below were
+made on the circuit with the emitter returns, before the rebuilt stage 1 tank and the RF pins, and the
+block rows have not been run again on the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -1635,8 +1708,8 @@ ones come from the same command without --schematic for the stage rows and from 
 signoff/snowlark_core.toml`` for the bias row, and in both all three blocks are extracted. The stage
 testbenches hold the return inductances at lret = 1 (see Return inductance). The extraction holds
 capacitance only, so these figures leave out the wire resistance, and the bias row,
-a dc one, gives the same figures on both. At vbias 3.3 V the stage currents are 2.48 and 3.03 mA at tt,
-2.95 and 3.60 mA at ss_hot and 2.15 and 2.63 mA at ff_cold.
+a dc one, gives the same figures on both. At vbias 3.3 V the stage currents were 2.48 and 3.03 mA at
+tt, 2.95 and 3.60 mA at ss_hot and 2.15 and 2.63 mA at ff_cold.
 
 Layout failures
 ^^^^^^^^^^^^^^^
