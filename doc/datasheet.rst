@@ -12,10 +12,10 @@ sets both stage currents, so gm, and with it the gain, stays flat over temperatu
 1:20 replica of either stage's collector current on the test_out pin, so a tester reads both bias
 currents at DC without RF probing.
 
-Stage 1 has inductive emitter degeneration (Le) and a series input match (Cin, Lg). At rf_in the ESD
-pair, the pad and a 21 fF pin shunt (Cpin) form the shunt arm of an L-section with it, and a 40 fF
+Stage 1 has inductive emitter degeneration (Le) and an L-section input match. Its series arm is Cin
+and Lg, and its shunt arm at rf_in is the ESD pair, the pad and a 21 fF pin shunt (Cpin). A 40 fF
 base-emitter shunt (Cex) halves the spread of the input reactance over the corners, so S11 holds with
-the pins built. A cap_cmim series arm and shunt arm couple stage 1 to stage 2, whose output match (Co,
+the ESD pair and the pad in place. A cap_cmim series arm and shunt arm couple stage 1 to stage 2, whose output match (Co,
 Lo and a 6.7 um output shunt Csh at rf_out) sets S22. Stage 1's tank is Lc1 with a 0.27 pF capacitor
 (Ct), sized so that the amplifier stays stable below the band whatever the inductors' loss there.
 Cpin, Cex and Ct are drawn in lna_stage1 and Csh in lna_stage2. The five inductors are lumped models
