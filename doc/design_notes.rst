@@ -1661,7 +1661,7 @@ sim signoff/snowlark.toml testpin --corner tt --samples 0``, extracted core, aga
 without returns). The present lumped Le of 0.123 nH has 0.77 ohm at DC with law 0, from the series
 resistor of 6.2832e9 ohm per henry in cells/ind_q10.sp, and replica 1 still copies 1.17 ohm. The
 test-pin error of code 01 at tt is -0.94% on the present circuit (record Test pin by select code), so
-replica 1's copy resistor should be resized to 20 times 0.77 ohm.
+replica 1's copy resistor, still 20 times 1.17 ohm, was not resized.
 
 Block rows
 ^^^^^^^^^^
