@@ -42,6 +42,9 @@ vport3 cut_port3 0 dc 0 ac 1 portnum 3 z0 50
 vport4 cut_col2_in 0 dc 0 ac 1 portnum 4 z0 50
 
 .control
+* newton's step first, with gmin and source stepping and the transient behind it, because gmin stepping
+* first met the self-heating nan twice with the flat-q law at twice its q (design notes, Operating point)
+optran 1 1 1 100n 10u 0
 sp lin 400 0.1e9 40e9
 let Rbase = 50
 wrs2p sp.s2p

@@ -22,25 +22,28 @@ set wr_vecnames
 optran 0 1 1 0 1u 0
 
 * intended currents, from the conducting operating point at the final rails
+* newton's step first, after the reset that restores noopiter, because gmin stepping met the
+* self-heating nan twice at ss_hot, -40 C (design notes, Operating point)
 alterparam ramped=0
 reset
+optran 1 1 1 0 1u 0
 destroy all
 op
 let done = 0
 let done = length(l.xdut.xrf.xlc1.l1#branch)
 
-* gmin and source stepping failed, so newton's step goes first
+* newton's step failed, so gmin stepping goes first
 if done eq 0
-  echo "startup, intended currents at the final rails, select 00: operating point failed, retried from newton's step"
-  optran 1 1 1 0 1u 0
+  echo "startup, intended currents at the final rails, select 00: operating point failed, retried from gmin stepping"
+  optran 0 1 1 0 1u 0
   destroy all
   op
   let done = 0
   let done = length(l.xdut.xrf.xlc1.l1#branch)
-  optran 0 1 1 0 1u 0
 end
+optran 0 1 1 0 1u 0
 if done eq 0
-  echo "Error: startup, intended currents at the final rails, select 00: no operating point from gmin stepping or newton's step"
+  echo "Error: startup, intended currents at the final rails, select 00: no operating point from newton's step or gmin stepping"
   quit 1
 end
 

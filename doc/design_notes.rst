@@ -878,6 +878,17 @@ Operating point
    error, never as a pass. The lasting fixes are outside this project: the limiting function's guard
    should hold for every nan, and the model should not take a power of a negative number.
 
+   Path per testbench. After the shunt capacitors were drawn and the decoder gained en3, the
+   clean-clone run met the nan twice in two places on the schematic: the sp testbench at tt with law 2
+   and qs 2 (all three return scales), and the start-up testbench's operating point at ss_hot, -40 C,
+   3.0 V and 0.45 V, whose Newton retry converged but whose failed first attempt voids the run in
+   signoff. Both now take Newton's step first (``optran 1 1 1 ...`` in the control section, after the
+   reset in the start-up testbench, since a reset restores noopiter). With that change ``signoff sim
+   -j 8 CONFIG sp --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 0`` converged in all 105
+   schematic and 185 extracted sp decks, and the start-up row in all 24 points on each view
+   (``signoff sim -j 4 CONFIG startup --corner tt,ss_hot,ff_cold --samples 0``). The choice again
+   rests on these runs and not on a proof.
+
    Retry. Every DC testbench reads its operating points as benches/rf_window.sp does: oppoint,
    coreop, testpin_check, bias_spread and esd_load, and the operating points ahead of the transients
    of startup, ramp and brownout. ``optran 0 1 1 0 1u 0`` at the start of the control section keeps
