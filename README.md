@@ -62,41 +62,40 @@ signoff/snowlark_core.toml (kind analog: DRC, LVS, extraction and one row per bl
 ff_cold). Every whole-circuit row in signoff/snowlark.toml runs on the extracted core, and
 signoff/snowlark_schematic.toml holds the binding transistor rows of the specification on the schematic
 as well. Every figure in the table below comes from the clean-clone
-run of ``make test`` (.ci/run with an empty HOME) on the committed circuit, read from the
-spec/values.csv that each configuration leaves; the peak frequency comes from the same run's sp
-bench at tt.
+run of ``make test`` (.ci/run with an empty HOME) on 2d8b0a3, which took 18 min 21 s on 8 cores,
+read from the spec/values.csv that each configuration leaves; the peak frequency comes from the
+record Characteristics (``make characteristics``) at tt. Later commits change documents only.
 
 | figure | specification | typical (tt) | worst (corner) | source |
 | --- | --- | --- | --- | --- |
-| S21, 9.5 to 10.5 GHz, lowest | at least 10 dB | 16.78 dB, peak at 9.5 GHz | 13.44 dB (ss_hot); 13.17 dB with mismatch; 13.15 dB with pad 2 | extracted |
-| noise figure at 10 GHz | at most 5.0 dB, 3.5 dB at tt (stretch) | 3.08 dB (pad 0: 2.94, pad 2: 3.26) | 4.25 dB (ss_hot); 4.40 dB with pad 2; 4.30 dB with mismatch | extracted |
-| S11, 9.5 to 10.5 GHz, highest | at most -7 dB | -14.3 dB | -9.0 dB (ss_hot); -8.2 dB (ss_hot, pad 0); schematic -7.2 dB (ff_cold, pad 2) | extracted and schematic |
-| S22, 9.5 to 10.5 GHz, highest | (none; -8 dB project row) | -17.0 dB | -13.7 dB (ss_hot); -11.7 dB with pad 2 | extracted |
-| Rollett K, 0.1 to 40 GHz, test mux off and on | above 1 | | 5.12 (ff_hot, mux 2); 3.32 schematic | extracted and schematic |
-| Rollett K, every loss law and return scale 0 to 2 | above 1 (1.2 designed) | | 1.70 (ff_cold, law 2, lret 0); 1.86 schematic (ff_hot) | extracted and schematic |
-| Rollett K, spiral and flat-q laws at twice the specified q | above 1 (1.2 designed) | | 1.36 (ff_cold, law 2, lret 0); schematic 0.53 (ff_hot, law 2, lret 0), pending | extracted and schematic |
-| S21 shift with the test mux on | at most 0.2 dB | 0.001 dB | 0.001 dB (ff_cold) | extracted |
-| test-pin error, 30 samples | within 10% | | 3.92% (ff_cold) | extracted |
+| S21, 9.5 to 10.5 GHz, lowest | at least 10 dB | 16.71 dB, peak at 9.5 GHz | 13.38 dB (ss_hot); 13.08 dB with mismatch and with pad 2 | extracted |
+| noise figure at 10 GHz | at most 5.0 dB, 3.5 dB at tt (stretch) | 3.10 dB (pad 0: 2.95, pad 2: 3.26) | 4.27 dB (ss_hot); 4.42 dB with pad 2; 4.32 dB with mismatch | extracted |
+| S11, 9.5 to 10.5 GHz, highest | at most -7 dB | -13.9 dB | -8.9 dB (ss_hot); -8.1 dB (ss_hot, pad 0); schematic -7.2 dB (ff_cold, pad 2) | extracted and schematic |
+| S22, 9.5 to 10.5 GHz, highest | (none; -8 dB project row) | -16.8 dB | -13.5 dB (ss_hot); -11.6 dB with pad 2 | extracted |
+| Rollett K, 0.1 to 40 GHz, test mux off and on | above 1 | | 5.19 (ff_hot, mux 1); 3.32 schematic | extracted and schematic |
+| Rollett K, every loss law and return scale 0 to 2 | above 1 (1.2 designed) | | 1.69 (ff_cold, law 2, lret 0); 1.86 schematic (ff_hot) | extracted and schematic |
+| Rollett K, spiral and flat-q laws at twice the specified q | above 1 (1.2 designed) | | 1.34 (ff_cold, law 2, lret 0); schematic 0.53 (ff_hot, law 2, lret 0), pending | extracted and schematic |
+| S21 shift with the test mux on | at most 0.2 dB | 0.002 dB | 0.003 dB (ff_cold) | extracted |
+| test-pin error, 30 samples | within 10% | | 4.75% | extracted |
 | test-pin error without mismatch | within 2% (architecture budget) | 0.94% | 1.36% (ff_cold) | extracted |
 | total power, mux off | at most 5 mW | 3.23 mW | | extracted |
 | model S21 at 10 GHz against the transistors | within 1 dB | 0.26 dB | 0.36 dB (ff_hot) | model and extracted |
 | IIP3 | at least -12 dBm (stretch) | -17.5 dBm | -20.7 dBm (ff_cold) | model |
 | logic testbench failures and unknown outputs | 0 | 0 | | Icarus, RTL and routed netlist |
-| worst slack, slow and fast corners | at least 0 | 0.154 ns (hold, fast) | | OpenROAD flow |
+| worst slack, slow and fast corners | at least 0 | 0.160 ns (hold, fast) | | OpenROAD flow |
 | detailed-route violations | 0 | 0 | | OpenROAD flow |
 
 signoff prints these rows as met "on the schematic", because the inductors and the select cells have
-no layout; the stages, the bias block and the ESD pairs in the same netlist are the extracted ones. In
-that run the base-emitter shunt, the input shunt and the output shunt were simulated from the
-schematic. They are now drawn in the stages, and the design notes (RF pins) give the extracted figures
-with them drawn.
+no layout; the stages (with the three shunt capacitors drawn), the bias block and the ESD pairs in the
+same netlist are the extracted ones.
 The RF rows are referred to the chip's pads (pad 1, the estimate) unless a pad is named. Against the
-plan's targets, S11 misses -9 dB (schematic -7.2 dB at ff_cold with pad 2, extracted -8.2 dB at
-ss_hot with pad 0), the worst-corner noise figure misses 4.2 dB by 0.05 dB, the spread of
+plan's targets, S11 misses -9 dB (schematic -7.2 dB at ff_cold with pad 2, extracted -8.1 dB at
+ss_hot with pad 0), the worst-corner noise figure misses 4.2 dB by 0.07 dB, the spread of
 band-minimum S21 over the five corners is 4.30 dB against 4 dB, and the bare schematic with the
 spiral and flat-q laws at twice the specified q falls to K of 0.53 at ff_hot without return
-inductance. Each stands in signoff/pending with its figure, which CI prints after the verdict, as does
-the stretch IIP3. The design notes and the design review (doc/) give the runs behind each change.
+inductance (0.25 at the hot range crossing). The output detector is not built, and the 00 reading
+leaks 1.26 uA at ff_hot against the plan's 1 uA. Each stands in signoff/pending with its figure,
+which CI prints after the verdict, as does the stretch IIP3. The design notes and the design review (doc/) give the runs behind each change.
 The Touchstone files, the S-parameter and noise-figure curves and every record in doc/records were
 made again on the present circuit with the shunts drawn, except the supply and bias-sweep records
 (r1, r2), the function-cost record (r6), the gain split and the test-pin budget, which predate the
