@@ -14,7 +14,8 @@ rload rf_out 0 50
 .option method=gear reltol=1e-4
 .save v(vcc_pad) v(vbias_pad) v(vdig_pad) i(vvcc) i(vvbias) i(vvdig)
 .control
-tran 10n 3u
+* the rails ramp in 1 us and the bias settles last at ss_cold, by 3.5 us on the extracted core, so power is averaged from 5.5 to 6 us
+tran 10n 6u
 
 * the tester's current into test_out is not the chip's and is left out
 let rails = -(v(vcc_pad)*i(vvcc) + v(vbias_pad)*i(vvbias) + v(vdig_pad)*i(vvdig))
@@ -22,10 +23,10 @@ let vcc_power = -v(vcc_pad)*i(vvcc)
 let vbias_power = -v(vbias_pad)*i(vvbias)
 let vdig_power = -v(vdig_pad)*i(vvdig)
 let total = 1e99
-meas tran total avg rails from=2.5u to=3u
-meas tran vcc_w avg vcc_power from=2.5u to=3u
-meas tran vbias_w avg vbias_power from=2.5u to=3u
-meas tran vdig_w avg vdig_power from=2.5u to=3u
+meas tran total avg rails from=5.5u to=6u
+meas tran vcc_w avg vcc_power from=5.5u to=6u
+meas tran vbias_w avg vbias_power from=5.5u to=6u
+meas tran vdig_w avg vdig_power from=5.5u to=6u
 if total gt 1e98
   echo "Error: power measure failed"
   quit 1

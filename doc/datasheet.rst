@@ -321,14 +321,14 @@ The RF figures are at the default point of each corner (pad 1, lret 1, law 0, qs
      -
      - extracted, r5
    * - total power, test mux off
-     - 1.85 (ss_cold)
+     - 2.05 (ss_cold)
      - 3.23
      - 4.43 (ff_hot)
      - mW
      - at most 5 at tt
      - extracted, characteristics
    * - power on vcc
-     - 1.54 (ss_cold)
+     - 1.74 (ss_cold)
      - 2.75
      - 3.65 (ff_hot)
      - mW

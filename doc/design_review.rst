@@ -258,7 +258,8 @@ Corner closure, extraction and crossings
 ----------------------------------------
 
 These faults were found while the corners were closed on the extracted core and while the range
-crossings were run (``make crossings``, on the schematic and on the extracted core).
+crossings were run (``make crossings``, on the schematic and on the extracted core); X5 was found
+later in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -300,6 +301,12 @@ crossings were run (``make crossings``, on the schematic and on the extracted co
      - None. Stage 1 alone gives -11.2 dBm there, so stage 2 would need +2.7 dBm at its input. Three
        stage 2 and interstage changes reached -21.0 dBm on the schematic (design notes, Model).
      - stretch row iip3 (printed by ``signoff run``).
+   * - X5
+     - The power testbench averaged before the ss_cold bias had settled, so the datasheet's lowest
+       power read 10 % low in total and 12 % on vcc.
+     - minor
+     - Average from 5.5 to 6 us.
+     - power testbench at each corner (record Characteristics).
 
 Review of the stability plan
 ----------------------------

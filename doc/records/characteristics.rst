@@ -133,22 +133,22 @@ Made by ``signoff sim -j 2 signoff/snowlark.toml power --corner CORNER --samples
      - 3.2305
      - 2.7463
      - 0.48416
-     - 7.5094e-06
+     - 7.4879e-06
    * - ss_hot
-     - 3.5059
-     - 2.9299
-     - 0.57592
-     - 6.4955e-06
+     - 3.5066
+     - 2.9307
+     - 0.57593
+     - 6.4898e-06
    * - ff_cold
      - 3.5469
      - 3.1057
      - 0.44124
-     - 2.5219e-05
+     - 2.5196e-05
    * - ss_cold
-     - 1.8479
-     - 1.5351
-     - 0.31285
-     - 5.9121e-07
+     - 2.0462
+     - 1.7369
+     - 0.30928
+     - 5.6936e-07
    * - ff_hot
      - 4.4251
      - 3.6456
